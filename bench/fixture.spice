@@ -1,0 +1,25 @@
+* LUZCS shared fixture: source impedance, load, PTAT reference and trim pins
+* A deck sets .param code, drives src and supplies vdd.
+
+XDUT vdd 0 in out iref trim5 trim4 trim3 trim2 trim1 trim0 luzcs_lpf
+
+RSRC src in 1k
+CLOAD out 0 5p
+RLOAD out 0 100k
+
+* 10 uA at 27 C, proportional to absolute temperature
+BIREF 0 iref I=10u*(temper+273.15)/300.15
+
+* trim pins follow the supply through 1 kOhm
+ETRIM5 drive5 0 vdd 0 {floor(code/32) - 2*floor(code/64)}
+ETRIM4 drive4 0 vdd 0 {floor(code/16) - 2*floor(code/32)}
+ETRIM3 drive3 0 vdd 0 {floor(code/8) - 2*floor(code/16)}
+ETRIM2 drive2 0 vdd 0 {floor(code/4) - 2*floor(code/8)}
+ETRIM1 drive1 0 vdd 0 {floor(code/2) - 2*floor(code/4)}
+ETRIM0 drive0 0 vdd 0 {code - 2*floor(code/2)}
+RTRIM5 drive5 trim5 1k
+RTRIM4 drive4 trim4 1k
+RTRIM3 drive3 trim3 1k
+RTRIM2 drive2 trim2 1k
+RTRIM1 drive1 trim1 1k
+RTRIM0 drive0 trim0 1k

@@ -1,0 +1,168 @@
+#!/usr/bin/env tclsh
+# LUZCS production trim: 500 kHz tone, phase against -90 degrees, binary search of TRIM5..TRIM0
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval ::luzcs {
+    variable tone 500e3
+    variable target -90.0
+    variable codes 64
+}
+
+# MSB first: a bit is kept while the lag at the tone still exceeds 90 degrees,
+# since f0 rises with the code. The last code below the crossing is then compared
+# with the next one up, and the nearer of the two is kept, which holds the error
+# to half a step. `measure` is a command prefix that returns the phase at the tone
+# for a code.
+proc ::luzcs::trim_search {measure} {
+    variable target
+    variable codes
+
+    set phases [dict create]
+    set code 0
+    for {set bit [expr {$codes / 2}]} {$bit >= 1} {set bit [expr {$bit / 2}]} {
+        set trial [expr {$code | $bit}]
+        set phase [{*}$measure $trial]
+        dict set phases $trial $phase
+        if {$phase < $target} {
+            set code $trial
+        }
+    }
+
+    if {![dict exists $phases $code]} {
+        dict set phases $code [{*}$measure $code]
+    }
+    set phase [dict get $phases $code]
+
+    if {$code == $codes - 1 && $phase < $target} {
+        error "out of range: phase [format %.2f $phase] deg at code $code, f0 stays below the tone"
+    }
+    if {$code == 0 && $phase >= $target} {
+        error "out of range: phase [format %.2f $phase] deg at code 0, f0 stays above the tone"
+    }
+
+    set next [expr {$code + 1}]
+    if {![dict exists $phases $next]} {
+        dict set phases $next [{*}$measure $next]
+    }
+    set best [nearer_code $code $phase $next [dict get $phases $next] $target]
+    return [dict create code $best phase [dict get $phases $best] runs [dict size $phases]]
+}
+
+# Simulation
+
+# Header for the trim itself: the point's process and mismatch, at 27 C and 1.8 V.
+proc ::luzcs::trim_header {header} {
+    set handle [open $header r]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set out {}
+    set found {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.temp\s} $line]} {
+            set line ".temp 27"
+            lappend found temp
+        } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            set line ".param vdd=1.8"
+            lappend found vdd
+        }
+        lappend out $line
+    }
+    foreach key {temp vdd} {
+        if {$key ni $found} {
+            error "header $header sets no $key"
+        }
+    }
+    return [join $out \n]
+}
+
+proc ::luzcs::write_file {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# One ngspice run of the filter in the shared fixture. `analysis` is the .control
+# body that writes the record.
+proc ::luzcs::run_filter {folder name header code analysis} {
+    set root [pwd]
+    set deck [file join $folder $name.sp]
+    set text "* LUZCS trim run $name, code $code\n$header\n"
+    append text ".include $::env(SIGNOFF_NETLIST)\n"
+    foreach part {spice/luzcs_trimdac.spice spice/luzcs_lpf.spice bench/fixture.spice} {
+        append text ".include [file join $root $part]\n"
+    }
+    append text ".param code=$code\n"
+    append text "VDD vdd 0 {vdd}\nVIN src 0 dc 1.2 ac 1\n"
+    append text ".control\n$analysis\n.endc\n.end"
+    write_file $deck $text
+
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    return $log
+}
+
+proc ::luzcs::tone_phase {folder header code} {
+    variable tone
+    set record [file join $folder tone_$code.dat]
+    file delete $record
+    run_filter $folder tone_$code $header $code [join [list \
+        "ac lin 1 $tone $tone" \
+        "let ph = cph(v(out)/v(in))*180/pi" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $record ph"] \n]
+    set table [read_table $record]
+    set frequencies [column $table frequency]
+    if {[llength $frequencies] != 1 || abs([lindex $frequencies 0] / $tone - 1) > 1e-6} {
+        error "record $record does not hold exactly the tone"
+    }
+    return [lindex [column $table ph] 0]
+}
+
+proc ::luzcs::measure_f0 {folder header code} {
+    variable target
+    set record [file join $folder f0.dat]
+    file delete $record
+    run_filter $folder f0 $header $code [join [list \
+        "ac dec 200 100k 2meg" \
+        "let ph = cph(v(out)/v(in))*180/pi" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $record ph"] \n]
+    return [crossing_frequency [read_table $record] ph $target]
+}
+
+# Trim at 27 C and 1.8 V, then measure f0 at the point with the code held.
+proc ::luzcs::trim_main {} {
+    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($key)] || $::env($key) eq ""} {
+            error "$key is not set"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+
+    set trim_header [trim_header $::env(SIGNOFF_HEADER)]
+    set result [trim_search [list ::luzcs::tone_phase $folder $trim_header]]
+    set code [dict get $result code]
+
+    set handle [open $::env(SIGNOFF_HEADER) r]
+    set point_header [read $handle]
+    close $handle
+    set f0 [measure_f0 $folder $point_header $code]
+
+    puts "code = $code"
+    puts [format "tone_phase_deg = %.3f" [dict get $result phase]]
+    puts [format "f0_khz = %.3f" [expr {$f0 / 1e3}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch ::luzcs::trim_main message]} {
+        puts stderr "trim: $message"
+        exit 1
+    }
+}
