@@ -66,6 +66,8 @@ proc ::luzcs::headroom::devices {cells cell path} {
         set callee [callee $line]
         if {[regexp {^sky130_fd_pr__[np]fet_} $callee]} {
             lappend found "m.$path.$instance.m$callee"
+        } elseif {[string match sky130_fd_pr__* $callee]} {
+            continue
         } elseif {[dict exists $cells $callee]} {
             lappend found {*}[devices $cells $callee $path.$instance]
         } else {

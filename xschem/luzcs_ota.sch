@@ -1,0 +1,144 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {NMOS pair, level-shifted PMOS mirror load} -400 -480 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} -400 -290 0 0 {name=p4 lab=INN}
+C {devices/opin.sym} -400 -260 0 0 {name=p5 lab=OUT}
+C {devices/iopin.sym} -400 -230 0 0 {name=p6 lab=TAIL}
+C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=SFB}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M3
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=SFB}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=X}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
+T {mirror diode side, W/L 8/2 keeps Vov under
+0.2 V at 125 C and the gate load on SFB small} 60 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M4
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=SFB}
+C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 lab=OUT}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=VDD}
+T {output side, matched to M3} 360 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1
+L=4
+W=5.1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l9 lab=X}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 lab=INP}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l11 lab=TAIL}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 lab=VSS}
+T {pair W/L 5.1/4 gives 46 uS at 7.5 uA. L 4 um keeps the
+PTAT gm drift within 2.5% and 20 um2 holds the offset} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M2
+L=4
+W=5.1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -130 0 1 {name=l13 lab=OUT}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l14 lab=INN}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l15 lab=TAIL}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l16 lab=VSS}
+T {pair, matched to M1} 360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M5
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 lab=X}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l19 lab=SFB}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l20 lab=VSS}
+T {level-shift follower, sunk by about 0.94 uA on SFB,
+W/L 4/1 near weak inversion for the most gm per uA} 660 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CX
+model=cap_mim_m3_1
+W=15.85
+L=15.85
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 900 -230 0 1 {name=l21 lab=X}
+C {devices/lab_pin.sym} 900 -170 0 1 {name=l22 lab=VDD}
+T {0.5 pF damps the local X-SFB loop (no gm peaking
+at code 63 and -40 C). Tied to VDD so that X follows
+the supply} 960 -260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -200 0 0 {name=CW1
+m=1
+value=10f
+}
+C {devices/lab_pin.sym} 1200 -230 0 1 {name=l23 lab=X}
+C {devices/lab_pin.sym} 1200 -170 0 1 {name=l24 lab=VSS}
+C {devices/capa.sym} 1300 -200 0 0 {name=CW2
+m=1
+value=15f
+}
+C {devices/lab_pin.sym} 1300 -230 0 1 {name=l25 lab=SFB}
+C {devices/lab_pin.sym} 1300 -170 0 1 {name=l26 lab=VSS}
+C {devices/capa.sym} 1400 -200 0 0 {name=CW3
+m=1
+value=10f
+}
+C {devices/lab_pin.sym} 1400 -230 0 1 {name=l27 lab=TAIL}
+C {devices/lab_pin.sym} 1400 -170 0 1 {name=l28 lab=VSS}
+T {estimated wire load} 1200 -140 0 0 0.2 0.2 {}
