@@ -3,8 +3,12 @@
 source [file join [file dirname [file normalize [info script]]] .. trim measure.tcl]
 
 namespace eval ::luzcs::headroom {
-    # Code switches and their inverters work in triode by design.
-    variable exempt {*.xsteer.xmsw* *.xsteer.xminv*}
+    # Code switches, their inverters and the wide-swing replica units work in
+    # triode by design, and the start-up device is off once the bias is up.
+    variable exempt {
+        *.xsteer.xmnon* *.xsteer.xmnoff* *.xsteer.xmpinv* *.xsteer.xmninv*
+        *.xsteer.xmnstart.* *.xarray.xmrep_*
+    }
 
     # Below this a device counts as off (a hundredth of a unit current).
     variable off_current 1e-9
