@@ -6,7 +6,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 TYPICAL  := ac step loop
 
-.PHONY: all netlist typ test tcltest signoff pending clean
+.PHONY: all netlist generated typ test tcltest signoff pending clean
 
 all: netlist
 
@@ -17,6 +17,12 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+
+# The committed array schematic must equal what its script types out
+generated:
+	@mkdir -p build/generated
+	tclsh xschem/luzcs_dac_array.tcl build/generated/luzcs_dac_array.sch
+	cmp build/generated/luzcs_dac_array.sch xschem/luzcs_dac_array.sch
 
 # f0 at mid-code, step response and buffer phase margin at the typical corner
 typ: netlist
@@ -38,7 +44,7 @@ pending:
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 
 # The pending list is printed whatever the verdict, then the status is kept
-test: netlist
+test: generated netlist
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

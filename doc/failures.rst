@@ -48,3 +48,19 @@ Mirror headroom at ff, -40 C, 1.62 V
 Phase margin with the nulling resistor at 1/gm2
    About 830 Ohm gave 57.9 degrees at tt and 55.5 at ff_hot. About 1.2 kOhm
    (res_high_po, L 4 um) gives 59.7 and 57.1 degrees.
+
+Trim DAC
+--------
+
+Reference with no path at power-up
+   With VDD at 0 the cascode bias is 0, so the reference cascode is off and the
+   bench's PTAT source drove IREF to 1380 V, which stopped the transient. A
+   start-up device (MNSTART, 0.42/2, diode from IREF to the reference drains)
+   now gives the current a path. It sits about 0.1 V below threshold in
+   operation and its current ends in the reference units anyway, so the mirror
+   ratio is unchanged. IREF now peaks at 1.07 to 1.64 V during power-up.
+
+Unit margin at ss_cold
+   With the cascode bias diode at W/L 3/4 the unit mirrors kept only 50 mV of
+   Vds over Vdsat at ss_cold. W/L 2.75/4 balances units against cascodes, 54 mV
+   at ss_cold and 55 mV at ff_hot on the DAC bench with the tail at 0.3 V.
