@@ -46,7 +46,7 @@ pending:
 # The pending list is printed whatever the verdict, then the status is kept
 test: generated netlist
 	@status=0; \
-	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory tcltest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

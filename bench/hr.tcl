@@ -1,6 +1,6 @@
 # LUZCS headroom: least Vds - Vdsat of every conducting device at IN = 1.1, 1.2 and 1.3 V
 
-source [file join [file dirname [file normalize [info script]]] .. trim measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
 
 namespace eval ::luzcs::headroom {
     # Code switches, their inverters and the wide-swing replica units work in
@@ -115,45 +115,29 @@ proc ::luzcs::headroom::main {} {
     }
 
     # Deck
-    set deck [file join $folder headroom.sp]
     set record [file join $folder headroom.dat]
     file delete $record
     set handle [open $::env(SIGNOFF_HEADER) r]
-    set text "* LUZCS headroom run\n[read $handle]\n"
+    set header [read $handle]
     close $handle
-    append text ".include $::env(SIGNOFF_NETLIST)\n"
-    foreach part [concat $parts bench/fixture.spice] {
-        append text ".include [file join $root $part]\n"
-    }
-    append text ".param code=32\nVDD vdd 0 {vdd}\nVIN src 0 dc 1.2\n.control\n"
     set vectors {}
     foreach device $judged {
         foreach quantity {vds vdsat id} {
             lappend vectors "@$device\[$quantity\]"
         }
     }
+    set analysis {}
     foreach vector $vectors {
-        append text "save $vector\n"
+        lappend analysis "save $vector"
     }
-    append text "dc VIN 1.1 1.3 0.1\nset wr_singlescale\nset wr_vecnames\n"
-    append text "wrdata $record [join $vectors { }]\n.endc\n.end\n"
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $handle
-
-    set log [file join $folder headroom.log]
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on $deck: $message"
-    }
+    lappend analysis "dc VIN 1.1 1.3 0.1" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $record [join $vectors { }]"
+    ::luzcs::run_filter $folder headroom $header 32 [join $analysis \n]
 
     # wrdata names the sweep column v-sweep; every other column is one vector
     set table [::luzcs::read_table $record]
     set least ""
     set worst ""
-    set conducting 0
     foreach device $judged {
         set vds [::luzcs::column $table "@$device\[vds\]"]
         set vdsat [::luzcs::column $table "@$device\[vdsat\]"]
@@ -162,7 +146,6 @@ proc ::luzcs::headroom::main {} {
             if {abs($id) < $off_current} {
                 continue
             }
-            incr conducting
             set margin [expr {abs($drain) - abs($saturation)}]
             if {$least eq "" || $margin < $least} {
                 set least $margin

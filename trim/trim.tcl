@@ -97,6 +97,7 @@ proc ::luzcs::run_filter {folder name header code analysis} {
     append text "VDD vdd 0 {vdd}\nVIN src 0 dc 1.2 ac 1\n"
     append text ".control\n$analysis\n.endc\n.end"
     write_file $deck $text
+    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
 
     set log [file join $folder $name.log]
     if {[catch {exec ngspice -b $deck >& $log} message]} {
@@ -144,7 +145,6 @@ proc ::luzcs::trim_main {} {
         }
     }
     set folder $::env(SIGNOFF_DIR)
-    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
 
     set trim_header [trim_header $::env(SIGNOFF_HEADER)]
     set result [trim_search [list ::luzcs::tone_phase $folder $trim_header]]
