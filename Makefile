@@ -1,22 +1,49 @@
 # LUZCS build and verification entry point
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
+INCLUDES := $(addprefix build/include/,$(addsuffix .spice,$(LEAVES)))
+DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 TYPICAL  := ac step loop
 
-.PHONY: all netlist generated typ test tcltest signoff pending clean
+.PHONY: all netlist layout pictures generated typ test tcltest signoff pending clean
 
-all: netlist
+all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(INCLUDES)
+
+layout: $(LAYOUTS)
 
 # xschem needs its user folder, and runs started together need the undo option
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $<" >&2; exit 1; }
+
+# Copies with the top .subckt restored, for configurations that hold a leaf as
+# schematic beside a drawn block
+build/include/%.spice: build/netlist/%.spice
+	@mkdir -p build/include
+	sed -e '/^\*\*\.subckt /{s/^\*\*//;:more' -e 'n;/^\*+/{s/^\*//;b more' -e '}' -e '}' \
+		-e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# One Magic script a drawn cell, run from the project root into build/layout
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
+		|| { tail -20 build/layout/$*.log >&2; echo "error: magic failed on $<" >&2; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log >&2; echo "error: magic wrote no layout for $<" >&2; exit 1; }
+
+# Pictures of the drawn cells for the datasheet, committed under doc/
+pictures: $(LAYOUTS)
+	@for cell in $(DRAWN); do \
+		$(PYTHON) layout/render.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
 
 # The committed array schematic must equal what its script types out
 generated:
@@ -33,7 +60,7 @@ typ: netlist
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -44,7 +71,7 @@ pending:
 	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
 
 # The pending list is printed whatever the verdict, then the status is kept
-test: generated netlist
+test: generated netlist layout
 	@status=0; \
 	$(MAKE) --no-print-directory tcltest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
