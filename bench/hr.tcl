@@ -1,75 +1,37 @@
-# LUZCS headroom: least Vds - Vdsat of every conducting device at IN = 1.1, 1.2 and 1.3 V
+# LUZCS headroom: least Vds - Vdsat of every conducting device at IN = 1.1, 1.2 and 1.3 V,
+# at the lowest, middle and highest trim codes
 
 source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval ::luzcs::headroom {
-    # Code switches, their inverters and the wide-swing replica units work in
-    # triode by design, and the start-up device is off once the bias is up.
+    # Code switches and their inverters work in triode by design, and the
+    # start-up device is off once the bias is up.
     variable exempt {
         *.xsteer.xmnon* *.xsteer.xmnoff* *.xsteer.xmpinv* *.xsteer.xmninv*
-        *.xsteer.xmnstart.* *.xarray.xmrep_*
+        *.xsteer.xmnstart.*
     }
+
+    # The wide-swing replica units run in triode too. They are found by their
+    # drain net, since a drawn array's devices are renumbered.
+    variable exempt_drains {luzcs_dac_array DREP}
+
+    variable codes {0 32 63}
 
     # Below this a device counts as off (a hundredth of a unit current).
     variable off_current 1e-9
 }
 
-# Subcircuits of a SPICE file: name -> list of instance lines, continuations joined.
-proc ::luzcs::headroom::subcircuits {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-
-    set cells [dict create]
-    set current ""
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set current [string tolower [lindex $words 1]]
-            dict set cells $current {}
-        } elseif {$keyword eq ".ends"} {
-            set current ""
-        } elseif {$current ne "" && [string match -nocase x* $keyword]} {
-            dict lappend cells $current $line
-        }
-    }
-    return $cells
-}
-
-# The subcircuit or model an instance line calls: its last word without '='.
-proc ::luzcs::headroom::callee {line} {
-    set callee ""
-    foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
-        if {[string first = $word] >= 0} {
-            break
-        }
-        set callee [string tolower $word]
-    }
-    return $callee
-}
-
-# Inner BSIM4 devices below an instance path, as ngspice names them.
+# Inner BSIM4 devices below an instance path, as ngspice names them, each with
+# its cell and drain net
 proc ::luzcs::headroom::devices {cells cell path} {
     set found {}
     foreach line [dict get $cells $cell] {
-        set instance [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        set callee [callee $line]
+        set words [regexp -all -inline {\S+} $line]
+        set instance [string tolower [lindex $words 0]]
+        set callee [::luzcs::netlist::callee $line]
         if {[regexp {^sky130_fd_pr__[np]fet_} $callee]} {
-            lappend found "m.$path.$instance.m$callee"
+            lappend found [list "m.$path.$instance.m$callee" $cell [lindex $words 1]]
         } elseif {[string match sky130_fd_pr__* $callee]} {
             continue
         } elseif {[dict exists $cells $callee]} {
@@ -81,32 +43,61 @@ proc ::luzcs::headroom::devices {cells cell path} {
     return $found
 }
 
-proc ::luzcs::headroom::main {} {
+proc ::luzcs::headroom::exempted {device cell drain} {
     variable exempt
+    variable exempt_drains
+    foreach pattern $exempt {
+        if {[string match $pattern $device]} {
+            return 1
+        }
+    }
+    foreach {owner net} $exempt_drains {
+        if {$cell eq $owner && [string equal -nocase $drain $net]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Least margin of the conducting devices in one record: {margin device}
+proc ::luzcs::headroom::least_margin {table judged} {
     variable off_current
+    set margins {}
+    foreach device $judged {
+        set vds [::luzcs::column $table "@$device\[vds\]"]
+        set vdsat [::luzcs::column $table "@$device\[vdsat\]"]
+        set current [::luzcs::column $table "@$device\[id\]"]
+        foreach drain $vds saturation $vdsat id $current {
+            if {abs($id) >= $off_current} {
+                lappend margins [dict create margin [expr {abs($drain) - abs($saturation)}] device $device]
+            }
+        }
+    }
+    if {[llength $margins] == 0} {
+        error "no device conducts"
+    }
+    return [::luzcs::least_by $margins margin]
+}
+
+proc ::luzcs::headroom::main {} {
+    variable codes
     foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($key)] || $::env($key) eq ""} {
             error "$key is not set"
         }
     }
     set folder $::env(SIGNOFF_DIR)
-    set root [pwd]
-    set parts [list spice/luzcs_trimdac.spice spice/luzcs_lpf.spice]
+    set header [::luzcs::read_file $::env(SIGNOFF_HEADER)]
 
-    set cells [subcircuits $::env(SIGNOFF_NETLIST)]
-    foreach part $parts {
-        set cells [dict merge $cells [subcircuits [file join $root $part]]]
+    set cells [::luzcs::netlist::subcircuits [::luzcs::read_file $::env(SIGNOFF_NETLIST)]]
+    foreach part {spice/luzcs_trimdac.spice spice/luzcs_lpf.spice} {
+        set cells [dict merge $cells [::luzcs::netlist::subcircuits [::luzcs::read_file $part]]]
     }
     set all [devices $cells luzcs_lpf xdut]
     set judged {}
-    foreach device $all {
-        set skip 0
-        foreach pattern $exempt {
-            if {[string match $pattern $device]} {
-                set skip 1
-            }
-        }
-        if {!$skip} {
+    foreach entry $all {
+        lassign $entry device cell drain
+        if {![exempted $device $cell $drain]} {
             lappend judged $device
         }
     }
@@ -114,55 +105,40 @@ proc ::luzcs::headroom::main {} {
         error "no devices found below luzcs_lpf"
     }
 
-    # Deck
-    set record [file join $folder headroom.dat]
-    file delete $record
-    set handle [open $::env(SIGNOFF_HEADER) r]
-    set header [read $handle]
-    close $handle
     set vectors {}
     foreach device $judged {
         foreach quantity {vds vdsat id} {
             lappend vectors "@$device\[$quantity\]"
         }
     }
-    set analysis {}
-    foreach vector $vectors {
-        lappend analysis "save $vector"
-    }
-    lappend analysis "dc VIN 1.1 1.3 0.1" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $record [join $vectors { }]"
-    ::luzcs::run_filter $folder headroom $header 32 [join $analysis \n]
 
     # wrdata names the sweep column v-sweep; every other column is one vector
-    set table [::luzcs::read_table $record]
-    set least ""
-    set worst ""
-    foreach device $judged {
-        set vds [::luzcs::column $table "@$device\[vds\]"]
-        set vdsat [::luzcs::column $table "@$device\[vdsat\]"]
-        set current [::luzcs::column $table "@$device\[id\]"]
-        foreach drain $vds saturation $vdsat id $current {
-            if {abs($id) < $off_current} {
-                continue
-            }
-            set margin [expr {abs($drain) - abs($saturation)}]
-            if {$least eq "" || $margin < $least} {
-                set least $margin
-                set worst $device
-            }
+    set results {}
+    foreach code $codes {
+        set record [file join $folder headroom_$code.dat]
+        file delete $record
+        set analysis {}
+        foreach vector $vectors {
+            lappend analysis "save $vector"
         }
+        lappend analysis "dc VIN 1.1 1.3 0.1" "set wr_singlescale" "set wr_vecnames" \
+            "wrdata $record [join $vectors { }]"
+        ::luzcs::run_filter $folder headroom_$code $header $code [join $analysis \n]
+
+        set result [dict merge [least_margin [::luzcs::read_table $record] $judged] [dict create code $code]]
+        puts [format "headroom_code%d_mv = %.1f" $code [expr {[dict get $result margin] * 1e3}]]
+        lappend results $result
     }
-    if {$least eq ""} {
-        error "no device conducts"
-    }
+    set worst [::luzcs::least_by $results margin]
     puts "devices = [llength $judged]"
     puts "exempt = [expr {[llength $all] - [llength $judged]}]"
-    puts [format "headroom_mv = %.1f" [expr {$least * 1e3}]]
-    puts "worst device: $worst"
+    puts [format "headroom_mv = %.1f" [expr {[dict get $worst margin] * 1e3}]]
+    puts "worst device: [dict get $worst device] at code [dict get $worst code]"
 }
 
-if {[catch ::luzcs::headroom::main message]} {
-    puts stderr "hr: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch ::luzcs::headroom::main message]} {
+        puts stderr "hr: $message"
+        exit 1
+    }
 }

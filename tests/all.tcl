@@ -8,6 +8,7 @@ set ::cases [file join $here cases]
 set ::scratch [file join $here .. build tests]
 file mkdir $::scratch
 source [file join $here .. trim trim.tcl]
+source [file join $here records.tcl]
 
 configure -verbose {e}
 foreach path [lsort [glob -directory $here *.test]] {

@@ -1,8 +1,8 @@
 # Measurements on ngspice records, shared by the trim procedure and the bench posts
 
 namespace eval ::luzcs {
-    namespace export read_table column value_at crossing_frequency nearer_code \
-        rh_bound wp_from_phase smallest
+    namespace export read_table column value_at crossing_frequency nearer_code phase_margin \
+        rh_bound wp_from_phase smallest least_by
 }
 
 # Read a whitespace table written by ngspice's wrdata (wr_singlescale, wr_vecnames).
@@ -167,4 +167,53 @@ proc ::luzcs::ota_figures {table f0} {
     set wp [smallest $poles]
     return [dict create wp $wp bound $bound ratio [expr {$wp / $bound}] \
         gm1 $gm1 gm2 $gm2 c1 $c1 c2 $c2]
+}
+
+# Phase margin of a loop-gain record (columns magnitude and phase in degrees).
+# The loop must start as negative feedback, with a gain above one and a phase
+# near zero, so a loop broken with the wrong sign can't read as a margin.
+proc ::luzcs::phase_margin {table} {
+    set frequencies [column $table frequency]
+    set magnitudes [column $table magnitude]
+    set phases [column $table phase]
+    if {[lindex $magnitudes 0] <= 1} {
+        error "loop gain [format %.3g [lindex $magnitudes 0]] at the lowest frequency is not above one"
+    }
+    if {abs([lindex $phases 0]) > 45} {
+        error "loop phase [format %.1f [lindex $phases 0]] degrees at the lowest frequency is not negative feedback"
+    }
+    for {set i 1} {$i < [llength $frequencies]} {incr i} {
+        set low [lindex $frequencies [expr {$i - 1}]]
+        set high [lindex $frequencies $i]
+        if {$high <= $low || $low <= 0} {
+            error "record frequencies do not rise at row $i"
+        }
+        set before [lindex $magnitudes [expr {$i - 1}]]
+        set after [lindex $magnitudes $i]
+        if {$before > 1 && $after <= 1} {
+            set share [expr {log($before) / (log($before) - log($after))}]
+            set crossing [expr {$low * pow($high / $low, $share)}]
+            set phase [value_at $table phase $crossing]
+            return [dict create margin [expr {180 + $phase}] frequency $crossing]
+        }
+    }
+    error "loop gain never falls through one in the record"
+}
+
+# The entry (a dict) with the smallest value under key
+proc ::luzcs::least_by {entries key} {
+    if {[llength $entries] == 0} {
+        error "no entries to compare"
+    }
+    set least [lindex $entries 0]
+    foreach entry $entries {
+        set value [dict get $entry $key]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "'[dict get $entry $key]' under $key is not a number"
+        }
+        if {[dict get $entry $key] < [dict get $least $key]} {
+            set least $entry
+        }
+    }
+    return $least
 }

@@ -53,9 +53,7 @@ proc ::luzcs::trim_search {measure} {
 
 # Header for the trim itself: the point's process and mismatch, at 27 C and 1.8 V.
 proc ::luzcs::trim_header {header} {
-    set handle [open $header r]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [read_file $header] \n]
 
     set out {}
     set found {}
@@ -77,25 +75,22 @@ proc ::luzcs::trim_header {header} {
     return [join $out \n]
 }
 
+proc ::luzcs::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc ::luzcs::write_file {path text} {
     set handle [open $path w]
     puts $handle $text
     close $handle
 }
 
-# One ngspice run of the filter in the shared fixture. `analysis` is the .control
-# body that writes the record.
-proc ::luzcs::run_filter {folder name header code analysis} {
-    set root [pwd]
+# One ngspice run of a deck in its own folder, on one thread
+proc ::luzcs::run_deck {folder name text} {
     set deck [file join $folder $name.sp]
-    set text "* LUZCS trim run $name, code $code\n$header\n"
-    append text ".include $::env(SIGNOFF_NETLIST)\n"
-    foreach part {spice/luzcs_trimdac.spice spice/luzcs_lpf.spice bench/fixture.spice} {
-        append text ".include [file join $root $part]\n"
-    }
-    append text ".param code=$code\n"
-    append text "VDD vdd 0 {vdd}\nVIN src 0 dc 1.2 ac 1\n"
-    append text ".control\n$analysis\n.endc\n.end"
     write_file $deck $text
     write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
 
@@ -104,6 +99,21 @@ proc ::luzcs::run_filter {folder name header code analysis} {
         error "ngspice failed on $deck: $message"
     }
     return $log
+}
+
+# One ngspice run of the filter in the shared fixture. `analysis` is the .control
+# body that writes the record.
+proc ::luzcs::run_filter {folder name header code analysis} {
+    set root [pwd]
+    set text "* LUZCS run $name, code $code\n$header\n"
+    append text ".include $::env(SIGNOFF_NETLIST)\n"
+    foreach part {spice/luzcs_trimdac.spice spice/luzcs_lpf.spice bench/fixture.spice} {
+        append text ".include [file join $root $part]\n"
+    }
+    append text ".param code=$code\n"
+    append text "VDD vdd 0 {vdd}\nVIN src 0 dc 1.2 ac 1\n"
+    append text ".control\n$analysis\n.endc\n.end"
+    return [run_deck $folder $name $text]
 }
 
 proc ::luzcs::tone_phase {folder header code} {
@@ -150,10 +160,7 @@ proc ::luzcs::trim_main {} {
     set result [trim_search [list ::luzcs::tone_phase $folder $trim_header]]
     set code [dict get $result code]
 
-    set handle [open $::env(SIGNOFF_HEADER) r]
-    set point_header [read $handle]
-    close $handle
-    set f0 [measure_f0 $folder $point_header $code]
+    set f0 [measure_f0 $folder [read_file $::env(SIGNOFF_HEADER)] $code]
 
     puts "code = $code"
     puts [format "tone_phase_deg = %.3f" [dict get $result phase]]
