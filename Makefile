@@ -11,7 +11,7 @@ DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 TYPICAL  := ac step loop
 
-.PHONY: all netlist layout pictures generated typ test tcltest signoff pending clean
+.PHONY: all netlist layout pictures generated typ crossings law test tcltest signoff pending clean
 
 all: netlist layout
 
@@ -56,6 +56,15 @@ typ: netlist
 	@for bench in $(TYPICAL); do \
 		signoff sim signoff/luzcs.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the ranges, outside CI.
+# The figures are in build/signoff/crossings/spec/table.md.
+crossings: netlist layout
+	signoff run bench/crossings.toml
+
+# f0 against code at tt, and the exponent of gm against tail current
+law: netlist layout
+	signoff sim bench/crossings.toml law --corner tt | grep -v '^Not a sign-off'
 
 tcltest:
 	tclsh tests/all.tcl

@@ -2,6 +2,7 @@
 
 source [file join $::here .. bench mirror.tcl]
 source [file join $::here .. bench hr.tcl]
+source [file join $::here .. bench law.tcl]
 
 # Loop gain a0 / ((1 + s/p1)(1 + s/p2)), magnitude and phase in degrees
 proc two_pole_record {name a0 p1 p2} {
@@ -134,3 +135,21 @@ test headroom-2 {replica units are exempt by their drain net, other array units 
     list [::luzcs::headroom::exempted m.xdut.xdac.xarray.x17.msky130_fd_pr__nfet_01v8 luzcs_dac_array drep] \
         [::luzcs::headroom::exempted m.xdut.xdac.xarray.x18.msky130_fd_pr__nfet_01v8 luzcs_dac_array D1_B5]
 } -result {1 0}
+
+test law-1 {f0 up by the square root of the tail current ratio reads 0.5, a square-law pair} -body {
+    set f0_low 400e3
+    set f0_high [expr {$f0_low * sqrt((16.0 + 48) / (16.0 + 32))}]
+    format %.4f [::luzcs::law::exponent 32 $f0_low 48 $f0_high]
+} -result 0.5000
+
+test law-2 {f0 in proportion to the current reads 1, weak inversion} -body {
+    format %.4f [::luzcs::law::exponent 0 200e3 16 400e3]
+} -result 1.0000
+
+test law-3 {codes given in falling order fail} -body {
+    ::luzcs::law::exponent 48 583e3 32 497e3
+} -returnCodes error -match glob -result {codes must rise*}
+
+test law-4 {a missing f0 fails} -body {
+    ::luzcs::law::exponent 0 {} 16 389e3
+} -returnCodes error -match glob -result {f0 must be positive*}
