@@ -13,9 +13,9 @@ C {devices/ipin.sym} -400 -290 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} -400 -260 0 0 {name=p5 lab=OUT}
 C {devices/iopin.sym} -400 -230 0 0 {name=p6 lab=TAIL}
 C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=SFB}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M3A
 L=2
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -32,10 +32,11 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=SFB}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=X}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
 T {mirror diode side, W/L 8/2 keeps Vov under
-0.2 V at 125 C and the gate load on SFB small} 60 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M4
+0.2 V at 125 C and the gate load on SFB small.
+Drawn as two 4/2 halves in a common-centroid row} 60 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M4A
 L=2
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,10 +52,10 @@ C {devices/lab_pin.sym} 320 -330 0 1 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 lab=SFB}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 lab=OUT}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=VDD}
-T {output side, matched to M3} 360 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1
+T {output side, matched to M3, in halves likewise} 360 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1A
 L=4
-W=5.1
+W=2.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,11 +71,14 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l9 lab=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 lab=VSS}
-T {pair W/L 5.1/4 gives 46 uS at 7.5 uA. L 4 um keeps the
-PTAT gm drift within 2.5% and 20 um2 holds the offset} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M2
+T {pair W/L 5.3/4 gives 46 uS at 7.5 uA. L 4 um keeps the
+PTAT gm drift within 2.5% and 20 um2 holds the offset.
+Drawn as two 2.65/4 halves in a common-centroid row.
+The halves fall in a narrower model bin with 2% less
+gm, so each is 2.65 rather than 2.55 wide} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M2A
 L=4
-W=5.1
+W=2.65
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -90,7 +94,7 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l13 lab=OUT}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l14 lab=INN}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=l16 lab=VSS}
-T {pair, matched to M1} 360 -60 0 0 0.2 0.2 {}
+T {pair, matched to M1, in halves likewise} 360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M5
 L=1
 W=4
@@ -123,22 +127,75 @@ C {devices/lab_pin.sym} 900 -170 0 1 {name=l22 lab=VDD}
 T {0.5 pF damps the local X-SFB loop (no gm peaking
 at code 63 and -40 C). Tied to VDD so that X follows
 the supply} 960 -260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -200 0 0 {name=CW1
-m=1
-value=10f
+C {sky130_fd_pr/pfet_01v8.sym} 150 -300 0 0 {name=M3B
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 1200 -230 0 1 {name=l23 lab=X}
-C {devices/lab_pin.sym} 1200 -170 0 1 {name=l24 lab=VSS}
-C {devices/capa.sym} 1300 -200 0 0 {name=CW2
-m=1
-value=15f
+C {devices/lab_pin.sym} 170 -330 0 1 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 130 -300 0 0 {name=l24 lab=SFB}
+C {devices/lab_pin.sym} 170 -270 0 1 {name=l25 lab=X}
+C {devices/lab_pin.sym} 170 -300 0 1 {name=l26 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -300 0 0 {name=M4B
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 -230 0 1 {name=l25 lab=SFB}
-C {devices/lab_pin.sym} 1300 -170 0 1 {name=l26 lab=VSS}
-C {devices/capa.sym} 1400 -200 0 0 {name=CW3
-m=1
-value=10f
+C {devices/lab_pin.sym} 470 -330 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 430 -300 0 0 {name=l28 lab=SFB}
+C {devices/lab_pin.sym} 470 -270 0 1 {name=l29 lab=OUT}
+C {devices/lab_pin.sym} 470 -300 0 1 {name=l30 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -100 0 0 {name=M1B
+L=4
+W=2.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 1400 -230 0 1 {name=l27 lab=TAIL}
-C {devices/lab_pin.sym} 1400 -170 0 1 {name=l28 lab=VSS}
-T {estimated wire load} 1200 -140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 170 -130 0 1 {name=l31 lab=X}
+C {devices/lab_pin.sym} 130 -100 0 0 {name=l32 lab=INP}
+C {devices/lab_pin.sym} 170 -70 0 1 {name=l33 lab=TAIL}
+C {devices/lab_pin.sym} 170 -100 0 1 {name=l34 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -100 0 0 {name=M2B
+L=4
+W=2.65
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 470 -130 0 1 {name=l35 lab=OUT}
+C {devices/lab_pin.sym} 430 -100 0 0 {name=l36 lab=INN}
+C {devices/lab_pin.sym} 470 -70 0 1 {name=l37 lab=TAIL}
+C {devices/lab_pin.sym} 470 -100 0 1 {name=l38 lab=VSS}
