@@ -3,6 +3,7 @@
 source [file join $::here .. bench mirror.tcl]
 source [file join $::here .. bench hr.tcl]
 source [file join $::here .. bench law.tcl]
+source [file join $::here .. bench shielded.tcl]
 
 # Loop gain a0 / ((1 + s/p1)(1 + s/p2)), magnitude and phase in degrees
 proc two_pole_record {name a0 p1 p2} {
@@ -153,3 +154,47 @@ test law-3 {codes given in falling order fail} -body {
 test law-4 {a missing f0 fails} -body {
     ::luzcs::law::exponent 0 {} 16 389e3
 } -returnCodes error -match glob -result {f0 must be positive*}
+
+# Extracted array: two C1 units, one C2 unit, one dummy, the wiring on each net
+set extracted_caps {.subckt luzcs_caps C1 C2 VSS
+X0 C1 VSS sky130_fd_pr__cap_mim_m3_1 l=24.85 w=24.85
+X1 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=24.85 w=24.85
+X2 c1 VSS sky130_fd_pr__cap_mim_m3_1 l=24.85 w=24.85
+X3 C2 VSS sky130_fd_pr__cap_mim_m3_1 l=24.85 w=24.85
+Cw0 C1 VSS 127.1f
+Cw1 VSS C2 6.35e-14
+.ends
+.subckt luzcs_ota VDD VSS INP INN OUT TAIL SFB
+XCX X VDD sky130_fd_pr__cap_mim_m3_1 w=15.85 l=15.85
+C0 X VDD 22.86f
+.ends
+}
+
+test number-1 {SPICE numbers with and without a scale} -body {
+    lmap word {1.5e-12 127.1f 2.5p 3MEG 10u} {format %.4g [::luzcs::shielded::number $word]}
+} -result {1.5e-12 1.271e-13 2.5e-12 3e+06 1e-05}
+
+test number-2 {a word that is no number fails} -body {
+    ::luzcs::shielded::number 12xf
+} -returnCodes error -match glob -result {*is not a SPICE number}
+
+test shielded-1 {each unit gives up 84.03 aF/um2 over a plate 0.39 um narrower, the dummy and the OTA nothing} -body {
+    lassign [::luzcs::shielded::correct $extracted_caps] text paid
+    set unit [expr {84.03e-18 * 24.46 * 24.46}]
+    list [format %.2f [expr {[dict get $paid {luzcs_caps C1 VSS}] / $unit}]] \
+        [format %.2f [expr {[dict get $paid {luzcs_caps C2 VSS}] / $unit}]] \
+        [regexp {Cw0 C1 VSS 2.65511e-14} $text] [regexp {Cw1 VSS C2 1.32256e-14} $text] \
+        [regexp {C0 X VDD 22.86f} $text] [dict size $paid]
+} -result {2.00 1.00 1 1 1 2}
+
+test shielded-2 {an array with no wiring capacitor, as a schematic, fails} -body {
+    ::luzcs::shielded::correct [regsub -all -line {^Cw.*$} $extracted_caps {}]
+} -returnCodes error -match glob -result {no wiring capacitor between*}
+
+test shielded-3 {wiring below the over-count fails} -body {
+    ::luzcs::shielded::correct [string map {127.1f 27.1f} $extracted_caps]
+} -returnCodes error -match glob -result {*holds less than the MIM over-count}
+
+test shielded-4 {a netlist without the array fails} -body {
+    ::luzcs::shielded::correct [string map {luzcs_caps luzcs_other} $extracted_caps]
+} -returnCodes error -match glob -result {*no MIM in luzcs_caps}

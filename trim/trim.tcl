@@ -102,11 +102,15 @@ proc ::luzcs::run_deck {folder name text} {
 }
 
 # One ngspice run of the filter in the shared fixture. `analysis` is the .control
-# body that writes the record.
-proc ::luzcs::run_filter {folder name header code analysis} {
+# body that writes the record. A bench that corrects the supplied cells passes
+# its own copy of their netlist.
+proc ::luzcs::run_filter {folder name header code analysis {netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist $::env(SIGNOFF_NETLIST)
+    }
     set root [pwd]
     set text "* LUZCS run $name, code $code\n$header\n"
-    append text ".include $::env(SIGNOFF_NETLIST)\n"
+    append text ".include $netlist\n"
     foreach part {spice/luzcs_trimdac.spice spice/luzcs_lpf.spice bench/fixture.spice} {
         append text ".include [file join $root $part]\n"
     }
@@ -134,7 +138,7 @@ proc ::luzcs::tone_phase {folder header code} {
     return [lindex [column $table ph] 0]
 }
 
-proc ::luzcs::measure_f0 {folder header code} {
+proc ::luzcs::measure_f0 {folder header code {netlist ""}} {
     variable target
     set record [file join $folder f0.dat]
     file delete $record
@@ -143,7 +147,7 @@ proc ::luzcs::measure_f0 {folder header code} {
         "let ph = cph(v(out)/v(in))*180/pi" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata $record ph"] \n]
+        "wrdata $record ph"] \n] $netlist
     return [crossing_frequency [read_table $record] ph $target]
 }
 
