@@ -74,3 +74,67 @@ as below before the first schematic was drawn.
        wp = w0 / tan(-phi), with the output held at 1.2 V.
      - Tcl tests ``wp-1``, ``ota-1`` to ``ota-4`` and ``record-1`` to
        ``record-5``; bench ``ota`` at every corner
+
+First circuit
+-------------
+
+The schematic of the whole filter was then reviewed in the same way, with
+measurements on that schematic through the sign-off headers. Four findings came
+back. The figures in the table were measured again by the project on the core
+with its OTA, capacitors and DAC unit array extracted, from ``signoff run
+signoff/luzcs.toml`` and ``make crossings`` unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The OTA's level-shifted mirror (X, follower M5, SFB and the gates of M3
+       and M4) is a local loop with 22 to 48 dB of gain, damped by the 0.5 pF
+       at X alone. Broken at M5's gate it showed about 65 degrees at 8 to
+       10 MHz and 57.5 degrees at fs, -40 C, 1.62 V, code 63, and no bench
+       showed it. The drawn cell adds capacitance on SFB.
+     - serious
+     - Bench ``mirror`` opens the follower gate in its own copy of the supplied
+       OTA, found by its nets, and reads T = -v(X)/v(gate) at codes 0, 32 and
+       63. Project row mirror_pm, at least 45 degrees at every corner. The
+       extracted OTA reads 61.0 degrees at tt near 11 MHz (code 63), and the
+       least over the crossings is 56.3 degrees.
+     - row mirror_pm; ``make crossings``; Tcl tests ``margin-1`` to
+       ``margin-5`` and ``open-1`` to ``open-4``
+   * - R9
+     - The headroom bench ran at mid-code only, while the trim can set any
+       code. The review measured 57.8 mV on the array units at ss_cold and
+       61.6 mV on the cascodes at ff_hot, code 63.
+     - moderate
+     - Bench ``hr`` runs codes 0, 32 and 63 and prints the least margin and its
+       device. It now reads 54.1 mV at ss_cold (array unit, code 63) and
+       59.3 mV at ff_hot (cascode, code 63). The crossing fs, 125 C, 1.62 V
+       reads 19.6 mV at code 63 and stays listed as pending.
+     - row headroom; ``make crossings``; Tcl tests ``headroom-1`` and
+       ``headroom-2``
+   * - R10
+     - The pair is not in strong inversion. At mid-code it runs at gm/Id 12.3
+       per volt at tt, 15.6 at ss_cold and 9.2 at ff_hot, an inversion
+       coefficient of about 3, the upper end of moderate inversion. f0 at codes
+       0, 16, 32, 48 and 63 (tt, 27 C, ``make law``) is 228, 369, 473, 554 and
+       618 kHz, so gm goes as the tail current to the power 0.69 at the lowest
+       codes and 0.52 at the highest.
+     - note
+     - None. Deeper inversion is bounded by the cascoded tail's headroom at
+       IN = 1.1 V (R4, R9) and would raise the held-f0 drift (R5), and no row
+       needs it. The model takes the measured law, not the square root.
+     - ``gm_over_id`` printed by bench ``ota`` at every corner; ``make law``
+   * - R11
+     - Q was 0.758 at every corner on the schematic, 7% above 0.707. With
+       the drawn core it is 0.757 at all three corners. Nothing fails.
+     - note
+     - None yet. The ac bench prints q at every corner and the README lists
+       it without a limit. The cause is to be split among wp, node
+       capacitance and output conductance by the model.
+     - bench ``ac``

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the schematic was brought up, with its cause
-and the fix that closed it. Figures are schematic figures from ``signoff sim``.
+Each entry is a failure met while the schematic was brought up or the core was
+drawn, with its cause and the fix that closed it. Figures come from
+``signoff sim`` and say whether the leaves were schematic or extracted.
 
 OTA
 ---
@@ -20,6 +21,13 @@ Peaking at code 63, ss, -40 C
 gm low at mid-code
    The pair at W/L 5/4 gave 45.7 uS against the 46 uS target. W 5.1 um gives
    46.1 uS at tt.
+
+Pair split into halves for the common centroid
+   Each pair device became two fingers of 2.55/4 in the drawn ABBA row. The
+   narrower fingers fall in another model bin, so gm/Id fell from 12.30 to 12.07
+   and f0 fell 1.7% on the schematic (488.4 kHz at tt). Halves of 2.65/4 (5.3/4
+   in all) bring f0 back to 496.3 kHz, and the schematic now carries the same
+   halves as the layout.
 
 Capacitor array
 ---------------
@@ -64,3 +72,50 @@ Unit margin at ss_cold
    With the cascode bias diode at W/L 3/4 the unit mirrors kept only 50 mV of
    Vds over Vdsat at ss_cold. W/L 2.75/4 balances units against cascodes, 54 mV
    at ss_cold and 55 mV at ff_hot on the DAC bench with the tail at 0.3 V.
+
+Layout and extraction
+---------------------
+
+Devices placed by their bounding box
+   The kit's device generators centre a device on its bounding box, not on its
+   gate or plate, so OTA devices placed on a pitch landed up to 0.73 um off and
+   broke metal1 and MIM spacing. The OTA script now places each device through
+   a small table of offsets from its bounding box to its gate or plate.
+
+Via stack on X too close to the MIM
+   The metal3 pad of the via stack from X to the top of CX sat within 1.34 um of
+   the MIM plate (capm.11) and was under the minimum area. The stack now sits
+   2 um from the plate on a 0.7 um pad.
+
+Script DRC check that passed errors
+   The OTA script read the result of ``drc list count total`` as a list and let
+   39 errors through to the GDS. The count is now taken as a number and any
+   count above zero stops the script with exit 1.
+
+Via4 on a MIM contact
+   Magic refuses via4 stacked on the unit's mimcc. Each capacitor unit now takes
+   its via4 on a metal4 tab in the gap above its own plate, the same for every
+   active unit so that C1 and C2 see equal wiring.
+
+Untrimmed f0 low with the drawn capacitors
+   With every leaf of the core drawn, f0_mid read 472.5 kHz at tt against at
+   least 475. The extraction gives C1 1016 fF and C2 513 fF of wiring, of which
+   804 fF and 402 fF are the metal4 sheet on each MIM top plate counted against
+   the metal3 bottom plate at 84.03 aF/um2. The kit's Magic rules keep the MIM
+   layer out of the plane stack, so the top plate does not shield that overlap,
+   although in silicon it lies between the two metals. The design was not moved
+   to follow the over-count. The row stays open as a tool item, and the bench
+   ``shielded`` takes the over-count off the extracted array and measures
+   490.5 kHz, which stands in as row f0_mid_shielded.
+
+Benches
+-------
+
+Mirror loop read inside the whole filter
+   The first mirror bench broke the follower gate inside the filter and read a
+   loop gain of 25 at 10 kHz with a phase of +93 degrees, climbing from 0 at DC,
+   because the biquad's own loop closes around the follower as well. The bench
+   now measures each OTA as the ota bench holds it, inputs at the common mode
+   and output at 1.2 V, where the mirror loop is the only loop. It reads 65.3
+   degrees at mid-code at tt on the schematic, and 61.0 degrees at code 63 with
+   the extracted OTA, its unity gain near 11 MHz.
