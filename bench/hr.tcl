@@ -81,11 +81,7 @@ proc ::luzcs::headroom::least_margin {table judged} {
 
 proc ::luzcs::headroom::main {} {
     variable codes
-    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($key)] || $::env($key) eq ""} {
-            error "$key is not set"
-        }
-    }
+    ::luzcs::require_environment
     set folder $::env(SIGNOFF_DIR)
     set header [::luzcs::read_file $::env(SIGNOFF_HEADER)]
 

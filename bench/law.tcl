@@ -22,11 +22,7 @@ proc ::luzcs::law::exponent {code_low f0_low code_high f0_high} {
 
 proc ::luzcs::law::main {} {
     variable codes
-    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($key)] || $::env($key) eq ""} {
-            error "$key is not set"
-        }
-    }
+    ::luzcs::require_environment
     set folder $::env(SIGNOFF_DIR)
     set header [::luzcs::read_file $::env(SIGNOFF_HEADER)]
 

@@ -96,11 +96,7 @@ proc ::luzcs::mirror::margin {table ota} {
 
 proc ::luzcs::mirror::main {} {
     variable codes
-    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($key)] || $::env($key) eq ""} {
-            error "$key is not set"
-        }
-    }
+    ::luzcs::require_environment
     set folder $::env(SIGNOFF_DIR)
     set header [::luzcs::read_file $::env(SIGNOFF_HEADER)]
     set netlist [file join $folder mirror_cells.spice]

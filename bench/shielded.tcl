@@ -119,11 +119,7 @@ proc ::luzcs::shielded::correct {text} {
 }
 
 proc ::luzcs::shielded::main {} {
-    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($key)] || $::env($key) eq ""} {
-            error "$key is not set"
-        }
-    }
+    ::luzcs::require_environment
     set folder $::env(SIGNOFF_DIR)
     lassign [correct [::luzcs::read_file $::env(SIGNOFF_NETLIST)]] text paid
     set netlist [file join $folder shielded_cells.spice]

@@ -75,6 +75,15 @@ proc ::luzcs::trim_header {header} {
     return [join $out \n]
 }
 
+# What signoff sets for a command bench
+proc ::luzcs::require_environment {} {
+    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($key)] || $::env($key) eq ""} {
+            error "$key is not set"
+        }
+    }
+}
+
 proc ::luzcs::read_file {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -153,11 +162,7 @@ proc ::luzcs::measure_f0 {folder header code {netlist ""}} {
 
 # Trim at 27 C and 1.8 V, then measure f0 at the point with the code held.
 proc ::luzcs::trim_main {} {
-    foreach key {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($key)] || $::env($key) eq ""} {
-            error "$key is not set"
-        }
-    }
+    ::luzcs::require_environment
     set folder $::env(SIGNOFF_DIR)
 
     set trim_header [trim_header $::env(SIGNOFF_HEADER)]
