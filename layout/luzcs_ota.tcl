@@ -14,7 +14,7 @@ proc via {kind x y} {
 }
 
 # The generators centre a unit on its bounding box. These are the positions of
-# the gate centre (of the plate centre for the MIM) inside each unit, so that
+# the gate centre (or the plate centre for the MIM) inside each unit, so that
 # a unit is placed by its device and not by its box.
 set centres {
     luzcs_ota_pair_finger {0 0.155}
