@@ -119,7 +119,9 @@ Python module (`$PYTHON_EXE`).
 | `make law` | f0 against code at tt and the gm exponent between codes |
 | `make pictures` | renders doc/CELL.png of each drawn cell |
 
-`make test` is the test command, and `.ci/run` calls it. Only a last line of SIGNOFF PASS from
+`make test` is the test command, and `.ci/run` calls it. On a fresh clone with an empty HOME it took
+2 minutes 5 seconds on 8 cores, with 53 Tcl tests passed, luzcs ending SIGNOFF OPEN (f0_mid and
+model_f0 open) and the three drawn-cell configurations ending SIGNOFF PASS. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which also lists every cell, view, run and fault of the specification not built yet.
 
