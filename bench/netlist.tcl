@@ -15,24 +15,37 @@ proc ::luzcs::netlist::logical_lines {text} {
     return $lines
 }
 
+# Logical lines, each as {cell line}, where cell is the subcircuit that holds
+# the line in lower case, or empty outside one and on .subckt and .ends lines
+proc ::luzcs::netlist::owned_lines {text} {
+    set owned {}
+    set current ""
+    foreach line [logical_lines $text] {
+        set keyword [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$keyword eq ".subckt"} {
+            lappend owned [list "" $line]
+            set current [string tolower [lindex [regexp -all -inline {\S+} $line] 1]]
+        } elseif {$keyword eq ".ends"} {
+            set current ""
+            lappend owned [list "" $line]
+        } else {
+            lappend owned [list $current $line]
+        }
+    }
+    return $owned
+}
+
 # Subcircuits of a SPICE text: name -> list of instance lines
 proc ::luzcs::netlist::subcircuits {text} {
     set cells [dict create]
-    set current ""
-    foreach line [logical_lines $text] {
+    foreach entry [owned_lines $text] {
+        lassign $entry cell line
         set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
+        set keyword [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
         if {$keyword eq ".subckt"} {
-            set current [string tolower [lindex $words 1]]
-            dict set cells $current {}
-        } elseif {$keyword eq ".ends"} {
-            set current ""
-        } elseif {$current ne "" && [string match x* $keyword]} {
-            dict lappend cells $current $line
+            dict set cells [string tolower [lindex [regexp -all -inline {\S+} $line] 1]] {}
+        } elseif {$cell ne "" && [string match x* $keyword]} {
+            dict lappend cells $cell $line
         }
     }
     return $cells

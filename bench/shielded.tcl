@@ -46,17 +46,14 @@ proc ::luzcs::shielded::correct {text} {
     variable array
     set target $array
 
+    set owned [::luzcs::netlist::owned_lines $text]
+
     # over-count by cell and pair of nets
     set owed [dict create]
-    set cell ""
-    foreach line [::luzcs::netlist::logical_lines $text] {
+    foreach entry $owned {
+        lassign $entry cell line
         set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set cell [string tolower [lindex $words 1]]
-        } elseif {$keyword eq ".ends"} {
-            set cell ""
-        } elseif {$cell eq $target && [string match x* $keyword]
+        if {$cell eq $target && [string match -nocase x* [lindex $words 0]]
                 && [::luzcs::netlist::callee $line] eq "sky130_fd_pr__cap_mim_m3_1"} {
             lassign [lrange $words 1 2] top bottom
             if {[string equal -nocase $top $bottom]} {
@@ -77,19 +74,17 @@ proc ::luzcs::shielded::correct {text} {
             dict set owed $key [expr {[dict get $owed $key] + $overlap * ($width - $inset) * ($length - $inset)}]
         }
     }
+    if {[dict size $owed] == 0} {
+        error "the netlist holds no MIM in $target"
+    }
 
     # take it off the capacitor that the extraction wrote between the same nets
     set out {}
-    set cell ""
     set paid [dict create]
-    foreach line [::luzcs::netlist::logical_lines $text] {
+    foreach entry $owned {
+        lassign $entry cell line
         set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set cell [string tolower [lindex $words 1]]
-        } elseif {$keyword eq ".ends"} {
-            set cell ""
-        } elseif {$cell eq $target && [string match c* $keyword] && [llength $words] >= 4} {
+        if {$cell eq $target && [string match -nocase c* [lindex $words 0]] && [llength $words] >= 4} {
             lassign [lrange $words 1 3] first second value
             foreach key [list [list $cell [string toupper $first] [string toupper $second]] \
                     [list $cell [string toupper $second] [string toupper $first]]] {
@@ -106,9 +101,6 @@ proc ::luzcs::shielded::correct {text} {
             set line [join $words " "]
         }
         lappend out $line
-    }
-    if {[dict size $owed] == 0} {
-        error "the netlist holds no MIM in $target"
     }
     foreach key [dict keys $owed] {
         if {![dict exists $paid $key]} {

@@ -68,7 +68,7 @@ capacitor. The bench `shielded` takes exactly that over-count off the extracted 
 over-count. Q and the overshoot hold either way, since the over-count keeps the 2:1 ratio.
 
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.3 per
-volt at tt, 15.6 at ss_cold and 9.2 at ff_hot (bench `ota`, mid-code). So gm follows the tail
+volt at tt, 15.6 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows the tail
 current to the power 0.69 at the lowest codes and 0.52 at the highest, and f0 at codes 0, 16, 32,
 48 and 63 is 228, 369, 473, 554 and 618 kHz at tt (`make law`, extracted core).
 
