@@ -1,0 +1,91 @@
+# Runs of the LUZCS SystemVerilog model in Icarus Verilog
+
+namespace eval ::luzcs::model {
+    variable home [file dirname [file normalize [info script]]]
+    variable sources {luzcs_lpf.sv luzcs_lpf_tb.sv}
+}
+
+# One compiled testbench a parameter file and temperature, since both are parameters
+proc ::luzcs::model::compile {folder params temperature {name model}} {
+    variable home
+    variable sources
+
+    if {![file exists $params]} {
+        error "model parameter file $params is missing"
+    }
+    if {![string is double -strict $temperature]} {
+        error "temperature '$temperature' is not a number"
+    }
+    set image [file join $folder $name.vvp]
+    set command [list iverilog -g2012 -o $image \
+        -Pluzcs_lpf_tb.PARAMETER_FILE="[file normalize $params]" \
+        -Pluzcs_lpf_tb.TEMPERATURE=$temperature]
+    foreach source $sources {
+        lappend command [file join $home $source]
+    }
+    if {[catch {exec {*}$command 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    return $image
+}
+
+# Runs a compiled testbench and returns what it printed. vvp ends with status 1
+# on the model's $fatal, which carries the reason.
+proc ::luzcs::model::run {image args} {
+    if {[catch {exec vvp -n $image {*}$args 2>@1} output]} {
+        set reasons [lsearch -all -inline -regexp [split $output \n] {FATAL|error}]
+        error "model run failed: [join [expr {$reasons eq {} ? [list $output] : $reasons}] { }]"
+    }
+    return $output
+}
+
+# The `name = value` lines of a run
+proc ::luzcs::model::figures {output names} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "model printed '$value' for $name"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "model printed no $name"
+        }
+    }
+    return $figures
+}
+
+# f0 at a code from the phasor response and from the tone search, and Q
+proc ::luzcs::model::f0 {folder params code temperature} {
+    check_code $code
+    set image [compile $folder $params $temperature]
+    set output [run $image +mode=f0 +code=$code]
+    return [figures $output {phasor_hz tone_hz q}]
+}
+
+# Q with the ideal elements, with each non-ideal part alone, and with all
+proc ::luzcs::model::q_split {folder params code temperature} {
+    check_code $code
+    set image [compile $folder $params $temperature]
+    set output [run $image +mode=qsplit +code=$code]
+    return [figures $output {q_ideal q_wp q_node q_go q_buffer q_all}]
+}
+
+# Error of OUT against its final level over the second and the last quarter
+# after a 10 mV step
+proc ::luzcs::model::settle {folder params code temperature duration} {
+    check_code $code
+    set image [compile $folder $params $temperature]
+    set output [run $image +mode=settle +code=$code +duration=$duration]
+    return [figures $output {early_error_v late_error_v}]
+}
+
+proc ::luzcs::model::check_code {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "code '$code' out of range 0 to 63"
+    }
+}

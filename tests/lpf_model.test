@@ -1,0 +1,109 @@
+# The SystemVerilog model against known answers
+
+source [file join [file dirname [file normalize [info script]]] .. model model.tcl]
+
+# A parameter file with one tail current at every code and flat OTA rows,
+# written to the scratch folder. `blocks` is a list of {temperature c1 c2 gm wp}.
+proc model_params {name blocks {tail 10e-6} {rows {}}} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    foreach block $blocks {
+        lassign $block temperature c1 c2 gm wp
+        puts $handle "temperature $temperature"
+        puts $handle "c1 $c1\nc2 $c2\nnode1 0\nnode2 0\nbuffer 0"
+        for {set code 0} {$code < 64} {incr code} {
+            puts $handle "tail $code $tail $tail"
+        }
+        if {$rows eq ""} {
+            set ota [list [list 5e-6 $gm $wp 0] [list 20e-6 $gm $wp 0]]
+        } else {
+            set ota $rows
+        }
+        foreach side {ota1 ota2} {
+            foreach row $ota {
+                puts $handle "$side [join $row { }]"
+            }
+        }
+    }
+    close $handle
+    return $path
+}
+
+proc within {value expected tolerance} {
+    expr {abs($value / $expected - 1.0) <= $tolerance}
+}
+
+test model-ideal {ideal elements give 500 kHz and Q 0.707, by phasor and by tone} -body {
+    set params [model_params ideal.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    set figures [::luzcs::model::f0 $::scratch $params 32 27]
+    list [within [dict get $figures phasor_hz] 500e3 0.002] \
+        [within [dict get $figures tone_hz] 500e3 0.002] \
+        [within [dict get $figures q] 0.7071 0.005] \
+        [within [dict get $figures tone_hz] [dict get $figures phasor_hz] 1e-4]
+} -result {1 1 1 1}
+
+test model-capacitors-in-order {C1 and C2 exchanged keep f0 and double Q} -body {
+    set params [model_params swapped.params {{27 10e-12 20e-12 44.43e-6 0}}]
+    set figures [::luzcs::model::q_split $::scratch $params 32 27]
+    within [dict get $figures q_all] 1.4142 0.005
+} -result 1
+
+test model-law {gm follows the measured power law between rows, not the square root} -body {
+    # gm goes as tail^0.8 between 5 and 20 uA, so 10 uA gives 30 uS * 2^0.8
+    set params [model_params law.params {{27 20e-12 10e-12 0 0}} 10e-6 \
+        {{5e-6 30e-6 0 0} {20e-6 90.94e-6 0 0}}]
+    set figures [::luzcs::model::f0 $::scratch $params 32 27]
+    set gm [expr {30e-6 * pow(2.0, 0.8)}]
+    within [dict get $figures phasor_hz] [expr {$gm / (2 * acos(-1) * sqrt(200e-24))}] 1e-3
+} -result 1
+
+test model-temperature {figures are interpolated linearly between temperature blocks} -body {
+    set params [model_params temperature.params \
+        {{0 20e-12 10e-12 40e-6 0} {100 20e-12 10e-12 60e-6 0}}]
+    set figures [::luzcs::model::f0 $::scratch $params 32 25]
+    within [dict get $figures phasor_hz] [expr {45e-6 / (2 * acos(-1) * sqrt(200e-24))}] 1e-3
+} -result 1
+
+test model-settles {the reference example settles with wp at 30 Mrad/s, above its 25 Mrad/s bound} -body {
+    set params [model_params stable.params {{27 60e-12 60e-12 1e-3 30e6}}]
+    set errors [::luzcs::model::settle $::scratch $params 32 27 20e-6]
+    expr {[dict get $errors late_error_v] < 0.01 * [dict get $errors early_error_v]}
+} -result 1
+
+test model-grows {the reference example grows without bound with wp at 20 Mrad/s} -body {
+    set params [model_params unstable.params {{27 60e-12 60e-12 1e-3 20e6}}]
+    set errors [::luzcs::model::settle $::scratch $params 32 27 20e-6]
+    expr {[dict get $errors late_error_v] > 100 * [dict get $errors early_error_v]}
+} -result 1
+
+test model-missing {a missing parameter file fails} -body {
+    ::luzcs::model::f0 $::scratch [file join $::scratch absent.params] 32 27
+} -returnCodes error -match glob -result {*absent.params is missing*}
+
+test model-removed {a parameter file gone before the run fails inside the model} -body {
+    set params [model_params removed.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    set image [::luzcs::model::compile $::scratch $params 27 removed]
+    file delete $params
+    ::luzcs::model::run $image +mode=f0 +code=32
+} -returnCodes error -match glob -result {*cannot open the parameter file*}
+
+test model-garbled {a capacitance with a unit suffix fails with its line} -body {
+    ::luzcs::model::f0 $::scratch [file join $::cases model_garbled.params] 32 27
+} -returnCodes error -match glob -result {*line 3: c1 needs one number*}
+
+test model-short {a block without every code's tail current fails} -body {
+    set params [model_params short.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    set text [::luzcs::read_file $params]
+    ::luzcs::write_file $params [regsub {tail 63 [^\n]*\n} $text {}]
+    ::luzcs::model::f0 $::scratch $params 32 27
+} -returnCodes error -match glob -result {*no tail line for code 63*}
+
+test model-outside {a tail current outside the OTA rows fails} -body {
+    set params [model_params outside.params {{27 20e-12 10e-12 44.43e-6 0}} 30e-6]
+    ::luzcs::model::f0 $::scratch $params 32 27
+} -returnCodes error -match glob -result {*outside its measured rows*}
+
+test model-code {a code out of range fails before the model runs} -body {
+    set params [model_params code.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    ::luzcs::model::f0 $::scratch $params 64 27
+} -returnCodes error -result {code '64' out of range 0 to 63}
