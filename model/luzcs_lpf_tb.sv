@@ -4,6 +4,7 @@
 // law:      phasor f0 and Q at every code
 // response: phasor magnitude and phase from +start to +stop Hz at +code
 // qsplit:   Q at +code with each non-ideal part alone, then all together
+// wpsweep:  Q and peaking at +code with both OTA poles set from 64 times the bound down to 1.05
 // settle:   a 10 mV step at +code for +duration seconds, and how the error grows or decays
 // ripple:   the buck current-sense signal for +duration seconds, written to +record
 
@@ -218,6 +219,9 @@ module luzcs_lpf_tb #(
         end else if (mode == "qsplit") begin
             report_q_split();
 
+        end else if (mode == "wpsweep") begin
+            report_wp_sweep();
+
         end else if (mode == "settle") begin
             if (!$value$plusargs("duration=%f", duration))
                 $fatal(1, "luzcs_lpf_tb: settle needs +duration");
@@ -268,6 +272,46 @@ module luzcs_lpf_tb #(
         $display("q_buffer = %.6f", phasor_q(phasor_f0()));
         set_parts(1, 1, 1, 1);
         $display("q_all = %.6f", phasor_q(phasor_f0()));
+    endtask
+
+    // Largest gain from 10 kHz to 100 MHz: a 1% scan, then a ternary search about its best
+    function automatic real peak;
+        real best, low, high, left, right;
+
+        best = 10.0e3;
+        for (real frequency = 10.0e3; frequency < 100.0e6; frequency *= 1.01)
+            if (magnitude_at(frequency) > magnitude_at(best))
+                best = frequency;
+        low = best / 1.01;
+        high = best * 1.01;
+        repeat (60) begin
+            left = low + (high - low) / 3.0;
+            right = high - (high - low) / 3.0;
+            if (magnitude_at(left) < magnitude_at(right))
+                low = left;
+            else
+                high = right;
+        end
+        return magnitude_at((low + high) / 2.0);
+    endfunction
+
+    // Routh-Hurwitz bound with equal poles, from the node capacitances as loaded
+    task automatic report_wp_sweep;
+        real bound, ratio, f0, passband;
+
+        bound = 2.0 * dut.gm1 / (dut.c1 + dut.node1) - dut.gm2 / (2.0 * (dut.c2 + dut.node2));
+        $display("bound_rad = %.6e", bound);
+        $display("ratio q peaking_db");
+        for (int n = 0; n <= 25; n++) begin
+            ratio = (n < 24) ? 2.0 ** (6.0 - n / 4.0) : 1.1 - 0.05 * (n - 24);
+            dut.configure(trim, TEMPERATURE);
+            dut.wp1 = ratio * bound;
+            dut.wp2 = ratio * bound;
+            dut.build();
+            f0 = phasor_f0();
+            passband = magnitude_at(10.0e3);
+            $display("%.4f %.6f %.6f", ratio, magnitude_at(f0) / passband, 20.0 * $log10(peak() / passband));
+        end
     endtask
 
     task automatic set_parts(input bit pole, input bit node, input bit conductance, input bit buffer);
