@@ -1,0 +1,349 @@
+# LUZCS datasheet: records of the transistor-level plots and figures, one a plot and corner
+
+source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
+namespace eval ::luzcs::datasheet {
+    variable folder build/datasheet
+    variable corners {tt ss_cold ff_hot}
+    variable passband 10e3
+    variable ripple 2e6
+    variable stopband {10e6 50e6}
+}
+
+# Bench decks
+
+# A bench deck run outside signoff: the supplied models and cells after its
+# title, its includes from the project root, each edit {old new} applied to
+# exactly one line, and the extra lines ahead of .endc
+proc ::luzcs::datasheet::deck {path header netlist edits extra} {
+    set lines [split [string trimright [::luzcs::read_file $path]] \n]
+    set root [pwd]
+    set out [list [lindex $lines 0] $header ".include $netlist"]
+    set used [dict create]
+    set closed 0
+    foreach line [lrange $lines 1 end] {
+        foreach {old new} $edits {
+            if {[string trim $line] eq $old} {
+                set line $new
+                dict incr used $old
+            }
+        }
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> file]
+                && [file pathtype $file] eq "relative"} {
+            set line ".include [file join $root $file]"
+        }
+        if {[string equal -nocase [string trim $line] .endc]} {
+            lappend out {*}$extra
+            incr closed
+        }
+        lappend out $line
+    }
+    foreach {old new} $edits {
+        if {![dict exists $used $old] || [dict get $used $old] != 1} {
+            error "$path has not exactly one line '$old'"
+        }
+    }
+    if {$closed != 1} {
+        error "$path has not exactly one .endc"
+    }
+    return [join $out \n]
+}
+
+# Figures that a deck echoes as "name = number", the last of each name
+proc ::luzcs::datasheet::printed {log names} {
+    set text [::luzcs::read_file $log]
+    set figures [dict create]
+    foreach name $names {
+        set found [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S*)\\s*$" $text]
+        if {[llength $found] == 0} {
+            error "$log prints no $name"
+        }
+        set value [lindex $found end]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "$log prints $name = '$value', not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Run a bench deck, with wrdata of the columns into a fresh record where
+# there are any, and read back that record and the figures that the deck echoes
+proc ::luzcs::datasheet::run_bench {name path edits columns names {netlist ""}} {
+    if {$netlist eq ""} {
+        set netlist $::env(SIGNOFF_NETLIST)
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set record [file join $folder $name.dat]
+    file delete $record
+    set extra {}
+    if {[llength $columns] > 0} {
+        set extra [list "set wr_singlescale" "set wr_vecnames" "wrdata $record [join $columns { }]"]
+    }
+    set text [deck $path [::luzcs::read_file $::env(SIGNOFF_HEADER)] $netlist $edits $extra]
+    set log [::luzcs::run_deck $folder $name $text]
+    set table {}
+    if {[llength $columns] > 0} {
+        set table [::luzcs::read_table $record]
+    }
+    return [list $table [printed $log $names]]
+}
+
+# Cells of a netlist by view. Extraction names every instance X and a number,
+# a schematic names them after its symbols.
+proc ::luzcs::datasheet::views {text} {
+    set names [dict create]
+    foreach entry [::luzcs::netlist::owned_lines $text] {
+        lassign $entry cell line
+        set word [lindex [regexp -all -inline {\S+} $line] 0]
+        if {$cell ne "" && [string match -nocase x* $word]} {
+            dict lappend names $cell $word
+        }
+    }
+    set extracted {}
+    set schematic {}
+    foreach cell [lsort [dict keys $names]] {
+        set numbered 1
+        foreach word [dict get $names $cell] {
+            if {![regexp -nocase {^x[0-9]+$} $word]} {
+                set numbered 0
+            }
+        }
+        if {$numbered} {
+            lappend extracted $cell
+        } else {
+            lappend schematic $cell
+        }
+    }
+    if {[llength $extracted] + [llength $schematic] == 0} {
+        error "the netlist defines no cell with instances"
+    }
+    return [dict create extracted $extracted schematic $schematic]
+}
+
+# Measurements
+
+proc ::luzcs::datasheet::decibels {ratio} {
+    if {![string is double -strict $ratio] || $ratio <= 0} {
+        error "'$ratio' has no level in dB"
+    }
+    return [expr {20 * log10($ratio)}]
+}
+
+# |H| of the ideal second-order low-pass with w0 at f0 and quality q, in dB
+proc ::luzcs::datasheet::ideal_db {frequency f0 q} {
+    foreach value [list $frequency $f0 $q] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "ideal response needs positive frequency, f0 and q, got '$value'"
+        }
+    }
+    set x [expr {$frequency / $f0}]
+    return [expr {-10 * log10((1 - $x * $x) ** 2 + ($x / $q) ** 2)}]
+}
+
+# Largest |H| over |H| at the passband frequency, in dB
+proc ::luzcs::datasheet::peaking_db {table frequency} {
+    set highest 0
+    foreach value [::luzcs::column $table magnitude] {
+        if {$value > $highest} {
+            set highest $value
+        }
+    }
+    return [decibels [expr {$highest / [::luzcs::value_at $table magnitude $frequency]}]]
+}
+
+# Supply rejection referred to the input: the VDD-to-OUT gain over the
+# IN-to-OUT gain at the same frequency, as a rejection in dB
+proc ::luzcs::datasheet::input_referred_db {psrr_db gain} {
+    if {![string is double -strict $psrr_db]} {
+        error "supply rejection '$psrr_db' is not a number"
+    }
+    return [expr {$psrr_db + [decibels $gain]}]
+}
+
+# Records: "name = value" lines, then a header line of column names and the
+# rows, or no header where a record holds figures only
+
+proc ::luzcs::datasheet::write_record {path fields {table {}} {columns {}}} {
+    set lines {}
+    dict for {name value} $fields {
+        lappend lines "$name = $value"
+    }
+    if {[llength $columns] > 0} {
+        set data {}
+        foreach {name source} $columns {
+            lappend data [::luzcs::column $table $source]
+        }
+        lappend lines [join [dict keys $columns] " "]
+        set count [llength [lindex $data 0]]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend lines [join [lmap values $data {lindex $values $i}] " "]
+        }
+    }
+    file mkdir [file dirname $path]
+    ::luzcs::write_file $path [join $lines \n]
+}
+
+# The "name = value" lines of a record
+proc ::luzcs::datasheet::read_fields {path names} {
+    if {![file exists $path]} {
+        error "record $path is missing"
+    }
+    set fields [dict create]
+    foreach line [split [::luzcs::read_file $path] \n] {
+        if {[regexp {^(\S+) = (.*)$} $line -> name value]} {
+            dict set fields $name [string trim $value]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $fields $name]} {
+            error "record $path has no $name"
+        }
+        set value [dict get $fields $name]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "record $path: $name = '$value' is not a number"
+        }
+    }
+    return $fields
+}
+
+# What every record states about its run
+proc ::luzcs::datasheet::run_fields {bench} {
+    set views [views [::luzcs::read_file $::env(SIGNOFF_NETLIST)]]
+    return [dict create \
+        run "signoff sim bench/datasheet.toml $bench" \
+        corner $::env(SIGNOFF_CORNER) \
+        process $::env(SIGNOFF_PROCESS) \
+        vdd $::env(SIGNOFF_VDD) \
+        temp $::env(SIGNOFF_TEMP) \
+        extracted [dict get $views extracted] \
+        schematic [dict get $views schematic]]
+}
+
+proc ::luzcs::datasheet::record_path {plot} {
+    variable folder
+    return [file join $folder ${plot}_$::env(SIGNOFF_CORNER).dat]
+}
+
+# Benches
+
+# Magnitude and phase from IN to OUT, 1 kHz to 100 MHz, on the ac bench
+proc ::luzcs::datasheet::response {} {
+    variable stopband
+    lassign [run_bench response bench/ac.spice \
+        {"ac dec 200 1k 10meg" "ac dec 200 1k 100meg"} {magnitude phase} {f0_khz gain_db q}] \
+        table figures
+    set f0 [expr {[dict get $figures f0_khz] * 1e3}]
+    set q [dict get $figures q]
+
+    set figures [dict create f0_hz [format %.6g $f0] q [format %.5g $q] \
+        gain_db [format %.4g [dict get $figures gain_db]]]
+    foreach frequency $stopband {
+        set label [format %.0fmhz [expr {$frequency / 1e6}]]
+        dict set figures h_${label}_db \
+            [format %.2f [decibels [::luzcs::value_at $table magnitude $frequency]]]
+        dict set figures ideal_${label}_db [format %.2f [ideal_db $frequency $f0 $q]]
+    }
+    write_record [record_path response] [dict merge [run_fields response] $figures] $table \
+        {frequency frequency magnitude magnitude phase phase}
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
+# 100 mV input step, on the step bench
+proc ::luzcs::datasheet::step {} {
+    lassign [run_bench step bench/step.spice {"save v(out)" "save v(out) v(src)"} {v(out) v(src)} \
+        {overshoot_pct settling_us step_mv}] table figures
+    set fields [dict merge [run_fields step] $figures]
+    write_record [record_path step] $fields $table {time time out v(out) source v(src)}
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
+# Buffer loop gain, broken as in the loop bench
+proc ::luzcs::datasheet::loop {} {
+    lassign [run_bench loop bench/loop.spice {} {loop_db loop_deg} {pm_deg ugbw_mhz}] table figures
+    set fields [dict merge [run_fields loop] $figures]
+    write_record [record_path loop] $fields $table {frequency frequency gain_db loop_db phase_deg loop_deg}
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
+# Supply rejection at 2 MHz, also referred to the input, supply power and Q
+proc ::luzcs::datasheet::supply {} {
+    variable ripple
+    lassign [run_bench supply_ac bench/ac.spice {} {magnitude} {f0_khz q}] response filter
+    set supply [lindex [run_bench supply_psrr bench/psrr.spice {} {} {psrr_db}] 1]
+    set power [lindex [run_bench supply_power bench/power.spice {} {} {power_uw}] 1]
+
+    set gain [::luzcs::value_at $response magnitude $ripple]
+    set figures [dict create \
+        psrr_db [format %.2f [dict get $supply psrr_db]] \
+        gain_2mhz_db [format %.2f [decibels $gain]] \
+        psrr_input_db [format %.2f [input_referred_db [dict get $supply psrr_db] $gain]] \
+        power_uw [format %.1f [dict get $power power_uw]] \
+        q [format %.4f [dict get $filter q]] \
+        f0_khz [format %.2f [dict get $filter f0_khz]]]
+    write_record [record_path supply] [dict merge [run_fields supply] $figures]
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
+# The supply records of the three corners as one text table
+proc ::luzcs::datasheet::table {} {
+    variable folder
+    variable corners
+    set rows {
+        psrr_db "Supply rejection at 2 MHz, VDD to OUT (dB)"
+        gain_2mhz_db "Gain IN to OUT at 2 MHz (dB)"
+        psrr_input_db "Supply rejection at 2 MHz, referred to IN (dB)"
+        power_uw "Supply power (uW)"
+        q "Q, |H| at -90 degrees over |H| at 10 kHz"
+        f0_khz "f0, -90 degrees IN to OUT (kHz)"
+    }
+    foreach corner $corners {
+        dict set records $corner [read_fields [file join $folder supply_$corner.dat] [dict keys $rows]]
+    }
+    set first [dict get $records [lindex $corners 0]]
+    set lines [list "LUZCS supply figures at mid-code, from [dict get $first run]" \
+        "Extracted: [dict get $first extracted]. Schematic: [dict get $first schematic]." ""]
+    lappend lines [format "%-50s %10s %10s %10s" Figure {*}$corners]
+    foreach {name label} $rows {
+        lappend lines [format "%-50s %10s %10s %10s" $label \
+            {*}[lmap corner $corners {dict get $records $corner $name}]]
+    }
+    set path [file join $folder figures.txt]
+    ::luzcs::write_file $path [join $lines \n]
+    puts [join $lines \n]
+}
+
+proc ::luzcs::datasheet::main {arguments} {
+    set commands {response step loop supply table}
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni $commands} {
+        error "usage: datasheet.tcl [join $commands |]"
+    }
+    set command [lindex $arguments 0]
+    if {$command ne "table"} {
+        ::luzcs::require_environment
+        foreach key {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
+            if {![info exists ::env($key)] || $::env($key) eq ""} {
+                error "$key is not set"
+            }
+        }
+    }
+    $command
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::luzcs::datasheet::main $argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,299 @@
+"""LUZCS datasheet plots from the transistor-level records of bench/datasheet.toml."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "#1f4e9c", "ss_cold": "#2a9d8f", "ff_hot": "#c8553d"}
+SIZE = (8.0, 5.0)
+DPI = 100
+
+
+class RecordError(Exception):
+    pass
+
+
+class Record:
+    def __init__(self, path, fields, columns):
+        self.path = path
+        self.fields = fields
+        self.columns = columns
+
+    def figure(self, name):
+        return self.fields[name]
+
+    def column(self, name):
+        return self.columns[name]
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def read_record(path, figures, columns, rising=None, span=None):
+    """A record: "name = value" lines, a header line of column names, then rows."""
+    if not path.is_file():
+        raise RecordError(f"record {path} is missing")
+    fields = {}
+    header = None
+    rows = []
+    for count, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        if header is None:
+            match = re.fullmatch(r"(\S+) = (.*)", line)
+            if match:
+                fields[match.group(1)] = match.group(2).strip()
+                continue
+            header = line.split()
+            continue
+        words = line.split()
+        if len(words) != len(header):
+            raise RecordError(f"record {path}, line {count}: {len(words)} fields for {len(header)} columns")
+        values = [number(word) for word in words]
+        if None in values:
+            raise RecordError(f"record {path}, line {count}: '{words[values.index(None)]}' is not a number")
+        rows.append(values)
+
+    found = {}
+    for name in figures:
+        if name not in fields:
+            raise RecordError(f"record {path} has no {name}")
+        value = number(fields[name])
+        if value is None:
+            raise RecordError(f"record {path}: {name} = '{fields[name]}' is not a number")
+        found[name] = value
+    for name, value in fields.items():
+        found.setdefault(name, value)
+
+    if header is None or len(rows) < 2:
+        raise RecordError(f"record {path} holds fewer than two data rows")
+    data = {}
+    for name in columns:
+        if name not in header:
+            raise RecordError(f"record {path} has no column '{name}' (has {', '.join(header)})")
+        data[name] = [row[header.index(name)] for row in rows]
+    if rising is not None:
+        values = data[rising]
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise RecordError(f"record {path}: {rising} does not rise")
+        if span is not None and (values[0] > span[0] * 1.0001 or values[-1] < span[1] * 0.9999):
+            raise RecordError(f"record {path}: {rising} runs {values[0]:g} to {values[-1]:g}, "
+                              f"not {span[0]:g} to {span[1]:g}")
+    return Record(path, found, data)
+
+
+def corner_records(folder, plot, figures, columns, rising, span):
+    records = {}
+    for corner in CORNERS:
+        record = read_record(folder / f"{plot}_{corner}.dat", figures, columns, rising, span)
+        if record.fields.get("corner") != corner:
+            raise RecordError(f"record {record.path} is of corner '{record.fields.get('corner')}'")
+        records[corner] = record
+    return records
+
+
+def source_note(record):
+    """Where a plot's data came from, for its footer."""
+    for name in ("run", "extracted", "schematic"):
+        if name not in record.fields:
+            raise RecordError(f"record {record.path} has no {name}")
+    extracted = record.fields["extracted"].replace(" ", ", ") or "none"
+    schematic = record.fields["schematic"].replace(" ", ", ") or "none"
+    return (f"Transistor level, {record.fields['run']}. "
+            f"Extracted: {extracted}. Schematic: {schematic}.")
+
+
+def finish(figure, note, path):
+    figure.text(0.01, 0.01, note, fontsize=7, color="0.35", ha="left", va="bottom")
+    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    plt.close(figure)
+
+
+def ideal_db(frequency, f0, q):
+    x = frequency / f0
+    return -10 * math.log10((1 - x * x) ** 2 + (x / q) ** 2)
+
+
+def ideal_phase(frequency, f0, q):
+    x = frequency / f0
+    return -math.degrees(math.atan2(x / q, 1 - x * x))
+
+
+def response_plot(records, path):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
+                                              gridspec_kw={"height_ratios": [3, 2]})
+    for corner, record in records.items():
+        colour = COLOURS[corner]
+        frequency = record.column("frequency")
+        f0 = record.figure("f0_hz")
+        q = record.figure("q")
+        label = f"{corner}: f0 {f0 / 1e3:.1f} kHz, Q {q:.3f}"
+        magnitude.semilogx(frequency, [20 * math.log10(value) for value in record.column("magnitude")],
+                           color=colour, linewidth=1.4, label=label)
+        magnitude.semilogx(frequency, [ideal_db(value, f0, q) for value in frequency],
+                           color=colour, linewidth=0.9, linestyle="--")
+        phase.semilogx(frequency, record.column("phase"), color=colour, linewidth=1.4)
+        phase.semilogx(frequency, [ideal_phase(value, f0, q) for value in frequency],
+                       color=colour, linewidth=0.9, linestyle="--")
+        for axis in (magnitude, phase):
+            axis.axvline(f0, color=colour, linewidth=0.7, linestyle=":")
+    phase.axhline(-90, color="0.5", linewidth=0.6)
+
+    floor = "\n".join(
+        f"{corner}: {record.figure('h_10mhz_db'):.1f} dB at 10 MHz, "
+        f"{record.figure('h_50mhz_db'):.1f} dB at 50 MHz "
+        f"(ideal {record.figure('ideal_10mhz_db'):.0f}, {record.figure('ideal_50mhz_db'):.0f})"
+        for corner, record in records.items())
+    magnitude.text(0.015, 0.04, "Stopband floor from feedthrough\n" + floor, transform=magnitude.transAxes,
+                   fontsize=7, va="bottom", bbox={"facecolor": "white", "edgecolor": "0.7", "alpha": 0.9})
+    magnitude.plot([], [], color="0.3", linewidth=0.9, linestyle="--",
+                   label="ideal second order, same f0 and Q")
+    magnitude.set_ylim(-100, 10)
+    magnitude.set_ylabel("|H| IN to OUT (dB)")
+    magnitude.legend(fontsize=7, loc="upper right")
+    magnitude.set_title("Response at mid-code, f0 marked (-90 degrees)", fontsize=10)
+    phase.set_ylim(-600, 30)
+    phase.set_yticks(range(-540, 1, 180))
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    phase.set_xlim(1e3, 1e8)
+    for axis in (magnitude, phase):
+        axis.grid(True, which="both", linewidth=0.3, color="0.85")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, source_note(records["tt"]), path)
+
+
+def step_plot(records, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, record in records.items():
+        time = [value * 1e6 for value in record.column("time")]
+        label = (f"{corner}: overshoot {record.figure('overshoot_pct'):.1f}%, "
+                 f"1% settling {record.figure('settling_us'):.2f} us")
+        axis.plot(time, record.column("out"), color=COLOURS[corner], linewidth=1.4, label=label)
+    source = records["tt"]
+    axis.plot([value * 1e6 for value in source.column("time")], source.column("source"), color="0.5",
+              linewidth=0.9, linestyle="--", label="source, ahead of the 1 kOhm")
+    axis.set_xlim(0, 12)
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("OUT (V)")
+    axis.set_title("Response to a 100 mV input step at mid-code", fontsize=10)
+    axis.grid(True, linewidth=0.3, color="0.85")
+    axis.legend(fontsize=8, loc="lower right")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, source_note(records["tt"]), path)
+
+
+def loop_plot(records, path):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for corner, record in records.items():
+        colour = COLOURS[corner]
+        frequency = record.column("frequency")
+        margin = record.figure("pm_deg")
+        crossing = record.figure("ugbw_mhz") * 1e6
+        label = f"{corner}: PM {margin:.1f} deg at {crossing / 1e6:.1f} MHz"
+        gain.semilogx(frequency, record.column("gain_db"), color=colour, linewidth=1.4, label=label)
+        phase.semilogx(frequency, record.column("phase_deg"), color=colour, linewidth=1.4)
+        phase.vlines(crossing, -180, margin - 180, color=colour, linewidth=2.2)
+        gain.axvline(crossing, color=colour, linewidth=0.7, linestyle=":")
+        phase.axvline(crossing, color=colour, linewidth=0.7, linestyle=":")
+    gain.axhline(0, color="0.5", linewidth=0.6)
+    phase.axhline(-180, color="0.5", linewidth=0.6)
+    gain.set_ylabel("Loop gain (dB)")
+    gain.set_title("Output buffer loop gain in unity gain, 5 pF || 100 kOhm; bar = phase margin", fontsize=10)
+    gain.legend(fontsize=8, loc="upper right")
+    phase.set_ylabel("Loop phase (deg)")
+    phase.set_ylim(-270, 0)
+    phase.set_yticks(range(-270, 1, 45))
+    phase.set_xlabel("Frequency (Hz)")
+    for axis in (gain, phase):
+        axis.grid(True, which="both", linewidth=0.3, color="0.85")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, source_note(records["tt"]), path)
+
+
+def wp_plot(sweep, model, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    peaking_axis = axis.twinx()
+    ratio = sweep.column("ratio")
+    colour = COLOURS["ss_cold"]
+    axis.plot(ratio, sweep.column("q"), color=colour, marker="o", markersize=4, linewidth=1.2,
+              label="Q, ss_cold, RC at both OTA inputs")
+    peaking_axis.plot(ratio, sweep.column("peaking_db"), color=colour, marker="s", markersize=3.5,
+                      linewidth=0.9, linestyle="--", markerfacecolor="white", label="peaking, ss_cold")
+    for added, x, y in zip(sweep.column("added_pf"), ratio, sweep.column("q")):
+        axis.annotate(f"{added:g} pF", (x, y), textcoords="offset points", xytext=(4, 5), fontsize=6.5,
+                      color="0.3")
+    if model is not None:
+        axis.plot(model.column("ratio"), model.column("q"), color="0.2", linewidth=1.2,
+                  label=f"Q, model: {model.fields.get('run', 'run not recorded')}")
+    axis.axvline(1, color="0.3", linewidth=0.9)
+    axis.axvspan(0.5, 1, color="0.9")
+    axis.text(0.97, 0.5, "unstable below the bound", rotation=90, fontsize=7, ha="right", va="center",
+              transform=axis.get_xaxis_transform())
+    axis.set_xscale("log")
+    axis.set_xlim(0.5, 100)
+    axis.invert_xaxis()
+    axis.set_xlabel("wp / Routh-Hurwitz bound 2 gm1/C1 - gm2/(2 C2)")
+    axis.set_ylabel("Q, |H| at -90 degrees over |H| at 10 kHz")
+    peaking_axis.set_ylabel("Peaking over |H| at 10 kHz (dB)")
+    axis.set_title(f"OTA pole wp against its Routh-Hurwitz bound at ss_cold, with an RC "
+                   f"({float(sweep.fields['input_ohm']) / 1e6:g} MOhm, C as labelled) at both inputs of both OTAs\n"
+                   f"The sweep ended when {sweep.fields['end']}.",
+                   fontsize=8.5)
+    axis.grid(True, which="both", linewidth=0.3, color="0.85")
+    lines = axis.get_legend_handles_labels()
+    more = peaking_axis.get_legend_handles_labels()
+    axis.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="upper left")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, source_note(sweep), path)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        raise RecordError("usage: plots.py RECORDS_FOLDER OUTPUT_FOLDER")
+    folder, output = Path(arguments[0]), Path(arguments[1])
+    if not output.is_dir():
+        raise RecordError(f"output folder {output} does not exist")
+
+    response = corner_records(folder, "response",
+                              ["f0_hz", "q", "h_10mhz_db", "h_50mhz_db", "ideal_10mhz_db", "ideal_50mhz_db"],
+                              ["frequency", "magnitude", "phase"], "frequency", (1e3, 1e8))
+    for record in response.values():
+        if min(record.column("magnitude")) <= 0:
+            raise RecordError(f"record {record.path}: a magnitude is not positive")
+    step = corner_records(folder, "step", ["overshoot_pct", "settling_us"], ["time", "out", "source"], "time",
+                          (0, 12e-6))
+    loop = corner_records(folder, "loop", ["pm_deg", "ugbw_mhz"], ["frequency", "gain_db", "phase_deg"],
+                          "frequency", (10, 1e9))
+    sweep = read_record(folder / "wp_sweep_ss_cold.dat", [],
+                        ["added_pf", "ratio", "q", "peaking_db"], "added_pf")
+    for name in ("input_ohm", "end"):
+        if not sweep.fields.get(name):
+            raise RecordError(f"record {sweep.path} has no {name}")
+    model_path = folder / "wp_model_ss_cold.dat"
+    model = read_record(model_path, [], ["ratio", "q"]) if model_path.exists() else None
+
+    response_plot(response, output / "response.png")
+    step_plot(step, output / "step.png")
+    wp_plot(sweep, model, output / "wp_bound.png")
+    loop_plot(loop, output / "loop.png")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except RecordError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        sys.exit(1)
