@@ -1,6 +1,7 @@
 // Runs of the LUZCS model, chosen by +mode
 //
 // f0:       f0 at +code from the phasor response and from a time-domain tone search, and Q
+// phasor:   f0 and Q at +code from the phasor response alone
 // law:      phasor f0 and Q at every code
 // response: phasor magnitude and phase from +start to +stop Hz at +code
 // qsplit:   Q at +code with each non-ideal part alone, then all together
@@ -194,6 +195,11 @@ module luzcs_lpf_tb #(
             $display("q = %.6f", phasor_q(f0));
             tone_f0(tone);
             $display("tone_hz = %.6e", tone);
+
+        end else if (mode == "phasor") begin
+            f0 = phasor_f0();
+            $display("phasor_hz = %.6e", f0);
+            $display("q = %.6f", phasor_q(f0));
 
         end else if (mode == "law") begin
             for (int n = 0; n < 64; n++) begin

@@ -67,6 +67,14 @@ proc ::luzcs::model::f0 {folder params code temperature} {
     return [figures $output {phasor_hz tone_hz q}]
 }
 
+# f0 and Q at a code from the phasor response alone
+proc ::luzcs::model::phasor {folder params code temperature} {
+    check_code $code
+    set image [compile $folder $params $temperature]
+    set output [run $image +mode=phasor +code=$code]
+    return [figures $output {phasor_hz q}]
+}
+
 # Q with the ideal elements, with each non-ideal part alone, and with all
 proc ::luzcs::model::q_split {folder params code temperature} {
     check_code $code
@@ -88,4 +96,70 @@ proc ::luzcs::model::check_code {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 63} {
         error "code '$code' out of range 0 to 63"
     }
+}
+
+# Rows of whitespace-separated numbers printed after a header line that starts with `first`
+proc ::luzcs::model::rows {output first count} {
+    set rows {}
+    set started 0
+    foreach line [split $output \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$started} {
+            set started [expr {[lindex $words 0] eq $first}]
+            continue
+        }
+        if {[llength $words] == 0 || [regexp {^\S+:\d+:} [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] != $count} {
+            error "model printed '$line' where $count numbers belong"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word]} {
+                error "model printed '$word' in '$line'"
+            }
+        }
+        lappend rows $words
+    }
+    if {!$started || [llength $rows] == 0} {
+        error "model printed no rows after '$first'"
+    }
+    return $rows
+}
+
+# Phasor f0 and Q at every code: rows of {code f0_hz q}
+proc ::luzcs::model::law {folder params temperature} {
+    set image [compile $folder $params $temperature]
+    set output [run $image +mode=law]
+    set rows {}
+    foreach line [split $output \n] {
+        if {[regexp {^code (\d+) f0_hz (\S+) q (\S+)} $line -> code f0 q]} {
+            lappend rows [list $code $f0 $q]
+        }
+    }
+    if {[llength $rows] != 64} {
+        error "model printed [llength $rows] codes of 64"
+    }
+    return $rows
+}
+
+# Q and peaking with both OTA poles set from 64 times the bound down to 1.05:
+# the bound in rad/s and rows of {ratio q peaking_db}
+proc ::luzcs::model::wp_sweep {folder params code temperature} {
+    check_code $code
+    set image [compile $folder $params $temperature]
+    set output [run $image +mode=wpsweep +code=$code]
+    set bound [dict get [figures $output bound_rad] bound_rad]
+    return [list $bound [rows $output ratio 3]]
+}
+
+# The buck current-sense signal through the model, written to a record of time, in and out
+proc ::luzcs::model::ripple {folder params code temperature duration record {every 10}} {
+    check_code $code
+    set image [compile $folder $params $temperature]
+    run $image +mode=ripple +code=$code +duration=$duration +record=$record +every=$every
+    if {![file exists $record]} {
+        error "model wrote no record $record"
+    }
+    return $record
 }

@@ -51,28 +51,44 @@ proc ::luzcs::trim_search {measure} {
 
 # Simulation
 
-# Header for the trim itself: the point's process and mismatch, at 27 C and 1.8 V.
-proc ::luzcs::trim_header {header} {
-    set lines [split [read_file $header] \n]
+# A header's text with its temperature set and, where given, its supply
+proc ::luzcs::point_header {text temperature {vdd ""}} {
+    if {![string is double -strict $temperature]} {
+        error "temperature '$temperature' is not a number"
+    }
+    if {$vdd ne "" && (![string is double -strict $vdd] || $vdd <= 0)} {
+        error "supply '$vdd' is not a positive number"
+    }
 
     set out {}
     set found {}
-    foreach line $lines {
+    foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.temp\s} $line]} {
-            set line ".temp 27"
+            set line ".temp $temperature"
             lappend found temp
         } elseif {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
-            set line ".param vdd=1.8"
+            if {$vdd ne ""} {
+                set line ".param vdd=$vdd"
+            }
             lappend found vdd
         }
         lappend out $line
     }
     foreach key {temp vdd} {
         if {$key ni $found} {
-            error "header $header sets no $key"
+            error "header sets no $key"
         }
     }
     return [join $out \n]
+}
+
+# Header for the trim itself: the point's process and mismatch, at 27 C and 1.8 V.
+proc ::luzcs::trim_header {header} {
+    set text [read_file $header]
+    if {[catch {point_header $text 27 1.8} result]} {
+        error "$header: $result"
+    }
+    return $result
 }
 
 # What signoff sets for a command bench

@@ -1,0 +1,174 @@
+# Figures, records and worst case of the model bench
+
+source [file join $::here .. bench model.tcl]
+
+proc fF {value} {
+    return [expr {$value * 1e-15}]
+}
+
+# DAC record with tails of 16 + code units of 0.15 uA, OTA2 1% higher
+proc dac_record {name count} {
+    set rows {}
+    for {set code 0} {$code < $count} {incr code} {
+        set unit [expr {0.15e-6 * (16 + $code)}]
+        lappend rows [list $code $unit [expr {1.01 * $unit}]]
+    }
+    write_record $name {code tail1 tail2} $rows
+}
+
+# OTA record with a single pole `pole` rad/s on OTA1 and twice that on OTA2
+proc ota_record_rows {name currents pole} {
+    set w [expr {2 * acos(-1) * 500e3}]
+    set rows {}
+    foreach current $currents {
+        set row [list $current]
+        foreach ota {1 2} {
+            set phase [expr {-atan($w / ($ota * $pole)) * 180 / acos(-1)}]
+            lappend row [expr {10 * $current}] $phase [expr {0.05 * $current}] 15e-15 78e-15 77e-15
+        }
+        lappend rows $row
+    }
+    set header {current}
+    foreach ota {1 2} {
+        lappend header gm$ota phase$ota go$ota cout$ota cinp$ota cinn$ota
+    }
+    write_record $name $header $rows
+}
+
+test worst-1 {the larger error wins in both orders, a negative one here} -body {
+    list [::luzcs::model::worst_error {{0 97 100} {63 102 100}}] \
+        [::luzcs::model::worst_error {{63 102 100} {0 97 100}}]
+} -result {{0 -3.0} {0 -3.0}}
+
+test worst-2 {the larger error wins in both orders, a positive one here} -body {
+    list [::luzcs::model::worst_error {{0 98 100} {32 100 100} {63 103 100}}] \
+        [::luzcs::model::worst_error {{63 103 100} {32 100 100} {0 98 100}}]
+} -result {{63 3.0} {63 3.0}}
+
+test worst-3 {the error is taken against the transistors} -body {
+    list [format %.3f [::luzcs::model::error_pct 120 100]] [format %.3f [::luzcs::model::error_pct 100 120]]
+} -result {20.000 -16.667}
+
+test worst-4 {a missing or zero f0 fails} -body {
+    list [catch {::luzcs::model::worst_error {{0 {} 100}}}] [catch {::luzcs::model::worst_error {{0 100 0}}}] \
+        [catch {::luzcs::model::worst_error {}}]
+} -result {1 1 1}
+
+test buffer-1 {one pole of 22 MHz from its closed-loop phase at 500 kHz} -body {
+    set pole [expr {2 * acos(-1) * 22e6}]
+    set phase [expr {-atan(2 * acos(-1) * 500e3 / $pole) * 180 / acos(-1)}]
+    set record [write_record buffer_pole.dat {phase gain cin} [list [list $phase 1.0 33e-15]]]
+    set figures [::luzcs::model::buffer_figures [::luzcs::read_table $record]]
+    list [format %.4f [expr {[dict get $figures bandwidth] / $pole}]] [format %.1f [expr {[dict get $figures cin] * 1e15}]]
+} -result {1.0000 33.0}
+
+test buffer-2 {a phase lead or a gain far from unity fails} -body {
+    set lead [write_record buffer_lead.dat {phase gain cin} {{1.3 1.0 33e-15}}]
+    set low [write_record buffer_low.dat {phase gain cin} {{-1.3 0.5 33e-15}}]
+    list [catch {::luzcs::model::buffer_figures [::luzcs::read_table $lead]}] \
+        [catch {::luzcs::model::buffer_figures [::luzcs::read_table $low]}]
+} -result {1 1}
+
+test nodes-1 {node sums of distinct capacitances} -body {
+    set ota1 [dict create cout [fF 11] cinp [fF 23] cinn [fF 37]]
+    set ota2 [dict create cout [fF 13] cinp [fF 29] cinn [fF 41]]
+    set sums [::luzcs::model::node_sums $ota1 $ota2 [dict create cin [fF 5]] [dict create V1 [fF 100] VO [fF 200]]]
+    list [format %.3f [expr {[dict get $sums node1] * 1e15}]] [format %.3f [expr {[dict get $sums node2] * 1e15}]]
+} -result {140.000 296.000}
+
+set top_text {* top
+CWV1 V1 VSS 99f
+.subckt luzcs_lpf VDD VSS IN OUT
+XOTA1 VDD VSS IN VO V1 TAIL1 SF1 luzcs_ota
+CWV1 V1 VSS 30f
+CWVO VO VSS 0.04p
+CWTAIL1 TAIL1 VSS 10f
+.ends luzcs_lpf}
+
+test wire-1 {wire loads of the top cell only, with their SPICE scales} -body {
+    set loads [::luzcs::model::wire_loads $top_text]
+    list [format %.1f [expr {[dict get $loads V1] * 1e15}]] [format %.1f [expr {[dict get $loads VO] * 1e15}]]
+} -result {30.0 40.0}
+
+test wire-2 {a missing wire load fails} -body {
+    ::luzcs::model::wire_loads [string map {"CWVO VO VSS 0.04p" ""} $top_text]
+} -returnCodes error -match glob -result {*no wire load CWVO*}
+
+test wire-3 {a wire load on the wrong net fails} -body {
+    ::luzcs::model::wire_loads [string map {"CWVO VO VSS" "CWVO V1 VSS"} $top_text]
+} -returnCodes error -match glob -result {*does not join VO*}
+
+test dac-1 {64 codes give 64 tails in order} -body {
+    set tails [::luzcs::model::dac_tails [::luzcs::read_table [dac_record dac_good.dat 64]]]
+    list [llength $tails] [lindex $tails 0 0] [format %.4g [lindex $tails 63 1]]
+} -result {64 0 1.185e-05}
+
+test dac-2 {a DAC record short of a code fails} -body {
+    ::luzcs::model::dac_tails [::luzcs::read_table [dac_record dac_short.dat 63]]
+} -returnCodes error -match glob -result {*63 codes, not 64}
+
+test dac-3 {a garbled or missing DAC record fails} -body {
+    set path [dac_record dac_garbled.dat 64]
+    set handle [open $path a]
+    puts $handle " 64  nan  1e-6"
+    close $handle
+    list [catch {::luzcs::model::dac_tails [::luzcs::read_table $path]} message] $message \
+        [catch {::luzcs::read_table [file join $::scratch no_such_dac.dat]}]
+} -match glob -result {1 {*'nan' is not a number} 1}
+
+test ladder-1 {nine currents from 0.9 times the least tail to 1.1 times the largest, geometric} -body {
+    set ladder [::luzcs::model::tail_ladder {{0 2e-6 2.1e-6} {63 10e-6 9e-6}} 9]
+    set ratio [expr {[lindex $ladder 1] / [lindex $ladder 0]}]
+    list [llength $ladder] [lindex $ladder 0] [lindex $ladder end] \
+        [expr {abs([lindex $ladder 5] / [lindex $ladder 4] / $ratio - 1) < 1e-5}]
+} -result {9 1.8e-06 1.1e-05 1}
+
+test ota-rows-1 {wp of a single pole, OTA1 at 100 Mrad/s and OTA2 at 200 Mrad/s} -body {
+    set currents {2e-6 4e-6 8e-6}
+    set table [::luzcs::read_table [ota_record_rows ota_rows.dat $currents 100e6]]
+    set first [::luzcs::model::ota_rows $table 1 $currents]
+    set second [::luzcs::model::ota_rows $table 2 $currents]
+    list [format %.2f [expr {[dict get [lindex $first 1] wp] / 1e6}]] \
+        [format %.2f [expr {[dict get [lindex $second 1] wp] / 1e6}]] \
+        [format %.3g [dict get [lindex $first 2] gm]]
+} -result {100.00 200.00 8e-05}
+
+test ota-rows-2 {an OTA record at other currents, or with a row missing, fails} -body {
+    set table [::luzcs::read_table [ota_record_rows ota_rows_other.dat {2e-6 4e-6 8e-6} 100e6]]
+    list [catch {::luzcs::model::ota_rows $table 1 {2e-6 4e-6 9e-6}}] \
+        [catch {::luzcs::model::ota_rows $table 1 {2e-6 4e-6 8e-6 16e-6}}]
+} -result {1 1}
+
+test ota-rows-3 {a garbled OTA record fails} -body {
+    set path [ota_record_rows ota_rows_garbled.dat {2e-6 4e-6} 100e6]
+    set handle [open $path a]
+    puts $handle " 8e-6 \$gm1 -1.5"
+    close $handle
+    ::luzcs::read_table $path
+} -returnCodes error -match glob -result {*fields for 13 columns}
+
+test value-1 {a capacitance at the geometric middle of two rows is their mean} -body {
+    set rows [list [dict create current 2e-6 cout 10.0] [dict create current 8e-6 cout 20.0]]
+    list [format %.3f [::luzcs::model::row_value $rows cout 4e-6]] \
+        [catch {::luzcs::model::row_value $rows cout 9e-6}]
+} -result {15.000 1}
+
+test block-1 {OTA rows that stop short of the largest tail fail} -body {
+    set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 5e-6 gm 3e-5 wp 1e8 go 1e-7]]
+    set figures [dict create c1 20e-12 c2 10e-12 node1 1e-13 node2 2e-13 buffer 1.4e8]
+    ::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows
+} -returnCodes error -match glob -result {OTA1 rows do not span*}
+
+test log-1 {an ngspice error on a progress line fails, a clean log passes} -body {
+    list [catch {::luzcs::model::check_log ota.log " Reference value :  1.00000e+03Error: indexing a scalar (vout1#branch)"}] \
+        [catch {::luzcs::model::check_log ota.log "No. of Data Rows : 1\nNote: Simulation executed from .control section"}]
+} -result {1 0}
+
+test temperatures-1 {the corner's temperature joins -40, 27 and 125 once, rising} -body {
+    list [::luzcs::model::temperatures 27] [::luzcs::model::temperatures 85] [::luzcs::model::temperatures -40]
+} -result {{-40 27 125} {-40 27 85 125} {-40 27 125}}
+
+test header-3 {a header moved to another temperature keeps its supply} -body {
+    set text [::luzcs::point_header "* ss_cold\n.temp -40\n.param vdd=1.62" 125]
+    list [regexp -line {^\.temp 125$} $text] [regexp -line {^\.param vdd=1\.62$} $text]
+} -result {1 1}
