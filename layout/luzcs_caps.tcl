@@ -1,25 +1,27 @@
 # LUZCS integrating capacitors C1 and C2, one common-centroid MIM array
 
-# unit 24.85 x 24.85 um, 1.25 pF at tt, under the generator's 30 um limit
-set unit {w 24.85 l 24.85}
+# unit 24.61 x 24.61 um, 1.23 pF at tt, under the generator's 30 um limit
+set side 24.61
+set unit [list w $side l $side]
+set half [expr {$side / 2.0}]
+
+# unit geometry as the generator draws it, relative to its origin
+set plate_x -0.73
+set plate_right [expr {$plate_x + $half - 0.175}]
+set plate_top [expr {$half - 0.175}]
+set contact_left [expr {$plate_x + $half + 1.205}]
+set unit_half_x [expr {$half + 0.93}]
+set unit_half_y [expr {$half + 0.2}]
 
 # the generator's own spacings, 1.2 um between plates in both directions
-set pitch_x 27.91
-set pitch_y 26.45
+set pitch_x [expr {2 * $unit_half_x + 1.2}]
+set pitch_y [expr {2 * $unit_half_y + 1.2}]
 
 # C1 = 16 units in four columns, C2 = 8 units in two, inside a ring of dummies.
 # Whole columns share one net, so that each top-plate strap sees only its own
 # plates, and the ABAABA order puts both centroids on the array's centre.
 set columns {D C1 C2 C1 C1 C2 C1 D}
 set rows 6
-
-# unit geometry as the generator draws it, relative to its origin
-set plate_x -0.73
-set plate_right 11.52
-set plate_top 12.25
-set contact_left 12.90
-set unit_half_x 13.355
-set unit_half_y 12.625
 
 # top-plate straps and buses on metal5, clear of the substrate
 set strap_width 3.2
