@@ -164,20 +164,24 @@ module luzcs_lpf_tb #(
         end
     endtask
 
-    // Buck current-sense signal: triangle on the common mode, its average stepped halfway
-    function automatic real sense(input real time_now, input real duration);
-        real period, phase, triangle;
-        period = 1.0 / 2.0e6;
+    // Buck current-sense signal: a triangle starting on a trough, about an average
+    // that steps halfway through the run with a linear edge
+    real common = 1.15, ripple_vpp = 0.2, step_size = 0.1, period = 500.0e-9, rise_time = 5.0e-9;
+
+    function automatic real sense(input real time_now, input real duration, input bit with_ripple);
+        real phase, triangle, rise;
         phase = time_now / period - $floor(time_now / period);
         triangle = (phase < 0.5) ? (4.0 * phase - 1.0) : (3.0 - 4.0 * phase);
-        return VCM + 0.1 * triangle + ((time_now >= duration / 2.0) ? 0.1 : 0.0);
+        rise = (time_now - duration / 2.0) / rise_time;
+        rise = (rise < 0.0) ? 0.0 : ((rise > 1.0) ? 1.0 : rise);
+        return common + step_size * rise + (with_ripple ? ripple_vpp / 2.0 * triangle : 0.0);
     endfunction
 
     // Runs
 
     initial begin
         string mode, record;
-        int code, file, every;
+        int code, file, every, with_ripple;
         real f0, tone, start, stop, frequency, duration, early, late, final_level;
 
         if (!$value$plusargs("mode=%s", mode))
@@ -247,14 +251,28 @@ module luzcs_lpf_tb #(
                 $fatal(1, "luzcs_lpf_tb: ripple needs +record");
             if (!$value$plusargs("every=%d", every))
                 every = 10;
+            if (!$value$plusargs("with_ripple=%d", with_ripple))
+                with_ripple = 1;
+            void'($value$plusargs("common=%f", common));
+            void'($value$plusargs("ripple_vpp=%f", ripple_vpp));
+            void'($value$plusargs("step_size=%f", step_size));
+            void'($value$plusargs("period=%f", period));
+            void'($value$plusargs("rise_time=%f", rise_time));
+            if (every < 1 || period <= 0.0 || rise_time <= 0.0)
+                $fatal(1, "luzcs_lpf_tb: bad ripple settings");
+
+            // 20 us at the first input level first, so that the run starts settled
+            // as the transistor run starts from its operating point
+            in = sense(0.0, duration, with_ripple);
+            repeat ($rtoi(20.0e-6 / STEP)) step_to(in);
             file = $fopen(record, "w");
             if (file == 0)
                 $fatal(1, "luzcs_lpf_tb: cannot write %s", record);
             $fdisplay(file, "time in out");
-            for (int n = 0; n * STEP < duration; n++) begin
+            for (longint n = 0; n * STEP <= duration + STEP / 2.0; n++) begin
+                step_to(sense(n * STEP, duration, with_ripple));
                 if (n % every == 0)
-                    $fdisplay(file, "%.9e %.6f %.6f", n * STEP, in, out);
-                step_to(sense((n + 1) * STEP, duration));
+                    $fdisplay(file, "%.9e %.7f %.7f", n * STEP, in, out);
             end
             $fclose(file);
 

@@ -153,11 +153,21 @@ proc ::luzcs::model::wp_sweep {folder params code temperature} {
     return [list $bound [rows $output ratio 3]]
 }
 
-# The buck current-sense signal through the model, written to a record of time, in and out
-proc ::luzcs::model::ripple {folder params code temperature duration record {every 10}} {
+# The buck current-sense signal through the model, written to a record of time,
+# in and out. `signal` holds common, ripple_vpp, step_size, period and rise_time
+# in volts and seconds, and with_ripple 0 or 1; the step comes halfway.
+proc ::luzcs::model::ripple {folder params code temperature duration signal record {every 10}} {
     check_code $code
-    set image [compile $folder $params $temperature]
-    run $image +mode=ripple +code=$code +duration=$duration +record=$record +every=$every
+    set settings {}
+    foreach key {common ripple_vpp step_size period rise_time with_ripple} {
+        if {![dict exists $signal $key] || ![string is double -strict [dict get $signal $key]]} {
+            error "ripple signal has no number for $key"
+        }
+        lappend settings +$key=[dict get $signal $key]
+    }
+    set image [compile $folder $params $temperature ripple]
+    file delete $record
+    run $image +mode=ripple +code=$code +duration=$duration +record=$record +every=$every {*}$settings
     if {![file exists $record]} {
         error "model wrote no record $record"
     }
