@@ -260,6 +260,62 @@ def wp_plot(sweep, model, path):
     finish(figure, source_note(sweep), path)
 
 
+def model_note(record):
+    """Footer of a plot with transistor points and model lines from one run."""
+    return (source_note(record) + " Lines: the SystemVerilog model, its parameters from block runs "
+            "in the same run.")
+
+
+def law_plot(transistors, model, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        colour = COLOURS[corner]
+        axis.plot(model[corner].column("code"), model[corner].column("f0_khz"), color=colour, linewidth=1.2,
+                  label=f"{corner}, model")
+        axis.plot(transistors[corner].column("code"), transistors[corner].column("f0_khz"), color=colour,
+                  marker="o", linestyle="none", markersize=5, label=f"{corner}, transistors")
+    axis.axhspan(485, 515, color="0.9", zorder=0)
+    axis.axhline(500, color="0.5", linewidth=0.7)
+    axis.text(1, 517, "trim target 500 kHz, 485 to 515 after trim", fontsize=7, color="0.35")
+    axis.set_xlim(0, 63)
+    axis.set_xticks(range(0, 64, 8))
+    axis.set_xlabel("Trim code TRIM[5:0]")
+    axis.set_ylabel("f0, -90 degrees IN to OUT (kHz)")
+    axis.set_title("f0 against trim code at the three corners", fontsize=9)
+    axis.grid(True, linewidth=0.3, color="0.85")
+    axis.legend(fontsize=7.5, loc="lower right", ncol=3)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, model_note(transistors["tt"]), path)
+
+
+def drift_plot(transistors, model, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    supplies = sorted(set(transistors.column("vdd")))
+    colours = {supplies[0]: COLOURS["ss_cold"], supplies[-1]: COLOURS["ff_hot"]}
+    for vdd in supplies:
+        points = [(t, f) for v, t, f in zip(transistors.column("vdd"), transistors.column("temperature"),
+                                             transistors.column("f0_khz")) if v == vdd]
+        line = [(t, f) for v, t, f in zip(model.column("vdd"), model.column("temperature"),
+                                           model.column("f0_khz")) if v == vdd]
+        if len(points) < 2 or len(line) < 2:
+            raise RecordError(f"records hold fewer than two points at {vdd} V")
+        axis.plot(*zip(*line), color=colours[vdd], linewidth=1.2, label=f"{vdd:g} V, model")
+        axis.plot(*zip(*points), color=colours[vdd], marker="o", linestyle="none", markersize=5,
+                  label=f"{vdd:g} V, transistors")
+    axis.axhspan(450, 550, color="0.93", zorder=0)
+    axis.axhline(500, color="0.5", linewidth=0.7)
+    axis.set_ylim(440, 560)
+    axis.set_xlabel("Temperature (C)")
+    axis.set_ylabel("f0, -90 degrees IN to OUT (kHz)")
+    axis.set_title(f"f0 against temperature at {transistors.fields['process']}, code "
+                   f"{transistors.fields['code']} (trimmed at 27 C, 1.8 V) held; band 450 to 550 kHz",
+                   fontsize=9)
+    axis.grid(True, linewidth=0.3, color="0.85")
+    axis.legend(fontsize=8, loc="upper right")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, model_note(transistors), path)
+
+
 def main(arguments):
     if len(arguments) != 2:
         raise RecordError("usage: plots.py RECORDS_FOLDER OUTPUT_FOLDER")
@@ -285,7 +341,15 @@ def main(arguments):
     model_path = folder / "wp_model_ss_cold.dat"
     model = read_record(model_path, [], ["ratio", "q"]) if model_path.exists() else None
 
+    law_transistors = corner_records(folder, "law_transistors", [], ["code", "f0_khz"], "code", (0, 63))
+    law_model = corner_records(folder, "law_model", [], ["code", "f0_khz"], "code", (0, 63))
+    drift_transistors = read_record(folder / "drift_transistors_tt.dat", ["code"],
+                                    ["vdd", "temperature", "f0_khz"])
+    drift_model = read_record(folder / "drift_model_tt.dat", ["code"], ["vdd", "temperature", "f0_khz"])
+
     response_plot(response, output / "response.png")
+    law_plot(law_transistors, law_model, output / "law.png")
+    drift_plot(drift_transistors, drift_model, output / "drift.png")
     step_plot(step, output / "step.png")
     wp_plot(sweep, model, output / "wp_bound.png")
     loop_plot(loop, output / "loop.png")
