@@ -11,7 +11,7 @@ DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 TYPICAL  := ac step loop
 
-.PHONY: all netlist layout pictures generated typ crossings law test tcltest signoff pending clean
+.PHONY: all netlist layout pictures generated typ model ripple datasheet crossings law test tcltest signoff pending clean
 
 all: netlist layout
 
@@ -56,6 +56,27 @@ typ: netlist
 	@for bench in $(TYPICAL); do \
 		signoff sim signoff/luzcs.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
 	done
+
+# The model's block runs at tt, and its f0 against the transistors at codes 0, 32 and 63
+model: netlist layout
+	signoff sim signoff/luzcs.toml model --corner tt
+
+# The buck current-sense signal through the transistors and the model for 30 us,
+# and through the model alone for 2 ms, at each corner, outside CI (about 3
+# minutes a corner). Records and figures go to build/ripple.
+ripple: netlist layout
+	signoff sim -j 3 bench/ripple.toml ripple
+
+# Records and plots of the datasheet, outside CI, after make test (the results
+# table) and make ripple (the ripple plot)
+datasheet: netlist layout
+	rm -rf build/datasheet
+	signoff sim -j 4 bench/datasheet.toml response step loop supply curves
+	signoff sim -j 2 bench/datasheet.toml wp_sweep --corner ss_cold
+	signoff sim -j 2 bench/datasheet.toml drift --corner tt
+	tclsh bench/datasheet.tcl table
+	tclsh doc/results.tcl build/signoff/luzcs doc/results.rst
+	python3 doc/plots.py build/datasheet build/ripple doc
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.
 # The figures are in build/signoff/crossings/spec/table.md.

@@ -155,14 +155,14 @@ ITAIL$ota tail$ota 0 [lindex $currents 0]
 
     set columns {current}
     foreach ota {1 2} {
-        lappend columns gm$ota phase$ota go$ota cout$ota cinp$ota cinn$ota
+        lappend columns gm$ota phase$ota go$ota cout$ota cinp$ota cinn$ota couple$ota
     }
 
     # driven source, frequency, then each figure's name and expression, where
     # @ stands for the OTA and W for the angular frequency
     set runs [list \
         inp $low_frequency {gm {real(i(vout@))}} \
-        inp $frequency {phase {180/pi*cph(i(vout@))} cinp {-imag(i(vinp@))/W}} \
+        inp $frequency {phase {180/pi*cph(i(vout@))} cinp {-imag(i(vinp@))/W} couple {imag(i(vinn@))/W}} \
         inn $frequency {cinn {-imag(i(vinn@))/W}} \
         out $low_frequency {go {-real(i(vout@))}} \
         out $frequency {cout {-imag(i(vout@))/W}}]
@@ -204,7 +204,8 @@ ITAIL$ota tail$ota 0 [lindex $currents 0]
 }
 
 # Rows of one OTA from the OTA record, one dict a tail current with its gm,
-# wp, go and the capacitances cout, cinp and cinn
+# wp, go, the capacitances cout, cinp and cinn to ground and the held pins, and
+# the gate coupling from + input to - input
 proc ::luzcs::model::ota_rows {table ota currents} {
     variable frequency
     set w [expr {2 * acos(-1) * $frequency}]
@@ -212,7 +213,7 @@ proc ::luzcs::model::ota_rows {table ota currents} {
     if {[llength $measured] != [llength $currents]} {
         error "OTA record holds [llength $measured] tail currents, not [llength $currents]"
     }
-    set names {gm phase go cout cinp cinn}
+    set names {gm phase go cout cinp cinn couple}
     foreach name $names {
         set $name [::luzcs::column $table $name$ota]
     }
@@ -230,7 +231,7 @@ proc ::luzcs::model::ota_rows {table ota currents} {
             error "OTA$ota gm [dict get $row gm] S at $current A is not a positive transconductance"
         }
         dict set row wp [::luzcs::wp_from_phase $w [dict get $row phase]]
-        foreach name {go cout cinp cinn} {
+        foreach name {go cout cinp cinn couple} {
             if {[dict get $row $name] <= 0} {
                 error "OTA$ota $name [dict get $row $name] at $current A is not positive"
             }
@@ -359,14 +360,22 @@ proc ::luzcs::model::wire_loads {text} {
 }
 
 # Capacitance at V1 and VO besides C1 and C2, part by part. OTA2's output and
-# - input are both VO, and so is OTA1's - input.
+# - input are both VO, and so is OTA1's - input. Each input was measured with the
+# other input held, so its gate coupling is taken off here and given to the
+# model as a capacitor between the two nets: IN to VO for OTA1, V1 to VO for OTA2.
 proc ::luzcs::model::node_parts {ota1 ota2 buffer wiring} {
+    set inp2 [expr {[dict get $ota2 cinp] - [dict get $ota2 couple]}]
+    set inn2 [expr {[dict get $ota2 cinn] - [dict get $ota2 couple]}]
+    set inn1 [expr {[dict get $ota1 cinn] - [dict get $ota1 couple]}]
+    foreach value [list $inp2 $inn2 $inn1] {
+        if {$value < 0} {
+            error "an input's gate coupling exceeds its capacitance"
+        }
+    }
     return [dict create \
-        node1 [list "OTA1 output" [dict get $ota1 cout] "OTA2 + input" [dict get $ota2 cinp] \
-            wiring [dict get $wiring V1]] \
-        node2 [list "OTA2 output" [dict get $ota2 cout] "OTA2 - input" [dict get $ota2 cinn] \
-            "OTA1 - input" [dict get $ota1 cinn] "buffer input" [dict get $buffer cin] \
-            wiring [dict get $wiring VO]]]
+        node1 [list "OTA1 output" [dict get $ota1 cout] "OTA2 + input" $inp2 wiring [dict get $wiring V1]] \
+        node2 [list "OTA2 output" [dict get $ota2 cout] "OTA2 - input" $inn2 "OTA1 - input" $inn1 \
+            "buffer input" [dict get $buffer cin] wiring [dict get $wiring VO]]]
 }
 
 proc ::luzcs::model::node_sums {ota1 ota2 buffer wiring} {
@@ -384,7 +393,7 @@ proc ::luzcs::model::node_sums {ota1 ota2 buffer wiring} {
 # One temperature block of the parameter file
 proc ::luzcs::model::block_text {temperature figures tails rows1 rows2} {
     set lines [list [format "temperature %g" $temperature]]
-    foreach key {c1 c2 node1 node2 buffer} {
+    foreach key {c1 c2 node1 node2 buffer couple1 couple2} {
         lappend lines [format "%s %.6g" $key [dict get $figures $key]]
     }
     foreach entry $tails {
@@ -452,11 +461,13 @@ proc ::luzcs::model::parameters {folder header netlist temperatures} {
         lassign [lindex $tails $mid_code] code tail1 tail2
         foreach ota {1 2} tail [list $tail1 $tail2] {
             set capacitances$ota [dict create]
-            foreach key {cout cinp cinn} {
+            foreach key {cout cinp cinn couple} {
                 dict set capacitances$ota $key [row_value [set rows$ota] $key $tail]
             }
         }
         set figures [dict merge $figures [node_sums $capacitances1 $capacitances2 $buffer $wiring]]
+        dict set figures couple1 [dict get $capacitances1 couple]
+        dict set figures couple2 [dict get $capacitances2 couple]
         dict set figures buffer [dict get $buffer bandwidth]
 
         set notes {}

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
 source [file join [file dirname [file normalize [info script]]] model.tcl]
+source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 source [file join [file dirname [file normalize [info script]]] .. model model.tcl]
 
 namespace eval ::luzcs::ripple {
@@ -308,13 +309,20 @@ proc ::luzcs::ripple::signal {with_ripple} {
         rise_time $edge with_ripple $with_ripple]
 }
 
+# Prints the figures and keeps them for the record of the run
 proc ::luzcs::ripple::report {prefix result} {
     foreach place {before end} {
-        puts [format "%sripple_%s_mvpp = %.3f" $prefix $place [expr {[dict get $result ripple_$place] * 1e3}]]
-        puts [format "%sattenuation_%s_db = %.2f" $prefix $place [dict get $result attenuation_$place]]
-        puts [format "%sshift_%s_mv = %.3f" $prefix $place [expr {[dict get $result shift_$place] * 1e3}]]
+        keep [format "%sripple_%s_mvpp" $prefix $place] [format %.3f [expr {[dict get $result ripple_$place] * 1e3}]]
+        keep [format "%sattenuation_%s_db" $prefix $place] [format %.2f [dict get $result attenuation_$place]]
+        keep [format "%sshift_%s_mv" $prefix $place] [format %.3f [expr {[dict get $result shift_$place] * 1e3}]]
     }
-    puts [format "%sstep_mv = %.2f" $prefix [expr {[dict get $result step] * 1e3}]]
+    keep ${prefix}step_mv [format %.2f [expr {[dict get $result step] * 1e3}]]
+}
+
+proc ::luzcs::ripple::keep {name value} {
+    variable kept
+    puts "$name = $value"
+    dict set kept $name $value
 }
 
 # Transistors and model over the same 30 us, then the model alone for 2 ms, at
@@ -331,6 +339,7 @@ proc ::luzcs::ripple::main {} {
             error "$key is not set"
         }
     }
+    variable kept [dict create]
     set corner $::env(SIGNOFF_CORNER)
     set temperature $::env(SIGNOFF_TEMP)
     set folder $::env(SIGNOFF_DIR)
@@ -367,11 +376,16 @@ proc ::luzcs::ripple::main {} {
         set start [expr {($place eq "before" ? $middle : $long_stop) - 2 * $::luzcs::ripple::period}]
         set finish [expr {$place eq "before" ? $middle : $long_stop}]
         set swing [peak_to_peak $long out $start $finish]
-        puts [format "long_ripple_%s_mvpp = %.3f" $place [expr {$swing * 1e3}]]
-        puts [format "long_attenuation_%s_db = %.2f" $place [attenuation_db $swing]]
-        puts [format "long_average_error_%s_mv = %.3f" $place [expr {[dict get $errors error_$place] * 1e3}]]
+        keep long_ripple_${place}_mvpp [format %.3f [expr {$swing * 1e3}]]
+        keep long_attenuation_${place}_db [format %.2f [attenuation_db $swing]]
+        keep long_average_error_${place}_mv [format %.3f [expr {[dict get $errors error_$place] * 1e3}]]
     }
-    puts [format "long_settling_us = %.3f" [expr {[settling_time $long $middle $long_stop] * 1e6}]]
+    keep long_settling_us [format %.3f [expr {[settling_time $long $middle $long_stop] * 1e6}]]
+
+    set views [::luzcs::datasheet::views [::luzcs::read_file $::env(SIGNOFF_NETLIST)]]
+    set fields [dict create run "signoff sim bench/ripple.toml ripple" corner $corner \
+        extracted [dict get $views extracted] schematic [dict get $views schematic]]
+    ::luzcs::datasheet::write_record [file join $keep figures_$corner.dat] [dict merge $fields $kept]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -77,7 +77,7 @@ def read_record(path, figures, columns, rising=None, span=None):
     for name, value in fields.items():
         found.setdefault(name, value)
 
-    if header is None or len(rows) < 2:
+    if columns and (header is None or len(rows) < 2):
         raise RecordError(f"record {path} holds fewer than two data rows")
     data = {}
     for name in columns:
@@ -316,10 +316,51 @@ def drift_plot(transistors, model, path):
     finish(figure, model_note(transistors), path)
 
 
+def ripple_plot(transistors, model, figures, path):
+    figure, (window, zoom) = plt.subplots(2, 1, figsize=SIZE, gridspec_kw={"height_ratios": [3, 2]})
+    micro = 1e6
+    window.plot([t * micro for t in model.column("time")], model.column("in"), color="0.75", linewidth=0.6,
+                label="IN, 2 MHz triangle of 200 mVpp, average 1.15 V stepping to 1.25 V")
+    window.plot([t * micro for t in transistors.column("time")], transistors.column("out"),
+                color=COLOURS["tt"], linewidth=1.0, label="OUT, transistors")
+    window.plot([t * micro for t in model.column("time")], model.column("out"), color="0.1", linewidth=0.8,
+                linestyle="--", label="OUT, model")
+    window.set_xlim(0, 30)
+    window.set_ylabel("Voltage (V)")
+    window.set_xlabel("Time (us)")
+    window.legend(fontsize=7, loc="upper left")
+    window.set_title("Buck current-sense ripple at tt, mid-code", fontsize=9)
+
+    for record, colour, style, label in ((transistors, COLOURS["tt"], "-", "transistors"),
+                                         (model, "0.1", "--", "model")):
+        times = [t for t in record.column("time") if 28e-6 <= t <= 30e-6]
+        values = [v for t, v in zip(record.column("time"), record.column("out")) if 28e-6 <= t <= 30e-6]
+        zoom.plot([t * micro for t in times], [v * 1e3 - 1250 for v in values], color=colour,
+                  linestyle=style, linewidth=1.0, label=label)
+    zoom.set_xlim(28, 30)
+    zoom.set_xlabel("Time (us)")
+    zoom.set_ylabel("OUT - 1.25 V (mV)")
+    lines = []
+    for corner in CORNERS:
+        record = figures[corner]
+        lines.append(f"{corner}: transistors {record.figure('ripple_end_mvpp'):.2f} mVpp, "
+                     f"model {record.figure('model_ripple_end_mvpp'):.2f} mVpp; model 2 ms run "
+                     f"{record.figure('long_attenuation_end_db'):.1f} dB, average error "
+                     f"{record.figure('long_average_error_end_mv'):+.2f} mV, 1% settling "
+                     f"{record.figure('long_settling_us'):.2f} us")
+    zoom.text(0.01, 0.03, "\n".join(lines), transform=zoom.transAxes, fontsize=6.3, va="bottom",
+              bbox={"facecolor": "white", "edgecolor": "0.7", "alpha": 0.9})
+    zoom.legend(fontsize=7, loc="upper right")
+    for axis in (window, zoom):
+        axis.grid(True, linewidth=0.3, color="0.85")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, source_note(figures["tt"]) + " Dashed: the SystemVerilog model from block runs.", path)
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        raise RecordError("usage: plots.py RECORDS_FOLDER OUTPUT_FOLDER")
-    folder, output = Path(arguments[0]), Path(arguments[1])
+    if len(arguments) != 3:
+        raise RecordError("usage: plots.py RECORDS_FOLDER RIPPLE_FOLDER OUTPUT_FOLDER")
+    folder, ripple, output = Path(arguments[0]), Path(arguments[1]), Path(arguments[2])
     if not output.is_dir():
         raise RecordError(f"output folder {output} does not exist")
 
@@ -347,7 +388,18 @@ def main(arguments):
                                     ["vdd", "temperature", "f0_khz"])
     drift_model = read_record(folder / "drift_model_tt.dat", ["code"], ["vdd", "temperature", "f0_khz"])
 
+    ripple_figures = {}
+    for corner in CORNERS:
+        ripple_figures[corner] = read_record(
+            ripple / f"figures_{corner}.dat",
+            ["ripple_end_mvpp", "model_ripple_end_mvpp", "long_attenuation_end_db", "long_average_error_end_mv",
+             "long_settling_us"], [])
+    ripple_transistors = read_record(ripple / "transistors_tt_with_ripple.dat", [], ["time", "out"], "time",
+                                     (0, 30e-6))
+    ripple_model = read_record(ripple / "model_tt_with_ripple.dat", [], ["time", "in", "out"], "time", (0, 30e-6))
+
     response_plot(response, output / "response.png")
+    ripple_plot(ripple_transistors, ripple_model, ripple_figures, output / "ripple.png")
     law_plot(law_transistors, law_model, output / "law.png")
     drift_plot(drift_transistors, drift_model, output / "drift.png")
     step_plot(step, output / "step.png")

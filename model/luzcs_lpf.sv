@@ -2,8 +2,9 @@
 //
 // OTA1 drives C1 from IN and VO, OTA2 drives C2 from V1 and VO, and a unity-gain buffer copies VO
 // to OUT. Each OTA is a transconductor with its own parasitic pole wp and output conductance, each
-// node carries its capacitor plus the other capacitance the block runs found there, and the buffer
-// is one pole. gm, wp and go follow the tail current at the trim code as measured on the
+// node carries its capacitor plus the other capacitance the block runs found there, each input pair
+// couples its two gates through its gate capacitance (IN to VO in OTA1, V1 to VO in OTA2), and the
+// buffer is one pole. gm, wp and go follow the tail current at the trim code as measured on the
 // transistors, interpolated as a power law between measured currents and linearly in temperature.
 // The equations are written once, in `equations`. The time-domain run steps them with the
 // trapezoidal rule, and `response` solves the same equations as phasors.
@@ -25,10 +26,11 @@ module luzcs_lpf #(
     localparam int BLOCKS = 16;
     localparam int ROWS   = 32;
     localparam int CODES  = 64;
+    localparam int KEYS   = 7;
     localparam real PI    = 3.14159265358979323846;
 
-    // State order
-    localparam int I1 = 0, V1 = 1, I2 = 2, VO = 3, VOUT = 4;
+    // State order: OTA currents, node charges, buffer output
+    localparam int I1 = 0, Q1 = 1, I2 = 2, Q2 = 3, VOUT = 4;
 
     // Block-run figures, one block a temperature
     int  blocks;
@@ -36,6 +38,7 @@ module luzcs_lpf #(
     real block_c1 [BLOCKS], block_c2 [BLOCKS];
     real block_node1 [BLOCKS], block_node2 [BLOCKS];
     real block_buffer [BLOCKS];
+    real block_couple1 [BLOCKS], block_couple2 [BLOCKS];
     real block_tail [BLOCKS][2][CODES];
     int  block_tail_seen [BLOCKS][CODES];
     int  block_rows [BLOCKS][2];
@@ -43,12 +46,12 @@ module luzcs_lpf #(
     real row_gm [BLOCKS][2][ROWS];
     real row_wp [BLOCKS][2][ROWS];
     real row_go [BLOCKS][2][ROWS];
-    int  block_seen [BLOCKS][6];
+    int  block_seen [BLOCKS][KEYS];
 
     // Element values at the present code and temperature
     real tail1, tail2;
     real gm1, gm2, wp1, wp2, go1, go2;
-    real c1, c2, node1, node2, wb;
+    real c1, c2, node1, node2, couple1, couple2, wb;
 
     // State space, found by probing `equations`
     real a [STATES][STATES];
@@ -65,12 +68,22 @@ module luzcs_lpf #(
     real u_previous;
     bit  ready = 0;
 
-    // The filter
+    // The filter. The states are the charges on V1 and VO, with the coupling
+    // capacitors counted at VO's side, so that a step at IN reaches VO at once
+    // through OTA1's gates, as it does on the transistors.
     task automatic equations(
-        input  real i1, v1, i2, vo, vout, u,
-        output real di1, dv1, di2, dvo, dvout, y
+        input  real i1, charge1, i2, charge2, vout, u,
+        output real di1, dcharge1, di2, dcharge2, dvout, y
     );
+        real total1, total2, determinant, v1, vo;
         real drive1, drive2, current1, current2;
+
+        // Node voltages: [total1, -couple2; -couple2, total2] [v1; vo] = [charge1; charge2 + couple1 u]
+        total1 = c1 + node1 + couple2;
+        total2 = c2 + node2 + couple2 + couple1;
+        determinant = total1 * total2 - couple2 * couple2;
+        v1 = (total2 * charge1 + couple2 * (charge2 + couple1 * u)) / determinant;
+        vo = (couple2 * charge1 + total1 * (charge2 + couple1 * u)) / determinant;
 
         drive1 = gm1 * (u - vo);
         drive2 = gm2 * (v1 - vo);
@@ -81,8 +94,8 @@ module luzcs_lpf #(
         di1 = (wp1 > 0.0) ? wp1 * (drive1 - i1) : 0.0;
         di2 = (wp2 > 0.0) ? wp2 * (drive2 - i2) : 0.0;
 
-        dv1 = (current1 - go1 * v1) / (c1 + node1);
-        dvo = (current2 - go2 * vo) / (c2 + node2);
+        dcharge1 = current1 - go1 * v1;
+        dcharge2 = current2 - go2 * vo;
 
         dvout = (wb > 0.0) ? wb * (vo - vout) : 0.0;
         y = (wb > 0.0) ? vout : vo;
@@ -105,6 +118,10 @@ module luzcs_lpf #(
             return 3;
         if (key == "buffer")
             return 4;
+        if (key == "couple1")
+            return 5;
+        if (key == "couple2")
+            return 6;
         return -1;
     endfunction
 
@@ -137,7 +154,7 @@ module luzcs_lpf #(
                 block_temperature[blocks] = value;
                 block_rows[blocks][0] = 0;
                 block_rows[blocks][1] = 0;
-                for (int k = 0; k < 6; k++)
+                for (int k = 0; k < KEYS; k++)
                     block_seen[blocks][k] = 0;
                 for (int k = 0; k < CODES; k++)
                     block_tail_seen[blocks][k] = 0;
@@ -155,6 +172,8 @@ module luzcs_lpf #(
                     2: block_node1[block] = value;
                     3: block_node2[block] = value;
                     4: block_buffer[block] = value;
+                    5: block_couple1[block] = value;
+                    6: block_couple2[block] = value;
                 endcase
             end else if (key == "tail") begin
                 fields = $sscanf(line, "%s %d %f %f %s", key, code, first, second, extra);
@@ -194,9 +213,9 @@ module luzcs_lpf #(
         if (blocks == 0)
             fail("no temperature block");
         for (int k = 0; k < blocks; k++) begin
-            for (int n = 0; n < 5; n++)
+            for (int n = 0; n < KEYS; n++)
                 if (!block_seen[k][n])
-                    fail($sformatf("block at %g C has no c1, c2, node1, node2 or buffer line",
+                    fail($sformatf("block at %g C lacks one of c1, c2, node1, node2, buffer, couple1, couple2",
                                    block_temperature[k]));
             for (int n = 0; n < CODES; n++)
                 if (!block_tail_seen[k][n])
@@ -274,6 +293,8 @@ module luzcs_lpf #(
         c2 = mix(block_c2[low], block_c2[high], share);
         node1 = mix(block_node1[low], block_node1[high], share);
         node2 = mix(block_node2[low], block_node2[high], share);
+        couple1 = mix(block_couple1[low], block_couple1[high], share);
+        couple2 = mix(block_couple2[low], block_couple2[high], share);
         wb = mix(block_buffer[low], block_buffer[high], share);
     endtask
 
@@ -292,8 +313,8 @@ module luzcs_lpf #(
         for (int k = 0; k <= STATES; k++) begin
             for (int n = 0; n < STATES; n++)
                 probe[n] = (n == k) ? 1.0 : 0.0;
-            equations(probe[I1], probe[V1], probe[I2], probe[VO], probe[VOUT], (k == STATES) ? 1.0 : 0.0,
-                      slope[I1], slope[V1], slope[I2], slope[VO], slope[VOUT], y);
+            equations(probe[I1], probe[Q1], probe[I2], probe[Q2], probe[VOUT], (k == STATES) ? 1.0 : 0.0,
+                      slope[I1], slope[Q1], slope[I2], slope[Q2], slope[VOUT], y);
             for (int n = 0; n < STATES; n++)
                 if (k < STATES)
                     a[n][k] = slope[n];

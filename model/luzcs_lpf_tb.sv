@@ -323,7 +323,9 @@ module luzcs_lpf_tb #(
     task automatic report_wp_sweep;
         real bound, ratio, f0, passband;
 
-        bound = 2.0 * dut.gm1 / (dut.c1 + dut.node1) - dut.gm2 / (2.0 * (dut.c2 + dut.node2));
+        // The gate coupling of OTA1 goes to IN, which the loop sees as ground
+        bound = 2.0 * dut.gm1 / (dut.c1 + dut.node1)
+              - dut.gm2 / (2.0 * (dut.c2 + dut.node2 + dut.couple1));
         $display("bound_rad = %.6e", bound);
         $display("ratio q peaking_db");
         for (int n = 0; n <= 25; n++) begin
@@ -347,6 +349,8 @@ module luzcs_lpf_tb #(
         if (!node) begin
             dut.node1 = 0.0;
             dut.node2 = 0.0;
+            dut.couple1 = 0.0;
+            dut.couple2 = 0.0;
         end
         if (!conductance) begin
             dut.go1 = 0.0;

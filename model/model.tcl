@@ -75,6 +75,15 @@ proc ::luzcs::model::phasor {folder params code temperature} {
     return [figures $output {phasor_hz q}]
 }
 
+# Phasor response from start to stop Hz, 100 points a decade: rows of
+# {frequency magnitude_db phase_deg}
+proc ::luzcs::model::response {folder params code temperature start stop} {
+    check_code $code
+    set image [compile $folder $params $temperature]
+    set output [run $image +mode=response +code=$code +start=$start +stop=$stop]
+    return [rows $output frequency 3]
+}
+
 # Q with the ideal elements, with each non-ideal part alone, and with all
 proc ::luzcs::model::q_split {folder params code temperature} {
     check_code $code

@@ -10,7 +10,7 @@ proc model_params {name blocks {tail 10e-6} {rows {}}} {
     foreach block $blocks {
         lassign $block temperature c1 c2 gm wp
         puts $handle "temperature $temperature"
-        puts $handle "c1 $c1\nc2 $c2\nnode1 0\nnode2 0\nbuffer 0"
+        puts $handle "c1 $c1\nc2 $c2\nnode1 0\nnode2 0\nbuffer 0\ncouple1 0\ncouple2 0"
         for {set code 0} {$code < 64} {incr code} {
             puts $handle "tail $code $tail $tail"
         }
@@ -107,3 +107,19 @@ test model-code {a code out of range fails before the model runs} -body {
     set params [model_params code.params {{27 20e-12 10e-12 44.43e-6 0}}]
     ::luzcs::model::f0 $::scratch $params 64 27
 } -returnCodes error -result {code '64' out of range 0 to 63}
+
+test model-feedthrough {OTA1's gate coupling sets a stopband floor of couple1 / (C2 + couple1), in phase} -body {
+    set params [model_params couple.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    ::luzcs::write_file $params [string map {"couple1 0\n" "couple1 0.1e-12\n"} [::luzcs::read_file $params]]
+    set rows [::luzcs::model::response $::scratch $params 32 27 0.9e9 1e9]
+    lassign [lindex $rows end] frequency magnitude phase
+    list [expr {abs($magnitude - 20 * log10(0.1 / 10.1)) < 0.2}] [expr {abs($phase) < 5}]
+} -result {1 1}
+
+test model-bridge {OTA2's gate coupling from V1 to VO lowers f0 as added capacitance would} -body {
+    set params [model_params bridge.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    set plain [dict get [::luzcs::model::phasor $::scratch $params 32 27] phasor_hz]
+    ::luzcs::write_file $params [string map {"couple2 0\n" "couple2 1e-12\n"} [::luzcs::read_file $params]]
+    set bridged [dict get [::luzcs::model::phasor $::scratch $params 32 27] phasor_hz]
+    expr {$bridged < 0.99 * $plain}
+} -result 1

@@ -24,13 +24,13 @@ proc ota_record_rows {name currents pole} {
         set row [list $current]
         foreach ota {1 2} {
             set phase [expr {-atan($w / ($ota * $pole)) * 180 / acos(-1)}]
-            lappend row [expr {10 * $current}] $phase [expr {0.05 * $current}] 15e-15 78e-15 77e-15
+            lappend row [expr {10 * $current}] $phase [expr {0.05 * $current}] 15e-15 78e-15 77e-15 40e-15
         }
         lappend rows $row
     }
     set header {current}
     foreach ota {1 2} {
-        lappend header gm$ota phase$ota go$ota cout$ota cinp$ota cinn$ota
+        lappend header gm$ota phase$ota go$ota cout$ota cinp$ota cinn$ota couple$ota
     }
     write_record $name $header $rows
 }
@@ -69,12 +69,18 @@ test buffer-2 {a phase lead or a gain far from unity fails} -body {
         [catch {::luzcs::model::buffer_figures [::luzcs::read_table $low]}]
 } -result {1 1}
 
-test nodes-1 {node sums of distinct capacitances} -body {
-    set ota1 [dict create cout [fF 11] cinp [fF 23] cinn [fF 37]]
-    set ota2 [dict create cout [fF 13] cinp [fF 29] cinn [fF 41]]
+test nodes-1 {node sums of distinct capacitances, each input less its gate coupling} -body {
+    set ota1 [dict create cout [fF 11] cinp [fF 23] cinn [fF 37] couple [fF 3]]
+    set ota2 [dict create cout [fF 13] cinp [fF 29] cinn [fF 41] couple [fF 7]]
     set sums [::luzcs::model::node_sums $ota1 $ota2 [dict create cin [fF 5]] [dict create V1 [fF 100] VO [fF 200]]]
     list [format %.3f [expr {[dict get $sums node1] * 1e15}]] [format %.3f [expr {[dict get $sums node2] * 1e15}]]
-} -result {140.000 296.000}
+} -result {133.000 286.000}
+
+test nodes-2 {a gate coupling larger than its input's capacitance fails} -body {
+    set ota1 [dict create cout [fF 11] cinp [fF 23] cinn [fF 37] couple [fF 3]]
+    set ota2 [dict create cout [fF 13] cinp [fF 29] cinn [fF 41] couple [fF 30]]
+    ::luzcs::model::node_sums $ota1 $ota2 [dict create cin [fF 5]] [dict create V1 [fF 100] VO [fF 200]]
+} -returnCodes error -match glob -result {*gate coupling exceeds*}
 
 set top_text {* top
 CWV1 V1 VSS 99f
@@ -145,7 +151,7 @@ test ota-rows-3 {a garbled OTA record fails} -body {
     puts $handle " 8e-6 \$gm1 -1.5"
     close $handle
     ::luzcs::read_table $path
-} -returnCodes error -match glob -result {*fields for 13 columns}
+} -returnCodes error -match glob -result {*fields for 15 columns}
 
 test value-1 {a capacitance at the geometric middle of two rows is their mean} -body {
     set rows [list [dict create current 2e-6 cout 10.0] [dict create current 8e-6 cout 20.0]]
@@ -155,7 +161,7 @@ test value-1 {a capacitance at the geometric middle of two rows is their mean} -
 
 test block-1 {OTA rows that stop short of the largest tail fail} -body {
     set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 5e-6 gm 3e-5 wp 1e8 go 1e-7]]
-    set figures [dict create c1 20e-12 c2 10e-12 node1 1e-13 node2 2e-13 buffer 1.4e8]
+    set figures [dict create c1 20e-12 c2 10e-12 node1 1e-13 node2 2e-13 buffer 1.4e8 couple1 4e-14 couple2 4e-14]
     ::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows
 } -returnCodes error -match glob -result {OTA1 rows do not span*}
 
