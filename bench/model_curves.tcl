@@ -16,6 +16,23 @@ proc ::luzcs::curves::fields {bench} {
         [dict create run "signoff sim bench/datasheet.toml $bench"]]
 }
 
+# Gain in dB at a frequency, interpolated in log frequency between response rows
+proc ::luzcs::curves::model_gain_db {rows frequency} {
+    set previous ""
+    foreach row $rows {
+        lassign $row at gain
+        if {$previous ne ""} {
+            lassign $previous below gain_below
+            if {$frequency >= $below && $frequency <= $at} {
+                set share [expr {log($frequency / $below) / log($at / $below)}]
+                return [expr {$gain_below + $share * ($gain - $gain_below)}]
+            }
+        }
+        set previous $row
+    }
+    error "$frequency Hz lies outside the model's response"
+}
+
 # f0 against code, Q split by its causes and, at ss_cold, Q against wp over the
 # bound, all from one set of block runs at the corner
 proc ::luzcs::curves::corner {} {
@@ -57,6 +74,16 @@ proc ::luzcs::curves::corner {} {
     dict for {name value} $split {
         puts "$name = $value"
     }
+
+    # The model's gain where the ripple and the stopband floor are read
+    set rows [::luzcs::model::response $folder $params 32 $temperature 1e6 100e6]
+    set floor [dict create]
+    foreach {name frequency} {h_2mhz_db 2e6 h_10mhz_db 10e6 h_50mhz_db 50e6} {
+        dict set floor $name [format %.2f [model_gain_db $rows $frequency]]
+        puts "model_$name = [dict get $floor $name]"
+    }
+    ::luzcs::datasheet::write_record [::luzcs::datasheet::record_path model_floor] \
+        [dict merge [fields curves] [dict create run "model, signoff sim bench/datasheet.toml curves"] $floor]
 
     # Q against wp over the bound, where the transistor sweep runs
     if {$::env(SIGNOFF_CORNER) eq "ss_cold"} {

@@ -237,7 +237,7 @@ def wp_plot(sweep, model, path):
                       color="0.3")
     if model is not None:
         axis.plot(model.column("ratio"), model.column("q"), color="0.2", linewidth=1.2,
-                  label=f"Q, model: {model.fields.get('run', 'run not recorded')}")
+                  label="Q, model, one pole at wp in each OTA")
     axis.axvline(1, color="0.3", linewidth=0.9)
     axis.axvspan(0.5, 1, color="0.9")
     axis.text(0.97, 0.5, "unstable below the bound", rotation=90, fontsize=7, ha="right", va="center",
@@ -262,8 +262,7 @@ def wp_plot(sweep, model, path):
 
 def model_note(record):
     """Footer of a plot with transistor points and model lines from one run."""
-    return (source_note(record) + " Lines: the SystemVerilog model, its parameters from block runs "
-            "in the same run.")
+    return source_note(record) + " Lines: model."
 
 
 def law_plot(transistors, model, path):
@@ -308,7 +307,7 @@ def drift_plot(transistors, model, path):
     axis.set_xlabel("Temperature (C)")
     axis.set_ylabel("f0, -90 degrees IN to OUT (kHz)")
     axis.set_title(f"f0 against temperature at {transistors.fields['process']}, code "
-                   f"{transistors.fields['code']} (trimmed at 27 C, 1.8 V) held; band 450 to 550 kHz",
+                   f"{transistors.figure('code'):.0f} (trimmed at 27 C, 1.8 V) held; band 450 to 550 kHz",
                    fontsize=9)
     axis.grid(True, linewidth=0.3, color="0.85")
     axis.legend(fontsize=8, loc="upper right")
@@ -354,7 +353,7 @@ def ripple_plot(transistors, model, figures, path):
     for axis in (window, zoom):
         axis.grid(True, linewidth=0.3, color="0.85")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    finish(figure, source_note(figures["tt"]) + " Dashed: the SystemVerilog model from block runs.", path)
+    finish(figure, source_note(figures["tt"]) + " Dashed: model.", path)
 
 
 def main(arguments):

@@ -192,3 +192,16 @@ test finished-2 {a rise of wp ends the sweep with the least ratio, in either ord
     list [::luzcs::wp_sweep::finished {wp 8.6e6 ratio 4.44} {wp 9.0e6 ratio 4.67}] \
         [::luzcs::wp_sweep::finished {wp 9.0e6 ratio 4.67} {wp 8.6e6 ratio 4.44}]
 } -result {{wp rose again, its least 4.44 times the bound} {}}
+
+source [file join $::here .. bench model_curves.tcl]
+
+test model-gain-1 {the model's gain between response rows, in log frequency} -body {
+    set rows {{1e6 -10.0 0} {10e6 -30.0 0} {100e6 -40.0 0}}
+    list [format %.3f [::luzcs::curves::model_gain_db $rows [expr {sqrt(10) * 1e6}]]] \
+        [format %.3f [::luzcs::curves::model_gain_db $rows 10e6]] \
+        [format %.3f [::luzcs::curves::model_gain_db $rows 50e6]]
+} -result {-20.000 -30.000 -36.990}
+
+test model-gain-2 {a frequency outside the response fails} -body {
+    ::luzcs::curves::model_gain_db {{1e6 -10.0 0} {10e6 -30.0 0}} 20e6
+} -returnCodes error -match glob -result {*outside the model's response*}
