@@ -7,7 +7,8 @@ allow other crossings, so each block's shortest bench was run once at each of
 them with ``make crossings``, which runs ``signoff run bench/crossings.toml``.
 The configuration is kept out of signoff/ so that CI does not run it.
 
-The figures below come from that run on 2026-12-23, with the OTA, the capacitor
+The figures below come from that run on 2026-12-24, after the capacitor units
+were resized to 24.61 um, with the OTA, the capacitor
 array and the DAC unit array extracted from their layouts and the buffer and
 the DAC steering as schematic. Each row is held to the specification's limit:
 wp over the Routh-Hurwitz bound at least 1, mirror-loop phase margin at least
@@ -27,93 +28,93 @@ mirror margin and the headroom are the worst of codes 0, 32 and 63.
      - UGBW (MHz)
      - Headroom (mV)
    * - tt, 27 C, 1.80 V
-     - 50.0
+     - 49.0
      - 61.0
-     - 4.71
+     - 4.73
      - 59.7
      - 20.0
      - 66.0
    * - ss, -40 C, 1.62 V, res and cap high
-     - 50.0
+     - 49.0
      - 61.3
-     - 4.50
+     - 4.51
      - 61.5
      - 16.8
      - 54.1
    * - ss, -40 C, 1.62 V, res and cap low
-     - 48.7
+     - 47.8
      - 57.0
-     - 4.56
+     - 4.58
      - 51.8
      - 20.2
      - 54.1
    * - ss, -40 C, 1.98 V, res and cap high
-     - 50.9
+     - 50.0
      - 60.7
-     - 4.56
+     - 4.57
      - 61.8
      - 17.0
      - 57.3
    * - ss, -40 C, 1.98 V, res and cap low
-     - 49.7
+     - 48.7
      - 56.3
-     - 4.62
+     - 4.63
      - 52.0
      - 20.5
      - 57.3
    * - ff, 125 C, 1.62 V, res and cap high
-     - 51.3
+     - 50.4
      - 65.0
-     - 4.60
+     - 4.61
      - 66.9
      - 18.9
      - 60.3
    * - ff, 125 C, 1.62 V, res and cap low
-     - 50.0
+     - 49.1
      - 60.8
-     - 4.66
+     - 4.68
      - 57.0
      - 22.7
      - 60.3
    * - ff, 125 C, 1.98 V, res and cap high
-     - 51.5
+     - 50.5
      - 64.9
-     - 4.78
+     - 4.80
      - 67.1
      - 19.1
      - 59.3
    * - ff, 125 C, 1.98 V, res and cap low
-     - 50.2
+     - 49.2
      - 60.6
-     - 4.85
+     - 4.87
      - 57.1
      - 23.0
      - 59.3
    * - sf, -40 C, 1.62 V
-     - 49.0
+     - 48.1
      - 59.5
-     - 4.52
+     - 4.53
      - 58.1
      - 18.1
      - 55.3
    * - sf, 125 C, 1.62 V
-     - 50.6
+     - 49.6
      - 63.1
-     - 4.62
+     - 4.64
      - 61.9
      - 20.6
      - 59.0
    * - fs, -40 C, 1.62 V
-     - 49.6
+     - 48.7
      - 59.0
-     - 4.52
+     - 4.54
      - 56.9
      - 18.4
      - 53.8
    * - fs, 125 C, 1.62 V
-     - 50.9
+     - 50.0
      - 63.1
-     - 4.63
+     - 4.65
      - 61.3
      - 20.9
      - 19.6

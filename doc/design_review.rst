@@ -134,7 +134,59 @@ signoff/luzcs.toml`` and ``make crossings`` unless the row says otherwise.
      - Q was 0.758 at every corner on the schematic, 7% above 0.707. With
        the drawn core it is 0.757 at all three corners. Nothing fails.
      - note
-     - None yet. The ac bench prints q at every corner and the README lists
-       it without a limit. The cause is to be split among wp, node
-       capacitance and output conductance by the model.
-     - bench ``ac``
+     - None. The model splits it (``signoff sim bench/datasheet.toml curves``,
+       mid-code): wp alone raises Q from 0.707 to 0.751 at every corner, the
+       buffer's pole to 0.718, node capacitance and gate coupling to 0.709, and
+       output conductance lowers it to 0.703. The datasheet gives the table.
+     - bench ``ac``; datasheet Q split
+
+The model, the buck-ripple run and the datasheet plots were reviewed in the same
+way once they ran on the extracted core. Figures are from ``signoff run
+signoff/luzcs.toml``, ``make ripple`` and ``make datasheet``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - f0_mid stayed open at 472.5 kHz with the drawn core, and with it any
+       fault meant to be caught by f0_mid or by the model's mid-code row, since
+       a row that already fails catches nothing. Without the extraction's
+       over-count the core read 490.5 kHz, 1.9% below the centre.
+     - serious
+     - Capacitor units shrunk to 24.61 um. f0_mid_shielded reads 499.5 kHz,
+       f0_mid 481.3 kHz and model_mid 480.8 kHz, and fault msb_half drops both
+       mid-code rows to 377 kHz.
+     - rows f0_mid, f0_mid_shielded, model_mid; faults msb_half and
+       msb_half_f0
+   * - R13
+     - The model without the input pairs' gate coupling left 13% more ripple at
+       OUT than the transistors at tt and showed no stopband floor.
+     - moderate
+     - Coupling measured in the OTA block run and carried by the model. The
+       model now reads -49.6 dB at 10 MHz against -48.0 dB on the transistors,
+       and 9.42 against 9.05 mVpp of ripple.
+     - row model_f0; ``make ripple``; Tcl tests ``model-feedthrough``,
+       ``model-bridge`` and ``nodes-1``, ``nodes-2``
+   * - R14
+     - Loading the OTAs' mirror node can't bring wp down to the Routh-Hurwitz
+       bound, so a plot built that way shows no Q enhancement near it.
+     - moderate
+     - An RC at both inputs of both OTAs, wp read at the loaded filter's own
+       f0. The transistors and the one-pole model agree to about 10% in Q down
+       to twice the bound and part below it (Q 3.7 on the transistors at 0.96
+       times the bound), which the datasheet states.
+     - bench ``wp_sweep``; Tcl tests ``loaded-1``, ``loaded-zero``,
+       ``loaded-missing``
+   * - R15
+     - A 100 mV step in the average of a 200 mVpp ripple on a 1.2 V average
+       took the input to 1.4 V.
+     - minor
+     - The average steps from 1.15 to 1.25 V.
+     - Tcl tests ``signal-1`` to ``signal-4``
+

@@ -34,8 +34,9 @@ Capacitor array
 
 Unit too large for the kit generator
    The kit's Magic generator for cap_mim_m3_1 stops at 30 by 30 um (about
-   1.8 pF), so units of 2.5 or 5 pF can't be drawn. The array uses 24 units of
-   24.85 by 24.85 um (1.25 pF), 16 on C1 and 8 on C2.
+   1.8 pF), so units of 2.5 or 5 pF can't be drawn. The array uses 24 units,
+   16 on C1 and 8 on C2, first of 24.85 by 24.85 um (1.25 pF) and now of
+   24.61 um (1.23 pF), as the last layout entry below explains.
 
 Output buffer
 -------------
@@ -103,13 +104,58 @@ Untrimmed f0 low with the drawn capacitors
    804 fF and 402 fF are the metal4 sheet on each MIM top plate counted against
    the metal3 bottom plate at 84.03 aF/um2. The kit's Magic rules keep the MIM
    layer out of the plane stack, so the top plate does not shield that overlap,
-   although in silicon it lies between the two metals. The design was not moved
-   to follow the over-count. The row stays open as a tool item, and the bench
-   ``shielded`` takes the over-count off the extracted array and measures
-   490.5 kHz, which stands in as row f0_mid_shielded.
+   although in silicon it lies between the two metals. The bench ``shielded``
+   takes the over-count off the extracted array and measured 490.5 kHz, so the
+   design itself sat 1.9% below the 500 kHz centre. The capacitor units were
+   shrunk from 24.85 to 24.61 um a side (1226 fF at tt), sized with the part of
+   each node's capacitance that does not scale. The shielded figure is now
+   499.5 kHz and f0_mid reads 481.3 kHz with the over-count, and row
+   f0_mid_shielded stays as the centring figure.
+
+Model
+-----
+
+Ripple 13% above the transistors
+   The first model held each OTA's input capacitance as grounded capacitance
+   and left 10.23 mVpp of the 2 MHz ripple at OUT at tt, against 9.05 mVpp on
+   the transistors, and had no stopband floor. OTA1's pair couples IN to VO
+   through its gate capacitance, about 45 fF, which sets the floor near -48 dB
+   and takes a little off the gain at 2 MHz. The OTA block run now measures
+   that coupling from the + input to the held - input, the model carries it
+   between IN and VO for OTA1 and between V1 and VO for OTA2, and the inputs'
+   grounded capacitance is taken without it. The model now leaves 9.42 mVpp and
+   its f0 error at code 63 fell from -0.28% to -0.10%.
+
+Icarus Verilog limits
+   Icarus 13 could not pass a ``parameter string`` down to a submodule, does
+   not take output ports on functions, mis-handled a ``case`` on a string, and
+   left zeros in array elements given as task outputs inside a loop. The model
+   takes the parameter file's name as an untyped parameter, returns the phasor
+   response through module variables, compares keys with ``==`` and passes
+   scalars.
+
+ngspice loop in the OTA block run
+   Assigning vector elements inside a ``.control`` loop (``let tail1[k] = ...``)
+   ended ngspice 45 with a double free. Each code now appends its own line to
+   the record with ``echo``. ngspice also prints an error straight after its
+   progress text, so the block runs' log check matches "Error" anywhere on a
+   line.
 
 Benches
 -------
+
+Mirror-node capacitance can't lower wp to the bound
+   Capacitance at both OTAs' mirror node X lowered the measured wp only to 4.4
+   times the bound at ss_cold and then wp rose again. That node carries only
+   the mirror half of the signal, so its pole comes with a zero an octave above
+   and never gives more than 19.5 degrees of excess phase. The wp sweep now puts
+   an RC in front of both inputs of both OTAs, a pole in the whole differential
+   path as the bound assumes, and reaches 0.96 times the bound.
+
+Ripple input above the IN range
+   With the triangle on a 1.2 V average stepping to 1.3 V, the input's crests
+   reached 1.4 V after the step. The average now steps from 1.15 to 1.25 V, so
+   the whole run stays within 1.05 to 1.35 V about the 1.2 V common mode.
 
 Mirror loop read inside the whole filter
    The first mirror bench broke the follower gate inside the filter and read a

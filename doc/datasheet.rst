@@ -1,0 +1,439 @@
+LUZCS datasheet
+===============
+
+LUZCS is a second-order gm-C low-pass filter, delivered as a hard macro in
+SKY130, for the inductor-current-sense path of a buck controller. It sits
+between the current-sense amplifier and the controller's ADC and removes the
+switching ripple, so the ADC samples the average inductor current. The corner
+is a 500 kHz Butterworth response (Q = 0.707), set in production by a 6-bit
+trim code held on static pins. We define f0 as the frequency at which the
+phase from IN to OUT reaches -90 degrees, and every figure below uses that
+definition.
+
+The core is the two-OTA, two-grounded-capacitor biquad. OTA1 compares IN with
+the core output VO and charges C1 (node V1), OTA2 compares V1 with VO and
+charges C2, and a unity-gain two-stage buffer copies VO to OUT. With equal OTAs
+and C1 = 2 C2, w0 = sqrt(gm1 gm2 / (C1 C2)) and Q = sqrt(C2 gm1 / (C1 gm2)) =
+0.707. A binary-weighted cascode mirror DAC scales the 10 uA PTAT reference
+into both OTA tails, 16 + code units each, so the code moves gm and f0 together
+and leaves Q alone.
+
+::
+
+               +--------+  V1   +--------+  VO   +--------+
+   IN ---------| + OTA1 |-------| + OTA2 |-------| buffer |------ OUT
+           +---| -      |   |   | -      |---+   +--------+
+           |   +---+----+  C1   +---+----+   |
+           |       | TAIL1  |       | TAIL2 C2
+           +-------|--------|-------|--------+--- VO
+                   |       VSS      |       VSS
+            +------+----------------+------+
+   IREF ----|  trim DAC  (6-bit, two tails) |---- bias to buffer
+   TRIM[5:0]+------------------------------+
+
+LUZCS has no logic. The trim code is six static pins that the tester sets and
+the chip holds, so there is no register, no clock and no synthesis or
+place-and-route flow.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - 0 V, also the substrate tie
+   * - IN
+     - analog input
+     - current-sense voltage, 1.2 V common mode, 200 mVpp ripple
+   * - OUT
+     - analog output
+     - filtered IN, into the ADC input
+   * - IREF
+     - bias input
+     - 10 uA PTAT at 27 C, sunk by the macro
+   * - TRIM5 .. TRIM0
+     - digital input
+     - static binary trim code, TRIM5 the MSB, mid-code 32
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - Input common mode
+     - 1.2 V
+   * - Source impedance at IN
+     - 1 kOhm, edges of 5 ns
+   * - Load at OUT
+     - 5 pF in parallel with 100 kOhm to VSS
+   * - Reference
+     - 10 uA at 27 C, proportional to absolute temperature
+
+Electrical characteristics
+--------------------------
+
+The table below holds every row of the sign-off at each corner, from
+``signoff run signoff/luzcs.toml`` in ``make test``. In that run the OTA, the
+capacitor array and the DAC unit array are simulated extracted from their
+layouts, and the DAC steering and the output buffer as schematic with
+estimated wire loads. "Extracted" in the last column means that mix. The model
+rows compare the SystemVerilog model, parameterised from block runs on the
+same netlists, with those transistors. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
+1.98 V, 125 C, resistors and capacitors low). A row with one figure is judged
+at tt only. f0_trimmed is the production trim at 27 C and 1.8 V on 30
+fixed-seed mismatch samples, f0_held is the trimmed code held over the four
+supply and temperature extremes, and the offset gives the mean minus and plus
+3 sigma of 30 samples. The whole run ended SIGNOFF PASS, with all three planted
+faults caught.
+
+.. include:: results.rst
+
+The untrimmed f0 at mid-code, 481.3 kHz, carries an over-count of the kit's
+Magic extraction rules. They charge the metal4 sheet on every MIM top plate
+against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer lies
+outside their plane stack, although in silicon the top plate sits between the
+two metals. That is 49 fF a unit, 789 fF on C1 and 394 fF on C2. Row
+f0_mid_shielded takes exactly that capacitance off the extracted array and
+reads 499.5 kHz, which is the figure the capacitor units were sized on.
+
+Frequency response
+------------------
+
+.. image:: response.png
+
+The response is flat to 0.05 dB at 10 kHz and has Q 0.758 at every corner
+(``signoff sim bench/datasheet.toml response``, extracted core, mid-code). f0
+follows the process corner untrimmed, 425.4 kHz at ss_cold and 538.5 kHz at
+ff_hot. Above about 6 MHz the response stops falling at 40 dB a decade. The
+input pair of OTA1 couples IN to VO through its gate capacitance (45 fF against
+C2 of 10.3 pF), which sets a floor near -48 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain IN to OUT (dB)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 MHz, transistors
+     - -48.0
+     - -49.0
+     - -47.6
+   * - 10 MHz, model
+     - -49.6
+     - -50.3
+     - -49.0
+   * - 10 MHz, ideal response of the same f0 and Q
+     - -52.7
+     - -54.9
+     - -50.8
+   * - 50 MHz, transistors
+     - -56.3
+     - -59.8
+     - -53.2
+   * - 50 MHz, model
+     - -55.4
+     - -57.6
+     - -53.2
+   * - 50 MHz, ideal
+     - -80.7
+     - -82.8
+     - -78.7
+
+The transistor rows come from the response bench above and the model rows from
+``signoff sim bench/datasheet.toml curves`` (model, parameters from the block
+runs of that run). At 2 MHz, the ripple frequency, the gain is -24.5, -26.8 and
+-22.5 dB on the transistors and -24.7, -27.0 and -22.7 dB in the model.
+
+Step response
+-------------
+
+.. image:: step.png
+
+A 100 mV step at IN overshoots by 4.73% at tt, 4.51% at ss_cold and 4.87% at
+ff_hot, and settles to 1% in 2.11, 2.41 and 1.88 us (``signoff sim
+bench/datasheet.toml step``, extracted core). The Butterworth figure is 4.3%,
+and the extra overshoot comes from the Q of 0.758.
+
+Trim
+----
+
+.. image:: law.png
+
+The production procedure applies a 500 kHz tone, reads the phase of OUT
+against IN and sets the bits MSB first, keeping a bit while the lag still
+exceeds 90 degrees. It then keeps whichever of the final code and the next one
+up lies nearer -90 degrees, so the error is at most half a step. At tt the
+procedure picks code 35. The trim range runs from 232 to 630 kHz at tt, 198 to
+569 kHz at ss_cold and 268 to 687 kHz at ff_hot, so 500 kHz lies inside it at
+every corner (``signoff sim bench/datasheet.toml curves``, extracted core
+points at codes 0, 16, 32, 48 and 63, model line at every code).
+
+The pair runs in the upper end of moderate inversion. gm/Id is 12.3 per volt
+at tt, 15.6 at ss_cold and 9.2 at ff_hot (bench ``ota`` in ``make test``,
+mid-code). gm therefore follows the tail current to the power 0.69 between
+codes 0 and 16 and 0.52 between codes 48 and 63 at tt, not the square root of
+strong inversion, and the model takes gm from the measured rows rather than
+from a square law.
+
+Temperature
+-----------
+
+.. image:: drift.png
+
+With code 35 trimmed at 27 C and 1.8 V and then held, f0 at tt stays within
+497.5 to 485.4 kHz at 1.62 V and 500.7 to 489.7 kHz at 1.98 V from -40 to
+125 C (``signoff sim bench/datasheet.toml drift``, extracted core, points;
+model line from block runs at -40, 0, 27, 85 and 125 C). Over all three corners
+the row f0_held spans 480.9 to 508.9 kHz against 450 to 550 kHz. The PTAT
+reference raises the tail current with temperature while the mobility falls,
+and in moderate inversion the two nearly cancel.
+
+OTA pole against the Routh-Hurwitz bound
+----------------------------------------
+
+.. image:: wp_bound.png
+
+Each OTA has a parasitic pole wp, mostly from its level-shifted PMOS mirror.
+With equal poles the biquad is stable only while wp > 2 gm1/C1 - gm2/(2 C2),
+the Routh-Hurwitz bound of the two-OTA low-pass with one-pole OTAs ("Trade-offs
+in the OTA-based analog filter design", section 3.2). With C1 = 2 C2 the bound
+is gm/(2 C2), about 2 Mrad/s here, and LUZCS keeps wp near 49 times above it at
+every corner (row wp_margin).
+
+The plot shows how Q grows as wp comes down, at ss_cold and mid-code. On the
+transistors (``signoff sim bench/datasheet.toml wp_sweep``), an RC of 100 kOhm
+and C as labelled is put in front of both inputs of both OTAs, and wp is read
+again at each step as the single pole that gives the OTA's excess phase at the
+loaded filter's own f0. A capacitor on the mirror node can't be used for this,
+because that node carries only half the signal: its pole comes with a zero an
+octave above, whose excess phase never exceeds 19.5 degrees, and wp then
+stalls at 4.4 times the bound. The model line sets both poles directly from 64
+times the bound down to 1.05 times (``signoff sim bench/datasheet.toml
+curves``).
+
+Transistors and model agree to within about 10% in Q down to twice the bound,
+where Q has already reached 2.1. Below that the one-pole model's Q rises without limit
+while the transistors read Q 3.7 and 13 dB of peaking at a measured 0.96 times
+the bound. Near the bound a few percent of error in the measured wp moves Q by
+a large factor, and the input RC is not exactly a pole of the output current,
+so this part of the sweep shows the trend, not the exact boundary.
+
+Q is 0.758 against 0.707 at every corner. The model splits that rise by
+turning on each non-ideal part alone at mid-code (``signoff sim
+bench/datasheet.toml curves``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ideal, from the measured gm and capacitors
+     - 0.707
+     - 0.707
+     - 0.707
+   * - With wp alone
+     - 0.751
+     - 0.751
+     - 0.751
+   * - With node capacitance and gate coupling alone
+     - 0.709
+     - 0.709
+     - 0.709
+   * - With output conductance alone
+     - 0.703
+     - 0.703
+     - 0.703
+   * - With the buffer's pole alone
+     - 0.718
+     - 0.719
+     - 0.718
+   * - Everything
+     - 0.758
+     - 0.758
+     - 0.757
+
+The OTA pole gives most of it, 0.044, even at 49 times the bound, because the
+excess phase of both integrators adds up in the loop. The buffer adds 0.011 to
+Q as defined here, through its phase lag at f0. Output conductance takes 0.004
+away.
+
+Output buffer
+-------------
+
+.. image:: loop.png
+
+The buffer is a Miller-compensated two-stage op-amp in unity gain with a
+nulling resistor. Its loop, broken at the input and loaded by the pin load,
+has a phase margin of 59.7 degrees at 20.0 MHz at tt, 61.5 degrees at 16.8 MHz
+at ss_cold and 57.1 degrees at 23.0 MHz at ff_hot (``signoff sim
+bench/datasheet.toml loop``, schematic buffer).
+
+Supply
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - At mid-code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply rejection at 2 MHz, VDD to OUT
+     - 39.0 dB
+     - 39.5 dB
+     - 38.4 dB
+   * - Gain IN to OUT at 2 MHz
+     - -24.5 dB
+     - -26.8 dB
+     - -22.5 dB
+   * - Supply rejection at 2 MHz, referred to IN
+     - 14.4 dB
+     - 12.7 dB
+     - 15.9 dB
+   * - Supply power
+     - 295 uW
+     - 204 uW
+     - 435 uW
+
+The row psrr is judged from VDD to OUT. Referred to the input, a 2 MHz ripple on
+VDD appears like a ripple at IN 14.4 dB smaller at tt, since the filter takes
+24.5 dB off IN at that frequency and the buffer's own rejection is about 39 dB.
+The power row holds at tt (295 uW against 400 uW). At ff_hot, with the PTAT
+reference at 125 C and 1.98 V, the macro draws 435 uW. Figures from ``signoff
+sim bench/datasheet.toml supply``, extracted core.
+
+Buck ripple
+-----------
+
+.. image:: ripple.png
+
+The run feeds IN with a 2 MHz triangle of 200 mVpp about an average of 1.15 V
+that steps to 1.25 V halfway, mid-code (``make ripple``, which runs ``signoff
+sim bench/ripple.toml ripple`` at each corner). The transistors and the model
+see the same 30 us, and the model then runs alone for 2 ms with the step at
+1 ms. The model takes its parameters from block runs in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At the end of the run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ripple at OUT, transistors, 30 us
+     - 9.05 mVpp (26.9 dB)
+     - 6.69 mVpp (29.5 dB)
+     - 11.74 mVpp (24.6 dB)
+   * - Ripple at OUT, model, 30 us
+     - 9.42 mVpp (26.5 dB)
+     - 7.24 mVpp (28.8 dB)
+     - 11.93 mVpp (24.5 dB)
+   * - Shift of OUT's average by the ripple, transistors
+     - +0.017 mV
+     - -0.053 mV
+     - +0.057 mV
+   * - Ripple at OUT, model, 2 ms
+     - 9.42 mVpp
+     - 7.24 mVpp
+     - 11.93 mVpp
+   * - OUT's average less IN's, model, 2 ms
+     - -0.29 mV
+     - -0.31 mV
+     - -0.32 mV
+   * - 1% settling of the 100 mV step, model, 2 ms
+     - 2.11 us
+     - 2.38 us
+     - 1.89 us
+
+The filter takes 25 to 30 dB off the ripple. The 2 MHz fundamental is only
+0.81 of the triangle's peak, and the harmonics are cut harder, so the
+attenuation reads 2 to 3 dB better than the gain at 2 MHz. OTA1 sees nearly
+the whole ripple across its inputs, but the average of OUT moves by less than
+0.06 mV when the ripple is added, so neither slewing nor rectification shows.
+The model leaves 2 to 8% more ripple than the transistors, its gain at 2 MHz
+being 0.1 to 0.2 dB high and its feedthrough a little different. Its average
+error of about 0.3 mV is the gain error of its output conductance on the 50 mV
+between the input and the model's 1.2 V reference. The model holds no offset,
+so the 3-sigma offset row above adds to it on silicon. The step settles to 1%
+in the time of the step response above.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Matching
+     - Area
+   * - luzcs_ota
+     - pair and mirror each dummy-ABBA-dummy, follower and 0.5 pF beside them
+     - 966 um2
+   * - luzcs_caps
+     - 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies
+     - 37525 um2
+   * - luzcs_dac_array
+     - 290 units point-symmetric about the centre, LSB pair at the centre, ring of dummies
+     - 16232 um2
+
+.. image:: luzcs_ota.png
+
+.. image:: luzcs_caps.png
+
+.. image:: luzcs_dac_array.png
+
+Each drawn cell has its own sign-off configuration with its one locked row
+(wp_margin, overshoot and f0_trimmed), and each ends SIGNOFF PASS in ``make
+test`` with no DRC error and an LVS match. The areas come from each run's
+report. The buffer and the DAC steering are not drawn yet.
+
+Model
+-----
+
+model/luzcs_lpf.sv is a real-number SystemVerilog model that runs in Icarus
+Verilog (``iverilog -g2012``). Each OTA is a transconductor with its own pole
+and output conductance, each node carries its capacitor, the other capacitance
+found there and the gate coupling of the input pairs, and the buffer is one
+pole. gm, wp and output conductance come from rows measured against tail
+current, the tail current at each code from the DAC itself, and everything
+from block runs at the corner's process and supply at several temperatures.
+The equations are written once, and the same parameters give f0 by a
+time-domain tone search and by the phasor response, which agree to about
+1 ppm.
+
+Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.10%
+at tt, -0.12% at ss_cold and -0.09% at ff_hot (row model_f0). With the DAC's
+MSB drawn with 16 units in place of 32 (planted fault msb_half), the model
+reads 376.9 kHz at mid-code and the transistors 377.0 kHz, and rows model_mid
+and f0_mid both fail as they should.
+
+Known limits
+------------
+
+- At the fs process corner, 125 C and 1.62 V, a crossing outside the
+  sign-off corners, the headroom of the tail-1 MSB cascode at code 63 and IN = 1.1 V is 19.6 mV
+  against 50 mV. The filter still works there, and this is listed as open
+  (doc/crossings.rst).
+- The output buffer and the DAC steering are simulated as schematic with
+  estimated wire loads.
+- Output noise is estimated from ``.noise``; ngspice's transistors are silent
+  in transient runs.

@@ -28,49 +28,79 @@ single pole with the OTA's own excess phase at w0, and the row wp_margin holds i
 ## Results
 
 The figures below come from `signoff run signoff/luzcs.toml` in `make test` (build/signoff/luzcs/report.json
-and spec/table.md). The OTA, the capacitor array and the DAC unit array are drawn, and every row
-simulates them extracted from their layouts. The DAC steering and the output buffer stay schematic with
-estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and
-ff_hot (ff, 1.98 V, 125 C, res and cap low).
+and spec/table.md), which ends SIGNOFF PASS. The OTA, the capacitor array and the DAC unit array are
+drawn, and every row simulates them extracted from their layouts. The DAC steering and the output
+buffer stay schematic with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). The datasheet,
+doc/datasheet.rst, gives every row at each corner and the curves behind them.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| f0 at mid-code, untrimmed | 475 to 525 kHz | 472.5 kHz | 472.5 kHz | tt only, open (see below) |
-| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 490.5 kHz | 490.5 kHz | tt only |
+| f0 at mid-code, untrimmed | 475 to 525 kHz | 481.3 kHz | 481.3 kHz | tt only |
+| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 499.5 kHz | 499.5 kHz | tt only |
 | Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.049 dB | -0.055 dB | ss_cold |
-| f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.3 to 502.7 kHz | 497.3 kHz | tt, sample 26 |
-| f0 with the code held over supply and temperature | 450 to 550 kHz | 486.1 kHz | 479.0 kHz | ss_cold, 125 C, 1.62 V |
-| Step overshoot | at most 10% | 4.7% | 4.8% | ff_hot |
-| THD, 200 mVpp at 100 kHz | at most -40 dBc | -64.8 dBc | -58.4 dBc | ss_cold |
-| Supply rejection at 2 MHz | at least 14 dB | 39.2 dB | 38.6 dB | ff_hot |
+| f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.2 to 502.5 kHz | 497.2 kHz | tt |
+| f0 with the code held over supply and temperature | 450 to 550 kHz | 485.4 kHz | 480.9 kHz | ss_cold, 125 C, 1.62 V |
+| Step overshoot | at most 10% | 4.73% | 4.87% | ff_hot |
+| THD, 200 mVpp at 100 kHz | at most -40 dBc | -65.1 dBc | -58.8 dBc | ss_cold |
+| Supply rejection at 2 MHz | at least 14 dB | 39.0 dB | 38.4 dB | ff_hot |
 | Output offset, 3 sigma of 30 samples | within 20 mV | 10.1 mV | 12.7 mV | ff_hot |
 | Supply power | at most 400 uW | 295 uW | 295 uW | tt only |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 92 uVrms | 105 uVrms | ff_hot |
 | Buffer phase margin | at least 45 deg | 59.7 deg | 57.1 deg | ff_hot |
 | Buffer unity-gain bandwidth | 14 to 28 MHz | 20.0 MHz | 16.8 MHz | ss_cold |
-| wp over the Routh-Hurwitz bound | at least 1 | 50.0 | 50.0 | ss_cold |
+| wp over the Routh-Hurwitz bound | at least 1 | 49.0 | 49.0 | tt |
+| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.10% | -0.12% | ss_cold |
+| Model f0 at mid-code | 475 to 525 kHz | 480.8 kHz | 480.8 kHz | tt only |
 | Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 61.0 deg | 60.7 deg | ff_hot |
 | Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.0 mV | 54.1 mV | ss_cold |
-| Q, from the ac bench | none | 0.757 | 0.757 | every corner |
-| Model f0 against the transistors | within 2% | | | not built yet |
+| Q, from the ac bench | none | 0.758 | 0.758 | every corner |
 
 The tt column of rows judged at every corner is the tt entry of build/signoff/luzcs/spec/values.csv
 from the same run. For f0 held, it is the worst of the four supply and temperature points at tt
-(125 C, 1.62 V). Q has no limit. It sits 7% above 0.707 at every corner, and the model is to split
-that among wp, node capacitance and output conductance.
+(125 C, 1.62 V). The model rows compare the SystemVerilog model, parameterised from block runs at
+the same corner, with the extracted core. The three planted faults are caught in the same run:
+caps_swapped by overshoot (32.8% at ss_cold), and msb_half by model_mid and, as msb_half_f0, by
+f0_mid (376.9 and 377.0 kHz at tt).
 
-The untrimmed f0 misses its band by 2.5 kHz, and that row stays open as a fault of the extraction.
-The kit's Magic rules count the metal4 sheet on each MIM top plate against the metal3 bottom plate at
-84.03 aF/um2, because the MIM layer sits outside their plane stack, although in silicon the top plate
-lies between the two metals. That is 50 fF a unit, 804 fF on C1 and 402 fF on C2, about 4% of each
-capacitor. The bench `shielded` takes exactly that over-count off the extracted array and measures
-490.5 kHz, which stands in as the row f0_mid_shielded. The design was not re-centred on the
-over-count. Q and the overshoot hold either way, since the over-count keeps the 2:1 ratio.
+The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They count the metal4
+sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
+sits outside their plane stack, although in silicon the top plate lies between the two metals. That
+is 49 fF a unit, 789 fF on C1 and 394 fF on C2, about 4% of each capacitor. The bench `shielded`
+takes exactly that over-count off the extracted array and measures 499.5 kHz, and the capacitor
+units (24.61 um a side) are sized on that figure. With the over-count f0 reads 481.3 kHz. Q and the
+overshoot hold either way, since the over-count keeps the 2:1 ratio.
+
+Q sits 7% above 0.707 at every corner. The model puts most of it on the OTAs' own pole, even at 49
+times the Routh-Hurwitz bound (Q 0.751 with that pole alone), and a little on the buffer's phase lag
+(0.718 alone), with node capacitance and output conductance nearly cancelling.
 
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.3 per
-volt at tt, 15.6 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows the tail
-current to the power 0.69 at the lowest codes and 0.52 at the highest, and f0 at codes 0, 16, 32,
-48 and 63 is 228, 369, 473, 554 and 618 kHz at tt (`make law`, extracted core).
+volt at tt, 15.6 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
+the tail current to the power 0.69 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
+16, 32, 48 and 63 is 232, 376, 481, 565 and 630 kHz at tt (bench `curves` of `make datasheet`,
+extracted core). The model takes that measured law, not the square root.
+
+## Model
+
+model/luzcs_lpf.sv is a real-number SystemVerilog model of the filter, with real IN and OUT and the
+six trim bits. Each OTA is a transconductor with its own pole and output conductance, each node
+carries its capacitor, the rest of the capacitance found there and the input pairs' gate coupling,
+and the buffer is one pole. The bench `model` makes its block runs at the corner's process and supply
+at -40, 27 and 125 C (the DAC's tail currents at every code, each OTA's gm, pole, output conductance
+and capacitances against tail current, the capacitor cell, the buffer), writes the model's parameter
+file and compares the model's f0 with the whole filter's at codes 0, 32 and 63. The model gives f0
+from its phasor response and from a time-domain tone search on the same equations, and the two agree
+to about 1 ppm. It runs in Icarus Verilog (`iverilog -g2012`); model/model.tcl compiles and runs it.
+
+`make ripple` feeds a synthetic current-sense signal (a 2 MHz triangle of 200 mVpp about an average
+of 1.15 V that steps to 1.25 V halfway) through the transistors and the model for 30 us, and through
+the model alone for 2 ms, at each corner. At tt the transistors leave 9.05 mVpp of ripple at OUT
+(26.9 dB down) and the model 9.42 mVpp, the ripple shifts OUT's average by less than 0.06 mV on the
+transistors, and the step settles to 1% in 2.1 us. The datasheet has all three corners.
+
+LUZCS has no logic. The trim code is six static pins set by the tester, so the project has no RTL,
+no logic bench and no synthesis or place-and-route flow.
 
 ## Drawn cells
 
@@ -81,9 +111,9 @@ wiring come from each report.json.
 
 | Cell | Matching | Area | Wiring | Row, worst corner |
 |---|---|---|---|---|
-| luzcs_ota | pair and mirror each dummy-ABBA-dummy, follower and 0.5 pF beside them | 966 um2 | 97 fF | wp_margin 47.5 at ff_hot |
-| luzcs_caps | 16 + 8 units in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 38172 um2 | 1530 fF | overshoot 4.8% at ff_hot |
-| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 502.2 kHz at tt |
+| luzcs_ota | pair and mirror each dummy-ABBA-dummy, follower and 0.5 pF beside them | 966 um2 | 97 fF | wp_margin 46.6 at ff_hot |
+| luzcs_caps | 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 37525 um2 | 1503 fF | overshoot 4.8% at ff_hot |
+| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 501.9 kHz at ff_hot |
 
 The planted fault ota_centroid wires one finger of M1 as M2 in the OTA script, and lvs catches it.
 Pictures of the three layouts are doc/luzcs_ota.png, doc/luzcs_caps.png and doc/luzcs_dac_array.png,
@@ -107,8 +137,9 @@ headroom at fs, 125 C, 1.62 V, code 63 (19.6 mV), which is listed in signoff/pen
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, xschem,
-Magic, tclsh and make, with the sky130A kit under `$PDK_ROOT`. `make pictures` also needs the KLayout
-Python module (`$PYTHON_EXE`).
+Magic, Icarus Verilog (`iverilog` and `vvp`, for the model), tclsh and make, with the sky130A kit
+under `$PDK_ROOT`. `make pictures` also needs the KLayout Python module (`$PYTHON_EXE`), and `make
+datasheet` needs `python3` with matplotlib (`python3 -m pip install matplotlib`). Neither runs in CI.
 
 | Command | What it does |
 |---|---|
@@ -117,13 +148,16 @@ Python module (`$PYTHON_EXE`).
 | `make test` | netlists the leaf schematics, builds the layouts, runs the Tcl tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make law` | f0 against code at tt and the gm exponent between codes |
+| `make model` | the model's block runs at tt and its f0 against the transistors at codes 0, 32 and 63 |
+| `make ripple` | the buck-ripple run on the transistors and the model at each corner, outside CI (about 3 minutes) |
+| `make datasheet` | the datasheet's records, its results table and its plots in doc/, outside CI (about 7 minutes, after `make test` and `make ripple`) |
 | `make pictures` | renders doc/CELL.png of each drawn cell |
 
-`make test` is the test command, and `.ci/run` calls it. On a fresh clone with an empty HOME it took
-2 minutes 5 seconds on 8 cores, with 53 Tcl tests passed, luzcs ending SIGNOFF OPEN (f0_mid and
-model_f0 open) and the three drawn-cell configurations ending SIGNOFF PASS. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which also lists every cell, view, run and fault of the specification not built yet.
+`make test` is the test command, and `.ci/run` calls it. In the checkout it took 5 minutes 28 seconds
+on 8 cores, with 137 Tcl tests passed and all four configurations ending SIGNOFF PASS. Only a last
+line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN would mean that everything that
+failed is listed in signoff/pending, which also lists every cell, view, run and fault of the
+specification not built yet. It now holds one crossing outside the sign-off corners.
 
 ## Repository
 
@@ -131,9 +165,10 @@ signoff/pending, which also lists every cell, view, run and fault of the specifi
 |---|---|
 | xschem/ | leaf schematics: luzcs_ota, luzcs_caps, luzcs_dac_array (typed out by its script), luzcs_dac_steer, luzcs_buffer |
 | spice/ | the levels above the leaves: luzcs_trimdac and the top cell luzcs_lpf |
-| bench/ | one deck a bench, the shared fixture, the Tcl command benches (hr, mirror, shielded, law), the ota post-processing and the crossings configuration |
+| bench/ | one deck a bench, the shared fixture, the Tcl command benches (hr, mirror, shielded, law, model), the ota post-processing, and the crossings, ripple and datasheet configurations with their benches |
 | trim/ | the production trim procedure and its measurements, in Tcl |
+| model/ | the SystemVerilog model, its testbench of runs, and the Tcl that compiles and runs them |
 | layout/ | one Magic Tcl script a drawn cell, and the picture script |
 | signoff/ | the sign-off configuration, the three drawn-cell configurations, the locked limits copies and the pending list |
 | tests/ | Tcl tests, their input cases and the planted faults |
-| doc/ | design review table, design failures, crossings and the layout pictures |
+| doc/ | datasheet with its plots, results table and their generators (plots.py, results.tcl), design review table, design failures and crossings |
