@@ -59,20 +59,21 @@ proc ::luzcs::model::figures {output names} {
     return $figures
 }
 
-# f0 at a code from the phasor response and from the tone search, and Q
-proc ::luzcs::model::f0 {folder params code temperature} {
+# One run at a code in a mode, and the figures it prints
+proc ::luzcs::model::measure {folder params code temperature mode names args} {
     check_code $code
     set image [compile $folder $params $temperature]
-    set output [run $image +mode=f0 +code=$code]
-    return [figures $output {phasor_hz tone_hz q}]
+    return [figures [run $image +mode=$mode +code=$code {*}$args] $names]
+}
+
+# f0 at a code from the phasor response and from the tone search, and Q
+proc ::luzcs::model::f0 {folder params code temperature} {
+    return [measure $folder $params $code $temperature f0 {phasor_hz tone_hz q}]
 }
 
 # f0 and Q at a code from the phasor response alone
 proc ::luzcs::model::phasor {folder params code temperature} {
-    check_code $code
-    set image [compile $folder $params $temperature]
-    set output [run $image +mode=phasor +code=$code]
-    return [figures $output {phasor_hz q}]
+    return [measure $folder $params $code $temperature phasor {phasor_hz q}]
 }
 
 # Phasor response from start to stop Hz, 100 points a decade: rows of
@@ -86,19 +87,14 @@ proc ::luzcs::model::response {folder params code temperature start stop} {
 
 # Q with the ideal elements, with each non-ideal part alone, and with all
 proc ::luzcs::model::q_split {folder params code temperature} {
-    check_code $code
-    set image [compile $folder $params $temperature]
-    set output [run $image +mode=qsplit +code=$code]
-    return [figures $output {q_ideal q_wp q_node q_go q_buffer q_all}]
+    return [measure $folder $params $code $temperature qsplit {q_ideal q_wp q_node q_go q_buffer q_all}]
 }
 
 # Error of OUT against its final level over the second and the last quarter
 # after a 10 mV step
 proc ::luzcs::model::settle {folder params code temperature duration} {
-    check_code $code
-    set image [compile $folder $params $temperature]
-    set output [run $image +mode=settle +code=$code +duration=$duration]
-    return [figures $output {early_error_v late_error_v}]
+    return [measure $folder $params $code $temperature settle {early_error_v late_error_v} \
+        +duration=$duration]
 }
 
 proc ::luzcs::model::check_code {code} {
