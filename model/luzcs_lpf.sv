@@ -1,13 +1,10 @@
 // LUZCS second-order gm-C low-pass, real-number model
 //
-// OTA1 drives C1 from IN and VO, OTA2 drives C2 from V1 and VO, and a unity-gain buffer copies VO
-// to OUT. Each OTA is a transconductor with its own parasitic pole wp and output conductance, each
-// node carries its capacitor plus the other capacitance the block runs found there, each input pair
-// couples its two gates through its gate capacitance (IN to VO in OTA1, V1 to VO in OTA2), and the
-// buffer is one pole. gm, wp and go follow the tail current at the trim code as measured on the
-// transistors, interpolated as a power law between measured currents and linearly in temperature.
-// The equations are written once, in `equations`. The time-domain run steps them with the
-// trapezoidal rule, and `response` solves the same equations as phasors.
+// Two one-pole OTAs with output conductance charge C1 and C2, whose nodes also carry the other
+// capacitance and the input pairs' gate coupling that the block runs found, and a one-pole buffer
+// copies VO to OUT. gm, wp and go follow the tail current at the trim code as a power law between
+// measured rows, and temperature linearly between blocks. The equations are written once: the time
+// domain steps them by the trapezoidal rule and `response` solves them as phasors.
 
 `timescale 1ns / 1fs
 

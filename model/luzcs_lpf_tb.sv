@@ -1,13 +1,4 @@
 // Runs of the LUZCS model, chosen by +mode
-//
-// f0:       f0 at +code from the phasor response and from a time-domain tone search, and Q
-// phasor:   f0 and Q at +code from the phasor response alone
-// law:      phasor f0 and Q at every code
-// response: phasor magnitude and phase from +start to +stop Hz at +code
-// qsplit:   Q at +code with each non-ideal part alone, then all together
-// wpsweep:  Q and peaking at +code with both OTA poles set from 64 times the bound down to 1.05
-// settle:   a 10 mV step at +code for +duration seconds, and how the error grows or decays
-// ripple:   the buck current-sense signal for +duration seconds, written to +record
 
 `timescale 1ns / 1fs
 
@@ -194,6 +185,7 @@ module luzcs_lpf_tb #(
         #(STEP * 1.0e9 / 4.0);
 
         if (mode == "f0") begin
+            // f0 by phasor and by tone search, and Q
             f0 = phasor_f0();
             $display("phasor_hz = %.6e", f0);
             $display("q = %.6f", phasor_q(f0));
@@ -201,11 +193,13 @@ module luzcs_lpf_tb #(
             $display("tone_hz = %.6e", tone);
 
         end else if (mode == "phasor") begin
+            // f0 and Q by phasor alone
             f0 = phasor_f0();
             $display("phasor_hz = %.6e", f0);
             $display("q = %.6f", phasor_q(f0));
 
         end else if (mode == "law") begin
+            // f0 and Q at every code
             for (int n = 0; n < 64; n++) begin
                 trim = n;
                 #(STEP * 1.0e9);
@@ -215,6 +209,7 @@ module luzcs_lpf_tb #(
             end
 
         end else if (mode == "response") begin
+            // gain and phase from +start to +stop
             if (!$value$plusargs("start=%f", start))
                 start = 1.0e3;
             if (!$value$plusargs("stop=%f", stop))
@@ -233,6 +228,7 @@ module luzcs_lpf_tb #(
             report_wp_sweep();
 
         end else if (mode == "settle") begin
+            // a 10 mV step for +duration
             if (!$value$plusargs("duration=%f", duration))
                 $fatal(1, "luzcs_lpf_tb: settle needs +duration");
             final_level = VCM + 10.0e-3 * magnitude_at(1.0);
@@ -245,6 +241,7 @@ module luzcs_lpf_tb #(
             $display("late_error_v = %.6e", late);
 
         end else if (mode == "ripple") begin
+            // the current-sense signal for +duration, into +record
             if (!$value$plusargs("duration=%f", duration))
                 $fatal(1, "luzcs_lpf_tb: ripple needs +duration");
             if (!$value$plusargs("record=%s", record))
