@@ -66,8 +66,10 @@ unit luzcs_ota_mirror_finger sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 1 guard 0 topc 
 unit luzcs_ota_follower sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0 topc 1 botc 0 polycov 50 viagate 50}
 unit luzcs_ota_damping_cap sky130_fd_pr__cap_mim_m3_1 {w 15.85 l 15.85}
 
-# Substrate ring round the pair and follower, n-well ring round the mirror
-ring luzcs_ota_pair_ring 38.5 6.0 {plus_diff_type psd plus_contact_type psc sub_type psub viagb 100}
+# Tap ring of the pair's isolated p-well, substrate ring round the follower,
+# n-well ring round the mirror
+ring luzcs_ota_pair_ring 31.0 6.0 {plus_diff_type psd plus_contact_type psc sub_type psub viagb 100}
+ring luzcs_ota_follower_ring 4.4 8.8 {plus_diff_type psd plus_contact_type psc sub_type psub viagb 100}
 ring luzcs_ota_mirror_ring 31.0 6.8 {plus_diff_type nsd plus_contact_type nsc sub_type nwell viagt 100}
 
 load luzcs_ota
@@ -90,12 +92,21 @@ set sfb_y 9.3
 set vdd_y 10.2
 set inp_y -2.4
 set inn_y -3.2
-set vss_y -4.0
+set ring_y -4.0
+set vss_y -6.6
 set drain_y [dict create M1 $x_y M2 $out_y M3 $x_y M4 $out_y]
 set gate_y [dict create M1 $inp_y M2 $inn_y]
 
-place luzcs_ota_pair_ring 16.25 -1.0
+place luzcs_ota_pair_ring 12.5 -1.0
 place luzcs_ota_mirror_ring 12.5 6.8
+
+# Isolated p-well of the pair. Its body is on TAIL, so that the body effect
+# does not raise Vgs at the trough of the input. The n-well ring merges with
+# the mirror's n-well, whose taps hold it at VDD.
+lassign {-4.6 -5.6 29.6 3.6} left bottom right top
+rect dnwell $left $bottom $right $top
+rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
+rect pwell [expr {$left + 1.03}] [expr {$bottom + 1.03}] [expr {$right - 1.03}] [expr {$top - 1.03}]
 
 for {set i 0} {$i < 6} {incr i} {
     set c [expr {$i * $pitch}]
@@ -109,7 +120,7 @@ for {set i 0} {$i < 6} {incr i} {
     set source [expr {$c + $side * 2.145}]
     if {$device eq "dummy"} {
         rect m1 [expr {$c - 2.26}] [expr {$pair_gate - 0.115}] [expr {$c + 2.26}] [expr {$pair_y - $pair_width / 2 + 0.1}]
-        rect m1 [expr {$c - 0.15}] $vss_y [expr {$c + 0.15}] $pair_gate
+        rect m1 [expr {$c - 0.15}] $ring_y [expr {$c + 0.15}] $pair_gate
     } else {
         set y [dict get $drain_y $device]
         rect m1 [expr {$drain - 0.115}] $pair_y [expr {$drain + 0.115}] $y
@@ -139,11 +150,12 @@ for {set i 0} {$i < 6} {incr i} {
     }
 }
 
-# Follower beside the rows, inside the substrate ring: drain west on VDD,
-# source east on SFB, gate contact up to X
+# Follower beside the rows, outside the deep n-well in its own substrate ring:
+# drain west on VDD, source east on SFB, gate contact up to X
 set follower_x 33.0
 set follower_y -0.8
 place luzcs_ota_follower $follower_x $follower_y
+place luzcs_ota_follower_ring $follower_x -2.2
 set drain [expr {$follower_x - 0.645}]
 set source [expr {$follower_x + 0.645}]
 rect m1 [expr {$drain - 0.115}] [expr {$follower_y + 1.8}] [expr {$drain + 0.115}] $vdd_y
@@ -169,15 +181,17 @@ via via1 $vdd_stack $vdd_y
 via via2 $vdd_stack $vdd_y
 rect m3 [expr {$vdd_stack - 0.2}] [expr {$vdd_y - 0.2}] [expr {$plate_left + 0.5}] [expr {$vdd_y + 0.2}]
 
-# Buses and rails
-rect m2 [expr {$pitch - 2.3}] [expr {$tail_y - 0.2}] [expr {4 * $pitch + 2.3}] [expr {$tail_y + 0.2}]
+# Buses and rails. The p-well ring reaches TAIL up its west side.
+rect m1 -2.95 $ring_y -2.65 [expr {$tail_y + 0.2}]
+via via1 -2.8 $tail_y
+rect m2 -3.0 [expr {$tail_y - 0.2}] [expr {4 * $pitch + 2.3}] [expr {$tail_y + 0.2}]
 rect m2 [expr {$pitch - 2.3}] [expr {$x_y - 0.2}] [expr {$x_stack + 0.2}] [expr {$x_y + 0.2}]
 rect m2 [expr {$pitch - 2.3}] [expr {$out_y - 0.2}] [expr {4 * $pitch + 2.3}] [expr {$out_y + 0.2}]
 rect m2 [expr {$pitch - 0.3}] [expr {$inp_y - 0.2}] [expr {4 * $pitch + 0.3}] [expr {$inp_y + 0.2}]
 rect m2 [expr {$pitch - 0.3}] [expr {$inn_y - 0.2}] [expr {4 * $pitch + 0.3}] [expr {$inn_y + 0.2}]
 rect m2 [expr {$pitch - 0.3}] [expr {$sfb_y - 0.2}] [expr {$source + 0.2}] [expr {$sfb_y + 0.2}]
 rect m1 -3.2 [expr {$vdd_y - 0.2}] [expr {$vdd_stack + 0.2}] [expr {$vdd_y + 0.2}]
-rect m1 -3.2 [expr {$vss_y - 0.2}] 35.7 [expr {$vss_y + 0.2}]
+rect m1 -3.2 [expr {$vss_y - 0.2}] 35.3 [expr {$vss_y + 0.2}]
 
 # Ports, in the order of the schematic
 label_port VDD 1 m1 0.0 $vdd_y

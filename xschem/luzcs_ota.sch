@@ -70,12 +70,16 @@ spiceprefix=X
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l9 lab=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l11 lab=TAIL}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 lab=TAIL}
 T {pair W/L 5.3/4 gives 46 uS at 7.5 uA. L 4 um keeps the
 PTAT gm drift within 2.5% and 20 um2 holds the offset.
 Drawn as two 2.65/4 halves in a common-centroid row.
 The halves fall in a narrower model bin with 2% less
-gm, so each is 2.65 rather than 2.55 wide} 60 -60 0 0 0.2 0.2 {}
+gm, so each is 2.65 rather than 2.55 wide.
+The body sits on TAIL, in a p-well isolated by deep
+n-well. Without the body effect Vgs is about 60 mV
+lower, which keeps the tail cascodes in saturation
+at code 63 and 125 C} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M2A
 L=4
 W=2.65
@@ -93,7 +97,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 320 -130 0 1 {name=l13 lab=OUT}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l14 lab=INN}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l15 lab=TAIL}
-C {devices/lab_pin.sym} 320 -100 0 1 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 320 -100 0 1 {name=l16 lab=TAIL}
 T {pair, matched to M1, in halves likewise} 360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M5
 L=1
@@ -180,7 +184,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 170 -130 0 1 {name=l31 lab=X}
 C {devices/lab_pin.sym} 130 -100 0 0 {name=l32 lab=INP}
 C {devices/lab_pin.sym} 170 -70 0 1 {name=l33 lab=TAIL}
-C {devices/lab_pin.sym} 170 -100 0 1 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 170 -100 0 1 {name=l34 lab=TAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -100 0 0 {name=M2B
 L=4
 W=2.65
@@ -198,4 +202,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} 470 -130 0 1 {name=l35 lab=OUT}
 C {devices/lab_pin.sym} 430 -100 0 0 {name=l36 lab=INN}
 C {devices/lab_pin.sym} 470 -70 0 1 {name=l37 lab=TAIL}
-C {devices/lab_pin.sym} 470 -100 0 1 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 470 -100 0 1 {name=l38 lab=TAIL}
