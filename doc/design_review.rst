@@ -115,7 +115,7 @@ signoff/luzcs.toml`` and ``make crossings`` unless the row says otherwise.
      - Bench ``hr`` runs codes 0, 32 and 63 and prints the least margin and its
        device. It now reads 54.1 mV at ss_cold (array unit, code 63) and
        59.3 mV at ff_hot (cascode, code 63). The crossing fs, 125 C, 1.62 V
-       reads 19.6 mV at code 63 and stays listed as pending.
+       read 19.6 mV at code 63, mended as R16 below.
      - row headroom; ``make crossings``; Tcl tests ``headroom-1`` and
        ``headroom-2``
    * - R10
@@ -189,4 +189,14 @@ signoff/luzcs.toml``, ``make ripple`` and ``make datasheet``.
      - minor
      - The average steps from 1.15 to 1.25 V.
      - Tcl tests ``signal-1`` to ``signal-4``
+   * - R16
+     - At fs, 125 C, 1.62 V, code 63 and IN = 1.1 V the tail node sits at
+       0.26 V, which can't hold a DAC unit and its cascode with 50 mV each:
+       19.6 mV on the MSB cascode of tail 1.
+     - moderate
+     - The pair's body is tied to TAIL in a p-well isolated by deep n-well, so
+       its Vgs falls by about 60 mV. 60.4 mV at the crossing, 54.8 mV at
+       ss_cold and 83.0 mV at ff_hot. Wider units and a low-threshold pair were
+       tried first and not taken (doc/crossings.rst).
+     - row headroom; ``make crossings``
 

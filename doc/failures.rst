@@ -74,6 +74,13 @@ Unit margin at ss_cold
    Vds over Vdsat at ss_cold. W/L 2.75/4 balances units against cascodes, 54 mV
    at ss_cold and 55 mV at ff_hot on the DAC bench with the tail at 0.3 V.
 
+Tail headroom at fs, 125 C, 1.62 V
+   At code 63 and the input's trough the tail node sat at 0.26 V, leaving
+   19.6 mV on the MSB cascode of tail 1. A lower cascode bias would have moved
+   the shortfall onto the units, which keep only 54 mV at ss_cold. The pair's
+   body now sits on TAIL in an isolated p-well, which lowers its Vgs by about
+   60 mV, and the crossing reads 60.4 mV.
+
 Layout and extraction
 ---------------------
 

@@ -36,47 +36,47 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| f0 at mid-code, untrimmed | 475 to 525 kHz | 481.3 kHz | 481.3 kHz | tt only |
-| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 499.5 kHz | 499.5 kHz | tt only |
-| Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.049 dB | -0.055 dB | ss_cold |
+| f0 at mid-code, untrimmed | 475 to 525 kHz | 481.0 kHz | 481.0 kHz | tt only |
+| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 499.3 kHz | 499.3 kHz | tt only |
+| Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.050 dB | -0.056 dB | ss_cold |
 | f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.2 to 502.5 kHz | 497.2 kHz | tt |
-| f0 with the code held over supply and temperature | 450 to 550 kHz | 485.4 kHz | 480.9 kHz | ss_cold, 125 C, 1.62 V |
-| Step overshoot | at most 10% | 4.73% | 4.87% | ff_hot |
-| THD, 200 mVpp at 100 kHz | at most -40 dBc | -65.1 dBc | -58.8 dBc | ss_cold |
-| Supply rejection at 2 MHz | at least 14 dB | 39.0 dB | 38.4 dB | ff_hot |
+| f0 with the code held over supply and temperature | 450 to 550 kHz | 486.5 kHz | 483.6 kHz | ss_cold, 125 C, 1.62 V |
+| Step overshoot | at most 10% | 4.69% | 4.82% | ff_hot |
+| THD, 200 mVpp at 100 kHz | at most -40 dBc | -64.1 dBc | -57.7 dBc | ss_cold |
+| Supply rejection at 2 MHz | at least 14 dB | 38.9 dB | 38.4 dB | ff_hot |
 | Output offset, 3 sigma of 30 samples | within 20 mV | 10.1 mV | 12.7 mV | ff_hot |
 | Supply power | at most 400 uW | 295 uW | 295 uW | tt only |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 92 uVrms | 105 uVrms | ff_hot |
 | Buffer phase margin | at least 45 deg | 59.7 deg | 57.1 deg | ff_hot |
 | Buffer unity-gain bandwidth | 14 to 28 MHz | 20.0 MHz | 16.8 MHz | ss_cold |
-| wp over the Routh-Hurwitz bound | at least 1 | 49.0 | 49.0 | tt |
-| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.10% | -0.12% | ss_cold |
-| Model f0 at mid-code | 475 to 525 kHz | 480.8 kHz | 480.8 kHz | tt only |
-| Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 61.0 deg | 60.7 deg | ff_hot |
-| Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.0 mV | 54.1 mV | ss_cold |
+| wp over the Routh-Hurwitz bound | at least 1 | 49.1 | 49.1 | tt |
+| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.11% | -0.12% | ss_cold |
+| Model f0 at mid-code | 475 to 525 kHz | 480.5 kHz | 480.5 kHz | tt only |
+| Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 60.9 deg | 60.6 deg | ff_hot |
+| Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.8 mV | ss_cold |
 | Q, from the ac bench | none | 0.758 | 0.758 | every corner |
 
 The tt column of rows judged at every corner is the tt entry of build/signoff/luzcs/spec/values.csv
 from the same run. For f0 held, it is the worst of the four supply and temperature points at tt
 (125 C, 1.62 V). The model rows compare the SystemVerilog model, parameterised from block runs at
 the same corner, with the extracted core. The three planted faults are caught in the same run:
-caps_swapped by overshoot (32.8% at ss_cold), and msb_half by model_mid and, as msb_half_f0, by
-f0_mid (376.9 and 377.0 kHz at tt).
+caps_swapped by overshoot (32.7% at tt), and msb_half by model_mid and, as msb_half_f0, by f0_mid
+(375.2 kHz in both at tt).
 
 The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They count the metal4
 sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
 sits outside their plane stack, although in silicon the top plate lies between the two metals. That
 is 49 fF a unit, 789 fF on C1 and 394 fF on C2, about 4% of each capacitor. The bench `shielded`
-takes exactly that over-count off the extracted array and measures 499.5 kHz, and the capacitor
-units (24.61 um a side) are sized on that figure. With the over-count f0 reads 481.3 kHz. Q and the
+takes exactly that over-count off the extracted array and measures 499.3 kHz, and the capacitor
+units (24.61 um a side) are sized on that figure. With the over-count f0 reads 481.0 kHz. Q and the
 overshoot hold either way, since the over-count keeps the 2:1 ratio.
 
 Q sits 7% above 0.707 at every corner. The model puts most of it on the OTAs' own pole, even at 49
 times the Routh-Hurwitz bound (Q 0.751 with that pole alone), and a little on the buffer's phase lag
 (0.718 alone), with node capacitance and output conductance nearly cancelling.
 
-The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.3 per
-volt at tt, 15.6 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
+The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.2 per
+volt at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
 the tail current to the power 0.69 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
 16, 32, 48 and 63 is 232, 376, 481, 565 and 630 kHz at tt (bench `curves` of `make datasheet`,
 extracted core). The model takes that measured law, not the square root.
@@ -111,17 +111,17 @@ wiring come from each report.json.
 
 | Cell | Matching | Area | Wiring | Row, worst corner |
 |---|---|---|---|---|
-| luzcs_ota | pair and mirror each dummy-ABBA-dummy, follower and 0.5 pF beside them | 966 um2 | 97 fF | wp_margin 46.6 at ff_hot |
-| luzcs_caps | 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 37525 um2 | 1503 fF | overshoot 4.8% at ff_hot |
-| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 501.9 kHz at ff_hot |
+| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower and 0.5 pF beside them | 1104 um2 | 164 fF | wp_margin 46.6 at ff_hot |
+| luzcs_caps | 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 37525 um2 | 1503 fF | overshoot 4.77% at ff_hot |
+| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 499.0 to 501.0 kHz |
 
 The planted fault ota_centroid wires one finger of M1 as M2 in the OTA script, and lvs catches it.
 Pictures of the three layouts are doc/luzcs_ota.png, doc/luzcs_caps.png and doc/luzcs_dac_array.png,
 made by `make pictures`.
 
 Each block's shortest bench was also run at the crossings that the ranges allow (`make crossings`,
-recorded in doc/crossings.rst). Every block works at every crossing, and every row holds except the
-headroom at fs, 125 C, 1.62 V, code 63 (19.6 mV), which is listed in signoff/pending.
+recorded in doc/crossings.rst). Every block works at every crossing, and every row holds. The headroom
+at fs, 125 C, 1.62 V, code 63 was 19.6 mV until the pair's body was tied to TAIL, and is now 60.4 mV.
 
 ## Ports
 
@@ -158,7 +158,7 @@ took 6 minutes 10 seconds on 8 cores, with 137 Tcl tests passed and all four con
 SIGNOFF PASS. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN would mean that everything that
 failed is listed in signoff/pending, which also lists every cell, view, run and fault of the
-specification not built yet. It now holds one crossing outside the sign-off corners.
+specification not built yet. It is empty now.
 
 ## Repository
 
