@@ -104,25 +104,27 @@ faults caught.
 
 .. include:: results.rst
 
-The untrimmed f0 at mid-code, 481.3 kHz, carries an over-count of the kit's
+The untrimmed f0 at mid-code, 481.0 kHz, carries an over-count of the kit's
 Magic extraction rules. They charge the metal4 sheet on every MIM top plate
 against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer lies
 outside their plane stack, although in silicon the top plate sits between the
 two metals. That is 49 fF a unit, 789 fF on C1 and 394 fF on C2. Row
 f0_mid_shielded takes exactly that capacitance off the extracted array and
-reads 499.5 kHz, which is the figure the capacitor units were sized on.
+reads 499.3 kHz, which is the figure the capacitor units were sized on.
 
 Frequency response
 ------------------
 
 .. image:: response.png
 
-The response is flat to 0.05 dB at 10 kHz and has Q 0.758 at every corner
+The response is flat to 0.06 dB at 10 kHz and has Q 0.756 at every corner
 (``signoff sim bench/datasheet.toml response``, extracted core, mid-code). f0
-follows the process corner untrimmed, 425.4 kHz at ss_cold and 538.5 kHz at
-ff_hot. Above about 6 MHz the response stops falling at 40 dB a decade. The
-input pair of OTA1 couples IN to VO through its gate capacitance (45 fF against
-C2 of 10.3 pF), which sets a floor near -48 dB.
+follows the process corner untrimmed, 423.4 kHz at ss_cold and 539.1 kHz at
+ff_hot. Above about 5 MHz the response stops falling at 40 dB a decade. The
+input pair of OTA1 couples IN to VO through its gate capacitance (61 fF against
+C2 of 10.3 pF), which sets a floor near -45 dB. With the pair's body on TAIL the
+gate-to-body capacitance joins that path too, and the floor sits about 2.5 dB
+higher than with the body on VSS.
 
 .. list-table::
    :header-rows: 1
@@ -132,44 +134,44 @@ C2 of 10.3 pF), which sets a floor near -48 dB.
      - ss_cold
      - ff_hot
    * - 10 MHz, transistors
-     - -48.0
-     - -49.0
-     - -47.6
+     - -45.4
+     - -46.3
+     - -45.1
    * - 10 MHz, model
-     - -49.6
-     - -50.3
-     - -49.0
+     - -46.6
+     - -47.4
+     - -46.0
    * - 10 MHz, ideal response of the same f0 and Q
      - -52.7
      - -54.9
-     - -50.8
+     - -50.7
    * - 50 MHz, transistors
-     - -56.3
-     - -59.8
-     - -53.2
+     - -54.5
+     - -58.1
+     - -51.5
    * - 50 MHz, model
-     - -55.4
-     - -57.6
-     - -53.2
+     - -52.6
+     - -54.8
+     - -50.5
    * - 50 MHz, ideal
      - -80.7
-     - -82.8
+     - -82.9
      - -78.7
 
 The transistor rows come from the response bench above and the model rows from
 ``signoff sim bench/datasheet.toml curves`` (model, parameters from the block
-runs of that run). At 2 MHz, the ripple frequency, the gain is -24.5, -26.8 and
--22.5 dB on the transistors and -24.7, -27.0 and -22.7 dB in the model.
+runs of that run). At 2 MHz, the ripple frequency, the gain is -24.8, -27.2 and
+-22.7 dB on the transistors and -25.0, -27.3 and -22.9 dB in the model.
 
 Step response
 -------------
 
 .. image:: step.png
 
-A 100 mV step at IN overshoots by 4.73% at tt, 4.51% at ss_cold and 4.87% at
-ff_hot, and settles to 1% in 2.11, 2.41 and 1.88 us (``signoff sim
+A 100 mV step at IN overshoots by 4.69% at tt, 4.48% at ss_cold and 4.82% at
+ff_hot, and settles to 1% in 2.12, 2.43 and 1.88 us (``signoff sim
 bench/datasheet.toml step``, extracted core). The Butterworth figure is 4.3%,
-and the extra overshoot comes from the Q of 0.758.
+and the extra overshoot comes from the Q of 0.756.
 
 Trim
 ----
@@ -180,14 +182,14 @@ The production procedure applies a 500 kHz tone, reads the phase of OUT
 against IN and sets the bits MSB first, keeping a bit while the lag still
 exceeds 90 degrees. It then keeps whichever of the final code and the next one
 up lies nearer -90 degrees, so the error is at most half a step. At tt the
-procedure picks code 35. The trim range runs from 232 to 630 kHz at tt, 198 to
-569 kHz at ss_cold and 268 to 687 kHz at ff_hot, so 500 kHz lies inside it at
+procedure picks code 35. The trim range runs from 229 to 631 kHz at tt, 196 to
+567 kHz at ss_cold and 263 to 692 kHz at ff_hot, so 500 kHz lies inside it at
 every corner (``signoff sim bench/datasheet.toml curves``, extracted core
 points at codes 0, 16, 32, 48 and 63, model line at every code).
 
-The pair runs in the upper end of moderate inversion. gm/Id is 12.3 per volt
-at tt, 15.6 at ss_cold and 9.2 at ff_hot (bench ``ota`` in ``make test``,
-mid-code). gm therefore follows the tail current to the power 0.69 between
+The pair runs in the upper end of moderate inversion. gm/Id is 12.2 per volt
+at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench ``ota`` in ``make test``,
+mid-code). gm therefore follows the tail current to the power 0.71 between
 codes 0 and 16 and 0.52 between codes 48 and 63 at tt, not the square root of
 strong inversion, and the model takes gm from the measured rows rather than
 from a square law.
@@ -198,10 +200,10 @@ Temperature
 .. image:: drift.png
 
 With code 35 trimmed at 27 C and 1.8 V and then held, f0 at tt stays within
-497.5 to 485.4 kHz at 1.62 V and 500.7 to 489.7 kHz at 1.98 V from -40 to
+486.5 to 496.3 kHz at 1.62 V and 491.0 to 499.9 kHz at 1.98 V from -40 to
 125 C (``signoff sim bench/datasheet.toml drift``, extracted core, points;
 model line from block runs at -40, 0, 27, 85 and 125 C). Over all three corners
-the row f0_held spans 480.9 to 508.9 kHz against 450 to 550 kHz. The PTAT
+the row f0_held spans 483.6 to 507.0 kHz against 450 to 550 kHz. The PTAT
 reference raises the tail current with temperature while the mobility falls,
 and in moderate inversion the two nearly cancel.
 
@@ -228,14 +230,14 @@ stalls at 4.4 times the bound. The model line sets both poles directly from 64
 times the bound down to 1.05 times (``signoff sim bench/datasheet.toml
 curves``).
 
-Transistors and model agree to within about 10% in Q down to twice the bound,
-where Q has already reached 2.1. Below that the one-pole model's Q rises without limit
-while the transistors read Q 3.7 and 13 dB of peaking at a measured 0.96 times
-the bound. Near the bound a few percent of error in the measured wp moves Q by
+Transistors and model agree to within about 10% in Q down to 2.3 times the
+bound, where Q has already reached 1.75. Below that the one-pole model's Q
+rises without limit while the transistors read Q 3.65 and 12.9 dB of peaking at
+a measured 0.97 times the bound. Near the bound a few percent of error in the measured wp moves Q by
 a large factor, and the input RC is not exactly a pole of the output current,
 so this part of the sweep shows the trend, not the exact boundary.
 
-Q is 0.758 against 0.707 at every corner. The model splits that rise by
+Q is 0.756 against 0.707 at every corner. The model splits that rise by
 turning on each non-ideal part alone at mid-code (``signoff sim
 bench/datasheet.toml curves``):
 
@@ -252,12 +254,12 @@ bench/datasheet.toml curves``):
      - 0.707
    * - With wp alone
      - 0.751
-     - 0.751
+     - 0.750
      - 0.751
    * - With node capacitance and gate coupling alone
-     - 0.709
-     - 0.709
-     - 0.709
+     - 0.707
+     - 0.707
+     - 0.706
    * - With output conductance alone
      - 0.703
      - 0.703
@@ -267,14 +269,15 @@ bench/datasheet.toml curves``):
      - 0.719
      - 0.718
    * - Everything
-     - 0.758
-     - 0.758
-     - 0.757
+     - 0.755
+     - 0.756
+     - 0.754
 
 The OTA pole gives most of it, 0.044, even at 49 times the bound, because the
 excess phase of both integrators adds up in the loop. The buffer adds 0.011 to
 Q as defined here, through its phase lag at f0. Output conductance takes 0.004
-away.
+away, and node capacitance with the gate coupling changes it by less than
+0.001.
 
 Output buffer
 -------------
@@ -298,25 +301,25 @@ Supply
      - ss_cold
      - ff_hot
    * - Supply rejection at 2 MHz, VDD to OUT
-     - 39.0 dB
+     - 38.9 dB
      - 39.5 dB
      - 38.4 dB
    * - Gain IN to OUT at 2 MHz
-     - -24.5 dB
-     - -26.8 dB
-     - -22.5 dB
+     - -24.8 dB
+     - -27.2 dB
+     - -22.7 dB
    * - Supply rejection at 2 MHz, referred to IN
-     - 14.4 dB
-     - 12.7 dB
-     - 15.9 dB
+     - 14.1 dB
+     - 12.3 dB
+     - 15.7 dB
    * - Supply power
      - 295 uW
      - 204 uW
      - 435 uW
 
 The row psrr is judged from VDD to OUT. Referred to the input, a 2 MHz ripple on
-VDD appears like a ripple at IN 14.4 dB smaller at tt, since the filter takes
-24.5 dB off IN at that frequency and the buffer's own rejection is about 39 dB.
+VDD appears like a ripple at IN 14.1 dB smaller at tt, since the filter takes
+24.8 dB off IN at that frequency and the buffer's own rejection is about 39 dB.
 The power row holds at tt (295 uW against 400 uW). At ff_hot, with the PTAT
 reference at 125 C and 1.98 V, the macro draws 435 uW. Figures from ``signoff
 sim bench/datasheet.toml supply``, extracted core.
@@ -340,37 +343,39 @@ see the same 30 us, and the model then runs alone for 2 ms with the step at
      - ss_cold
      - ff_hot
    * - Ripple at OUT, transistors, 30 us
-     - 9.05 mVpp (26.9 dB)
-     - 6.69 mVpp (29.5 dB)
-     - 11.74 mVpp (24.6 dB)
+     - 8.74 mVpp (27.2 dB)
+     - 6.35 mVpp (30.0 dB)
+     - 11.44 mVpp (24.9 dB)
    * - Ripple at OUT, model, 30 us
-     - 9.42 mVpp (26.5 dB)
-     - 7.24 mVpp (28.8 dB)
-     - 11.93 mVpp (24.5 dB)
+     - 9.10 mVpp (26.8 dB)
+     - 6.88 mVpp (29.3 dB)
+     - 11.62 mVpp (24.7 dB)
    * - Shift of OUT's average by the ripple, transistors
-     - +0.017 mV
-     - -0.053 mV
-     - +0.057 mV
+     - +0.019 mV
+     - -0.059 mV
+     - +0.065 mV
    * - Ripple at OUT, model, 2 ms
-     - 9.42 mVpp
-     - 7.24 mVpp
-     - 11.93 mVpp
+     - 9.08 mVpp
+     - 6.88 mVpp
+     - 11.62 mVpp
    * - OUT's average less IN's, model, 2 ms
-     - -0.29 mV
+     - -0.30 mV
      - -0.31 mV
-     - -0.32 mV
+     - -0.33 mV
    * - 1% settling of the 100 mV step, model, 2 ms
      - 2.11 us
-     - 2.38 us
+     - 2.39 us
      - 1.89 us
 
 The filter takes 25 to 30 dB off the ripple. The 2 MHz fundamental is only
 0.81 of the triangle's peak, and the harmonics are cut harder, so the
 attenuation reads 2 to 3 dB better than the gain at 2 MHz. OTA1 sees nearly
 the whole ripple across its inputs, but the average of OUT moves by less than
-0.06 mV when the ripple is added, so neither slewing nor rectification shows.
-The model leaves 2 to 8% more ripple than the transistors, its gain at 2 MHz
-being 0.1 to 0.2 dB high and its feedthrough a little different. Its average
+0.1 mV when the ripple is added, so neither slewing nor rectification shows.
+The model leaves 2 to 8% more ripple than the transistors, although its gain at
+2 MHz is 0.1 to 0.2 dB lower. Its feedthrough at the triangle's harmonics (6
+and 10 MHz) differs by about 1 dB, and those harmonics set part of the peak to
+peak. Its average
 error of about 0.3 mV is the gain error of its output conductance on the 50 mV
 between the input and the model's 1.2 V reference. The model holds no offset,
 so the 3-sigma offset row above adds to it on silicon. The step settles to 1%
@@ -386,8 +391,9 @@ Layout
      - Matching
      - Area
    * - luzcs_ota
-     - pair and mirror each dummy-ABBA-dummy, follower and 0.5 pF beside them
-     - 966 um2
+     - pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by
+       deep n-well with its body on TAIL, follower and 0.5 pF beside them
+     - 1104 um2
    * - luzcs_caps
      - 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies
      - 37525 um2
@@ -420,19 +426,15 @@ The equations are written once, and the same parameters give f0 by a
 time-domain tone search and by the phasor response, which agree to about
 1 ppm.
 
-Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.10%
+Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.11%
 at tt, -0.12% at ss_cold and -0.09% at ff_hot (row model_f0). With the DAC's
-MSB drawn with 16 units in place of 32 (planted fault msb_half), the model
-reads 376.9 kHz at mid-code and the transistors 377.0 kHz, and rows model_mid
+MSB drawn with 16 units in place of 32 (planted fault msb_half), the model and
+the transistors both read 375.2 kHz at mid-code, and rows model_mid
 and f0_mid both fail as they should.
 
 Known limits
 ------------
 
-- At the fs process corner, 125 C and 1.62 V, a crossing outside the
-  sign-off corners, the headroom of the tail-1 MSB cascode at code 63 and IN = 1.1 V is 19.6 mV
-  against 50 mV. The filter still works there, and this is listed as open
-  (doc/crossings.rst).
 - The output buffer and the DAC steering are simulated as schematic with
   estimated wire loads.
 - Output noise is estimated from ``.noise``; ngspice's transistors are silent

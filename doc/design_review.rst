@@ -159,9 +159,9 @@ signoff/luzcs.toml``, ``make ripple`` and ``make datasheet``.
        a row that already fails catches nothing. Without the extraction's
        over-count the core read 490.5 kHz, 1.9% below the centre.
      - serious
-     - Capacitor units shrunk to 24.61 um. f0_mid_shielded reads 499.5 kHz,
-       f0_mid 481.3 kHz and model_mid 480.8 kHz, and fault msb_half drops both
-       mid-code rows to 377 kHz.
+     - Capacitor units shrunk to 24.61 um. f0_mid_shielded reads 499.3 kHz,
+       f0_mid 481.0 kHz and model_mid 480.5 kHz, and fault msb_half drops both
+       mid-code rows to 375.2 kHz.
      - rows f0_mid, f0_mid_shielded, model_mid; faults msb_half and
        msb_half_f0
    * - R13
@@ -169,8 +169,8 @@ signoff/luzcs.toml``, ``make ripple`` and ``make datasheet``.
        OUT than the transistors at tt and showed no stopband floor.
      - moderate
      - Coupling measured in the OTA block run and carried by the model. The
-       model now reads -49.6 dB at 10 MHz against -48.0 dB on the transistors,
-       and 9.42 against 9.05 mVpp of ripple.
+       model now reads -46.6 dB at 10 MHz against -45.4 dB on the transistors,
+       and 9.10 against 8.74 mVpp of ripple.
      - row model_f0; ``make ripple``; Tcl tests ``model-feedthrough``,
        ``model-bridge`` and ``nodes-1``, ``nodes-2``
    * - R14
@@ -179,8 +179,8 @@ signoff/luzcs.toml``, ``make ripple`` and ``make datasheet``.
      - moderate
      - An RC at both inputs of both OTAs, wp read at the loaded filter's own
        f0. The transistors and the one-pole model agree to about 10% in Q down
-       to twice the bound and part below it (Q 3.7 on the transistors at 0.96
-       times the bound), which the datasheet states.
+       to 2.3 times the bound and part below it (Q 3.65 on the transistors at
+       0.97 times the bound), which the datasheet states.
      - bench ``wp_sweep``; Tcl tests ``loaded-1``, ``loaded-zero``,
        ``loaded-missing``
    * - R15

@@ -116,7 +116,8 @@ Untrimmed f0 low with the drawn capacitors
    design itself sat 1.9% below the 500 kHz centre. The capacitor units were
    shrunk from 24.85 to 24.61 um a side (1226 fF at tt), sized with the part of
    each node's capacitance that does not scale. The shielded figure is now
-   499.5 kHz and f0_mid reads 481.3 kHz with the over-count, and row
+   499.5 kHz and f0_mid reads 481.3 kHz with the over-count (499.3 and
+   481.0 kHz once the pair's body moved to TAIL), and row
    f0_mid_shielded stays as the centring figure.
 
 Model
@@ -130,7 +131,7 @@ Ripple 13% above the transistors
    and takes a little off the gain at 2 MHz. The OTA block run now measures
    that coupling from the + input to the held - input, the model carries it
    between IN and VO for OTA1 and between V1 and VO for OTA2, and the inputs'
-   grounded capacitance is taken without it. The model now leaves 9.42 mVpp and
+   grounded capacitance is taken without it. The model then left 9.42 mVpp and
    its f0 error at code 63 fell from -0.28% to -0.10%.
 
 Icarus Verilog limits

@@ -54,7 +54,7 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 | Model f0 at mid-code | 475 to 525 kHz | 480.5 kHz | 480.5 kHz | tt only |
 | Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 60.9 deg | 60.6 deg | ff_hot |
 | Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.8 mV | ss_cold |
-| Q, from the ac bench | none | 0.758 | 0.758 | every corner |
+| Q, from the ac bench | none | 0.756 | 0.756 | every corner |
 
 The tt column of rows judged at every corner is the tt entry of build/signoff/luzcs/spec/values.csv
 from the same run. For f0 held, it is the worst of the four supply and temperature points at tt
@@ -73,12 +73,13 @@ overshoot hold either way, since the over-count keeps the 2:1 ratio.
 
 Q sits 7% above 0.707 at every corner. The model puts most of it on the OTAs' own pole, even at 49
 times the Routh-Hurwitz bound (Q 0.751 with that pole alone), and a little on the buffer's phase lag
-(0.718 alone), with node capacitance and output conductance nearly cancelling.
+(0.718 alone), while output conductance takes 0.004 off and node capacitance changes it by less
+than 0.001.
 
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.2 per
 volt at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
-the tail current to the power 0.69 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
-16, 32, 48 and 63 is 232, 376, 481, 565 and 630 kHz at tt (bench `curves` of `make datasheet`,
+the tail current to the power 0.71 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
+16, 32, 48 and 63 is 229, 374, 481, 565 and 631 kHz at tt (bench `curves` of `make datasheet`,
 extracted core). The model takes that measured law, not the square root.
 
 ## Model
@@ -95,8 +96,8 @@ to about 1 ppm. It runs in Icarus Verilog (`iverilog -g2012`); model/model.tcl c
 
 `make ripple` feeds a synthetic current-sense signal (a 2 MHz triangle of 200 mVpp about an average
 of 1.15 V that steps to 1.25 V halfway) through the transistors and the model for 30 us, and through
-the model alone for 2 ms, at each corner. At tt the transistors leave 9.05 mVpp of ripple at OUT
-(26.9 dB down) and the model 9.42 mVpp, the ripple shifts OUT's average by less than 0.06 mV on the
+the model alone for 2 ms, at each corner. At tt the transistors leave 8.74 mVpp of ripple at OUT
+(27.2 dB down) and the model 9.10 mVpp, the ripple shifts OUT's average by less than 0.1 mV on the
 transistors, and the step settles to 1% in 2.1 us. The datasheet has all three corners.
 
 LUZCS has no logic. The trim code is six static pins set by the tester, so the project has no RTL,
