@@ -2,7 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
-source [file join [file dirname [file normalize [info script]]] shielded.tcl]
 
 namespace eval ::luzcs::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -349,7 +348,7 @@ proc ::luzcs::model::wire_loads {text} {
         if {$net ni $nets || "VSS" ni $nets} {
             error "wire load $name does not join $net to VSS: $line"
         }
-        dict set loads $net [::luzcs::shielded::number [lindex $words 3]]
+        dict set loads $net [::luzcs::netlist::number [lindex $words 3]]
     }
     foreach {name net} $wanted {
         if {![dict exists $loads $net]} {

@@ -62,3 +62,16 @@ proc ::luzcs::netlist::callee {line} {
     }
     return $callee
 }
+
+# A SPICE number with its scale suffix, in SI units
+proc ::luzcs::netlist::number {word} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {[string is double -strict $word]} {
+        return $word
+    }
+    if {[regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpfa])[a-z]*$} $word -> mantissa suffix]
+            && [string is double -strict $mantissa]} {
+        return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+    }
+    error "'$word' is not a SPICE number"
+}

@@ -14,18 +14,6 @@ namespace eval ::luzcs::shielded {
     variable array luzcs_caps
 }
 
-proc ::luzcs::shielded::number {word} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {[string is double -strict $word]} {
-        return $word
-    }
-    if {[regexp -nocase {^([-+0-9.eE]+?)(meg|[tgkmunpfa])[a-z]*$} $word -> mantissa suffix]
-            && [string is double -strict $mantissa]} {
-        return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
-    }
-    error "'$word' is not a SPICE number"
-}
-
 # Parameters name=value of an instance line, names in lower case
 proc ::luzcs::shielded::parameters {words} {
     set found [dict create]
@@ -65,8 +53,8 @@ proc ::luzcs::shielded::correct {text} {
                     error "MIM in $cell has no $key: $line"
                 }
             }
-            set width [number [dict get $values w]]
-            set length [number [dict get $values l]]
+            set width [::luzcs::netlist::number [dict get $values w]]
+            set length [::luzcs::netlist::number [dict get $values l]]
             set key [list $cell [string toupper $top] [string toupper $bottom]]
             if {![dict exists $owed $key]} {
                 dict set owed $key 0
@@ -89,7 +77,7 @@ proc ::luzcs::shielded::correct {text} {
             foreach key [list [list $cell [string toupper $first] [string toupper $second]] \
                     [list $cell [string toupper $second] [string toupper $first]]] {
                 if {[dict exists $owed $key] && ![dict exists $paid $key]} {
-                    set left [expr {[number $value] - [dict get $owed $key]}]
+                    set left [expr {[::luzcs::netlist::number $value] - [dict get $owed $key]}]
                     if {$left < 0} {
                         error "[lindex $words 0] in $cell holds less than the MIM over-count"
                     }

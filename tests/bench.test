@@ -171,11 +171,11 @@ C0 X VDD 22.86f
 }
 
 test number-1 {SPICE numbers with and without a scale} -body {
-    lmap word {1.5e-12 127.1f 2.5p 3MEG 10u} {format %.4g [::luzcs::shielded::number $word]}
+    lmap word {1.5e-12 127.1f 2.5p 3MEG 10u} {format %.4g [::luzcs::netlist::number $word]}
 } -result {1.5e-12 1.271e-13 2.5e-12 3e+06 1e-05}
 
 test number-2 {a word that is no number fails} -body {
-    ::luzcs::shielded::number 12xf
+    ::luzcs::netlist::number 12xf
 } -returnCodes error -match glob -result {*is not a SPICE number}
 
 test shielded-1 {each unit gives up 84.03 aF/um2 over a plate 0.39 um narrower, the dummy and the OTA nothing} -body {
