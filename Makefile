@@ -51,10 +51,14 @@ generated:
 	tclsh xschem/luzcs_dac_array.tcl build/generated/luzcs_dac_array.sch
 	cmp build/generated/luzcs_dac_array.sch xschem/luzcs_dac_array.sch
 
+# One bench at one corner. The status is signoff's, and a row that gave no
+# value fails the target too.
+SIM = sh bench/sim.sh
+
 # f0 at mid-code, step response and buffer phase margin at the typical corner
-typ: netlist
+typ: netlist layout
 	@for bench in $(TYPICAL); do \
-		signoff sim signoff/luzcs.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
+		$(SIM) signoff/luzcs.toml $$bench tt || exit 1; \
 	done
 
 # The model's block runs at tt, and its f0 against the transistors at codes 0, 32 and 63
@@ -85,7 +89,7 @@ crossings: netlist layout
 
 # f0 against code at tt, and the exponent of gm against tail current
 law: netlist layout
-	signoff sim bench/crossings.toml law --corner tt | grep -v '^Not a sign-off'
+	@$(SIM) bench/crossings.toml law tt
 
 tcltest:
 	tclsh tests/all.tcl

@@ -173,3 +173,12 @@ Mirror loop read inside the whole filter
    and output at 1.2 V, where the mirror loop is the only loop. It reads 65.3
    degrees at mid-code at tt on the schematic, and 61.0 degrees at code 63 with
    the extracted OTA, its unity gain near 11 MHz.
+
+The main command passed without measuring
+   On a fresh clone, ``make typ`` printed "there is no file
+   build/layout/luzcs_ota.gds" for every bench, measured nothing and exited 0.
+   The target built the netlists but not the layouts that the configuration
+   names, and the pipe through ``grep`` kept grep's status instead of
+   signoff's. It now builds the layouts too and runs each bench through
+   bench/sim.sh, which fails on signoff's status and on any row that gave no
+   value. CI runs ``make typ`` on its fresh clone before the test command.

@@ -198,3 +198,7 @@ test shielded-3 {wiring below the over-count fails} -body {
 test shielded-4 {a netlist without the array fails} -body {
     ::luzcs::shielded::correct [string map {luzcs_caps luzcs_other} $extracted_caps]
 } -returnCodes error -match glob -result {*no MIM in luzcs_caps}
+
+test sim-1 {the one-bench runner refuses a missing argument} -body {
+    list [catch {exec sh [file join $::here .. bench sim.sh] signoff/luzcs.toml ac} message] $message
+} -result {1 {usage: sim.sh CONFIG BENCH CORNER}}

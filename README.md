@@ -144,7 +144,7 @@ datasheet` needs `python3` with matplotlib (`python3 -m pip install matplotlib`)
 
 | Command | What it does |
 |---|---|
-| `make typ` | f0 at mid-code, the step response (overshoot, settling) and the buffer's phase margin at tt |
+| `make typ` | builds what it needs, then f0 at mid-code, the step response (overshoot, settling) and the buffer's phase margin at tt; a bench that fails or gives no value fails it |
 | `make layout` | builds the drawn cells into build/layout/ from their Magic scripts |
 | `make test` | netlists the leaf schematics, builds the layouts, runs the Tcl tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
