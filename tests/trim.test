@@ -76,3 +76,15 @@ test header-2 {a header without a temperature line fails} -body {
     close $handle
     ::luzcs::trim_header $path
 } -returnCodes error -match glob -result {*sets no temp}
+
+test parts-1 {a flat macro takes the fixture alone, leaves take the SPICE levels too} -body {
+    set flat [file join $::scratch flat.spice]
+    ::luzcs::write_file $flat "* flat\n.subckt luzcs_lpf VDD VSS IN OUT\nR1 IN OUT 1k\n.ends"
+    set leaves [file join $::scratch leaves.spice]
+    ::luzcs::write_file $leaves "* leaves\n.subckt luzcs_ota VDD VSS INP INN OUT\n.ends\n.subckt luzcs_lpf_stub A\n.ends"
+    list [::luzcs::filter_parts $flat] [llength [::luzcs::filter_parts $leaves]]
+} -result {bench/fixture.spice 3}
+
+test parts-2 {a missing netlist stops the run} -body {
+    ::luzcs::filter_parts [file join $::scratch no_such_netlist.spice]
+} -returnCodes error -match glob -result {there is no netlist *}

@@ -126,6 +126,18 @@ proc ::luzcs::run_deck {folder name text} {
     return $log
 }
 
+# The SPICE levels that a deck adds to the supplied cells. The whole macro
+# extracted flat already holds them, so its deck takes the fixture alone.
+proc ::luzcs::filter_parts {netlist} {
+    if {![file readable $netlist]} {
+        error "there is no netlist $netlist"
+    }
+    if {[regexp -nocase -line {^\s*\.subckt\s+luzcs_lpf\s} [read_file $netlist]]} {
+        return {bench/fixture.spice}
+    }
+    return {spice/luzcs_trimdac.spice spice/luzcs_lpf.spice bench/fixture.spice}
+}
+
 # One ngspice run of the filter in the shared fixture. `analysis` is the .control
 # body that writes the record. A bench that corrects the supplied cells passes
 # its own copy of their netlist.
@@ -136,7 +148,7 @@ proc ::luzcs::run_filter {folder name header code analysis {netlist ""}} {
     set root [pwd]
     set text "* LUZCS run $name, code $code\n$header\n"
     append text ".include $netlist\n"
-    foreach part {spice/luzcs_trimdac.spice spice/luzcs_lpf.spice bench/fixture.spice} {
+    foreach part [filter_parts $netlist] {
         append text ".include [file join $root $part]\n"
     }
     append text ".param code=$code\n"
