@@ -7,17 +7,18 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 INCLUDES := $(addprefix build/include/,$(addsuffix .spice,$(LEAVES)))
-DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN    := $(basename $(notdir $(wildcard layout/luzcs_*.tcl)))
 LAYOUTS  := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+LEAF_GDS := $(filter-out build/layout/luzcs_lpf.gds,$(LAYOUTS))
 TYPICAL  := ac step loop
 
-.PHONY: all netlist layout pictures generated typ model ripple datasheet crossings law test tcltest signoff pending clean
+.PHONY: all netlist layout wiring build/generated/luzcs_lpf.spice pictures generated typ model ripple datasheet crossings law test tcltest signoff pending clean
 
 all: netlist layout
 
-netlist: $(NETLISTS) $(INCLUDES)
+netlist: $(NETLISTS) $(INCLUDES) build/netlist/luzcs_lpf.spice
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/luzcs_lpf.lef
 
 # xschem needs its user folder, and runs started together need the undo option
 build/netlist/%.spice: xschem/%.sch
@@ -32,6 +33,30 @@ build/include/%.spice: build/netlist/%.spice
 	sed -e '/^\*\*\.subckt /{s/^\*\*//;:more' -e 'n;/^\*+/{s/^\*//;b more' -e '}' -e '}' \
 		-e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
+# The whole macro for LVS: the leaves, the SPICE levels above them, and no
+# wiring capacitors, which LVS would take for devices
+build/netlist/luzcs_lpf.spice: $(INCLUDES) spice/luzcs_trimdac.spice spice/luzcs_lpf.spice
+	@mkdir -p build/netlist
+	cat $(INCLUDES) spice/luzcs_trimdac.spice spice/luzcs_lpf.spice \
+		| sed -e '/^\* begin wiring/,/^\* end wiring/d' > $@
+
+# The top places the leaves from their GDS and writes its LEF beside its GDS
+build/layout/luzcs_lpf.gds: $(LEAF_GDS)
+build/layout/luzcs_lpf.lef: build/layout/luzcs_lpf.gds
+	@test -s $@ || { echo "error: magic wrote no LEF for luzcs_lpf" >&2; exit 1; }
+
+# The top-level wiring loads of spice/luzcs_lpf.spice, from the extracted top
+# and leaves. make wiring writes them into the committed file, and make
+# generated checks that they are the ones the layout gives.
+build/generated/luzcs_lpf.spice: netlist layout
+	@mkdir -p build/generated
+	signoff extract signoff/luzcs.toml luzcs_ota luzcs_caps luzcs_dac_steer luzcs_buffer
+	signoff extract signoff/luzcs_lpf.toml luzcs_lpf
+	tclsh layout/wiring.tcl build/extracted spice/luzcs_lpf.spice $@
+
+wiring: build/generated/luzcs_lpf.spice
+	cp build/generated/luzcs_lpf.spice spice/luzcs_lpf.spice
+
 # One Magic script a drawn cell, run from the project root into build/layout
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -45,11 +70,12 @@ pictures: $(LAYOUTS)
 		$(PYTHON) layout/render.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
-# The committed array schematic must equal what its script types out
-generated:
-	@mkdir -p build/generated
+# The committed array schematic and wiring loads must equal what their
+# scripts write
+generated: build/generated/luzcs_lpf.spice
 	tclsh xschem/luzcs_dac_array.tcl build/generated/luzcs_dac_array.sch
 	cmp build/generated/luzcs_dac_array.sch xschem/luzcs_dac_array.sch
+	cmp build/generated/luzcs_lpf.spice spice/luzcs_lpf.spice
 
 # One bench at one corner. The status is signoff's, and a row that gave no
 # value fails the target too.

@@ -6,14 +6,12 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval ::luzcs::headroom {
     # Code switches and their inverters work in triode by design, and the
-    # start-up device is off once the bias is up.
-    variable exempt {
-        *.xsteer.xmnon* *.xsteer.xmnoff* *.xsteer.xmpinv* *.xsteer.xmninv*
-        *.xsteer.xmnstart.*
-    }
+    # start-up device is off once the bias is up. They are found by their gate
+    # net (a TRIM pin, its complement or IREF), since a drawn cell's devices
+    # are renumbered.
+    variable exempt_gates {luzcs_dac_steer {trim* iref}}
 
-    # The wide-swing replica units run in triode too. They are found by their
-    # drain net, since a drawn array's devices are renumbered.
+    # The wide-swing replica units run in triode too, found by their drain net.
     variable exempt_drains {luzcs_dac_array DREP}
 
     variable codes {0 32 63}
@@ -23,7 +21,7 @@ namespace eval ::luzcs::headroom {
 }
 
 # Inner BSIM4 devices below an instance path, as ngspice names them, each with
-# its cell and drain net
+# its cell, drain net and gate net
 proc ::luzcs::headroom::devices {cells cell path} {
     set found {}
     foreach line [dict get $cells $cell] {
@@ -31,7 +29,7 @@ proc ::luzcs::headroom::devices {cells cell path} {
         set instance [string tolower [lindex $words 0]]
         set callee [::luzcs::netlist::callee $line]
         if {[regexp {^sky130_fd_pr__[np]fet_} $callee]} {
-            lappend found [list "m.$path.$instance.m$callee" $cell [lindex $words 1]]
+            lappend found [list "m.$path.$instance.m$callee" $cell [lindex $words 1] [lindex $words 2]]
         } elseif {[string match sky130_fd_pr__* $callee]} {
             continue
         } elseif {[dict exists $cells $callee]} {
@@ -43,12 +41,14 @@ proc ::luzcs::headroom::devices {cells cell path} {
     return $found
 }
 
-proc ::luzcs::headroom::exempted {device cell drain} {
-    variable exempt
+proc ::luzcs::headroom::exempted {device cell drain gate} {
+    variable exempt_gates
     variable exempt_drains
-    foreach pattern $exempt {
-        if {[string match $pattern $device]} {
-            return 1
+    foreach {owner patterns} $exempt_gates {
+        foreach pattern $patterns {
+            if {$cell eq $owner && [string match -nocase $pattern $gate]} {
+                return 1
+            }
         }
     }
     foreach {owner net} $exempt_drains {
@@ -92,8 +92,8 @@ proc ::luzcs::headroom::main {} {
     set all [devices $cells luzcs_lpf xdut]
     set judged {}
     foreach entry $all {
-        lassign $entry device cell drain
-        if {![exempted $device $cell $drain]} {
+        lassign $entry device cell drain gate
+        if {![exempted $device $cell $drain $gate]} {
             lappend judged $device
         }
     }

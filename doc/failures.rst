@@ -120,6 +120,60 @@ Untrimmed f0 low with the drawn capacitors
    481.0 kHz once the pair's body moved to TAIL), and row
    f0_mid_shielded stays as the centring figure.
 
+Metal notches at via pads in the steering
+   The steering's inverter drain jogs were 0.23 um tall against via1 pads
+   0.26 um tall, and a 0.30 um metal2 track ran between via1 and via2 pads of
+   0.36 and 0.38 um. Magic counted each 0.015 to 0.04 um step as a spacing
+   notch (met1.2, met2.2), 31 errors in all. The jogs are now drawn at the pad
+   height and every metal2 track in the steering is 0.38 um wide on a 0.56 um
+   pitch, so TAIL, SF and IBUF take every other track where they land on
+   metal3.
+
+N-well flush with its tap
+   The steering's n-well started at the same x as the n-tap under its VDD
+   rail, an overlap of zero (diff/tap.10). The well now runs 0.4 um past the
+   tap.
+
+Buffer pin landings
+   The buffer's INP and INN landings sat on neighbouring metal3 tracks 0.6 um
+   apart and were under the metal3 minimum area, as was the via stack on R1
+   (met3.2, met3.6). The bias track now runs between the two inputs, the
+   landings are 0.8 by 0.4 um, and the R1 stack has a 0.6 um pad.
+
+Guard-ring corners with vias on four sides
+   With vias asked for on all four sides, the kit's ``guard_ring`` drew broken
+   contacts and metal1 at the corners. The buffer's rings take vias on their
+   left and right sides only, where the rails land.
+
+P diffusion too far from its n-tap
+   Magic's full rules, run by signoff, found 20 places in the buffer's 20 um
+   PMOS rows more than 15 um from an n-tap (LU.3). The script's own
+   ``drc catchup`` does not run that rule. The PMOS cascodes moved beside the
+   sources inside one ring, which brings every source within 12.3 um of a tap
+   and the cell from 82.8 to 63.7 um tall.
+
+Tap ring over the deep n-well
+   The top's substrate rings round the OTAs gave "Can't overlap those layers"
+   over each pair's deep n-well, because the kit's ``guard_ring`` fills its
+   inside with psub. Each ring cell now erases the psub inside the ring.
+
+Macro outline widened by its rings
+   The same procedure sets a fixed bounding box twice the ring's size on its
+   cell, so the first top read 126,970 um2 instead of 99,540. The ring cells now
+   drop that property before they are placed.
+
+Wiring script taken for a drawn cell
+   The Makefile took every Tcl file in layout/ as a Magic script, so the wiring
+   script there was run by Magic and wrote no GDS. Drawn cells are now the
+   luzcs_* scripts only.
+
+Headroom bench judged the drawn steering's switches
+   With the steering extracted, the headroom row read -528.2 mV at ff_hot,
+   codes 32 and 63, on a code inverter. The bench exempted the code switches,
+   their inverters and the start-up device by their schematic names, which the
+   extraction renumbers. It now finds them by their gate net (a TRIM pin, its
+   complement or IREF), and reads 82.9 mV at ff_hot.
+
 Model
 -----
 

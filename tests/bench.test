@@ -133,9 +133,17 @@ test headroom-1 {the least margin of the conducting devices, in both orders} -bo
 } -result {m.x.m2 0.040 m.x.m2}
 
 test headroom-2 {replica units are exempt by their drain net, other array units are not} -body {
-    list [::luzcs::headroom::exempted m.xdut.xdac.xarray.x17.msky130_fd_pr__nfet_01v8 luzcs_dac_array drep] \
-        [::luzcs::headroom::exempted m.xdut.xdac.xarray.x18.msky130_fd_pr__nfet_01v8 luzcs_dac_array D1_B5]
+    list [::luzcs::headroom::exempted m.xdut.xdac.xarray.x17.msky130_fd_pr__nfet_01v8 luzcs_dac_array drep iref] \
+        [::luzcs::headroom::exempted m.xdut.xdac.xarray.x18.msky130_fd_pr__nfet_01v8 luzcs_dac_array D1_B5 iref]
 } -result {1 0}
+
+test headroom-3 {drawn steering: switches and inverters exempt by their gate net, cascodes not} -body {
+    set cell luzcs_dac_steer
+    list [::luzcs::headroom::exempted m.xdut.xdac.xsteer.x26.m $cell VSS trim3_n] \
+        [::luzcs::headroom::exempted m.xdut.xdac.xsteer.x3.m $cell vcasc0 TRIM0] \
+        [::luzcs::headroom::exempted m.xdut.xdac.xsteer.xmnstart.m $cell IREF IREF] \
+        [::luzcs::headroom::exempted m.xdut.xdac.xsteer.x1.m $cell TAIL1 vcasc4]
+} -result {1 1 1 0}
 
 test law-1 {f0 up by the square root of the tail current ratio reads 0.5, a square-law pair} -body {
     set f0_low 400e3

@@ -411,59 +411,3 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -230 0 1 {name=l84 lab=miller}
 C {devices/lab_pin.sym} 1900 -170 0 1 {name=l85 lab=OUT}
 T {1.17 pF with gm1 of 0.17 mS gives 20 MHz, bottom plate on the low-impedance OUT} 1940 -240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 400 0 0 {name=CW1
-m=1
-value=10f}
-C {devices/lab_pin.sym} 100 370 0 1 {name=l86 lab=stage1}
-C {devices/lab_pin.sym} 100 430 0 1 {name=l87 lab=VSS}
-C {devices/capa.sym} 250 400 0 0 {name=CW2
-m=1
-value=5f}
-C {devices/lab_pin.sym} 250 370 0 1 {name=l88 lab=mirror}
-C {devices/lab_pin.sym} 250 430 0 1 {name=l89 lab=VSS}
-C {devices/capa.sym} 400 400 0 0 {name=CW3
-m=1
-value=5f}
-C {devices/lab_pin.sym} 400 370 0 1 {name=l90 lab=fold1}
-C {devices/lab_pin.sym} 400 430 0 1 {name=l91 lab=VSS}
-C {devices/capa.sym} 550 400 0 0 {name=CW4
-m=1
-value=5f}
-C {devices/lab_pin.sym} 550 370 0 1 {name=l92 lab=fold2}
-C {devices/lab_pin.sym} 550 430 0 1 {name=l93 lab=VSS}
-C {devices/capa.sym} 700 400 0 0 {name=CW5
-m=1
-value=5f}
-C {devices/lab_pin.sym} 700 370 0 1 {name=l94 lab=tail}
-C {devices/lab_pin.sym} 700 430 0 1 {name=l95 lab=VSS}
-C {devices/capa.sym} 850 400 0 0 {name=CW6
-m=1
-value=20f}
-C {devices/lab_pin.sym} 850 370 0 1 {name=l96 lab=miller}
-C {devices/lab_pin.sym} 850 430 0 1 {name=l97 lab=VSS}
-C {devices/capa.sym} 1000 400 0 0 {name=CW7
-m=1
-value=5f}
-C {devices/lab_pin.sym} 1000 370 0 1 {name=l98 lab=sink1}
-C {devices/lab_pin.sym} 1000 430 0 1 {name=l99 lab=VSS}
-C {devices/capa.sym} 1150 400 0 0 {name=CW8
-m=1
-value=5f}
-C {devices/lab_pin.sym} 1150 370 0 1 {name=l100 lab=sink2}
-C {devices/lab_pin.sym} 1150 430 0 1 {name=l101 lab=VSS}
-C {devices/capa.sym} 1300 400 0 0 {name=CW9
-m=1
-value=10f}
-C {devices/lab_pin.sym} 1300 370 0 1 {name=l102 lab=bias_n}
-C {devices/lab_pin.sym} 1300 430 0 1 {name=l103 lab=VSS}
-C {devices/capa.sym} 1450 400 0 0 {name=CW10
-m=1
-value=10f}
-C {devices/lab_pin.sym} 1450 370 0 1 {name=l104 lab=cascode_n}
-C {devices/lab_pin.sym} 1450 430 0 1 {name=l105 lab=VSS}
-C {devices/capa.sym} 1600 400 0 0 {name=CW11
-m=1
-value=10f}
-C {devices/lab_pin.sym} 1600 370 0 1 {name=l106 lab=cascode_p}
-C {devices/lab_pin.sym} 1600 430 0 1 {name=l107 lab=VSS}
-T {estimated wire loads, removed when the block is drawn} 100 480 0 0 0.2 0.2 {}

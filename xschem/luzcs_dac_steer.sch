@@ -445,60 +445,3 @@ C {devices/lab_pin.sym} 1640 310 0 1 {name=l177 lab=VCASC0}
 C {devices/lab_pin.sym} 1600 340 0 0 {name=l178 lab=TRIM0_N}
 C {devices/lab_pin.sym} 1640 370 0 1 {name=l179 lab=VSS}
 C {devices/lab_pin.sym} 1640 340 0 1 {name=l180 lab=VSS}
-T {Wire loads} 240 460 0 0 0.4 0.4 {}
-C {devices/capa.sym} 300 560 0 0 {name=CW_VCASC m=1 value=40f}
-C {devices/lab_pin.sym} 300 530 0 1 {name=l181 lab=VCASC}
-C {devices/lab_pin.sym} 300 590 0 1 {name=l182 lab=VSS}
-T {estimated wire load} 320 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 560 0 0 {name=CW_VCASC5 m=1 value=20f}
-C {devices/lab_pin.sym} 520 530 0 1 {name=l183 lab=VCASC5}
-C {devices/lab_pin.sym} 520 590 0 1 {name=l184 lab=VSS}
-T {estimated wire load} 540 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 740 560 0 0 {name=CW_VCASC4 m=1 value=15f}
-C {devices/lab_pin.sym} 740 530 0 1 {name=l185 lab=VCASC4}
-C {devices/lab_pin.sym} 740 590 0 1 {name=l186 lab=VSS}
-T {estimated wire load} 760 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 560 0 0 {name=CW_VCASC3 m=1 value=10f}
-C {devices/lab_pin.sym} 960 530 0 1 {name=l187 lab=VCASC3}
-C {devices/lab_pin.sym} 960 590 0 1 {name=l188 lab=VSS}
-T {estimated wire load} 980 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1180 560 0 0 {name=CW_VCASC2 m=1 value=10f}
-C {devices/lab_pin.sym} 1180 530 0 1 {name=l189 lab=VCASC2}
-C {devices/lab_pin.sym} 1180 590 0 1 {name=l190 lab=VSS}
-T {estimated wire load} 1200 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 560 0 0 {name=CW_VCASC1 m=1 value=10f}
-C {devices/lab_pin.sym} 1400 530 0 1 {name=l191 lab=VCASC1}
-C {devices/lab_pin.sym} 1400 590 0 1 {name=l192 lab=VSS}
-T {estimated wire load} 1420 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1620 560 0 0 {name=CW_VCASC0 m=1 value=10f}
-C {devices/lab_pin.sym} 1620 530 0 1 {name=l193 lab=VCASC0}
-C {devices/lab_pin.sym} 1620 590 0 1 {name=l194 lab=VSS}
-T {estimated wire load} 1640 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 760 0 0 {name=CW_DBIAS m=1 value=5f}
-C {devices/lab_pin.sym} 300 730 0 1 {name=l195 lab=DBIAS}
-C {devices/lab_pin.sym} 300 790 0 1 {name=l196 lab=VSS}
-T {estimated wire load} 320 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 760 0 0 {name=CW_TRIM5_N m=1 value=5f}
-C {devices/lab_pin.sym} 520 730 0 1 {name=l197 lab=TRIM5_N}
-C {devices/lab_pin.sym} 520 790 0 1 {name=l198 lab=VSS}
-T {estimated wire load} 540 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 740 760 0 0 {name=CW_TRIM4_N m=1 value=5f}
-C {devices/lab_pin.sym} 740 730 0 1 {name=l199 lab=TRIM4_N}
-C {devices/lab_pin.sym} 740 790 0 1 {name=l200 lab=VSS}
-T {estimated wire load} 760 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 760 0 0 {name=CW_TRIM3_N m=1 value=5f}
-C {devices/lab_pin.sym} 960 730 0 1 {name=l201 lab=TRIM3_N}
-C {devices/lab_pin.sym} 960 790 0 1 {name=l202 lab=VSS}
-T {estimated wire load} 980 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1180 760 0 0 {name=CW_TRIM2_N m=1 value=5f}
-C {devices/lab_pin.sym} 1180 730 0 1 {name=l203 lab=TRIM2_N}
-C {devices/lab_pin.sym} 1180 790 0 1 {name=l204 lab=VSS}
-T {estimated wire load} 1200 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 760 0 0 {name=CW_TRIM1_N m=1 value=5f}
-C {devices/lab_pin.sym} 1400 730 0 1 {name=l205 lab=TRIM1_N}
-C {devices/lab_pin.sym} 1400 790 0 1 {name=l206 lab=VSS}
-T {estimated wire load} 1420 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1620 760 0 0 {name=CW_TRIM0_N m=1 value=5f}
-C {devices/lab_pin.sym} 1620 730 0 1 {name=l207 lab=TRIM0_N}
-C {devices/lab_pin.sym} 1620 790 0 1 {name=l208 lab=VSS}
-T {estimated wire load} 1640 750 0 0 0.2 0.2 {}
