@@ -200,3 +200,89 @@ signoff/luzcs.toml``, ``make ripple`` and ``make datasheet``.
        tried first and not taken (doc/crossings.rst).
      - row headroom; ``make crossings``
 
+
+Beyond the specification
+------------------------
+
+The plan for the whole macro, power-down, high-frequency rejection and the
+1 MHz mode was reviewed in the same way before the layout of the top began.
+The cases below were worked at the worst corners by hand and with review decks
+on the sign-off headers. B3 is met by the drawn macro, and B1, B2, B4 and B5
+belong to the power-down, rejection and fast-mode steps, which are listed in
+signoff/pending until they are built. B6 and B7 were found while the macro
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Wake-up at code 0, ss_cold. Each tail is 1.95 uA (IREF 7.8 uA at
+       -40 C), so V1 takes about 14 us to slew C1 by 1.2 V, OTA2 starts only
+       when V1 nears 0.95 V, and the linear tail to 2 mV adds about 5 us:
+       about 25 us against the 20 us first planned.
+     - serious
+     - Budget 40 us, measured from the power-down state reached by a
+       transient. Precharging V1 and VO to IN is allowed if the stopband row
+       carries its off-state coupling.
+     - the wake-up bench at every corner, codes 0, 32 and 63 (power-down
+       step, not built yet)
+   * - B2
+     - With C1 and C2 split on capacitance alone, the lags that the 500 kHz
+       trim absorbs (buffer about 1.7% of f0, OTA excess phase about 2.7%)
+       double at 1 MHz, and the fast mode reads about 956 kHz with the
+       trimmed code.
+     - serious
+     - The split is sized on the fast mode's measured -90 degree frequency at
+       tt with the trimmed code.
+     - row f0_fast at every corner and the model in both modes (fast-mode
+       step, not built yet)
+   * - B3
+     - Area. The capacitor array (224 x 167 um) and DAC array (177 x 92 um)
+       stacked are 259 um tall before the steering, rails, pins and deep
+       n-well clearance, so 300 x 250 um would be an 83% fill.
+     - moderate
+     - Budget about 330 x 300 um. The drawn macro is 311 x 320.06 um
+       (99,539 um2, 0.5% over the budget's area). It is 20 um taller than the
+       budget because the steering row (22.4 um), the array's tap ring and
+       the metal4 V1, VO and VSS routes above and below the capacitor array
+       stack on the 259 um, and 19 um narrower because the OTAs stand upright
+       beside the capacitors.
+     - lef check of signoff/luzcs_lpf.toml (size 311 by 320.06 um) and its
+       area_um2 figure
+   * - B4
+     - Opening the IREF input in power-down leaves the reference's current no
+       DC path, and a PMOS switch forward-biases the pin into its n-well.
+     - serious
+     - The gate-line pull-down sinks IREF, so the pin sits near VSS.
+     - power-down current at every corner from a transient (power-down step,
+       not built yet)
+   * - B5
+     - Supply rejection referred to IN at 2 MHz is 12.3 dB at ss_cold. The
+       path is the biquad's, not the buffer's (ideal buffer 37.3 to 37.6 dB
+       from VDD to OUT at 2 MHz, buffer alone 52 to 59 dB).
+     - serious
+     - The term that CX cancels at 2 MHz is to be found and removed at its
+       source in the OTA.
+     - row psrr_in_db at every corner (rejection step, not built yet)
+   * - B6
+     - With the steering drawn, the headroom bench no longer recognised the
+       code switches and inverters, which work in triode by design, because
+       the extraction renumbers devices. It read -528.2 mV at ff_hot.
+     - moderate
+     - Those devices are found by their gate net. The row reads 82.9 mV at
+       ff_hot with all five leaves extracted.
+     - row headroom; Tcl test ``headroom-3``
+   * - B7
+     - The top-level wiring was an estimate (30 fF on V1, 40 fF on VO).
+     - minor
+     - The loads in spice/luzcs_lpf.spice come from the top's flat extraction
+       less the leaves' own (40.1 fF on V1, 56.7 fF on VO, 18.1 fF on OUT),
+       and ``make generated`` checks in CI that they match the layout.
+     - ``make generated``; row f0_trimmed of signoff/luzcs_lpf.toml on the
+       whole macro extracted flat

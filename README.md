@@ -28,47 +28,51 @@ single pole with the OTA's own excess phase at w0, and the row wp_margin holds i
 ## Results
 
 The figures below come from `signoff run signoff/luzcs.toml` in `make test` (build/signoff/luzcs/report.json
-and spec/table.md), which ends SIGNOFF PASS. The OTA, the capacitor array and the DAC unit array are
-drawn, and every row simulates them extracted from their layouts. The DAC steering and the output
-buffer stay schematic with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+and spec/table.md), which ends SIGNOFF PASS. All five leaves are drawn (the OTA, the capacitor array,
+the DAC unit array, the DAC steering and the output buffer), and every row simulates them extracted
+from their layouts, joined by the SPICE top with the top-level wiring measured from the whole macro's
+extraction. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). The datasheet,
 doc/datasheet.rst, gives every row at each corner and the curves behind them.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| f0 at mid-code, untrimmed | 475 to 525 kHz | 481.0 kHz | 481.0 kHz | tt only |
-| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 499.3 kHz | 499.3 kHz | tt only |
+| f0 at mid-code, untrimmed | 475 to 525 kHz | 480.1 kHz | 480.1 kHz | tt only |
+| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 498.3 kHz | 498.3 kHz | tt only |
 | Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.050 dB | -0.056 dB | ss_cold |
-| f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.2 to 502.5 kHz | 497.2 kHz | tt |
-| f0 with the code held over supply and temperature | 450 to 550 kHz | 486.5 kHz | 483.6 kHz | ss_cold, 125 C, 1.62 V |
-| Step overshoot | at most 10% | 4.69% | 4.82% | ff_hot |
-| THD, 200 mVpp at 100 kHz | at most -40 dBc | -64.1 dBc | -57.7 dBc | ss_cold |
-| Supply rejection at 2 MHz | at least 14 dB | 38.9 dB | 38.4 dB | ff_hot |
-| Output offset, 3 sigma of 30 samples | within 20 mV | 10.1 mV | 12.7 mV | ff_hot |
+| f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.4 to 502.8 kHz | 502.8 kHz | tt |
+| f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 497.3 kHz | 502.4 kHz | ff_hot |
+| f0 with the code held over supply and temperature | 450 to 550 kHz | 485.6 kHz | 482.8 kHz | ss_cold, 125 C, 1.62 V |
+| Step overshoot | at most 10% | 4.71% | 4.84% | ff_hot |
+| THD, 200 mVpp at 100 kHz | at most -40 dBc | -63.9 dBc | -57.6 dBc | ss_cold |
+| Supply rejection at 2 MHz | at least 14 dB | 39.6 dB | 38.9 dB | ff_hot |
+| Output offset, 3 sigma of 30 samples | within 20 mV | 9.5 mV | 12.2 mV | ff_hot |
 | Supply power | at most 400 uW | 295 uW | 295 uW | tt only |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 92 uVrms | 105 uVrms | ff_hot |
-| Buffer phase margin | at least 45 deg | 59.7 deg | 57.1 deg | ff_hot |
-| Buffer unity-gain bandwidth | 14 to 28 MHz | 20.0 MHz | 16.8 MHz | ss_cold |
+| Buffer phase margin | at least 45 deg | 58.4 deg | 55.9 deg | ff_hot |
+| Buffer unity-gain bandwidth | 14 to 28 MHz | 19.0 MHz | 16.0 MHz | ss_cold |
 | wp over the Routh-Hurwitz bound | at least 1 | 49.1 | 49.1 | tt |
-| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.11% | -0.12% | ss_cold |
-| Model f0 at mid-code | 475 to 525 kHz | 480.5 kHz | 480.5 kHz | tt only |
-| Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 60.9 deg | 60.6 deg | ff_hot |
+| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.12% | -0.13% | ss_cold |
+| Model f0 at mid-code | 475 to 525 kHz | 479.6 kHz | 479.6 kHz | tt only |
+| Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 60.6 deg | 60.3 deg | ff_hot |
 | Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.8 mV | ss_cold |
-| Q, from the ac bench | none | 0.756 | 0.756 | every corner |
+| Q, from the ac bench | none | 0.757 | 0.757 | ff_hot |
 
-The tt column of rows judged at every corner is the tt entry of build/signoff/luzcs/spec/values.csv
-from the same run. For f0 held, it is the worst of the four supply and temperature points at tt
+Every figure comes from the five extracted leaves. The tt column of rows judged at every corner is
+the tt entry of build/signoff/luzcs/spec/values.csv from the same run; the whole macro's trimmed f0
+comes from `signoff run signoff/luzcs_lpf.toml` in the same `make test` (497.3, 500.3 and 502.4 kHz
+at tt, ss_cold and ff_hot). For f0 held, it is the worst of the four supply and temperature points at tt
 (125 C, 1.62 V). The model rows compare the SystemVerilog model, parameterised from block runs at
 the same corner, with the extracted core. The three planted faults are caught in the same run:
 caps_swapped by overshoot (32.7% at tt), and msb_half by model_mid and, as msb_half_f0, by f0_mid
-(375.2 kHz in both at tt).
+(374.5 and 374.6 kHz at tt).
 
 The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They count the metal4
 sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
 sits outside their plane stack, although in silicon the top plate lies between the two metals. That
 is 49 fF a unit, 789 fF on C1 and 394 fF on C2, about 4% of each capacitor. The bench `shielded`
-takes exactly that over-count off the extracted array and measures 499.3 kHz, and the capacitor
-units (24.61 um a side) are sized on that figure. With the over-count f0 reads 481.0 kHz. Q and the
+takes exactly that over-count off the extracted array and measures 498.3 kHz, and the capacitor
+units (24.61 um a side) are sized on that figure. With the over-count f0 reads 480.1 kHz. Q and the
 overshoot hold either way, since the over-count keeps the 2:1 ratio.
 
 Q sits 7% above 0.707 at every corner. The model puts most of it on the OTAs' own pole, even at 49
@@ -105,20 +109,50 @@ no logic bench and no synthesis or place-and-route flow.
 
 ## Drawn cells
 
-Each drawn cell has a configuration of kind analog in signoff/ that holds it to its one locked row,
-extracted, with the other leaves as schematic. All three end SIGNOFF PASS in `make test` (drc in the
+Each drawn leaf has a configuration of kind analog in signoff/ that holds it to its one locked row,
+extracted, with the other leaves as schematic. All five end SIGNOFF PASS in `make test` (drc in the
 kit's KLayout deck and Magic's full rules, lvs, pex and the row at tt, ss_cold and ff_hot). Areas and
-wiring come from each report.json.
+wiring come from each report.json, and every wiring figure is capacitance only.
 
-| Cell | Matching | Area | Wiring | Row, worst corner |
+| Cell | Matching and arrangement | Area | Wiring | Row, worst corner |
 |---|---|---|---|---|
 | luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower and 0.5 pF beside them | 1104 um2 | 164 fF | wp_margin 46.6 at ff_hot |
-| luzcs_caps | 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 37525 um2 | 1503 fF | overshoot 4.77% at ff_hot |
-| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 499.0 to 501.0 kHz |
+| luzcs_caps | 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 37525 um2 | 1503 fF | overshoot 4.78% at ff_hot |
+| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 498.5 to 500.5 kHz |
+| luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias and the six code slices between them | 3938 um2 | 472 fF | f0_trimmed 498.5 to 500.5 kHz |
+| luzcs_buffer | input pair and each mirror and cascode pair common-centroid with end dummies, M20 in 20 fingers beside M19, Cc (MIM) and R1 beside the second stage | 4352 um2 | 581 fF | buffer_pm 55.9 deg at ff_hot |
 
-The planted fault ota_centroid wires one finger of M1 as M2 in the OTA script, and lvs catches it.
-Pictures of the three layouts are doc/luzcs_ota.png, doc/luzcs_caps.png and doc/luzcs_dac_array.png,
-made by `make pictures`.
+The top cell luzcs_lpf places the five leaves from their GDS (the OTA twice) and draws the straps,
+supply trunks, substrate tap rings and pins. It is 311 x 320.06 um (99,539 um2, the lef check's
+size in build/signoff/luzcs_lpf/report.json) with 6328 fF of wiring in its flat extraction, and
+signoff/luzcs_lpf.toml holds it alone, extracted flat with its LEF, to the locked f0_trimmed row.
+The capacitor array sits in the middle, OTA1 and OTA2 stand upright on its west and east sides, and
+V1 and VO leave its north and south buses on metal4 routes that split to the two OTAs at equal
+lengths. The DAC array and its steering sit below, next to the IREF and TRIM pins, and the buffer
+sits at the OUT side. IN reaches OTA1 from the west edge and crosses no strap of VO, V1 or OUT. The
+top-level wiring in spice/luzcs_lpf.spice is the flat extraction less the leaves' own, written by
+`make wiring` (layout/wiring.tcl) and checked by `make generated`: 40.1 fF on V1, 56.7 fF on VO and
+18.1 fF on OUT.
+
+| Pin | Edge | Layer | Use |
+|---|---|---|---|
+| VDD | north, at the capacitor buses' x | metal3 | power |
+| VSS | south, west end | metal3 | ground |
+| IN | west | metal3 | input |
+| OUT | east | metal3 | output |
+| IREF | south | metal3 | input |
+| TRIM5..TRIM0 | south, left to right | metal3 | input |
+
+VDD runs as metal4 trunks on the west, north and east sides and VSS as metal4 trunks inside them on
+the west, south and east sides, so every pin leaves on metal3 beneath them. The LEF abstract,
+build/layout/luzcs_lpf.lef, is written by Magic with the GDS: one PIN a port, the rest obstruction.
+
+The planted fault ota_centroid wires one finger of M1 as M2 in the OTA script, and top_strap lands
+the buffer's input strap on V1 in place of VO in the top script. lvs catches both. Pictures of the
+layouts are doc/luzcs_lpf.png (the whole macro), doc/luzcs_ota.png, doc/luzcs_caps.png,
+doc/luzcs_dac_array.png, doc/luzcs_dac_steer.png and doc/luzcs_buffer.png, made by `make pictures`.
+
+![LUZCS macro layout](doc/luzcs_lpf.png)
 
 Each block's shortest bench was also run at the crossings that the ranges allow (`make crossings`,
 recorded in doc/crossings.rst). Every block works at every crossing, and every row holds. The headroom
@@ -145,8 +179,9 @@ datasheet` needs `python3` with matplotlib (`python3 -m pip install matplotlib`)
 | Command | What it does |
 |---|---|
 | `make typ` | builds what it needs, then f0 at mid-code, the step response (overshoot, settling) and the buffer's phase margin at tt; a bench that fails or gives no value fails it |
-| `make layout` | builds the drawn cells into build/layout/ from their Magic scripts |
-| `make test` | netlists the leaf schematics, builds the layouts, runs the Tcl tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | builds the drawn leaves, the top cell and its LEF into build/layout/ from their Magic scripts |
+| `make wiring` | writes the top-level wiring loads into spice/luzcs_lpf.spice from the extracted top and leaves |
+| `make test` | checks the generated files, netlists the leaf schematics, builds the layouts, runs the Tcl tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make law` | f0 against code at tt and the gm exponent between codes |
 | `make model` | the model's block runs at tt and its f0 against the transistors at codes 0, 32 and 63 |
@@ -166,11 +201,11 @@ specification not built yet. It is empty now.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: luzcs_ota, luzcs_caps, luzcs_dac_array (typed out by its script), luzcs_dac_steer, luzcs_buffer |
-| spice/ | the levels above the leaves: luzcs_trimdac and the top cell luzcs_lpf |
-| bench/ | one deck a bench, the shared fixture, the Tcl command benches (hr, mirror, shielded, law, model), the ota post-processing, and the crossings, ripple and datasheet configurations with their benches |
+| spice/ | the levels above the leaves: luzcs_trimdac and the top cell luzcs_lpf, whose wiring block is generated by `make wiring` |
+| bench/ | one deck a bench, the shared fixture, the Tcl command benches (hr, mirror, shielded, law, model), the one-bench runner of `make typ` and `make law`, the ota post-processing, and the crossings, ripple and datasheet configurations with their benches |
 | trim/ | the production trim procedure and its measurements, in Tcl |
 | model/ | the SystemVerilog model, its testbench of runs, and the Tcl that compiles and runs them |
-| layout/ | one Magic Tcl script a drawn cell, and the picture script |
-| signoff/ | the sign-off configuration, the three drawn-cell configurations, the locked limits copies and the pending list |
+| layout/ | one Magic Tcl script a drawn cell (the five leaves and the top), the wiring script and the picture script |
+| signoff/ | the sign-off configuration, the five drawn-leaf configurations, the whole macro's configuration, the locked limits copies and the pending list |
 | tests/ | Tcl tests, their input cases and the planted faults |
 | doc/ | datasheet with its plots, results table and their generators (plots.py, results.tcl), design review table, design failures and crossings |
