@@ -88,10 +88,11 @@ Electrical characteristics
 --------------------------
 
 The table below holds every row of the sign-off at each corner, from
-``signoff run signoff/luzcs.toml`` in ``make test``. In that run the OTA, the
-capacitor array and the DAC unit array are simulated extracted from their
-layouts, and the DAC steering and the output buffer as schematic with
-estimated wire loads. "Extracted" in the last column means that mix. The model
+``signoff run signoff/luzcs.toml`` in ``make test``. In that run all five
+leaves (the OTA, the capacitor array, the DAC unit array, the DAC steering and
+the output buffer) are simulated extracted from their layouts, joined by the
+SPICE top with the wiring measured from the whole macro's extraction.
+"Extracted" in the last column means that netlist. The model
 rows compare the SystemVerilog model, parameterised from block runs on the
 same netlists, with those transistors. The corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
@@ -104,23 +105,24 @@ faults caught.
 
 .. include:: results.rst
 
-The untrimmed f0 at mid-code, 481.0 kHz, carries an over-count of the kit's
+The untrimmed f0 at mid-code, 480.1 kHz, carries an over-count of the kit's
 Magic extraction rules. They charge the metal4 sheet on every MIM top plate
 against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer lies
 outside their plane stack, although in silicon the top plate sits between the
 two metals. That is 49 fF a unit, 789 fF on C1 and 394 fF on C2. Row
 f0_mid_shielded takes exactly that capacitance off the extracted array and
-reads 499.3 kHz, which is the figure the capacitor units were sized on.
+reads 498.3 kHz with all five leaves extracted (499.3 kHz when the units
+were sized, with the buffer and steering as schematic).
 
 Frequency response
 ------------------
 
 .. image:: response.png
 
-The response is flat to 0.06 dB at 10 kHz and has Q 0.756 at every corner
-(``signoff sim bench/datasheet.toml response``, extracted core, mid-code). f0
-follows the process corner untrimmed, 423.4 kHz at ss_cold and 539.1 kHz at
-ff_hot. Above about 5 MHz the response stops falling at 40 dB a decade. The
+The response is flat to 0.06 dB at 10 kHz and has Q 0.757 at every corner
+(``signoff sim bench/datasheet.toml response``, all five leaves extracted,
+mid-code). f0 follows the process corner untrimmed, 422.7 kHz at ss_cold and
+538.1 kHz at ff_hot. Above about 5 MHz the response stops falling at 40 dB a decade. The
 input pair of OTA1 couples IN to VO through its gate capacitance (61 fF against
 C2 of 10.3 pF), which sets a floor near -45 dB. With the pair's body on TAIL the
 gate-to-body capacitance joins that path too, and the floor sits about 2.5 dB
@@ -134,25 +136,25 @@ higher than with the body on VSS.
      - ss_cold
      - ff_hot
    * - 10 MHz, transistors
-     - -45.4
-     - -46.3
-     - -45.1
+     - -45.2
+     - -46.1
+     - -44.9
    * - 10 MHz, model
-     - -46.6
-     - -47.4
-     - -46.0
+     - -46.7
+     - -47.5
+     - -46.1
    * - 10 MHz, ideal response of the same f0 and Q
      - -52.7
      - -54.9
      - -50.7
    * - 50 MHz, transistors
-     - -54.5
-     - -58.1
-     - -51.5
+     - -55.5
+     - -59.2
+     - -52.4
    * - 50 MHz, model
-     - -52.6
-     - -54.8
-     - -50.5
+     - -52.9
+     - -55.2
+     - -50.9
    * - 50 MHz, ideal
      - -80.7
      - -82.9
@@ -160,18 +162,18 @@ higher than with the body on VSS.
 
 The transistor rows come from the response bench above and the model rows from
 ``signoff sim bench/datasheet.toml curves`` (model, parameters from the block
-runs of that run). At 2 MHz, the ripple frequency, the gain is -24.8, -27.2 and
--22.7 dB on the transistors and -25.0, -27.3 and -22.9 dB in the model.
+runs of that run). At 2 MHz, the ripple frequency, the gain is -24.8, -27.1 and
+-22.7 dB on the transistors and -25.0, -27.4 and -22.9 dB in the model.
 
 Step response
 -------------
 
 .. image:: step.png
 
-A 100 mV step at IN overshoots by 4.69% at tt, 4.48% at ss_cold and 4.82% at
+A 100 mV step at IN overshoots by 4.71% at tt, 4.49% at ss_cold and 4.84% at
 ff_hot, and settles to 1% in 2.12, 2.43 and 1.88 us (``signoff sim
-bench/datasheet.toml step``, extracted core). The Butterworth figure is 4.3%,
-and the extra overshoot comes from the Q of 0.756.
+bench/datasheet.toml step``, all five leaves extracted). The Butterworth
+figure is 4.3%, and the extra overshoot comes from the Q of 0.757.
 
 Trim
 ----
@@ -182,10 +184,10 @@ The production procedure applies a 500 kHz tone, reads the phase of OUT
 against IN and sets the bits MSB first, keeping a bit while the lag still
 exceeds 90 degrees. It then keeps whichever of the final code and the next one
 up lies nearer -90 degrees, so the error is at most half a step. At tt the
-procedure picks code 35. The trim range runs from 229 to 631 kHz at tt, 196 to
-567 kHz at ss_cold and 263 to 692 kHz at ff_hot, so 500 kHz lies inside it at
-every corner (``signoff sim bench/datasheet.toml curves``, extracted core
-points at codes 0, 16, 32, 48 and 63, model line at every code).
+procedure picks code 35. The trim range runs from 229 to 630 kHz at tt, 196 to
+566 kHz at ss_cold and 263 to 691 kHz at ff_hot, so 500 kHz lies inside it at
+every corner (``signoff sim bench/datasheet.toml curves``, all five leaves
+extracted, points at codes 0, 16, 32, 48 and 63, model line at every code).
 
 The pair runs in the upper end of moderate inversion. gm/Id is 12.2 per volt
 at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench ``ota`` in ``make test``,
@@ -200,10 +202,11 @@ Temperature
 .. image:: drift.png
 
 With code 35 trimmed at 27 C and 1.8 V and then held, f0 at tt stays within
-486.5 to 496.3 kHz at 1.62 V and 491.0 to 499.9 kHz at 1.98 V from -40 to
-125 C (``signoff sim bench/datasheet.toml drift``, extracted core, points;
+485.6 to 495.4 kHz at 1.62 V and 490.1 to 499.0 kHz at 1.98 V from -40 to
+125 C (``signoff sim bench/datasheet.toml drift``, all five leaves extracted,
+points;
 model line from block runs at -40, 0, 27, 85 and 125 C). Over all three corners
-the row f0_held spans 483.6 to 507.0 kHz against 450 to 550 kHz. The PTAT
+the row f0_held spans 482.8 to 506.1 kHz against 450 to 550 kHz. The PTAT
 reference raises the tail current with temperature while the mobility falls,
 and in moderate inversion the two nearly cancel.
 
@@ -232,12 +235,12 @@ curves``).
 
 Transistors and model agree to within about 10% in Q down to 2.3 times the
 bound, where Q has already reached 1.75. Below that the one-pole model's Q
-rises without limit while the transistors read Q 3.65 and 12.9 dB of peaking at
+rises without limit while the transistors read Q 3.66 and 12.9 dB of peaking at
 a measured 0.97 times the bound. Near the bound a few percent of error in the measured wp moves Q by
 a large factor, and the input RC is not exactly a pole of the output current,
 so this part of the sweep shows the trend, not the exact boundary.
 
-Q is 0.756 against 0.707 at every corner. The model splits that rise by
+Q is 0.757 against 0.707 at every corner. The model splits that rise by
 turning on each non-ideal part alone at mid-code (``signoff sim
 bench/datasheet.toml curves``):
 
@@ -269,9 +272,9 @@ bench/datasheet.toml curves``):
      - 0.719
      - 0.718
    * - Everything
-     - 0.755
      - 0.756
-     - 0.754
+     - 0.757
+     - 0.755
 
 The OTA pole gives most of it, 0.044, even at 49 times the bound, because the
 excess phase of both integrators adds up in the loop. The buffer adds 0.011 to
@@ -286,9 +289,9 @@ Output buffer
 
 The buffer is a Miller-compensated two-stage op-amp in unity gain with a
 nulling resistor. Its loop, broken at the input and loaded by the pin load,
-has a phase margin of 59.7 degrees at 20.0 MHz at tt, 61.5 degrees at 16.8 MHz
-at ss_cold and 57.1 degrees at 23.0 MHz at ff_hot (``signoff sim
-bench/datasheet.toml loop``, schematic buffer).
+has a phase margin of 58.4 degrees at 19.0 MHz at tt, 60.4 degrees at 16.0 MHz
+at ss_cold and 55.9 degrees at 21.9 MHz at ff_hot (``signoff sim
+bench/datasheet.toml loop``, extracted buffer).
 
 Supply
 ------
@@ -301,28 +304,31 @@ Supply
      - ss_cold
      - ff_hot
    * - Supply rejection at 2 MHz, VDD to OUT
+     - 39.6 dB
+     - 40.3 dB
      - 38.9 dB
-     - 39.5 dB
-     - 38.4 dB
    * - Gain IN to OUT at 2 MHz
      - -24.8 dB
-     - -27.2 dB
+     - -27.1 dB
      - -22.7 dB
    * - Supply rejection at 2 MHz, referred to IN
-     - 14.1 dB
-     - 12.3 dB
-     - 15.7 dB
+     - 14.8 dB
+     - 13.2 dB
+     - 16.2 dB
    * - Supply power
      - 295 uW
      - 204 uW
      - 435 uW
 
 The row psrr is judged from VDD to OUT. Referred to the input, a 2 MHz ripple on
-VDD appears like a ripple at IN 14.1 dB smaller at tt, since the filter takes
-24.8 dB off IN at that frequency and the buffer's own rejection is about 39 dB.
+VDD appears like a ripple at IN 14.8 dB smaller at tt, since the filter takes
+24.8 dB off IN at that frequency while only 39.6 dB lies between VDD and OUT.
+That path runs through the OTAs of the biquad, not the buffer: with an ideal
+buffer VDD to OUT is 37.3 to 37.6 dB at 2 MHz, and the buffer alone rejects
+52 to 59 dB (review decks on the sign-off headers, schematic, mid-code).
 The power row holds at tt (295 uW against 400 uW). At ff_hot, with the PTAT
 reference at 125 C and 1.98 V, the macro draws 435 uW. Figures from ``signoff
-sim bench/datasheet.toml supply``, extracted core.
+sim bench/datasheet.toml supply``, all five leaves extracted.
 
 Buck ripple
 -----------
@@ -343,37 +349,37 @@ see the same 30 us, and the model then runs alone for 2 ms with the step at
      - ss_cold
      - ff_hot
    * - Ripple at OUT, transistors, 30 us
-     - 8.74 mVpp (27.2 dB)
-     - 6.35 mVpp (30.0 dB)
-     - 11.44 mVpp (24.9 dB)
+     - 8.78 mVpp (27.2 dB)
+     - 6.39 mVpp (29.9 dB)
+     - 11.47 mVpp (24.8 dB)
    * - Ripple at OUT, model, 30 us
-     - 9.10 mVpp (26.8 dB)
-     - 6.88 mVpp (29.3 dB)
-     - 11.62 mVpp (24.7 dB)
+     - 9.07 mVpp (26.9 dB)
+     - 6.86 mVpp (29.3 dB)
+     - 11.58 mVpp (24.8 dB)
    * - Shift of OUT's average by the ripple, transistors
-     - +0.019 mV
-     - -0.059 mV
-     - +0.065 mV
+     - +0.029 mV
+     - -0.044 mV
+     - +0.073 mV
    * - Ripple at OUT, model, 2 ms
-     - 9.08 mVpp
-     - 6.88 mVpp
-     - 11.62 mVpp
+     - 9.06 mVpp
+     - 6.86 mVpp
+     - 11.58 mVpp
    * - OUT's average less IN's, model, 2 ms
      - -0.30 mV
      - -0.31 mV
      - -0.33 mV
    * - 1% settling of the 100 mV step, model, 2 ms
-     - 2.11 us
-     - 2.39 us
-     - 1.89 us
+     - 2.12 us
+     - 2.40 us
+     - 1.90 us
 
 The filter takes 25 to 30 dB off the ripple. The 2 MHz fundamental is only
 0.81 of the triangle's peak, and the harmonics are cut harder, so the
 attenuation reads 2 to 3 dB better than the gain at 2 MHz. OTA1 sees nearly
 the whole ripple across its inputs, but the average of OUT moves by less than
 0.1 mV when the ripple is added, so neither slewing nor rectification shows.
-The model leaves 2 to 8% more ripple than the transistors, although its gain at
-2 MHz is 0.1 to 0.2 dB lower. Its feedthrough at the triangle's harmonics (6
+The model leaves 1 to 7% more ripple than the transistors, although its gain at
+2 MHz is 0.2 to 0.25 dB lower. Its feedthrough at the triangle's harmonics (6
 and 10 MHz) differs by about 1 dB, and those harmonics set part of the peak to
 peak. Its average
 error of about 0.3 mV is the gain error of its output conductance on the 50 mV
@@ -384,22 +390,68 @@ in the time of the step response above.
 Layout
 ------
 
+.. image:: luzcs_lpf.png
+
+The macro is 311 x 320.06 um (99,539 um2) in the lef check of ``signoff run
+signoff/luzcs_lpf.toml``, which also signs off its DRC, its LVS as one flat
+cell, its LEF abstract and the trimmed f0 on the whole macro extracted flat
+(497.3, 500.3 and 502.4 kHz at tt, ss_cold and ff_hot, limit 485 to
+515 kHz). The capacitor array sits in the middle with the OTAs upright on its
+west and east sides, the DAC array and its steering below it, and the buffer
+at the OUT side. Every pin is on metal3 at the macro's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - LEF use
+   * - VDD
+     - north
+     - power
+   * - VSS
+     - south
+     - ground
+   * - IN
+     - west
+     - input signal
+   * - OUT
+     - east
+     - output signal
+   * - IREF, TRIM5..TRIM0
+     - south
+     - input signal
+
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Matching
      - Area
+     - Wiring
    * - luzcs_ota
      - pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by
        deep n-well with its body on TAIL, follower and 0.5 pF beside them
      - 1104 um2
+     - 164 fF
    * - luzcs_caps
      - 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies
      - 37525 um2
+     - 1503 fF
    * - luzcs_dac_array
      - 290 units point-symmetric about the centre, LSB pair at the centre, ring of dummies
      - 16232 um2
+     - 3103 fF
+   * - luzcs_dac_steer
+     - each tail's cascodes in one row under the array's straps, in their
+       order, bias and code slices between the tails
+     - 3938 um2
+     - 472 fF
+   * - luzcs_buffer
+     - input pair, mirrors and cascodes common-centroid with end dummies,
+       M20 in 20 fingers beside M19, Cc and R1 beside the second stage
+     - 4352 um2
+     - 581 fF
 
 .. image:: luzcs_ota.png
 
@@ -407,10 +459,16 @@ Layout
 
 .. image:: luzcs_dac_array.png
 
-Each drawn cell has its own sign-off configuration with its one locked row
-(wp_margin, overshoot and f0_trimmed), and each ends SIGNOFF PASS in ``make
-test`` with no DRC error and an LVS match. The areas come from each run's
-report. The buffer and the DAC steering are not drawn yet.
+.. image:: luzcs_dac_steer.png
+
+.. image:: luzcs_buffer.png
+
+Each drawn leaf has its own sign-off configuration with its one locked row
+(wp_margin, overshoot, f0_trimmed, f0_trimmed and buffer_pm), and each ends
+SIGNOFF PASS in ``make test`` with no DRC error and an LVS match. Areas and
+wiring (capacitance only) come from each run's report. The top-level wiring
+in the SPICE top is the whole macro's flat extraction less the leaves' own:
+40.1 fF on V1, 56.7 fF on VO and 18.1 fF on OUT.
 
 Model
 -----
@@ -426,16 +484,14 @@ The equations are written once, and the same parameters give f0 by a
 time-domain tone search and by the phasor response, which agree to about
 1 ppm.
 
-Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.11%
-at tt, -0.12% at ss_cold and -0.09% at ff_hot (row model_f0). With the DAC's
+Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.12%
+at tt, -0.13% at ss_cold and -0.10% at ff_hot (row model_f0). With the DAC's
 MSB drawn with 16 units in place of 32 (planted fault msb_half), the model and
-the transistors both read 375.2 kHz at mid-code, and rows model_mid
+the transistors read 374.5 and 374.6 kHz at mid-code, and rows model_mid
 and f0_mid both fail as they should.
 
 Known limits
 ------------
 
-- The output buffer and the DAC steering are simulated as schematic with
-  estimated wire loads.
 - Output noise is estimated from ``.noise``; ngspice's transistors are silent
   in transient runs.

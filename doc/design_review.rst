@@ -179,7 +179,7 @@ signoff/luzcs.toml``, ``make ripple`` and ``make datasheet``.
      - moderate
      - An RC at both inputs of both OTAs, wp read at the loaded filter's own
        f0. The transistors and the one-pole model agree to about 10% in Q down
-       to 2.3 times the bound and part below it (Q 3.65 on the transistors at
+       to 2.3 times the bound and part below it (Q 3.66 on the transistors at
        0.97 times the bound), which the datasheet states.
      - bench ``wp_sweep``; Tcl tests ``loaded-1``, ``loaded-zero``,
        ``loaded-missing``

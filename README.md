@@ -83,8 +83,8 @@ than 0.001.
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.2 per
 volt at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
 the tail current to the power 0.71 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
-16, 32, 48 and 63 is 229, 374, 481, 565 and 631 kHz at tt (bench `curves` of `make datasheet`,
-extracted core). The model takes that measured law, not the square root.
+16, 32, 48 and 63 is 229, 374, 480, 564 and 630 kHz at tt (bench `curves` of `make datasheet`,
+all five leaves extracted). The model takes that measured law, not the square root.
 
 ## Model
 
@@ -100,9 +100,9 @@ to about 1 ppm. It runs in Icarus Verilog (`iverilog -g2012`); model/model.tcl c
 
 `make ripple` feeds a synthetic current-sense signal (a 2 MHz triangle of 200 mVpp about an average
 of 1.15 V that steps to 1.25 V halfway) through the transistors and the model for 30 us, and through
-the model alone for 2 ms, at each corner. At tt the transistors leave 8.74 mVpp of ripple at OUT
-(27.2 dB down) and the model 9.10 mVpp, the ripple shifts OUT's average by less than 0.1 mV on the
-transistors, and the step settles to 1% in 2.1 us. The datasheet has all three corners.
+the model alone for 2 ms, at each corner. At tt the transistors leave 8.78 mVpp of ripple at OUT
+(27.2 dB down) and the model 9.07 mVpp, the ripple shifts OUT's average by less than 0.1 mV on the
+transistors, and the step settles to 1% in 2.1 us (all five leaves extracted). The datasheet has all three corners.
 
 LUZCS has no logic. The trim code is six static pins set by the tester, so the project has no RTL,
 no logic bench and no synthesis or place-and-route flow.
