@@ -66,10 +66,10 @@ unit luzcs_ota_mirror_finger sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 1 guard 0 topc 
 unit luzcs_ota_follower sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0 topc 1 botc 0 polycov 50 viagate 50}
 unit luzcs_ota_damping_cap sky130_fd_pr__cap_mim_m3_1 {w 15.85 l 15.85}
 
-# Tap ring of the pair's isolated p-well, substrate ring round the follower,
-# n-well ring round the mirror
+# Tap rings of the pair's and the follower's isolated p-wells, n-well ring
+# round the mirror
 ring luzcs_ota_pair_ring 31.0 6.0 {plus_diff_type psd plus_contact_type psc sub_type psub viagb 100}
-ring luzcs_ota_follower_ring 4.4 8.8 {plus_diff_type psd plus_contact_type psc sub_type psub viagb 100}
+ring luzcs_ota_follower_ring 4.4 6.6 {plus_diff_type psd plus_contact_type psc sub_type psub}
 ring luzcs_ota_mirror_ring 31.0 6.8 {plus_diff_type nsd plus_contact_type nsc sub_type nwell viagt 100}
 
 load luzcs_ota
@@ -100,13 +100,18 @@ set gate_y [dict create M1 $inp_y M2 $inn_y]
 place luzcs_ota_pair_ring 12.5 -1.0
 place luzcs_ota_mirror_ring 12.5 6.8
 
-# Isolated p-well of the pair. Its body is on TAIL, so that the body effect
-# does not raise Vgs at the trough of the input. The n-well ring merges with
-# the mirror's n-well, whose taps hold it at VDD.
-lassign {-4.6 -5.6 29.6 3.6} left bottom right top
+# Isolated p-wells of the pair and the follower in one deep n-well, split by
+# an n-well strip. The pair's body is on TAIL, so that the body effect does
+# not raise Vgs at the trough of the input. The follower's is on SFB: with its
+# body on the substrate, X had to swing about 1.18 times a VDD ripple, and the
+# damping capacitor to VDD then unbalanced the mirror at 2 MHz. The n-well
+# ring merges with the mirror's n-well, whose taps hold it at VDD.
+lassign {-4.6 -5.6 36.8 3.6} left bottom right top
+set split 29.8
 rect dnwell $left $bottom $right $top
 rect nwell [expr {$left - 0.4}] [expr {$bottom - 0.4}] [expr {$right + 0.4}] [expr {$top + 0.4}]
-rect pwell [expr {$left + 1.03}] [expr {$bottom + 1.03}] [expr {$right - 1.03}] [expr {$top - 1.03}]
+rect pwell [expr {$left + 1.03}] [expr {$bottom + 1.03}] [expr {$split - 1.23}] [expr {$top - 1.03}]
+rect pwell $split [expr {$bottom + 1.03}] [expr {$right - 1.03}] [expr {$top - 1.03}]
 
 for {set i 0} {$i < 6} {incr i} {
     set c [expr {$i * $pitch}]
@@ -150,12 +155,13 @@ for {set i 0} {$i < 6} {incr i} {
     }
 }
 
-# Follower beside the rows, outside the deep n-well in its own substrate ring:
+# Follower beside the rows in its own p-well, its tap ring tied to the source:
 # drain west on VDD, source east on SFB, gate contact up to X
 set follower_x 33.0
 set follower_y -0.8
 place luzcs_ota_follower $follower_x $follower_y
-place luzcs_ota_follower_ring $follower_x -2.2
+place luzcs_ota_follower_ring $follower_x -1.0
+rect li [expr {$follower_x + 0.56}] [expr {$follower_y - 1.6}] [expr {$follower_x + 2.285}] [expr {$follower_y - 1.3}]
 set drain [expr {$follower_x - 0.645}]
 set source [expr {$follower_x + 0.645}]
 rect m1 [expr {$drain - 0.115}] [expr {$follower_y + 1.8}] [expr {$drain + 0.115}] $vdd_y
@@ -192,6 +198,12 @@ rect m2 [expr {$pitch - 0.3}] [expr {$inn_y - 0.2}] [expr {4 * $pitch + 0.3}] [e
 rect m2 [expr {$pitch - 0.3}] [expr {$sfb_y - 0.2}] [expr {$source + 0.2}] [expr {$sfb_y + 0.2}]
 rect m1 -3.2 [expr {$vdd_y - 0.2}] [expr {$vdd_stack + 0.2}] [expr {$vdd_y + 0.2}]
 rect m1 -3.2 [expr {$vss_y - 0.2}] 35.3 [expr {$vss_y + 0.2}]
+
+# Substrate tap under the VSS rail, below the deep n-well
+box values 32.75um ${vss_y}um 32.75um ${vss_y}um
+sky130::draw_contact 4.5 0 0.12 0.08 0.17 psd psc li horz
+box values 30.5um [expr {$vss_y - 0.085}]um 35.0um [expr {$vss_y + 0.085}]um
+sky130::mcon_draw
 
 # Ports, in the order of the schematic
 label_port VDD 1 m1 0.0 $vdd_y

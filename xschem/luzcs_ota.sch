@@ -116,9 +116,14 @@ spiceprefix=X
 C {devices/lab_pin.sym} 620 -230 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l18 lab=X}
 C {devices/lab_pin.sym} 620 -170 0 1 {name=l19 lab=SFB}
-C {devices/lab_pin.sym} 620 -200 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l20 lab=SFB}
 T {level-shift follower, sunk by about 0.94 uA on SFB,
-W/L 4/1 near weak inversion for the most gm per uA} 660 -260 0 0 0.2 0.2 {}
+W/L 4/1 near weak inversion for the most gm per uA.
+Body on SFB in its own isolated p-well: with the body
+on VSS, X had to swing about 1.18 times a VDD ripple,
+and CX then drew a current that unbalanced the mirror
+(VDD to OUT at 2 MHz, extracted: 38.9 to 40.3 dB
+with the body on VSS, 54.3 to 72.7 dB on SFB)} 660 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=CX
 model=cap_mim_m3_1
 W=15.85
