@@ -116,7 +116,7 @@ wiring come from each report.json, and every wiring figure is capacitance only.
 
 | Cell | Matching and arrangement | Area | Wiring | Row, worst corner |
 |---|---|---|---|---|
-| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower and 0.5 pF beside them | 1104 um2 | 164 fF | wp_margin 46.6 at ff_hot |
+| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower beside them in its own isolated p-well with its body on SFB, 0.5 pF beyond | 1104 um2 | 179 fF | wp_margin 54.0 at ff_hot |
 | luzcs_caps | 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 37525 um2 | 1503 fF | overshoot 4.78% at ff_hot |
 | luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 498.5 to 500.5 kHz |
 | luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias and the six code slices between them | 3938 um2 | 472 fF | f0_trimmed 498.5 to 500.5 kHz |
