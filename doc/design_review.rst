@@ -207,9 +207,9 @@ Beyond the specification
 The plan for the whole macro, power-down, high-frequency rejection and the
 1 MHz mode was reviewed in the same way before the layout of the top began.
 The cases below were worked at the worst corners by hand and with review decks
-on the sign-off headers. B3 is met by the drawn macro, and B1, B2, B4 and B5
-belong to the power-down, rejection and fast-mode steps, which are listed in
-signoff/pending until they are built. B6 and B7 were found while the macro
+on the sign-off headers. B3 is met by the drawn macro and B5 by the OTA's
+isolated follower, and B1, B2 and B4 belong to the power-down and fast-mode
+steps, which are listed in signoff/pending until they are built. B6 and B7 were found while the macro
 was drawn.
 
 .. list-table::
@@ -267,9 +267,18 @@ was drawn.
        path is the biquad's, not the buffer's (ideal buffer 37.3 to 37.6 dB
        from VDD to OUT at 2 MHz, buffer alone 52 to 59 dB).
      - serious
-     - The term that CX cancels at 2 MHz is to be found and removed at its
-       source in the OTA.
-     - row psrr_in_db at every corner (rejection step, not built yet)
+     - The term that CX cancelled was the level-shift follower's body
+       effect. With its body on VSS the follower needs about 0.19 V more at X
+       for each volt of VDD, so X moved 1.19 times the ripple and CX drew
+       s CX 0.19 from the mirror. Attempts, on review decks with the OTA
+       extracted (VDD to OUT, then referred to IN, at tt, ss_cold and ff_hot):
+       CX removed, 54.6, 78.7 and 49.1 dB, referred 29.6, 51.4 and 26.2 dB,
+       not kept because CX damps the mirror loop; follower body on SFB in the
+       schematic, 71.5, 54.5 and 57.1 dB, referred 46.7, 27.5 and 34.4 dB;
+       the same drawn in its own isolated p-well and extracted, kept, 72.5,
+       54.3 and 57.7 dB, referred 47.7, 27.2 and 34.9 dB. The mirror loop
+       gives up about 8 degrees of margin (53.1, 53.3 and 52.3 degrees).
+     - rows psrr_in_db and psrr at every corner; row mirror_pm
    * - B6
      - With the steering drawn, the headroom bench no longer recognised the
        code switches and inverters, which work in triode by design, because

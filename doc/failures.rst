@@ -174,6 +174,27 @@ Headroom bench judged the drawn steering's switches
    extraction renumbers. It now finds them by their gate net (a TRIM pin, its
    complement or IREF), and reads 82.9 mV at ff_hot.
 
+Supply ripple through the follower's body
+   A 2 MHz ripple on VDD reached OUT only 13.2 dB below the same ripple at IN
+   at ss_cold, after the filter's own loss. The level-shift follower had its
+   body on VSS, so holding its gate-source voltage took about 1.19 V at X for
+   each volt of VDD, and the 0.5 pF from X to VDD turned the excess into a
+   current that the mirror copied to the output. The follower now sits in its
+   own p-well inside the pair's deep n-well with its body on SFB, and the
+   referred figure reads 27.2 dB at ss_cold.
+
+Substrate tap with no contact overlap
+   The OTA's new substrate tap under the follower failed licon.7, since
+   ``sky130::draw_contact`` with no surround gives a tap without its 0.12 um
+   overlap, and it landed 2.25 um off because the procedure centres on the box's
+   position. The tap now takes a 0.12 um surround from a point box at its
+   centre.
+
+Wiring check after a leaf change
+   ``make generated`` failed once the follower's p-well moved the top's SF and
+   TAIL wiring by a fraction of a femtofarad. Every change to a leaf's layout
+   is now followed by ``make wiring``.
+
 Model
 -----
 
