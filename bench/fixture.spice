@@ -1,7 +1,7 @@
 * LUZCS shared fixture: source impedance, load, PTAT reference and trim pins
 * A deck sets .param code, drives src and supplies vdd.
 
-XDUT vdd 0 in out iref trim5 trim4 trim3 trim2 trim1 trim0 luzcs_lpf
+XDUT vdd 0 in out iref trim5 trim4 trim3 trim2 trim1 trim0 en luzcs_lpf
 
 RSRC src in 1k
 CLOAD out 0 5p
@@ -23,3 +23,11 @@ RTRIM3 drive3 trim3 1k
 RTRIM2 drive2 trim2 1k
 RTRIM1 drive1 trim1 1k
 RTRIM0 drive0 trim0 1k
+
+* EN follows the supply through 1 kOhm like the trim pins. A deck that sets
+* en_edge (s) makes one 5 ns edge there, from en_start (1 runs, 0 powers down)
+* to the other level.
+.param en_start=1 en_edge=1e3
+VENLEVEL en_level 0 pwl(0 {en_start} {en_edge} {en_start} {en_edge + 5n} {1 - en_start})
+BEN drive_en 0 V=v(vdd)*v(en_level)
+REN drive_en en 1k

@@ -1,7 +1,7 @@
 * LUZCS loop: output buffer loop gain in unity gain
 
 vsup VDD 0 {vdd}
-xbuf VDD 0 INP INN OUT IBIAS luzcs_buffer
+xbuf VDD 0 INP INN OUT IBIAS VDD ENB luzcs_buffer
 
 * stimulus and load
 vinp INP 0 1.2
@@ -23,7 +23,7 @@ rtrim1 0 trim1 1k
 rtrim0 0 trim0 1k
 vtails tails 0 0.4
 vfollowers followers 0 0.6
-xdac VDD 0 iref trim5 trim4 trim3 trim2 trim1 trim0 tails tails followers followers IBIAS luzcs_trimdac
+xdac VDD 0 iref trim5 trim4 trim3 trim2 trim1 trim0 tails tails followers followers IBIAS VDD ENB luzcs_trimdac
 
 .control
 save out inn

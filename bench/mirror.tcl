@@ -71,7 +71,7 @@ proc ::luzcs::mirror::deck {header netlist code record} {
         append text "RTRIM$bit $level trim$bit 1k\n"
     }
     append text "VIBUF ibuf 0 0.8\n"
-    append text "XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 tail1 tail2 sfb1 sfb2 ibuf luzcs_trimdac\n"
+    append text "XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 tail1 tail2 sfb1 sfb2 ibuf vdd enb luzcs_trimdac\n"
 
     # T = -v(X)/v(gate): the break source sits between X and the follower gate
     set columns {}

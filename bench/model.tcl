@@ -75,7 +75,7 @@ BIREF 0 iref I=10u*(temper+273.15)/300.15
         append text "ETRIM$bit drive$bit 0 vdd 0 0\nRTRIM$bit drive$bit trim$bit 1k\n"
     }
     append text "VIBUF ibuf 0 0.8\n"
-    append text "XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 dac1 dac2 sfb1 sfb2 ibuf luzcs_trimdac\n"
+    append text "XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 dac1 dac2 sfb1 sfb2 ibuf vdd enb luzcs_trimdac\n"
 
     set control [list "echo \"code tail1 tail2\" > $record" "let code = 0" "while code < 64"]
     for {set bit 5} {$bit >= 0} {incr bit -1} {
@@ -150,7 +150,7 @@ ITAIL$ota tail$ota 0 [lindex $currents 0]
     append text "\n* follower bias from the DAC, its tails and the buffer's bias parked\n"
     append text [mid_code_pins]
     append text "VTAILS tails 0 0.4\nVIBUF ibuf 0 0.8\n"
-    append text "XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 tails tails sfb1 sfb2 ibuf luzcs_trimdac\n"
+    append text "XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 tails tails sfb1 sfb2 ibuf vdd enb luzcs_trimdac\n"
 
     set columns {current}
     foreach ota {1 2} {
@@ -291,10 +291,10 @@ proc ::luzcs::model::caps_figures {table} {
 proc ::luzcs::model::buffer_deck {header netlist record} {
     variable frequency
     set text [deck_start "buffer" $header $netlist 1]
-    append text "VIN in 0 1.2 ac 1\nXBUF vdd 0 in out out ibuf luzcs_buffer\nCLOAD out 0 5p\nRLOAD out 0 100k\n\n"
+    append text "VIN in 0 1.2 ac 1\nXBUF vdd 0 in out out ibuf vdd enb luzcs_buffer\nCLOAD out 0 5p\nRLOAD out 0 100k\n\n"
     append text [mid_code_pins]
     append text "VTAILS tails 0 0.4\nVFOLLOWERS followers 0 0.6\n"
-    append text "XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 tails tails followers followers ibuf luzcs_trimdac\n"
+    append text "XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 tails tails followers followers ibuf vdd enb luzcs_trimdac\n"
     set control [list "ac lin 1 $frequency $frequency" \
         "let phase = 180/pi*cph(v(out))" \
         "let gain = mag(v(out))" \

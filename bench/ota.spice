@@ -27,7 +27,7 @@ RTRIM2 0 trim2 1k
 RTRIM1 0 trim1 1k
 RTRIM0 0 trim0 1k
 VIBUF ibuf 0 0.8
-XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 dac1 dac2 sfb1 sfb2 ibuf luzcs_trimdac
+XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 dac1 dac2 sfb1 sfb2 ibuf vdd enb luzcs_trimdac
 
 * Capacitor array, one source on each top plate
 VC1 c1 0 1.2 ac 1

@@ -366,6 +366,62 @@ dict for {key xs} $taps {
     rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
 }
 
+# Power-down switches in the free space above the Miller capacitor: the OUT
+# pull-down beside the substrate ring, the load-gate pull-up under the n-well
+# ring, whose n-well reaches down over it and whose source reaches the VDD
+# rail's track across the ring. EN and ENB come up on metal2 from
+# the bottom edge right of the capacitor.
+set enb_x [expr {$right_edge - 4.6}]
+set en_x [expr {$right_edge - 2.6}]
+set enb_y 21.6
+set en_y 24.8
+set pull_down [unit_cell n 1 0.5 1]
+set pull_up [unit_cell p 1 0.5 1]
+load luzcs_buffer -silent
+
+set x 40.0
+set base 23.0
+getcell $pull_down 0 child 0 0 parent ${x}um [expr {$base + 0.5 - [dict get $diffusion_centre n]}]um
+set vss_strip [expr {$x - 0.395}]
+set out_strip [expr {$x + 0.395}]
+set pad [expr {$base - [dict get $pad_below n]}]
+rect m1 [expr {$vss_strip - 0.115}] [expr {$base + 0.9}] [expr {$vss_strip + 0.115}] 25.35
+rect m1 $nmos_right 25.05 [expr {$vss_strip + 0.115}] 25.35
+rect m1 [expr {$out_strip - 0.115}] [expr {$base + 0.9}] [expr {$out_strip + 0.115}] 26.2
+via via1 $out_strip 26.2
+via via2 $out_strip 26.2
+rect m3 [expr {$out_x - 0.2}] 26.0 [expr {$out_strip + 0.2}] 26.4
+rect m1 [expr {$x - 0.15}] $enb_y [expr {$x + 0.15}] $pad
+via via1 $x $enb_y
+rect m2 [expr {$x - 0.2}] [expr {$enb_y - 0.2}] [expr {$enb_x + 0.2}] [expr {$enb_y + 0.2}]
+
+set x 46.0
+set base 26.0
+getcell $pull_up 0 child 0 0 parent ${x}um [expr {$base + 0.5 - [dict get $diffusion_centre p]}]um
+set vdd_strip [expr {$x - 0.395}]
+set ibias_strip [expr {$x + 0.395}]
+set pad [expr {$base - [dict get $pad_below p]}]
+rect nwell [expr {$x - 1.0}] [expr {$pad - 0.6}] [expr {$x + 1.0}] $pmos_bottom
+set y [track source down VDD]
+rect m1 [expr {$vdd_strip - 0.115}] [expr {$base + 0.9}] [expr {$vdd_strip + 0.115}] $y
+via via1 $vdd_strip $y
+set y [expr {$base + 1.9}]
+rect m1 [expr {$ibias_strip - 0.115}] [expr {$base + 0.9}] [expr {$ibias_strip + 0.115}] $y
+via via1 $ibias_strip $y
+via via2 $ibias_strip $y
+set track [track source down IBIAS]
+rect m3 [expr {$ibias_strip - 0.2}] [expr {$y - 0.2}] [expr {$ibias_strip + 0.2}] [expr {$track + 0.2}]
+via via2 $ibias_strip $track
+rect m1 [expr {$x - 0.15}] $en_y [expr {$x + 0.15}] $pad
+via via1 $x $en_y
+rect m2 [expr {$x - 0.2}] [expr {$en_y - 0.2}] [expr {$en_x + 0.2}] [expr {$en_y + 0.2}]
+
+foreach {net x y} [list ENB $enb_x $enb_y EN $en_x $en_y] {
+    rect m2 [expr {$x - 0.2}] [expr {$bottom_edge + 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via2 $x [expr {$bottom_edge + 0.4}]
+    rect m3 [expr {$x - 0.2}] $bottom_edge [expr {$x + 0.2}] [expr {$bottom_edge + 0.7}]
+}
+
 # Ports, in the order of the schematic, on metal3 at the edges
 set vdd_x [expr {$source_right - 2.0}]
 label_port VDD 1 m3 [expr {$vdd_x - 0.2}] [expr {$top_edge - 0.4}] [expr {$vdd_x + 0.2}] $top_edge
@@ -376,6 +432,8 @@ set y [track pair down INN]
 label_port INN 4 m3 $left_edge [expr {$y - 0.2}] [expr {$left_edge + 0.4}] [expr {$y + 0.2}]
 label_port OUT 5 m3 [expr {$right_edge - 0.4}] [expr {$cap_y - 0.5}] $right_edge [expr {$cap_y + 0.5}]
 label_port IBIAS 6 m3 1.3 $bottom_edge 1.7 [expr {$bottom_edge + 0.4}]
+label_port EN 7 m3 [expr {$en_x - 0.2}] $bottom_edge [expr {$en_x + 0.2}] [expr {$bottom_edge + 0.4}]
+label_port ENB 8 m3 [expr {$enb_x - 0.2}] $bottom_edge [expr {$enb_x + 0.2}] [expr {$bottom_edge + 0.4}]
 
 # Checks, then the GDS
 select top cell

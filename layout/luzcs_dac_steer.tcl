@@ -293,13 +293,83 @@ for {set bit 5} {$bit >= 0} {incr bit -1} {
 }
 set middle_end [expr {$base + $slice_pitch + 0.6}]
 
+# Power-down slice right of the VDD pin: the EN inverter as in a code slice,
+# then the pull-downs on ENB of the gate line, DREP and VCASC
+set en_x [expr {$middle_end + 1.2}]
+set centre [expr {$en_x + 1.2}]
+set turn [expr {$centre + 0.55}]
+lassign [place p 0.42 0.15 1 $centre $pfet_bottom] strips far pad
+lassign $strips source drain
+strap $source $far $vdd_y
+rect m1 [expr {$drain - 0.115}] [expr {$far - 0.1}] [expr {$drain + 0.115}] -9.0
+rect m1 [expr {$drain - 0.115}] -9.13 $turn -8.87
+stack $turn -9.0
+set upper [lindex $pad 1]
+lassign [place n 0.42 0.15 1 $centre $nfet_top top] strips far pad
+lassign $strips source drain
+rect m1 [expr {$centre - 0.145}] [lindex $pad 0] [expr {$centre + 0.145}] $upper
+via via1 $centre $trim_slot
+rect m1 [expr {$source - 0.115}] $rail_y [expr {$source + 0.115}] [expr {$far + 0.1}]
+rect m1 [expr {$drain - 0.115}] -13.3 [expr {$drain + 0.115}] [expr {$far + 0.1}]
+rect m1 [expr {$drain - 0.115}] -13.43 $turn -13.17
+stack $turn -13.3
+rect m2 [expr {$en_x - 0.3}] [expr {$trim_slot - 0.19}] [expr {$centre + 0.3}] [expr {$trim_slot + 0.19}]
+via via2 $en_x $trim_slot
+rect m3 [expr {$en_x - 0.2}] $bottom [expr {$en_x + 0.2}] $trim_slot
+
+# ENB on metal3 down from the inverter and along to the right edge, under the
+# gate channel's metal2
+set enb_y -19.0
+rect m3 [expr {$turn - 0.15}] [expr {$enb_y - 0.2}] [expr {$turn + 0.15}] -9.0
+rect m3 [expr {$turn - 0.15}] [expr {$enb_y - 0.2}] $right_edge [expr {$enb_y + 0.2}]
+via via2 $turn $trim_n_slot
+set enb_taps [list $turn]
+
+# Pull-downs: name, W, L, x, drain net. A drain to a top-channel track goes
+# down to a via stack and up on metal3; VCASC's goes down to the gate channel.
+set low_y -14.2
+foreach {device w l x net} [list MNOFFREF 1 0.5 [expr {$en_x + 3.7}] IREF \
+        MNOFFREP 0.42 0.5 [expr {$en_x + 5.7}] DREP MNOFFCASC 0.42 8 [expr {$en_x + 11.2}] VCASC] {
+    lassign [place n $w $l 1 $x $nfet_top top] strips far pad
+    lassign $strips drain source
+    rect m1 [expr {$source - 0.115}] $rail_y [expr {$source + 0.115}] [expr {$far + 0.1}]
+    rect m1 [expr {$x - 0.15}] [lindex $pad 0] [expr {$x + 0.15}] $trim_n_slot
+    via via1 $x $trim_n_slot
+    lappend enb_taps $x
+    if {$net eq "VCASC"} {
+        riser $drain [expr {$far + 0.1}] [gate_y VCASC]
+        continue
+    }
+    strap $drain [expr {$far + 0.1}] $low_y
+    stack $drain $low_y
+    set y [expr {$net eq "IREF" ? -3.0 : [slot_y DREP]}]
+    rect m3 [expr {$drain - 0.15}] $low_y [expr {$drain + 0.15}] $y
+    via via2 $drain $y
+    if {$net eq "DREP"} {
+        dict lappend taps DREP $drain
+    } else {
+        # IREF's track ends short of the VDD pin's via stack and steps down
+        # to y -3.0 on metal3 to pass it
+        set step_x [expr {$middle_end - 1.0}]
+        rect m2 [expr {$step_x - 0.3}] -3.19 [expr {$drain + 0.3}] -2.81
+        via via2 $step_x -3.0
+        via via2 $step_x [slot_y IREF]
+        rect m3 [expr {$step_x - 0.15}] -3.0 [expr {$step_x + 0.15}] [slot_y IREF]
+        dict lappend taps IREF $step_x
+    }
+}
+set enb_taps [lsort -real $enb_taps]
+rect m2 [expr {[lindex $enb_taps 0] - 0.3}] [expr {$trim_n_slot - 0.19}] \
+    [expr {[lindex $enb_taps end] + 0.3}] [expr {$trim_n_slot + 0.19}]
+set well_end [expr {$en_x + 2.0}]
+
 # N-well of the p-devices, VDD rail over its tap
-rect nwell [expr {$middle - 0.4}] -0.2 [expr {$middle_end + 0.4}] -10.6
-rect nsd $middle -0.61 [expr {$middle_end + 0.2}] -1.09
-rect nsc [expr {$middle + 0.2}] -0.935 [expr {$middle_end}] -0.765
-rect locali [expr {$middle + 0.12}] -1.015 [expr {$middle_end + 0.08}] -0.685
-rect mcon [expr {$middle + 0.2}] -0.935 [expr {$middle_end}] -0.765
-rect m1 $middle -0.61 [expr {$middle_end + 0.2}] -1.09
+rect nwell [expr {$middle - 0.4}] -0.2 [expr {$well_end + 0.4}] -10.6
+rect nsd $middle -0.61 [expr {$well_end + 0.2}] -1.09
+rect nsc [expr {$middle + 0.2}] -0.935 [expr {$well_end}] -0.765
+rect locali [expr {$middle + 0.12}] -1.015 [expr {$well_end + 0.08}] -0.685
+rect mcon [expr {$middle + 0.2}] -0.935 [expr {$well_end}] -0.765
+rect m1 $middle -0.61 [expr {$well_end + 0.2}] -1.09
 stack $middle_end $vdd_y
 rect m3 [expr {$middle_end - 0.2}] $bottom [expr {$middle_end + 0.2}] $vdd_y
 
@@ -374,6 +444,9 @@ foreach net {DREF D1_BASE D1_B0 D1_B1 D1_B2 D1_B3 D1_B4 D1_B5 D2_BASE D2_B0 D2_B
     label_port $net $index m3 [expr {$x - 0.2}] -0.4 [expr {$x + 0.2}] 0
     incr index
 }
+label_port EN $index m3 [expr {$en_x - 0.2}] $bottom [expr {$en_x + 0.2}] [expr {$bottom + 0.4}]
+incr index
+label_port ENB $index m3 [expr {$right_edge - 0.4}] [expr {$enb_y - 0.2}] $right_edge [expr {$enb_y + 0.2}]
 
 # Checks, then the GDS
 select top cell

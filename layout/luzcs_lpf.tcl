@@ -333,6 +333,25 @@ strap m2 0.4 $x $y $x [expr {$buffer_bottom - 0.8}]
 via via2 $x [expr {$buffer_bottom - 0.8}]
 strap m3 0.4 $x [expr {$buffer_bottom - 0.8}] $x [expr {$buffer_bottom + 0.2}]
 
+# Power-down: EN from its pin on metal2 east below the steering and up to the
+# buffer, ENB on metal3 out of the steering's east side and up on metal2.
+# The buffer's EN and ENB pins sit 2.6 and 4.6 um in from its east edge.
+set en_x [expr {$array_x + 89.8}]
+set y 11.0
+set x [expr {$buffer_right - 2.6}]
+via via2 $en_x $y
+strap m2 0.4 $en_x $y $x $y
+strap m2 0.4 $x $y $x [expr {$buffer_bottom - 0.8}]
+via via2 $x [expr {$buffer_bottom - 0.8}]
+strap m3 0.4 $x [expr {$buffer_bottom - 0.8}] $x [expr {$buffer_bottom + 0.5}]
+set y [expr {$steer_y - 19.0}]
+set x [expr {$buffer_right - 4.6}]
+strap m3 0.4 $steer_right $y $x $y
+via via2 $x $y
+strap m2 0.4 $x $y $x [expr {$buffer_bottom - 0.8}]
+via via2 $x [expr {$buffer_bottom - 0.8}]
+strap m3 0.4 $x [expr {$buffer_bottom - 0.8}] $x [expr {$buffer_bottom + 0.5}]
+
 # Buffer supplies: VSS on metal4 to the east trunk below the buffer, VDD on
 # metal3 above it
 set x $buffer_x
@@ -362,6 +381,7 @@ pin IREF 5 m3 [expr {$array_x - 3.6}] 0.0 [expr {$array_x - 3.0}] $pin_top input
 foreach bit {5 4 3 2 1 0} x {59.2 64.0 68.8 73.6 78.4 83.2} index {6 7 8 9 10 11} {
     pin TRIM$bit $index m3 [expr {$array_x + $x - 0.3}] 0.0 [expr {$array_x + $x + 0.3}] $pin_top input signal
 }
+pin EN 12 m3 [expr {$en_x - 0.3}] 0.0 [expr {$en_x + 0.3}] $pin_top input signal
 pin OUT 4 m3 $buffer_right [expr {$out_y - 0.5}] $width [expr {$out_y + 0.5}] output signal
 pin IN 3 m3 0.0 [expr {$y - 0.3}] 2.0 [expr {$y + 0.3}] input signal
 

@@ -16,6 +16,8 @@ set joins {
     IBUF {luzcs_buffer IBIAS luzcs_dac_steer IBUF}
     IN {luzcs_ota INP}
     OUT {luzcs_buffer OUT luzcs_buffer INN}
+    EN {luzcs_dac_steer EN luzcs_buffer EN}
+    ENB {luzcs_dac_steer ENB luzcs_buffer ENB}
 }
 
 set begin "* begin wiring"

@@ -411,3 +411,26 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -230 0 1 {name=l84 lab=miller}
 C {devices/lab_pin.sym} 1900 -170 0 1 {name=l85 lab=OUT}
 T {1.17 pF with gm1 of 0.17 mS gives 20 MHz, bottom plate on the low-impedance OUT} 1940 -240 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 -460 0 0 {name=p7 lab=EN}
+C {devices/ipin.sym} -200 -430 0 0 {name=p8 lab=ENB}
+T {Power-down: EN = 0, ENB = VDD} 2500 -800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -600 0 0 {name=MPOFF L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -630 0 1 {name=l861 lab=VDD}
+C {devices/lab_pin.sym} 2580 -600 0 0 {name=l862 lab=EN}
+C {devices/lab_pin.sym} 2620 -570 0 1 {name=l863 lab=IBIAS}
+C {devices/lab_pin.sym} 2620 -600 0 1 {name=l864 lab=VDD}
+T {takes the load gate line to VDD,
+so every PMOS source and M20 stop} 2540 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -200 0 0 {name=MNOFFOUT L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -230 0 1 {name=l901 lab=OUT}
+C {devices/lab_pin.sym} 2580 -200 0 0 {name=l902 lab=ENB}
+C {devices/lab_pin.sym} 2620 -170 0 1 {name=l903 lab=VSS}
+C {devices/lab_pin.sym} 2620 -200 0 1 {name=l904 lab=VSS}
+T {holds OUT under 10 mV against M20's leakage;
+its drain adds about 1 fF to OUT when off} 2540 -150 0 0 0.2 0.2 {}

@@ -445,3 +445,62 @@ C {devices/lab_pin.sym} 1640 310 0 1 {name=l177 lab=VCASC0}
 C {devices/lab_pin.sym} 1600 340 0 0 {name=l178 lab=TRIM0_N}
 C {devices/lab_pin.sym} 1640 370 0 1 {name=l179 lab=VSS}
 C {devices/lab_pin.sym} 1640 340 0 1 {name=l180 lab=VSS}
+C {devices/ipin.sym} 40 -680 0 0 {name=p35 lab=EN}
+C {devices/opin.sym} 40 -660 0 0 {name=p36 lab=ENB}
+T {Power-down: EN = 0 stops every branch, one inverter gives ENB} 240 480 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=MPEN L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 570 0 1 {name=l1811 lab=VDD}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l1812 lab=EN}
+C {devices/lab_pin.sym} 540 630 0 1 {name=l1813 lab=ENB}
+C {devices/lab_pin.sym} 540 600 0 1 {name=l1814 lab=VDD}
+T {minimum size: EN is static
+and ENB drives only switch gates} 460 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 760 0 0 {name=MNEN L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 730 0 1 {name=l1851 lab=ENB}
+C {devices/lab_pin.sym} 500 760 0 0 {name=l1852 lab=EN}
+C {devices/lab_pin.sym} 540 790 0 1 {name=l1853 lab=VSS}
+C {devices/lab_pin.sym} 540 760 0 1 {name=l1854 lab=VSS}
+T {as MPEN} 460 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MNOFFREF L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 570 0 1 {name=l1891 lab=IREF}
+C {devices/lab_pin.sym} 940 600 0 0 {name=l1892 lab=ENB}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l1893 lab=VSS}
+C {devices/lab_pin.sym} 980 600 0 1 {name=l1894 lab=VSS}
+T {sinks IREF on the gate line, so the pin
+keeps its DC path near VSS and every unit is off;
+1 / 0.5 holds it under 60 mV at ss -40 C,
+L 0.5 keeps its leakage off IREF at 125 C} 900 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MNOFFCASC L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l1931 lab=VCASC}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l1932 lab=ENB}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l1933 lab=VSS}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l1934 lab=VSS}
+T {holds VCASC, and through the pass switches
+every cascode gate, at VSS: every tail,
+follower sink and IBUF stops. L 8 lets VCASC
+fall behind the gate line: the reference cascode
+opening first lifts the gate line, whose fall then
+pulls the units' drains 0.34 V below VSS at ss -40 C} 1340 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 760 0 0 {name=MNOFFREP L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 730 0 1 {name=l1971 lab=DREP}
+C {devices/lab_pin.sym} 1160 760 0 0 {name=l1972 lab=ENB}
+C {devices/lab_pin.sym} 1200 790 0 1 {name=l1973 lab=VSS}
+C {devices/lab_pin.sym} 1200 760 0 1 {name=l1974 lab=VSS}
+T {holds the replica units' drains at VSS: with
+the units off, MNCASC's gate would pull DREP
+below VSS as VCASC falls} 1120 810 0 0 0.2 0.2 {}
