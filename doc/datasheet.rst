@@ -62,6 +62,10 @@ Ports
    * - TRIM5 .. TRIM0
      - digital input
      - static binary trim code, TRIM5 the MSB, mid-code 32
+   * - EN
+     - digital input
+     - VDD runs the macro; VSS stops every branch, sinks IREF near VSS and
+       holds OUT at VSS
 
 Operating conditions
 --------------------
@@ -380,6 +384,53 @@ error of about 0.3 mV is the gain error of its output conductance on the 50 mV
 between the input and the model's 1.2 V reference. The model holds no offset,
 so the 3-sigma offset row above adds to it on silicon. The step settles to 1%
 in the time of the step response above.
+
+Power-down
+----------
+
+EN at VSS stops every branch: the gate line of the DAC is pulled to VSS, where
+it sinks IREF (15 to 36 mV on the pin), the cascode gates go to VSS, the
+buffer's PMOS load gate goes to VDD and OUT is pulled to VSS. The figures come
+from ``signoff run signoff/luzcs.toml`` (benches ``powerdown`` and ``wake``)
+and from the run ``sleep`` of ``make datasheet``, all on the extracted leaves,
+each from a power-up or a running state reached by a transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VDD current with EN at VSS, mid-code
+     - 0.77 nA
+     - 0.60 nA
+     - 90.8 nA
+   * - OUT with EN at VSS
+     - 0.05 uV
+     - 0.04 uV
+     - 0.31 uV
+   * - wake-up, EN rising in 5 ns to OUT within 2 mV, code 0 / 32 / 63
+     - 13.25 / 6.15 / 4.48 us
+     - 20.45 / 8.48 / 5.97 us
+     - 8.47 / 4.20 / 3.26 us
+   * - EN falling with 200 mVpp at 100 kHz on IN: OUT below 10 mV after
+     - 0.097 us
+     - 0.101 us
+     - 0.103 us
+   * - lowest node during that entry
+     - -0.256 V
+     - -0.295 V
+     - -0.263 V
+   * - highest node above VDD during that entry
+     - 0.3 mV
+     - 2.5 mV
+     - 0.1 mV
+
+The wake-up is longest at code 0 and ss_cold, where OTA1 slews C1 on its
+1.95 uA tail before OTA2 starts. The lowest nodes are the drains of the DAC's
+off code groups, which the gate line's fall couples below VSS, and at ff_hot
+the buffer's Miller node.
 
 Layout
 ------

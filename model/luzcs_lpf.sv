@@ -5,6 +5,11 @@
 // copies VO to OUT. gm, wp and go follow the tail current at the trim code as a power law between
 // measured rows, and temperature linearly between blocks. The equations are written once: the time
 // domain steps them by the trapezoidal rule and `response` solves them as phasors.
+//
+// With EN low OUT is 0 V and the states sit in the power-down state that a power-up with EN low
+// leaves (V1, VO and OUT at 0 V). After EN rises the same linear equations run from there. The
+// model leaves out the slewing of the wake-up: on the transistors each OTA delivers at most its
+// tail current, so the wake-up takes several times longer than the model's (bench `wake`).
 
 `timescale 1ns / 1fs
 
@@ -16,6 +21,7 @@ module luzcs_lpf #(
 ) (
     input  real        in,
     input  logic [5:0] trim,
+    input  logic       en,
     output real        out
 );
 
@@ -473,10 +479,26 @@ module luzcs_lpf #(
         end
     end
 
+    // Power-down state: no OTA current, V1, VO and OUT at 0 V, with IN at u about VCM
+    task automatic power_down(input real u);
+        x[I1] = 0.0;
+        x[I2] = 0.0;
+        x[Q1] = -(c1 + node1) * VCM;
+        x[Q2] = -(c2 + node2 + couple1) * VCM - couple1 * u;
+        x[VOUT] = -VCM;
+    endtask
+
     always #(STEP * 1.0e9) begin
         real u, next [STATES];
 
-        if (ready) begin
+        if (ready && en !== 1'b1) begin
+            if (en !== 1'b0)
+                fail("EN is unknown");
+            u = in - VCM;
+            power_down(u);
+            u_previous = u;
+            out = 0.0;
+        end else if (ready) begin
             u = in - VCM;
             for (int m = 0; m < STATES; m++) begin
                 next[m] = q[m] * (u + u_previous);

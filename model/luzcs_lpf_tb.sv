@@ -14,6 +14,7 @@ module luzcs_lpf_tb #(
     real in = VCM;
     real out;
     logic [5:0] trim = 6'd32;
+    logic en = 1'b1;
 
     luzcs_lpf #(
         .PARAMETER_FILE(PARAMETER_FILE),
@@ -23,6 +24,7 @@ module luzcs_lpf_tb #(
     ) dut (
         .in(in),
         .trim(trim),
+        .en(en),
         .out(out)
     );
 
@@ -239,6 +241,33 @@ module luzcs_lpf_tb #(
             deviation($rtoi(duration / STEP / 4.0), final_level, late);
             $display("early_error_v = %.6e", early);
             $display("late_error_v = %.6e", late);
+
+        end else if (mode == "wake") begin
+            // EN low for 10 us with a 100 mV 100 kHz tone at IN, then high with IN at VCM
+            // for +duration: the largest |OUT| while low, and the time from the edge to OUT
+            // within 2 mV of its final value
+            if (!$value$plusargs("duration=%f", duration))
+                $fatal(1, "luzcs_lpf_tb: wake needs +duration");
+            en = 1'b0;
+            early = 0.0;
+            for (int n = 0; n < $rtoi(10.0e-6 / STEP); n++) begin
+                step_to(VCM + 0.1 * $sin(2.0 * PI * 100.0e3 * n * STEP));
+                if (magnitude(out) > early)
+                    early = magnitude(out);
+            end
+            step_to(VCM);
+            en = 1'b1;
+            final_level = VCM * magnitude_at(1.0);
+            late = 0.0;
+            for (int n = 1; n <= $rtoi(duration / STEP); n++) begin
+                #(STEP * 1.0e9);
+                if (magnitude(out - final_level) > 2.0e-3)
+                    late = n * STEP;
+            end
+            if (late >= duration - 2.0 * STEP)
+                $fatal(1, "luzcs_lpf_tb: OUT has not settled within +duration");
+            $display("low_v = %.6e", early);
+            $display("wake_s = %.6e", late);
 
         end else if (mode == "ripple") begin
             // the current-sense signal for +duration, into +record

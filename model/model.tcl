@@ -97,6 +97,12 @@ proc ::luzcs::model::settle {folder params code temperature duration} {
         +duration=$duration]
 }
 
+# EN low with a tone at IN, then high: the largest |OUT| while low and the
+# time from the edge to OUT within 2 mV of its final value
+proc ::luzcs::model::wake {folder params code temperature duration} {
+    return [measure $folder $params $code $temperature wake {low_v wake_s} +duration=$duration]
+}
+
 proc ::luzcs::model::check_code {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 63} {
         error "code '$code' out of range 0 to 63"

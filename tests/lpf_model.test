@@ -123,3 +123,33 @@ test model-bridge {OTA2's gate coupling from V1 to VO lowers f0 as added capacit
     set bridged [dict get [::luzcs::model::phasor $::scratch $params 32 27] phasor_hz]
     expr {$bridged < 0.99 * $plain}
 } -result 1
+
+test model-power-down {OUT is 0 V while EN is low, with a tone at IN} -body {
+    set params [model_params down.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    set figures [::luzcs::model::wake $::scratch $params 32 27 20e-6]
+    expr {[dict get $figures low_v] == 0.0}
+} -result 1
+
+# Unit step response of the ideal biquad, and the last time it lies more than
+# `band` of `size` away from its end
+proc step_settling {w0 q size band stop} {
+    set zeta [expr {1.0 / (2.0 * $q)}]
+    set wd [expr {$w0 * sqrt(1.0 - $zeta * $zeta)}]
+    set ratio [expr {$zeta / sqrt(1.0 - $zeta * $zeta)}]
+    set last 0.0
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + 0.1e-9}]} {
+        set error [expr {exp(-$zeta * $w0 * $t) * (cos($wd * $t) + $ratio * sin($wd * $t))}]
+        if {abs($size * $error) > $band} {
+            set last $t
+        }
+    }
+    return $last
+}
+
+test model-wake {after EN rises the ideal biquad settles as from a 1.2 V step from 0 V} -body {
+    set params [model_params wake.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    set figures [::luzcs::model::wake $::scratch $params 32 27 20e-6]
+    set w0 [expr {44.43e-6 / sqrt(20e-12 * 10e-12)}]
+    set expected [step_settling $w0 [expr {sqrt(0.5)}] 1.2 2e-3 20e-6]
+    list [expr {$expected > 1e-6}] [within [dict get $figures wake_s] $expected 0.005]
+} -result {1 1}

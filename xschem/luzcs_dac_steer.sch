@@ -477,7 +477,7 @@ C {devices/lab_pin.sym} 980 630 0 1 {name=l1893 lab=VSS}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l1894 lab=VSS}
 T {sinks IREF on the gate line, so the pin
 keeps its DC path near VSS and every unit is off;
-1 / 0.5 holds it under 60 mV at ss -40 C,
+1 / 0.5 holds it at 15 to 36 mV over the corners,
 L 0.5 keeps its leakage off IREF at 125 C} 900 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MNOFFCASC L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

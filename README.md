@@ -56,6 +56,10 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 | Model f0 at mid-code | 475 to 525 kHz | 479.6 kHz | 479.6 kHz | tt only |
 | Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 60.6 deg | 60.3 deg | ff_hot |
 | Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.8 mV | ss_cold |
+| VDD current with EN at VSS | at most 1 uA | 0.77 nA | 0.77 nA | tt only |
+| VDD current with EN at VSS | at most 10 uA | 0.77 nA | 90.8 nA | ff_hot |
+| OUT with EN at VSS | at most 10 mV | 0.05 uV | 0.31 uV | ff_hot |
+| Wake-up, EN rising to OUT within 2 mV, codes 0, 32, 63 | at most 40 us | 13.25 us | 20.45 us | ss_cold, code 0 |
 | Q, from the ac bench | none | 0.757 | 0.757 | ff_hot |
 
 Every figure comes from the five extracted leaves. The tt column of rows judged at every corner is
@@ -63,9 +67,11 @@ the tt entry of build/signoff/luzcs/spec/values.csv from the same run; the whole
 comes from `signoff run signoff/luzcs_lpf.toml` in the same `make test` (497.3, 500.3 and 502.4 kHz
 at tt, ss_cold and ff_hot). For f0 held, it is the worst of the four supply and temperature points at tt
 (125 C, 1.62 V). The model rows compare the SystemVerilog model, parameterised from block runs at
-the same corner, with the extracted core. The three planted faults are caught in the same run:
-caps_swapped by overshoot (32.7% at tt), and msb_half by model_mid and, as msb_half_f0, by f0_mid
-(374.5 and 374.6 kHz at tt).
+the same corner, with the extracted core. The four planted faults are caught in the same run:
+caps_swapped by overshoot (32.7% at tt), msb_half by model_mid and, as msb_half_f0, by f0_mid
+(374.5 and 374.6 kHz at tt), and pd_gate_open, the gate line's power-down pull-down left
+unconnected in the steering's schematic and layout, by pd_current (26.9 to 38.6 uA over the
+corners).
 
 The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They count the metal4
 sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
@@ -86,10 +92,35 @@ the tail current to the power 0.71 at the lowest codes and 0.52 at the highest, 
 16, 32, 48 and 63 is 229, 374, 481, 565 and 631 kHz at tt (bench `curves` of `make datasheet`,
 extracted core). The model takes that measured law, not the square root.
 
+## Power-down
+
+EN at VDD runs the macro; EN at VSS takes every branch to zero current. One transistor-level
+inverter in the steering gives ENB. An NMOS on ENB pulls the DAC gate line (the IREF net) to VSS
+and sinks IREF there, so the reference keeps its DC path and the pin sits at 15 to 36 mV over the
+corners (bench `powerdown`); the reference input is never opened. A long NMOS (0.42 / 8) holds
+VCASC, and through the pass switches every cascode gate, at VSS, and a third pulls the replica
+units' drains (DREP) to VSS. In the buffer a PMOS on EN takes the PMOS load gate to VDD and an NMOS
+on ENB pulls OUT to VSS. IN stays a gate and the TRIM pins draw nothing. The power-down rows start
+from a power-up with EN at VSS, never from an operating point: 0.77 nA from VDD at tt and 90.8 nA at
+ff_hot, OUT at 0.31 uV or less, and a wake-up (EN rising in 5 ns, OUT within 2 mV of its final
+value) of 13.25, 20.45 and 8.47 us at tt, ss_cold and ff_hot, each at code 0 (bench `wake` of
+`signoff run signoff/luzcs.toml`, extracted leaves). At ss_cold OTA1 slews C1 on its 1.95 uA tail
+before OTA2 starts, as the design review's finding B1 expects.
+
+EN falling while a 200 mVpp 100 kHz tone runs at IN (bench `sleep` of bench/datasheet.toml, `make
+datasheet`, extracted leaves, mid-code) takes OUT below 10 mV within 0.10 us and to 2 uV or less at
+every corner. The lowest node is -0.256 V at tt, -0.295 V at ss_cold and -0.263 V at ff_hot, and
+none rises more than 2.5 mV above VDD, so no junction sees more than 0.3 V of forward bias. The
+lowest nodes are the drains of the DAC's off code groups, which the gate line's fall couples below
+VSS, and at ff_hot the buffer's Miller node. The ss_cold figure leaves 5 mV of margin: VCASC is held
+by the long NMOS so that it falls behind the gate line, since with a 0.42 / 0.5 pull-down the
+reference cascode opened first, the gate line rose and its fall took those drains to -0.34 V at
+ss_cold (the steering as schematic with the drawn array).
+
 ## Model
 
-model/luzcs_lpf.sv is a real-number SystemVerilog model of the filter, with real IN and OUT and the
-six trim bits. Each OTA is a transconductor with its own pole and output conductance, each node
+model/luzcs_lpf.sv is a real-number SystemVerilog model of the filter, with real IN and OUT, the
+six trim bits and EN. Each OTA is a transconductor with its own pole and output conductance, each node
 carries its capacitor, the rest of the capacitance found there and the input pairs' gate coupling,
 and the buffer is one pole. The bench `model` makes its block runs at the corner's process and supply
 at -40, 27 and 125 C (the DAC's tail currents at every code, each OTA's gm, pole, output conductance
@@ -97,6 +128,9 @@ and capacitances against tail current, the capacitor cell, the buffer), writes t
 file and compares the model's f0 with the whole filter's at codes 0, 32 and 63. The model gives f0
 from its phasor response and from a time-domain tone search on the same equations, and the two agree
 to about 1 ppm. It runs in Icarus Verilog (`iverilog -g2012`); model/model.tcl compiles and runs it.
+With EN low the model holds OUT at 0 V and its states in the power-down state that a power-up with
+EN low leaves (V1, VO and OUT at 0 V); after EN rises its linear equations run from there. It leaves
+out the slewing of the wake-up, so its wake-up is shorter than the transistors' (row wake_us).
 
 `make ripple` feeds a synthetic current-sense signal (a 2 MHz triangle of 200 mVpp about an average
 of 1.15 V that steps to 1.25 V halfway) through the transistors and the model for 30 us, and through
@@ -104,8 +138,9 @@ the model alone for 2 ms, at each corner. At tt the transistors leave 8.74 mVpp 
 (27.2 dB down) and the model 9.10 mVpp, the ripple shifts OUT's average by less than 0.1 mV on the
 transistors, and the step settles to 1% in 2.1 us. The datasheet has all three corners.
 
-LUZCS has no logic. The trim code is six static pins set by the tester, so the project has no RTL,
-no logic bench and no synthesis or place-and-route flow.
+LUZCS has no logic. The trim code is six static pins set by the tester and EN drives one
+transistor-level inverter in the steering, so the project has no RTL, no logic bench and no
+synthesis or place-and-route flow.
 
 ## Drawn cells
 
@@ -142,6 +177,7 @@ top-level wiring in spice/luzcs_lpf.spice is the flat extraction less the leaves
 | OUT | east | metal3 | output |
 | IREF | south | metal3 | input |
 | TRIM5..TRIM0 | south, left to right | metal3 | input |
+| EN | south, right of TRIM0 | metal3 | input |
 
 VDD runs as metal4 trunks on the west, north and east sides and VSS as metal4 trunks inside them on
 the west, south and east sides, so every pin leaves on metal3 beneath them. The LEF abstract,
@@ -168,6 +204,7 @@ at fs, 125 C, 1.62 V, code 63 was 19.6 mV until the pair's body was tied to TAIL
 | OUT | analog out | into 5 pF in parallel with 100 kOhm |
 | IREF | bias in | 10 uA PTAT at 27 C, sunk by the macro |
 | TRIM5..TRIM0 | digital in | static binary code, TRIM5 the MSB, mid-code 32 |
+| EN | digital in | VDD runs the macro; VSS takes every branch to zero current and OUT to VSS |
 
 ## Using it
 
