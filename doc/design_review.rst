@@ -207,9 +207,9 @@ Beyond the specification
 The plan for the whole macro, power-down, high-frequency rejection and the
 1 MHz mode was reviewed in the same way before the layout of the top began.
 The cases below were worked at the worst corners by hand and with review decks
-on the sign-off headers. B3 is met by the drawn macro, and B1, B2, B4 and B5
-belong to the power-down, rejection and fast-mode steps, which are listed in
-signoff/pending until they are built. B6 and B7 were found while the macro
+on the sign-off headers. B3 is met by the drawn macro and B1 and B4 by the
+power-down step; B2 and B5 belong to the rejection and fast-mode steps, which
+are listed in signoff/pending until they are built. B6 and B7 were found while the macro
 was drawn.
 
 .. list-table::
@@ -230,8 +230,8 @@ was drawn.
      - Budget 40 us, measured from the power-down state reached by a
        transient. Precharging V1 and VO to IN is allowed if the stopband row
        carries its off-state coupling.
-     - the wake-up bench at every corner, codes 0, 32 and 63 (power-down
-       step, not built yet)
+     - row wake_us at every corner, worst of codes 0, 32 and 63: 20.45 us
+       at ss_cold, code 0 (bench ``wake``, extracted leaves)
    * - B2
      - With C1 and C2 split on capacitance alone, the lags that the 500 kHz
        trim absorbs (buffer about 1.7% of f0, OTA excess phase about 2.7%)
@@ -260,8 +260,9 @@ was drawn.
        DC path, and a PMOS switch forward-biases the pin into its n-well.
      - serious
      - The gate-line pull-down sinks IREF, so the pin sits near VSS.
-     - power-down current at every corner from a transient (power-down step,
-       not built yet)
+     - rows pd_current_tt and pd_current from a power-up with EN at VSS
+       (0.77 nA at tt, 90.8 nA at ff_hot); the pin sits at 15 to 36 mV
+       (bench ``powerdown``, extracted leaves)
    * - B5
      - Supply rejection referred to IN at 2 MHz is 12.3 dB at ss_cold. The
        path is the biquad's, not the buffer's (ideal buffer 37.3 to 37.6 dB

@@ -154,20 +154,22 @@ wiring come from each report.json, and every wiring figure is capacitance only.
 | luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower and 0.5 pF beside them | 1104 um2 | 164 fF | wp_margin 46.6 at ff_hot |
 | luzcs_caps | 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 37525 um2 | 1503 fF | overshoot 4.78% at ff_hot |
 | luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 498.5 to 500.5 kHz |
-| luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias and the six code slices between them | 3938 um2 | 472 fF | f0_trimmed 498.5 to 500.5 kHz |
-| luzcs_buffer | input pair and each mirror and cascode pair common-centroid with end dummies, M20 in 20 fingers beside M19, Cc (MIM) and R1 beside the second stage | 4352 um2 | 581 fF | buffer_pm 55.9 deg at ff_hot |
+| luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias, the six code slices and the power-down slice between them | 3938 um2 | 508 fF | f0_trimmed 498.5 to 500.5 kHz |
+| luzcs_buffer | input pair and each mirror and cascode pair common-centroid with end dummies, M20 in 20 fingers beside M19, Cc (MIM) and R1 beside the second stage, the power-down switches above Cc | 4352 um2 | 592 fF | buffer_pm 55.9 deg at ff_hot |
 
 The top cell luzcs_lpf places the five leaves from their GDS (the OTA twice) and draws the straps,
 supply trunks, substrate tap rings and pins. It is 311 x 320.06 um (99,539 um2, the lef check's
-size in build/signoff/luzcs_lpf/report.json) with 6328 fF of wiring in its flat extraction, and
+size in build/signoff/luzcs_lpf/report.json) with 6402 fF of wiring in its flat extraction, and
 signoff/luzcs_lpf.toml holds it alone, extracted flat with its LEF, to the locked f0_trimmed row.
 The capacitor array sits in the middle, OTA1 and OTA2 stand upright on its west and east sides, and
 V1 and VO leave its north and south buses on metal4 routes that split to the two OTAs at equal
 lengths. The DAC array and its steering sit below, next to the IREF and TRIM pins, and the buffer
-sits at the OUT side. IN reaches OTA1 from the west edge and crosses no strap of VO, V1 or OUT. The
+sits at the OUT side. IN reaches OTA1 from the west edge and crosses no strap of VO, V1 or OUT. EN
+runs from its pin on metal3 into the steering and on metal2 east below the steering and up to the
+buffer, and ENB leaves the steering's east side on metal3 and rises to the buffer on metal2. The
 top-level wiring in spice/luzcs_lpf.spice is the flat extraction less the leaves' own, written by
-`make wiring` (layout/wiring.tcl) and checked by `make generated`: 40.1 fF on V1, 56.7 fF on VO and
-18.1 fF on OUT.
+`make wiring` (layout/wiring.tcl) and checked by `make generated`: 40.1 fF on V1, 56.7 fF on VO,
+18.1 fF on OUT, 19.3 fF on EN and 10.8 fF on ENB.
 
 | Pin | Edge | Layer | Use |
 |---|---|---|---|
