@@ -1,7 +1,7 @@
 # LUZCS integrating capacitors C1 and C2, one common-centroid MIM array
 
-# unit 24.61 x 24.61 um, 1.23 pF at tt, under the generator's 30 um limit
-set side 24.61
+# unit 23.9 x 23.9 um, 1.16 pF at tt, under the generator's 30 um limit
+set side 23.9
 set unit [list w $side l $side]
 set half [expr {$side / 2.0}]
 

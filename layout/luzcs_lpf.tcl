@@ -82,8 +82,19 @@ foreach cell {luzcs_caps luzcs_ota luzcs_dac_array luzcs_dac_steer luzcs_buffer}
 }
 
 # Rings 1.5 um outside the OTA, turned upright, and the DAC array
-tap_ring luzcs_lpf_ota_ring 21.0 64.2
+tap_ring luzcs_lpf_ota_ring 21.0 125.0
 tap_ring luzcs_lpf_array_ring 178.8 95.3
+
+# Input pole, its resistor and its two capacitor units stacked by the
+# generator, which joins their top plates down the middle
+load luzcs_lpf_pole_resistor
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_0p69_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] \
+    {w 0.69 l 24.8 guard 0}]
+load luzcs_lpf_pole_cap
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+    {w 25 l 20.5 ny 2}]
 
 load luzcs_lpf
 
@@ -105,9 +116,13 @@ set vdd_right [expr {$width - 2.0 - $trunk}]
 set vss_right [expr {$width - 6.0 - $trunk}]
 set vss_bottom 2.0
 
-# Caps: bbox -113.2..110.08 x -84.03..84.03, buses centred at x -0.73
+# Caps: buses centred at x -0.73. The frame keeps the routes and the macro's
+# height where units of 24.61 um put them; the array of 23.9 um units reaches
+# 3 unit + 10.2 um up and down, with its bottom-plate sheet 6 um inside that.
 set caps_x 157.2
 set caps_y 226.03
+set caps_unit 23.9
+set caps_half [expr {3 * $caps_unit + 10.2}]
 set bus_x [expr {$caps_x - 0.73}]
 set caps_bottom [expr {$caps_y - 84.03}]
 set caps_top [expr {$caps_y + 84.03}]
@@ -118,7 +133,7 @@ set vdd_top [expr {$height - 2.0 - $trunk}]
 # x = origin - local y, in OTA2 (turned 90v) at x = origin + local y.
 set ota1_x 27.3
 set ota2_x [expr {2 * $bus_x - $ota1_x}]
-set ota_y [expr {$caps_y - 20.0}]
+set ota_y [expr {$caps_y - 35.03}]
 set bus_y {SFB 9.3 OUT 3.5 TAIL 1.9 INP -2.4 INN -3.2 VDD 10.2 VSS -6.6}
 proc ota_bus {ota net} {
     global ota1_x ota2_x bus_y
@@ -168,8 +183,8 @@ place luzcs_dac_array xarray $array_x $array_y 0
 place luzcs_dac_steer xsteer $array_x $steer_y 0
 place luzcs_buffer xbuffer $buffer_x $buffer_y 0
 
-place luzcs_lpf_ota_ring xring1 [expr {$ota1_x - 2.21}] [expr {$ota_y + 25.6}] 0
-place luzcs_lpf_ota_ring xring2 [expr {$ota2_x + 2.21}] [expr {$ota_y + 25.6}] 0
+place luzcs_lpf_ota_ring xring1 [expr {$ota1_x - 2.21}] [expr {$ota_y + 56.0}] 0
+place luzcs_lpf_ota_ring xring2 [expr {$ota2_x + 2.21}] [expr {$ota_y + 56.0}] 0
 place luzcs_lpf_array_ring xring3 [expr {$array_x + 74.6}] [expr {$array_y + 39.84}] 0
 
 # Supply trunks
@@ -201,11 +216,11 @@ foreach ota {1 2} {
     stack $ring_x $vss_stack_y m4 0 1.0 li
 }
 
-# Caps bottom plates: metal3 plane from x -113.08 to 110.08, y -78.03 to
-# 78.03, reached from the VSS route clear of the south bus
+# Caps bottom plates: metal3 plane, reached from the VSS route clear of the
+# south bus
 foreach offset {-80.0 80.0} {
     set x [expr {$caps_x + $offset}]
-    strap m3 2.0 $x $vss_route $x [expr {$caps_y - 76.0}]
+    strap m3 2.0 $x $vss_route $x [expr {$caps_y - $caps_half + 8.0}]
     via via3 $x $vss_route 1.0 1.0
 }
 
@@ -265,8 +280,8 @@ via via3 [expr {$vdd_left + 1.5}] $y 1.0 0.6
 
 # V1 from the north bus, VO from the south bus, each by a metal4 pad under
 # the bus with via4s
-set v1_pad [expr {$caps_top - 3.0}]
-set vo_pad [expr {$caps_bottom + 3.0}]
+set v1_pad [expr {$caps_y + $caps_half - 3.0}]
+set vo_pad [expr {$caps_y - $caps_half + 3.0}]
 foreach {pad route} [list $v1_pad $v1_route $vo_pad $vo_route] {
     rect m4 [expr {$bus_x - 4.0}] [expr {$pad - 2.0}] [expr {$bus_x + 4.0}] [expr {$pad + 2.0}]
     foreach dx {-2.0 2.0} {
@@ -346,11 +361,32 @@ strap m3 0.4 $x [expr {$buffer_top - 0.2}] $x $y
 strap m3 0.6 $x $y [expr {$vdd_right + 1.5}] $y
 via via3 [expr {$vdd_right + 1.5}] $y 1.0 0.6
 
-# IN from the west edge to OTA1's INP only
-set y [dict get $strap_y IN]
+# Input pole below OTA1, beside the IN pin and away from V1, VO and OUT:
+# the resistor runs up the west side from IN to the strap into OTA1's INP,
+# and the capacitor's top plate rises to that strap on metal4. Its bottom
+# plates reach the VSS route on their contact side.
+set resistor_x 9.6
+set resistor_y [expr {$ota_y + 4.1}]
+set inf_y [dict get $strap_y IN]
+set in_y [expr {$resistor_y - 13.4}]
+place luzcs_lpf_pole_resistor xpole_resistor $resistor_x $resistor_y 0
+foreach y [list $in_y $inf_y] {
+    via via1 $resistor_x $y
+    via via2 $resistor_x $y
+}
 set bus [ota_bus 1 INP]
-strap m3 0.4 0.2 $y $bus $y
-via via2 $bus $y
+strap m3 0.4 $resistor_x $inf_y $bus $inf_y
+via via2 $bus $inf_y
+strap m3 0.4 0.2 $in_y $resistor_x $in_y
+
+set pole_x [expr {11.2 + 13.43}]
+set pole_y [expr {$ota_y - 8.0 - 21.5}]
+place luzcs_lpf_pole_cap xpole_cap $pole_x $pole_y 0
+set x [expr {$pole_x - 11.9}]
+strap m4 1.0 $x [expr {$pole_y + 17.0}] $x $inf_y
+via via3 $x $inf_y 0 0
+set x [expr {$pole_x + 13.1}]
+strap m4 0.5 $x $vss_route $x [expr {$pole_y - 15.0}]
 
 # Pins on the macro edge
 pin VDD 1 m3 [expr {$bus_x - 3.0}] [expr {$vdd_top - 1.0}] [expr {$bus_x + 3.0}] $height inout power
@@ -363,7 +399,7 @@ foreach bit {5 4 3 2 1 0} x {59.2 64.0 68.8 73.6 78.4 83.2} index {6 7 8 9 10 11
     pin TRIM$bit $index m3 [expr {$array_x + $x - 0.3}] 0.0 [expr {$array_x + $x + 0.3}] $pin_top input signal
 }
 pin OUT 4 m3 $buffer_right [expr {$out_y - 0.5}] $width [expr {$out_y + 0.5}] output signal
-pin IN 3 m3 0.0 [expr {$y - 0.3}] 2.0 [expr {$y + 0.3}] input signal
+pin IN 3 m3 0.0 [expr {$in_y - 0.3}] 2.0 [expr {$in_y + 0.3}] input signal
 
 # Magic's own rules over the whole macro
 select top cell

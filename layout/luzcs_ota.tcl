@@ -66,6 +66,10 @@ unit luzcs_ota_mirror_finger sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 1 guard 0 topc 
 unit luzcs_ota_follower sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0 topc 1 botc 0 polycov 50 viagate 50}
 unit luzcs_ota_damping_cap sky130_fd_pr__cap_mim_m3_1 {w 15.85 l 15.85}
 
+# Tail capacitor, two units stacked by the generator, which joins their top
+# plates on metal4 down the middle and their bottom plates on its contact side
+unit luzcs_ota_tail_cap sky130_fd_pr__cap_mim_m3_1 {w 24 l 27 ny 2}
+
 # Tap ring of the pair's isolated p-well, substrate ring round the follower,
 # n-well ring round the mirror
 ring luzcs_ota_pair_ring 31.0 6.0 {plus_diff_type psd plus_contact_type psc sub_type psub viagb 100}
@@ -181,6 +185,36 @@ via via1 $vdd_stack $vdd_y
 via via2 $vdd_stack $vdd_y
 rect m3 [expr {$vdd_stack - 0.2}] [expr {$vdd_y - 0.2}] [expr {$plate_left + 0.5}] [expr {$vdd_y + 0.2}]
 
+# Tail capacitor beyond the damping capacitor, turned so that its units run
+# along the OTA and its bottom-plate contacts lie on the VDD side. Bottom
+# plates on VSS, so that the kit's extraction, which charges the metal4 on a
+# top plate to the metal3 below, over-counts it between its own nets only
+# (about 0.1 pF on TAIL), unlike CX, whose bottom plate is VDD.
+set tail_cap_x 87.0
+set tail_cap_y 4.83
+place luzcs_ota_tail_cap $tail_cap_x $tail_cap_y 270
+set tail_cap_left [expr {$tail_cap_x - 28.0}]
+set tail_cap_right [expr {$tail_cap_x + 28.0}]
+set tail_cap_bottom [expr {$tail_cap_y - 12.93}]
+
+# TAIL to the top plates: metal3 under the VSS rail, clear of the buses'
+# span that the top cell straps, then metal4 onto the first plate
+set tail_route_y -7.6
+set tail_drop [expr {4 * $pitch + 2.0}]
+set tail_stack [expr {$tail_cap_left - 1.4}]
+via via2 $tail_drop $tail_y
+rect m3 [expr {$tail_drop - 0.2}] [expr {$tail_route_y - 0.2}] [expr {$tail_drop + 0.2}] [expr {$tail_y + 0.2}]
+rect m3 [expr {$tail_drop - 0.2}] [expr {$tail_route_y - 0.2}] [expr {$tail_stack + 0.2}] [expr {$tail_route_y + 0.2}]
+via via3 $tail_stack $tail_route_y
+rect m4 [expr {$tail_stack - 0.3}] [expr {$tail_route_y - 0.3}] [expr {$tail_cap_left + 2.0}] [expr {$tail_route_y + 0.3}]
+
+# VSS to the bottom plates: the rail runs on under both capacitors and rises
+# to a metal3 tab on the far unit
+set vss_end [expr {$tail_cap_right + 1.2}]
+via via1 $vss_end $vss_y
+via via2 $vss_end $vss_y
+rect m3 [expr {$tail_cap_right - 2.0}] [expr {$vss_y - 0.4}] [expr {$vss_end + 0.4}] [expr {$tail_cap_bottom + 2.0}]
+
 # Buses and rails. The p-well ring reaches TAIL up its west side.
 rect m1 -2.95 $ring_y -2.65 [expr {$tail_y + 0.2}]
 via via1 -2.8 $tail_y
@@ -191,7 +225,7 @@ rect m2 [expr {$pitch - 0.3}] [expr {$inp_y - 0.2}] [expr {4 * $pitch + 0.3}] [e
 rect m2 [expr {$pitch - 0.3}] [expr {$inn_y - 0.2}] [expr {4 * $pitch + 0.3}] [expr {$inn_y + 0.2}]
 rect m2 [expr {$pitch - 0.3}] [expr {$sfb_y - 0.2}] [expr {$source + 0.2}] [expr {$sfb_y + 0.2}]
 rect m1 -3.2 [expr {$vdd_y - 0.2}] [expr {$vdd_stack + 0.2}] [expr {$vdd_y + 0.2}]
-rect m1 -3.2 [expr {$vss_y - 0.2}] 35.3 [expr {$vss_y + 0.2}]
+rect m1 -3.2 [expr {$vss_y - 0.2}] [expr {$vss_end + 0.4}] [expr {$vss_y + 0.2}]
 
 # Ports, in the order of the schematic
 label_port VDD 1 m1 0.0 $vdd_y

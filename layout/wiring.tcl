@@ -14,7 +14,8 @@ set joins {
     SF1 {luzcs_ota SFB luzcs_dac_steer SF1}
     SF2 {luzcs_ota SFB luzcs_dac_steer SF2}
     IBUF {luzcs_buffer IBIAS luzcs_dac_steer IBUF}
-    IN {luzcs_ota INP}
+    IN {}
+    INF {luzcs_ota INP}
     OUT {luzcs_buffer OUT luzcs_buffer INN}
 }
 

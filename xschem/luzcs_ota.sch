@@ -203,3 +203,25 @@ C {devices/lab_pin.sym} 470 -130 0 1 {name=l35 lab=OUT}
 C {devices/lab_pin.sym} 430 -100 0 0 {name=l36 lab=INN}
 C {devices/lab_pin.sym} 470 -70 0 1 {name=l37 lab=TAIL}
 C {devices/lab_pin.sym} 470 -100 0 1 {name=l38 lab=TAIL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=CT1
+model=cap_mim_m3_1
+W=24
+L=27
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 -230 0 1 {name=l39 lab=TAIL}
+C {devices/lab_pin.sym} 1300 -170 0 1 {name=l40 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -200 0 0 {name=CT2
+model=cap_mim_m3_1
+W=24
+L=27
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1450 -230 0 1 {name=l41 lab=TAIL}
+C {devices/lab_pin.sym} 1450 -170 0 1 {name=l42 lab=VSS}
+T {2.6 pF in two units keeps TAIL still at high frequency,
+where the pair couples IN to VO through its gates and the
+tail. With a 10 kOhm, 2 pF input pole, 2 pF read -58.8 dB
+at ff_hot (MIM low). Bottom plates on VSS} 1360 -320 0 0 0.2 0.2 {}
