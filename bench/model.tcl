@@ -326,6 +326,86 @@ proc ::luzcs::model::buffer_figures {table} {
     return [dict create bandwidth $bandwidth cin $cin]
 }
 
+# The top cell's devices on OTA1's input INF (the pole's resistor, its
+# capacitor and the wiring load), with their nets named for a block run
+proc ::luzcs::model::pole_lines {text} {
+    set lines {}
+    set found 0
+    foreach entry [::luzcs::netlist::owned_lines $text] {
+        lassign $entry cell line
+        regsub {\s\$.*} $line "" line
+        set words [regexp -all -inline {\S+} $line]
+        if {$cell ne "luzcs_lpf" || [llength $words] < 3} {
+            continue
+        }
+        # OTA1 itself comes in as its measured input capacitance
+        if {[string match -nocase luzcs_* [::luzcs::netlist::callee $line]]} {
+            continue
+        }
+        set nets {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend nets $word
+        }
+        # the last bare word is the model or subcircuit, or a capacitor's value
+        set nets [lrange $nets 0 end-1]
+        if {"INF" ni [string toupper $nets]} {
+            continue
+        }
+        set mapped [list [lindex $words 0]]
+        foreach word [lrange $words 1 end] {
+            set key [string toupper $word]
+            if {[dict exists {IN in INF inf VSS 0} $key]} {
+                lappend mapped [dict get {IN in INF inf VSS 0} $key]
+            } elseif {[regexp {^[A-Za-z]\w*$} $word] && $word in $nets} {
+                error "input pole line joins net $word, not IN, INF or VSS: $line"
+            } else {
+                lappend mapped $word
+            }
+        }
+        lappend lines [join $mapped " "]
+        if {[regexp -nocase {^x} [lindex $words 0]] && [regexp -nocase {res_} $line]} {
+            set found 1
+        }
+    }
+    if {[llength $lines] > 0 && !$found} {
+        error "INF carries no resistor from IN in the top cell"
+    }
+    return $lines
+}
+
+# OTA1's input behind the pole, with OTA1's + input as a capacitor
+proc ::luzcs::model::pole_deck {header netlist lines cin record} {
+    variable frequency
+    set text [deck_start "input pole" $header $netlist]
+    append text "VIN in 0 1.2 ac 1\n[join $lines \n]\nCINP inf 0 $cin\n"
+    set control [list "ac lin 1 $frequency $frequency" \
+        "let phase = 180/pi*cph(v(inf))" \
+        "let gain = mag(v(inf))" \
+        "echo \"phase gain\" > $record" \
+        "echo \"\$&phase \$&gain\" >> $record"]
+    append text ".control\n[join $control \n]\n.endc\n.end\n"
+    return $text
+}
+
+# The pole's bandwidth in rad/s from its phase at the tone
+proc ::luzcs::model::pole_figures {table} {
+    variable frequency
+    foreach name {phase gain} {
+        set values [::luzcs::column $table $name]
+        if {[llength $values] != 1} {
+            error "input pole record holds [llength $values] rows, not one"
+        }
+        set $name [lindex $values 0]
+    }
+    if {abs($gain - 1) > 0.1} {
+        error "input pole gain $gain at the tone is not near one"
+    }
+    return [::luzcs::wp_from_phase [expr {2 * acos(-1) * $frequency}] $phase]
+}
+
 # Top-level wire loads on V1 and VO from the top cell's text
 proc ::luzcs::model::wire_loads {text} {
     set wanted {CWV1 V1 CWVO VO}
@@ -392,7 +472,7 @@ proc ::luzcs::model::node_sums {ota1 ota2 buffer wiring} {
 # One temperature block of the parameter file
 proc ::luzcs::model::block_text {temperature figures tails rows1 rows2} {
     set lines [list [format "temperature %g" $temperature]]
-    foreach key {c1 c2 node1 node2 buffer couple1 couple2} {
+    foreach key {c1 c2 node1 node2 buffer couple1 couple2 input} {
         lappend lines [format "%s %.6g" $key [dict get $figures $key]]
     }
     foreach entry $tails {
@@ -441,7 +521,9 @@ proc ::luzcs::model::parameters {folder header netlist temperatures} {
     if {[llength $temperatures] == 0} {
         error "no temperatures"
     }
-    set wiring [wire_loads [::luzcs::read_file [file join $root spice luzcs_lpf.spice]]]
+    set top [::luzcs::read_file [file join $root spice luzcs_lpf.spice]]
+    set wiring [wire_loads $top]
+    set pole [pole_lines $top]
 
     set blocks {}
     foreach temperature $temperatures {
@@ -477,6 +559,15 @@ proc ::luzcs::model::parameters {folder header netlist temperatures} {
             }
             lappend notes "# $node at [format %g $temperature] C, [join $terms {, }]"
         }
+        # no lines on INF means no pole
+        dict set figures input 0
+        if {[llength $pole] > 0} {
+            dict set figures input [pole_figures [block_table $folder pole_$tag pole_deck $text $netlist \
+                $pole [dict get $capacitances1 cinp]]]
+            lappend notes [format "# input pole at %g C, %.3f MHz" $temperature \
+                [expr {[dict get $figures input] / (2e6 * acos(-1))}]]
+        }
+
         lappend blocks "[join $notes \n]\n[block_text $temperature $figures $tails $rows1 $rows2]"
     }
 

@@ -1,8 +1,9 @@
 // LUZCS second-order gm-C low-pass, real-number model
 //
-// Two one-pole OTAs with output conductance charge C1 and C2, whose nodes also carry the other
-// capacitance and the input pairs' gate coupling that the block runs found, and a one-pole buffer
-// copies VO to OUT. gm, wp and go follow the tail current at the trim code as a power law between
+// A one-pole input filter (the RC ahead of OTA1) feeds two one-pole OTAs with output conductance,
+// which charge C1 and C2, whose nodes also carry the other capacitance and the input pairs' gate
+// coupling that the block runs found, and a one-pole buffer copies VO to OUT. The OTAs' tail
+// capacitors are carried by their block runs, in wp and in the gate coupling. gm, wp and go follow the tail current at the trim code as a power law between
 // measured rows, and temperature linearly between blocks. The equations are written once: the time
 // domain steps them by the trapezoidal rule and `response` solves them as phasors.
 
@@ -19,15 +20,15 @@ module luzcs_lpf #(
     output real        out
 );
 
-    localparam int STATES = 5;
+    localparam int STATES = 6;
     localparam int BLOCKS = 16;
     localparam int ROWS   = 32;
     localparam int CODES  = 64;
-    localparam int KEYS   = 7;
+    localparam int KEYS   = 8;
     localparam real PI    = 3.14159265358979323846;
 
-    // State order: OTA currents, node charges, buffer output
-    localparam int I1 = 0, Q1 = 1, I2 = 2, Q2 = 3, VOUT = 4;
+    // State order: OTA currents, node charges, buffer output, OTA1's input
+    localparam int I1 = 0, Q1 = 1, I2 = 2, Q2 = 3, VOUT = 4, VIN = 5;
 
     // Block-run figures, one block a temperature
     int  blocks;
@@ -36,6 +37,7 @@ module luzcs_lpf #(
     real block_node1 [BLOCKS], block_node2 [BLOCKS];
     real block_buffer [BLOCKS];
     real block_couple1 [BLOCKS], block_couple2 [BLOCKS];
+    real block_input [BLOCKS];
     real block_tail [BLOCKS][2][CODES];
     int  block_tail_seen [BLOCKS][CODES];
     int  block_rows [BLOCKS][2];
@@ -48,7 +50,7 @@ module luzcs_lpf #(
     // Element values at the present code and temperature
     real tail1, tail2;
     real gm1, gm2, wp1, wp2, go1, go2;
-    real c1, c2, node1, node2, couple1, couple2, wb;
+    real c1, c2, node1, node2, couple1, couple2, wb, wi;
 
     // State space, found by probing `equations`
     real a [STATES][STATES];
@@ -66,23 +68,27 @@ module luzcs_lpf #(
     bit  ready = 0;
 
     // The filter. The states are the charges on V1 and VO, with the coupling
-    // capacitors counted at VO's side, so that a step at IN reaches VO at once
-    // through OTA1's gates, as it does on the transistors.
+    // capacitors counted at VO's side, so that a step at OTA1's input reaches VO
+    // at once through OTA1's gates, as it does on the transistors.
     task automatic equations(
-        input  real i1, charge1, i2, charge2, vout, u,
-        output real di1, dcharge1, di2, dcharge2, dvout, y
+        input  real i1, charge1, i2, charge2, vout, input_state, u,
+        output real di1, dcharge1, di2, dcharge2, dvout, dinput, y
     );
-        real total1, total2, determinant, v1, vo;
+        real total1, total2, determinant, v1, vo, vin;
         real drive1, drive2, current1, current2;
+
+        // With wi = 0 there is no input pole, and its state stays at zero
+        vin = (wi > 0.0) ? input_state : u;
+        dinput = (wi > 0.0) ? wi * (u - input_state) : 0.0;
 
         // Node voltages: [total1, -couple2; -couple2, total2] [v1; vo] = [charge1; charge2 + couple1 u]
         total1 = c1 + node1 + couple2;
         total2 = c2 + node2 + couple2 + couple1;
         determinant = total1 * total2 - couple2 * couple2;
-        v1 = (total2 * charge1 + couple2 * (charge2 + couple1 * u)) / determinant;
-        vo = (couple2 * charge1 + total1 * (charge2 + couple1 * u)) / determinant;
+        v1 = (total2 * charge1 + couple2 * (charge2 + couple1 * vin)) / determinant;
+        vo = (couple2 * charge1 + total1 * (charge2 + couple1 * vin)) / determinant;
 
-        drive1 = gm1 * (u - vo);
+        drive1 = gm1 * (vin - vo);
         drive2 = gm2 * (v1 - vo);
 
         // An OTA with wp = 0 has no pole, and its current state stays at zero
@@ -119,6 +125,8 @@ module luzcs_lpf #(
             return 5;
         if (key == "couple2")
             return 6;
+        if (key == "input")
+            return 7;
         return -1;
     endfunction
 
@@ -171,6 +179,7 @@ module luzcs_lpf #(
                     4: block_buffer[block] = value;
                     5: block_couple1[block] = value;
                     6: block_couple2[block] = value;
+                    7: block_input[block] = value;
                 endcase
             end else if (key == "tail") begin
                 fields = $sscanf(line, "%s %d %f %f %s", key, code, first, second, extra);
@@ -212,7 +221,7 @@ module luzcs_lpf #(
         for (int k = 0; k < blocks; k++) begin
             for (int n = 0; n < KEYS; n++)
                 if (!block_seen[k][n])
-                    fail($sformatf("block at %g C lacks one of c1, c2, node1, node2, buffer, couple1, couple2",
+                    fail($sformatf("block at %g C lacks one of c1, c2, node1, node2, buffer, couple1, couple2, input",
                                    block_temperature[k]));
             for (int n = 0; n < CODES; n++)
                 if (!block_tail_seen[k][n])
@@ -293,6 +302,7 @@ module luzcs_lpf #(
         couple1 = mix(block_couple1[low], block_couple1[high], share);
         couple2 = mix(block_couple2[low], block_couple2[high], share);
         wb = mix(block_buffer[low], block_buffer[high], share);
+        wi = mix(block_input[low], block_input[high], share);
     endtask
 
     function automatic real mix(input real low, input real high, input real share);
@@ -310,8 +320,9 @@ module luzcs_lpf #(
         for (int k = 0; k <= STATES; k++) begin
             for (int n = 0; n < STATES; n++)
                 probe[n] = (n == k) ? 1.0 : 0.0;
-            equations(probe[I1], probe[Q1], probe[I2], probe[Q2], probe[VOUT], (k == STATES) ? 1.0 : 0.0,
-                      slope[I1], slope[Q1], slope[I2], slope[Q2], slope[VOUT], y);
+            equations(probe[I1], probe[Q1], probe[I2], probe[Q2], probe[VOUT], probe[VIN],
+                      (k == STATES) ? 1.0 : 0.0,
+                      slope[I1], slope[Q1], slope[I2], slope[Q2], slope[VOUT], slope[VIN], y);
             for (int n = 0; n < STATES; n++)
                 if (k < STATES)
                     a[n][k] = slope[n];

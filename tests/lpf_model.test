@@ -10,7 +10,7 @@ proc model_params {name blocks {tail 10e-6} {rows {}}} {
     foreach block $blocks {
         lassign $block temperature c1 c2 gm wp
         puts $handle "temperature $temperature"
-        puts $handle "c1 $c1\nc2 $c2\nnode1 0\nnode2 0\nbuffer 0\ncouple1 0\ncouple2 0"
+        puts $handle "c1 $c1\nc2 $c2\nnode1 0\nnode2 0\nbuffer 0\ncouple1 0\ncouple2 0\ninput 0"
         for {set code 0} {$code < 64} {incr code} {
             puts $handle "tail $code $tail $tail"
         }

@@ -161,7 +161,7 @@ test value-1 {a capacitance at the geometric middle of two rows is their mean} -
 
 test block-1 {OTA rows that stop short of the largest tail fail} -body {
     set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 5e-6 gm 3e-5 wp 1e8 go 1e-7]]
-    set figures [dict create c1 20e-12 c2 10e-12 node1 1e-13 node2 2e-13 buffer 1.4e8 couple1 4e-14 couple2 4e-14]
+    set figures [dict create c1 20e-12 c2 10e-12 node1 1e-13 node2 2e-13 buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 4e7]
     ::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows
 } -returnCodes error -match glob -result {OTA1 rows do not span*}
 
