@@ -27,8 +27,8 @@ single pole with the OTA's own excess phase at w0, and the row wp_margin holds i
 
 ## Results
 
-The figures below come from `signoff run signoff/luzcs.toml` in `make test` (build/signoff/luzcs/report.json
-and spec/table.md), which ends SIGNOFF PASS. All five leaves are drawn (the OTA, the capacitor array,
+The figures below come from `signoff run signoff/luzcs.toml` (build/signoff/luzcs/report.json and
+spec/table.md), which ends SIGNOFF PASS. All five leaves are drawn (the OTA, the capacitor array,
 the DAC unit array, the DAC steering and the output buffer), and every row simulates them extracted
 from their layouts, joined by the SPICE top with the top-level wiring measured from the whole macro's
 extraction. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
@@ -37,72 +37,90 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| f0 at mid-code, untrimmed | 475 to 525 kHz | 480.1 kHz | 480.1 kHz | tt only |
-| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 498.3 kHz | 498.3 kHz | tt only |
+| f0 at mid-code, untrimmed | 475 to 525 kHz | 480.0 kHz | 480.0 kHz | tt only |
+| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 497.3 kHz | 497.3 kHz | tt only |
 | Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.050 dB | -0.056 dB | ss_cold |
 | f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.4 to 502.8 kHz | 502.8 kHz | tt |
-| f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 497.3 kHz | 502.4 kHz | ff_hot |
-| f0 with the code held over supply and temperature | 450 to 550 kHz | 485.6 kHz | 482.8 kHz | ss_cold, 125 C, 1.62 V |
-| Step overshoot | at most 10% | 4.71% | 4.84% | ff_hot |
-| THD, 200 mVpp at 100 kHz | at most -40 dBc | -63.9 dBc | -57.6 dBc | ss_cold |
-| Supply rejection at 2 MHz | at least 14 dB | 39.6 dB | 38.9 dB | ff_hot |
-| Output offset, 3 sigma of 30 samples | within 20 mV | 9.5 mV | 12.2 mV | ff_hot |
+| f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 501.6 kHz | 501.6 kHz | tt |
+| f0 with the code held over supply and temperature | 450 to 550 kHz | 487.9 kHz | 480.3 kHz | ss_cold, 125 C, 1.62 V |
+| Step overshoot | at most 10% | 4.64% | 4.84% | ff_hot |
+| THD, 200 mVpp at 100 kHz | at most -40 dBc | -52.3 dBc | -47.2 dBc | ss_cold |
+| Supply rejection at 2 MHz | at least 14 dB | 39.6 dB | 38.8 dB | ff_hot |
+| Output offset, 3 sigma of 30 samples | within 20 mV | 10.8 mV | 13.4 mV | ff_hot |
 | Supply power | at most 400 uW | 295 uW | 295 uW | tt only |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 92 uVrms | 105 uVrms | ff_hot |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 93 uVrms | 106 uVrms | ff_hot |
 | Buffer phase margin | at least 45 deg | 58.4 deg | 55.9 deg | ff_hot |
 | Buffer unity-gain bandwidth | 14 to 28 MHz | 19.0 MHz | 16.0 MHz | ss_cold |
-| wp over the Routh-Hurwitz bound | at least 1 | 49.1 | 49.1 | tt |
-| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.12% | -0.13% | ss_cold |
-| Model f0 at mid-code | 475 to 525 kHz | 479.6 kHz | 479.6 kHz | tt only |
-| Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 60.6 deg | 60.3 deg | ff_hot |
+| wp over the Routh-Hurwitz bound | at least 1 | 45.9 | 44.7 | ss_cold |
+| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.05% | 0.14% | ff_hot |
+| Model f0 at mid-code | 475 to 525 kHz | 479.8 kHz | 479.8 kHz | tt only |
+| Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 60.7 deg | 60.4 deg | ff_hot |
 | Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.8 mV | ss_cold |
-| Q, from the ac bench | none | 0.757 | 0.757 | ff_hot |
+| Stopband, largest \|H\| from 20 to 100 MHz | at most -60 dB | -66.5 dB | -62.6 dB | ff_hot |
+| Q, from the ac bench | none | 0.802 | 0.803 | ss_cold |
 
 Every figure comes from the five extracted leaves. The tt column of rows judged at every corner is
 the tt entry of build/signoff/luzcs/spec/values.csv from the same run; the whole macro's trimmed f0
-comes from `signoff run signoff/luzcs_lpf.toml` in the same `make test` (497.3, 500.3 and 502.4 kHz
+comes from `signoff run signoff/luzcs_lpf.toml` on the same build (501.6, 500.1 and 500.4 kHz
 at tt, ss_cold and ff_hot). For f0 held, it is the worst of the four supply and temperature points at tt
 (125 C, 1.62 V). The model rows compare the SystemVerilog model, parameterised from block runs at
 the same corner, with the extracted core. The three planted faults are caught in the same run:
-caps_swapped by overshoot (32.7% at tt), and msb_half by model_mid and, as msb_half_f0, by f0_mid
-(374.5 and 374.6 kHz at tt).
+caps_swapped by overshoot (31.4 to 32.4%), and msb_half by model_mid and, as msb_half_f0, by f0_mid
+(379.0 and 378.9 kHz at tt).
 
 The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They count the metal4
 sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
 sits outside their plane stack, although in silicon the top plate lies between the two metals. That
-is 49 fF a unit, 789 fF on C1 and 394 fF on C2, about 4% of each capacitor. The bench `shielded`
-takes exactly that over-count off the extracted array and measures 498.3 kHz, and the capacitor
-units (24.61 um a side) are sized on that figure. With the over-count f0 reads 480.1 kHz. Q and the
-overshoot hold either way, since the over-count keeps the 2:1 ratio.
+is 46 fF a unit, 743 fF on C1 and 372 fF on C2, about 4% of each capacitor. The bench `shielded`
+takes exactly that over-count off the extracted array and measures 497.3 kHz, and the capacitor
+units (23.9 um a side) are sized on that figure. With the over-count f0 reads 480.0 kHz. Q and the
+overshoot hold either way, since the over-count keeps the 2:1 ratio. The same rules add about 0.1 pF
+to each OTA's tail capacitor and about 85 fF to the input pole's capacitor (the INF wiring load),
+so the pole sits about 4% higher in silicon than in these runs.
 
-Q sits 7% above 0.707 at every corner. The model puts most of it on the OTAs' own pole, even at 49
-times the Routh-Hurwitz bound (Q 0.751 with that pole alone), and a little on the buffer's phase lag
-(0.718 alone), while output conductance takes 0.004 off and node capacitance changes it by less
-than 0.001.
+Two parts hold the stopband, the largest |H| from IN to OUT between 20 and 100 MHz, under -60 dB
+(row stopband_db, bench `stopband`). Without them it stops near -45 dB, since OTA1's pair couples IN
+to VO through its gates and the tail node. A 2.6 pF MIM from each OTA's TAIL to VSS holds the tail
+still, and a pole near 6 MHz ahead of OTA1 (12 kOhm of res_high_po from IN to INF and 2.1 pF from
+INF to VSS) weakens what reaches the gates. The pole costs about 5% of the untrimmed f0 (480.1 to
+456.5 kHz at tt with units of 24.61 um, bench `ac`, extracted core), which the 23.9 um units give
+back. Review decks on the extracted core found 2 pF tails alone at -53.9 dB at tt, and 2 pF tails
+with a 10 kOhm, 2 pF pole at -58.8 dB at ff_hot, where the resistor and the MIM are both low.
+
+Q is 0.80 at every corner, about 13% above 0.707. Before the input pole and the tail capacitors it was 0.757,
+which the model put mostly on the OTAs' own pole and a little on the buffer's phase lag; the pole
+adds most of the rest. The capacitor ratios bring Q back in a later step.
 
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.2 per
 volt at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
 the tail current to the power 0.71 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
-16, 32, 48 and 63 is 229, 374, 481, 565 and 631 kHz at tt (bench `curves` of `make datasheet`,
-extracted core). The model takes that measured law, not the square root.
+16, 32, 48 and 63 was 229, 374, 481, 565 and 631 kHz at tt before the input pole and the tail
+capacitors (bench `curves` of `make datasheet`, extracted core); codes 0, 32 and 63 now give 235.5,
+480.0 and 619.7 kHz (bench `model` at tt). The model takes that measured law, not the square root.
 
 ## Model
 
 model/luzcs_lpf.sv is a real-number SystemVerilog model of the filter, with real IN and OUT and the
-six trim bits. Each OTA is a transconductor with its own pole and output conductance, each node
-carries its capacitor, the rest of the capacitance found there and the input pairs' gate coupling,
-and the buffer is one pole. The bench `model` makes its block runs at the corner's process and supply
+six trim bits. The input pole ahead of OTA1 is one pole, each OTA is a transconductor with its own
+pole and output conductance, each node carries its capacitor, the rest of the capacitance found
+there and the input pairs' gate coupling, and the buffer is one pole. The OTAs' tail capacitors
+enter through the OTA block runs, in each OTA's pole and gate coupling. The bench `model` makes its block runs at the corner's process and supply
 at -40, 27 and 125 C (the DAC's tail currents at every code, each OTA's gm, pole, output conductance
-and capacitances against tail current, the capacitor cell, the buffer), writes the model's parameter
+and capacitances against tail current, the capacitor cell, the buffer, and the input pole from the
+top cell's devices on INF with OTA1's input capacitance), writes the model's parameter
 file and compares the model's f0 with the whole filter's at codes 0, 32 and 63. The model gives f0
 from its phasor response and from a time-domain tone search on the same equations, and the two agree
 to about 1 ppm. It runs in Icarus Verilog (`iverilog -g2012`); model/model.tcl compiles and runs it.
 
 `make ripple` feeds a synthetic current-sense signal (a 2 MHz triangle of 200 mVpp about an average
 of 1.15 V that steps to 1.25 V halfway) through the transistors and the model for 30 us, and through
-the model alone for 2 ms, at each corner. At tt the transistors leave 8.74 mVpp of ripple at OUT
-(27.2 dB down) and the model 9.10 mVpp, the ripple shifts OUT's average by less than 0.1 mV on the
-transistors, and the step settles to 1% in 2.1 us. The datasheet has all three corners.
+the model alone for 2 ms, at each corner. At tt (`signoff sim bench/ripple.toml ripple --corner tt`,
+extracted core) the transistors leave 10.3 mVpp of ripple at OUT (25.8 dB down) and the model 9.75
+mVpp, and the step settles to 1% in 2.0 us. The ripple shifts OUT's average by 1.8 mV on the
+transistors, and not at all in the model. The shift was under 0.1 mV before the tail capacitors and
+the input pole; the pole is linear, so it comes with the tail capacitors, whose current follows the
+slope of the ripple's common mode at each tail (about 1 uA at the 0.4 V/us that OTA1's tail
+follows, against a 7.5 uA tail). The datasheet's ripple figures are from the design before both.
 
 LUZCS has no logic. The trim code is six static pins set by the tester, so the project has no RTL,
 no logic bench and no synthesis or place-and-route flow.
@@ -116,23 +134,25 @@ wiring come from each report.json, and every wiring figure is capacitance only.
 
 | Cell | Matching and arrangement | Area | Wiring | Row, worst corner |
 |---|---|---|---|---|
-| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower and 0.5 pF beside them | 1104 um2 | 164 fF | wp_margin 46.6 at ff_hot |
-| luzcs_caps | 16 + 8 units of 24.61 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 37525 um2 | 1503 fF | overshoot 4.78% at ff_hot |
+| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower and 0.5 pF beside them, the 2.6 pF tail capacitor (two units) at the far end | 3145 um2 | 286 fF | wp_margin 42.8 at ss_cold |
+| luzcs_caps | 16 + 8 units of 23.9 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 35644 um2 | 1426 fF | overshoot 4.77% at ff_hot |
 | luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 498.5 to 500.5 kHz |
 | luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias and the six code slices between them | 3938 um2 | 472 fF | f0_trimmed 498.5 to 500.5 kHz |
 | luzcs_buffer | input pair and each mirror and cascode pair common-centroid with end dummies, M20 in 20 fingers beside M19, Cc (MIM) and R1 beside the second stage | 4352 um2 | 581 fF | buffer_pm 55.9 deg at ff_hot |
 
 The top cell luzcs_lpf places the five leaves from their GDS (the OTA twice) and draws the straps,
 supply trunks, substrate tap rings and pins. It is 311 x 320.06 um (99,539 um2, the lef check's
-size in build/signoff/luzcs_lpf/report.json) with 6328 fF of wiring in its flat extraction, and
+size in build/signoff/luzcs_lpf/report.json) with 6604 fF of wiring in its flat extraction, and
 signoff/luzcs_lpf.toml holds it alone, extracted flat with its LEF, to the locked f0_trimmed row.
 The capacitor array sits in the middle, OTA1 and OTA2 stand upright on its west and east sides, and
 V1 and VO leave its north and south buses on metal4 routes that split to the two OTAs at equal
 lengths. The DAC array and its steering sit below, next to the IREF and TRIM pins, and the buffer
-sits at the OUT side. IN reaches OTA1 from the west edge and crosses no strap of VO, V1 or OUT. The
-top-level wiring in spice/luzcs_lpf.spice is the flat extraction less the leaves' own, written by
-`make wiring` (layout/wiring.tcl) and checked by `make generated`: 40.1 fF on V1, 56.7 fF on VO and
-18.1 fF on OUT.
+sits at the OUT side. IN enters on the west edge below OTA1, where the input pole's resistor runs up
+beside the VSS trunk and its capacitor sits under OTA1, and INF crosses to OTA1 on the strap that IN
+used before; neither crosses a strap of VO, V1 or OUT. Each OTA stands 124 um tall with its tail
+capacitor at the north end. The top-level wiring in spice/luzcs_lpf.spice is the flat extraction less the leaves' own, written by
+`make wiring` (layout/wiring.tcl) and checked by `make generated`: 47.8 fF on V1, 56.0 fF on VO,
+18.1 fF on OUT and 101.0 fF on INF, most of it the MIM over-count of the pole's capacitor.
 
 | Pin | Edge | Layer | Use |
 |---|---|---|---|
