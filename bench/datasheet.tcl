@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] wake.tcl]
 
 namespace eval ::luzcs::datasheet {
     variable folder build/datasheet
@@ -9,6 +10,9 @@ namespace eval ::luzcs::datasheet {
     variable passband 10e3
     variable ripple 2e6
     variable stopband {10e6 50e6}
+    # Band of the stopband row, and the code of the wake-up plot, the slowest
+    variable band {20e6 100e6}
+    variable wake_code 0
 }
 
 # Bench decks
@@ -155,6 +159,20 @@ proc ::luzcs::datasheet::peaking_db {table frequency} {
 }
 
 # Supply rejection referred to the input: the VDD-to-OUT gain over the
+# Largest |H| in dB over a band of frequencies, from the points inside it
+proc ::luzcs::datasheet::largest_db {table low high} {
+    set largest ""
+    foreach frequency [::luzcs::column $table frequency] value [::luzcs::column $table magnitude] {
+        if {$frequency >= $low && $frequency <= $high && ($largest eq "" || $value > $largest)} {
+            set largest $value
+        }
+    }
+    if {$largest eq ""} {
+        error "the record holds no point between [format %g $low] and [format %g $high] Hz"
+    }
+    return [decibels $largest]
+}
+
 # IN-to-OUT gain at the same frequency, as a rejection in dB
 proc ::luzcs::datasheet::input_referred_db {psrr_db gain} {
     if {![string is double -strict $psrr_db]} {
@@ -233,6 +251,7 @@ proc ::luzcs::datasheet::record_path {plot} {
 # Magnitude and phase from IN to OUT, 1 kHz to 100 MHz, on the ac bench
 proc ::luzcs::datasheet::response {} {
     variable stopband
+    variable band
     lassign [run_bench response bench/ac.spice \
         {"ac dec 200 1k 10meg" "ac dec 200 1k 100meg"} {magnitude phase} {f0_khz gain_db q}] \
         table figures
@@ -247,6 +266,7 @@ proc ::luzcs::datasheet::response {} {
             [format %.2f [decibels [::luzcs::value_at $table magnitude $frequency]]]
         dict set figures ideal_${label}_db [format %.2f [ideal_db $frequency $f0 $q]]
     }
+    dict set figures stop_max_db [format %.2f [largest_db $table {*}$band]]
     write_record [record_path response] [dict merge [run_fields response] $figures] $table \
         {frequency frequency magnitude magnitude phase phase}
     dict for {name value} $figures {
@@ -296,6 +316,29 @@ proc ::luzcs::datasheet::supply {} {
     }
 }
 
+# OUT after EN rises, from a power-up with EN at VSS, at the slowest code,
+# on the deck of the wake bench; time from the edge
+proc ::luzcs::datasheet::wake {} {
+    variable wake_code
+    set folder $::env(SIGNOFF_DIR)
+    set record [file join $folder wake.dat]
+    file delete $record
+    ::luzcs::run_deck $folder wake [::luzcs::wake::deck [::luzcs::read_file $::env(SIGNOFF_HEADER)] \
+        $::env(SIGNOFF_NETLIST) $wake_code $record]
+    set table [::luzcs::read_table $record]
+    set result [::luzcs::wake::settling $table]
+    set edge $::luzcs::wake::edge
+    set times [lmap time [::luzcs::column $table time] {expr {$time - $edge}}]
+    set figures [dict create code $wake_code \
+        wake_us [format %.2f [expr {[dict get $result wake] * 1e6}]] \
+        out_v [format %.4f [dict get $result level]]]
+    write_record [record_path wake] [dict merge [run_fields wake] $figures] \
+        [dict create time $times out [::luzcs::column $table v(out)]] {time time out out}
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
 # The supply records of the three corners as one text table
 proc ::luzcs::datasheet::table {} {
     variable folder
@@ -325,7 +368,7 @@ proc ::luzcs::datasheet::table {} {
 }
 
 proc ::luzcs::datasheet::main {arguments} {
-    set commands {response step loop supply table}
+    set commands {response step loop supply wake table}
     if {[llength $arguments] != 1 || [lindex $arguments 0] ni $commands} {
         error "usage: datasheet.tcl [join $commands |]"
     }

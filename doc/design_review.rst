@@ -210,8 +210,8 @@ The cases below were worked at the worst corners by hand and with review decks
 on the sign-off headers. B3 is met by the drawn macro, B1 and B4 by the
 power-down step and B5 by the OTA's isolated follower; B2 belongs to the
 fast-mode step, which is listed in signoff/pending until it is built. B6 and
-B7 were found while the macro
-was drawn.
+B7 were found while the macro was drawn, and B8 is the stopband that the
+architecture's section on high-frequency rejection plans for.
 
 .. list-table::
    :header-rows: 1
@@ -231,8 +231,11 @@ was drawn.
      - Budget 40 us, measured from the power-down state reached by a
        transient. Precharging V1 and VO to IN is allowed if the stopband row
        carries its off-state coupling.
-     - row wake_us at every corner, worst of codes 0, 32 and 63: 20.45 us
-       at ss_cold, code 0 (bench ``wake``, extracted leaves)
+     - row wake_us at every corner, worst of codes 0, 32 and 63: 12.24,
+       16.94 and 7.93 us at tt, ss_cold and ff_hot, each at code 0 (bench
+       ``wake`` of ``signoff run signoff/luzcs.toml``, extracted leaves with
+       the tail capacitors and the input pole); the waveforms are the
+       datasheet's wake-up plot
    * - B2
      - With C1 and C2 split on capacitance alone, the lags that the 500 kHz
        trim absorbs (buffer about 1.7% of f0, OTA excess phase about 2.7%)
@@ -262,8 +265,10 @@ was drawn.
      - serious
      - The gate-line pull-down sinks IREF, so the pin sits near VSS.
      - rows pd_current_tt and pd_current from a power-up with EN at VSS
-       (0.77 nA at tt, 90.8 nA at ff_hot); the pin sits at 15 to 36 mV
-       (bench ``powerdown``, extracted leaves)
+       (1.41 nA at tt, 0.35 nA at ss_cold, 84.9 nA at ff_hot, bench
+       ``powerdown`` of ``signoff run signoff/luzcs.toml``, extracted
+       leaves); the pin sits at 15 to 36 mV (the same bench before the tail
+       capacitors and the input pole)
    * - B5
      - Supply rejection referred to IN at 2 MHz is 12.3 dB at ss_cold. The
        path is the biquad's, not the buffer's (ideal buffer 37.3 to 37.6 dB
@@ -280,6 +285,10 @@ was drawn.
        the same drawn in its own isolated p-well and extracted, kept, 72.5,
        54.3 and 57.7 dB, referred 47.7, 27.2 and 34.9 dB. The mirror loop
        gives up about 8 degrees of margin (53.1, 53.3 and 52.3 degrees).
+       With the tail capacitors and the input pole as well, the rows read
+       67.1, 51.9 and 59.9 dB from VDD to OUT and 43.5, 25.9 and 38.4 dB
+       referred to IN, and mirror_pm 53.2, 53.4 and 52.4 degrees (``signoff
+       run signoff/luzcs.toml``, extracted leaves).
      - rows psrr_in_db and psrr at every corner; row mirror_pm
    * - B6
      - With the steering drawn, the headroom bench no longer recognised the
@@ -293,7 +302,23 @@ was drawn.
      - The top-level wiring was an estimate (30 fF on V1, 40 fF on VO).
      - minor
      - The loads in spice/luzcs_lpf.spice come from the top's flat extraction
-       less the leaves' own (40.1 fF on V1, 56.7 fF on VO, 18.1 fF on OUT),
+       less the leaves' own (47.8 fF on V1, 56.0 fF on VO, 18.1 fF on OUT),
        and ``make generated`` checks in CI that they match the layout.
      - ``make generated``; row f0_trimmed of signoff/luzcs_lpf.toml on the
        whole macro extracted flat
+   * - B8
+     - The stopband stopped falling near -45 dB from 5 MHz up: OTA1's pair
+       couples IN to VO through its gate capacitance (about 61 fF into C2)
+       and, higher up, through the tail node that the pair drives.
+     - serious
+     - A 2.6 pF MIM from each OTA's TAIL to VSS and a 12 kOhm, 2.1 pF pole
+       ahead of OTA1. The pole cost about 5% of the untrimmed f0 (480.1 to
+       456.5 kHz at tt with 24.61 um units), which 23.9 um units give back;
+       Q rises from 0.757 to 0.79 to 0.80, left for the fast-mode step's
+       capacitor ratios. Review decks on the extracted core: 2 pF tails
+       alone -53.9 dB at tt; 2 pF tails and a 10 kOhm, 2 pF pole -58.8 dB
+       at ff_hot, where the resistor and the MIM are both low; 2.6 pF tails
+       with 10 kOhm -60.9 dB there, and with 12 kOhm -62.6 dB, kept.
+     - row stopband_db at every corner: -66.5, -71.8 and -62.5 dB at tt,
+       ss_cold and ff_hot (``signoff run signoff/luzcs.toml``, extracted
+       leaves); row f0_mid 480.5 kHz

@@ -195,6 +195,32 @@ Wiring check after a leaf change
    TAIL wiring by a fraction of a femtofarad. Every change to a leaf's layout
    is now followed by ``make wiring``.
 
+Power-down and high-frequency rejection
+---------------------------------------
+
+Off code groups pulled below VSS at power-down entry
+   With a 0.42 / 0.5 NMOS pulling VCASC down, EN falling opened the reference
+   cascode before the gate line fell; the gate line rose, and its fall then
+   coupled the drains of the off code groups to -0.34 V at ss_cold, past the
+   0.3 V that a junction may see (the steering as schematic with the drawn
+   array, bench ``sleep``). VCASC's pull-down is now a long NMOS (0.42 / 8), so
+   that it falls behind the gate line, and the lowest node reads -0.295 V at
+   ss_cold with the leaves extracted.
+
+Stopband floor near -45 dB
+   The response stopped falling near -45 dB from 5 MHz up, since OTA1's pair
+   couples IN to VO through its gates and its tail node. A tail capacitor alone
+   reached -53.9 dB at tt with 2 pF and a pole ahead of OTA1 alone -53 to
+   -56 dB; both together, with 2 pF tails and a 10 kOhm pole, still read
+   -58.8 dB at ff_hot, where the resistor and the MIM are both low. The tails
+   are now 2.6 pF and the pole 12 kOhm and 2.1 pF, and row stopband_db reads
+   -62.5 dB at ff_hot.
+
+Untrimmed f0 low behind the input pole
+   The input pole's phase at f0 took f0_mid from 480.1 to 456.5 kHz at tt,
+   under the locked 475 kHz. The capacitor units went from 24.61 to 23.9 um a
+   side, and f0_mid reads 480.5 kHz and f0_mid_shielded 497.8 kHz.
+
 Model
 -----
 

@@ -13,6 +13,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f4e9c", "ss_cold": "#2a9d8f", "ff_hot": "#c8553d"}
 SIZE = (8.0, 5.0)
+# The stopband row of signoff/luzcs.toml, drawn on the response
+STOPBAND_HZ = (20e6, 100e6)
+STOPBAND_LIMIT_DB = -60
+# The wake-up row's limit and band
+WAKE_LIMIT_US = 40
+WAKE_BAND_MV = 2
 DPI = 100
 
 
@@ -152,12 +158,13 @@ def response_plot(records, path):
     phase.axhline(-90, color="0.5", linewidth=0.6)
 
     floor = "\n".join(
-        f"{corner}: {record.figure('h_10mhz_db'):.1f} dB at 10 MHz, "
-        f"{record.figure('h_50mhz_db'):.1f} dB at 50 MHz "
-        f"(ideal {record.figure('ideal_10mhz_db'):.0f}, {record.figure('ideal_50mhz_db'):.0f})"
+        f"{corner}: largest {record.figure('stop_max_db'):.1f} dB, "
+        f"{record.figure('h_50mhz_db'):.1f} dB at 50 MHz (ideal {record.figure('ideal_50mhz_db'):.0f})"
         for corner, record in records.items())
-    magnitude.text(0.015, 0.04, "Stopband floor from feedthrough\n" + floor, transform=magnitude.transAxes,
+    magnitude.text(0.015, 0.04, "Stopband, 20 to 100 MHz\n" + floor, transform=magnitude.transAxes,
                    fontsize=7, va="bottom", bbox={"facecolor": "white", "edgecolor": "0.7", "alpha": 0.9})
+    magnitude.plot(STOPBAND_HZ, [STOPBAND_LIMIT_DB] * 2, color="black", linewidth=1.6,
+                   label=f"row stopband_db: at most {STOPBAND_LIMIT_DB} dB from 20 to 100 MHz")
     magnitude.plot([], [], color="0.3", linewidth=0.9, linestyle="--",
                    label="ideal second order, same f0 and Q")
     magnitude.set_ylim(-100, 10)
@@ -189,6 +196,26 @@ def step_plot(records, path):
     axis.set_xlabel("Time (us)")
     axis.set_ylabel("OUT (V)")
     axis.set_title("Response to a 100 mV input step at mid-code", fontsize=10)
+    axis.grid(True, linewidth=0.3, color="0.85")
+    axis.legend(fontsize=8, loc="lower right")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, source_note(records["tt"]), path)
+
+
+def wake_plot(records, path):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner, record in records.items():
+        time = [value * 1e6 for value in record.column("time")]
+        label = f"{corner}: within {WAKE_BAND_MV} mV of {record.figure('out_v'):.3f} V after {record.figure('wake_us'):.2f} us"
+        axis.plot(time, record.column("out"), color=COLOURS[corner], linewidth=1.4, label=label)
+        axis.axvline(record.figure("wake_us"), color=COLOURS[corner], linewidth=0.7, linestyle=":")
+    axis.axvline(WAKE_LIMIT_US, color="black", linewidth=1.2, label=f"row wake_us: at most {WAKE_LIMIT_US} us")
+    axis.axvline(0, color="0.5", linewidth=0.8, linestyle="--", label="EN rises in 5 ns")
+    axis.set_xlim(-5, 50)
+    axis.set_xlabel("Time from EN rising (us)")
+    axis.set_ylabel("OUT (V)")
+    code = int(records["tt"].figure("code"))
+    axis.set_title(f"Wake-up from a power-up with EN at VSS, code {code}, IN at 1.2 V", fontsize=10)
     axis.grid(True, linewidth=0.3, color="0.85")
     axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -364,7 +391,7 @@ def main(arguments):
         raise RecordError(f"output folder {output} does not exist")
 
     response = corner_records(folder, "response",
-                              ["f0_hz", "q", "h_10mhz_db", "h_50mhz_db", "ideal_10mhz_db", "ideal_50mhz_db"],
+                              ["f0_hz", "q", "h_50mhz_db", "ideal_50mhz_db", "stop_max_db"],
                               ["frequency", "magnitude", "phase"], "frequency", (1e3, 1e8))
     for record in response.values():
         if min(record.column("magnitude")) <= 0:
@@ -381,6 +408,7 @@ def main(arguments):
     model_path = folder / "wp_model_ss_cold.dat"
     model = read_record(model_path, [], ["ratio", "q"]) if model_path.exists() else None
 
+    wake = corner_records(folder, "wake", ["code", "wake_us", "out_v"], ["time", "out"], "time", (-5e-6, 50e-6))
     law_transistors = corner_records(folder, "law_transistors", [], ["code", "f0_khz"], "code", (0, 63))
     law_model = corner_records(folder, "law_model", [], ["code", "f0_khz"], "code", (0, 63))
     drift_transistors = read_record(folder / "drift_transistors_tt.dat", ["code"],
@@ -402,6 +430,7 @@ def main(arguments):
     law_plot(law_transistors, law_model, output / "law.png")
     drift_plot(drift_transistors, drift_model, output / "drift.png")
     step_plot(step, output / "step.png")
+    wake_plot(wake, output / "wake.png")
     wp_plot(sweep, model, output / "wp_bound.png")
     loop_plot(loop, output / "loop.png")
 

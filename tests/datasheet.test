@@ -108,6 +108,17 @@ test peaking-2 {a record without magnitudes fails} -body {
     ::luzcs::datasheet::peaking_db $table 10e3
 } -returnCodes error -match glob -result {record has no column 'magnitude'*}
 
+test largest-1 {the largest |H| counts only the points inside the band, a floor above a falling slope} -body {
+    set table [::luzcs::read_table [write_record band.dat {frequency magnitude} \
+        {{10e6 0.01} {20e6 0.0005} {50e6 0.0008} {100e6 0.0002} {200e6 0.1}}]]
+    format %.2f [::luzcs::datasheet::largest_db $table 20e6 100e6]
+} -result -61.94
+
+test largest-2 {a record with no point in the band fails} -body {
+    set table [::luzcs::read_table [write_record below.dat {frequency magnitude} {{1e3 1} {1e6 0.5}}]]
+    ::luzcs::datasheet::largest_db $table 20e6 100e6
+} -returnCodes error -match glob -result {*no point between 2e+07 and 1e+08 Hz}
+
 test referred-1 {39.17 dB at the output through a gain of -24.89 dB is 14.28 dB at the input} -body {
     format %.2f [::luzcs::datasheet::input_referred_db 39.17 [expr {10 ** (-24.89 / 20)}]]
 } -result 14.28

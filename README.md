@@ -37,40 +37,41 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| f0 at mid-code, untrimmed | 475 to 525 kHz | 480.0 kHz | 480.0 kHz | tt only |
-| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 497.3 kHz | 497.3 kHz | tt only |
-| Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.050 dB | -0.056 dB | ss_cold |
-| f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.4 to 502.8 kHz | 502.8 kHz | tt |
-| f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 501.6 kHz | 501.6 kHz | tt |
-| f0 with the code held over supply and temperature | 450 to 550 kHz | 487.9 kHz | 480.3 kHz | ss_cold, 125 C, 1.62 V |
-| Step overshoot | at most 10% | 4.64% | 4.84% | ff_hot |
-| THD, 200 mVpp at 100 kHz | at most -40 dBc | -52.3 dBc | -47.2 dBc | ss_cold |
-| Supply rejection at 2 MHz | at least 14 dB | 39.6 dB | 38.8 dB | ff_hot |
-| Output offset, 3 sigma of 30 samples | within 20 mV | 10.8 mV | 13.4 mV | ff_hot |
+| f0 at mid-code, untrimmed | 475 to 525 kHz | 480.5 kHz | 480.5 kHz | tt only |
+| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 497.8 kHz | 497.8 kHz | tt only |
+| Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.051 dB | -0.057 dB | ss_cold |
+| f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.4 to 502.6 kHz | 497.4 kHz | tt |
+| f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 502.1 kHz | 502.1 kHz | tt |
+| f0 with the code held over supply and temperature | 450 to 550 kHz | 488.1 kHz | 480.4 kHz | ss_cold, 125 C, 1.62 V |
+| Step overshoot | at most 10% | 4.54% | 4.73% | ff_hot |
+| THD, 200 mVpp at 100 kHz | at most -40 dBc | -52.4 dBc | -47.2 dBc | ss_cold |
+| Supply rejection at 2 MHz, VDD to OUT | at least 14 dB | 67.1 dB | 51.9 dB | ss_cold |
+| Output offset, 3 sigma of 30 samples | within 20 mV | 13.7 mV | 15.6 mV | ff_hot |
 | Supply power | at most 400 uW | 295 uW | 295 uW | tt only |
 | Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 93 uVrms | 106 uVrms | ff_hot |
 | Buffer phase margin | at least 45 deg | 58.4 deg | 55.9 deg | ff_hot |
 | Buffer unity-gain bandwidth | 14 to 28 MHz | 19.0 MHz | 16.0 MHz | ss_cold |
-| wp over the Routh-Hurwitz bound | at least 1 | 45.9 | 44.7 | ss_cold |
-| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.05% | 0.14% | ff_hot |
-| Model f0 at mid-code | 475 to 525 kHz | 479.8 kHz | 479.8 kHz | tt only |
-| Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 60.7 deg | 60.4 deg | ff_hot |
-| Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.8 mV | ss_cold |
-| VDD current with EN at VSS | at most 1 uA | 0.77 nA | 0.77 nA | tt only |
-| VDD current with EN at VSS | at most 10 uA | 0.77 nA | 90.8 nA | ff_hot |
-| OUT with EN at VSS | at most 10 mV | 0.05 uV | 0.31 uV | ff_hot |
-| Wake-up, EN rising to OUT within 2 mV, codes 0, 32, 63 | at most 40 us | 13.25 us | 20.45 us | ss_cold, code 0 |
-| Stopband, largest \|H\| from 20 to 100 MHz | at most -60 dB | -66.5 dB | -62.6 dB | ff_hot |
-| Q, from the ac bench | none | 0.802 | 0.803 | ss_cold |
+| wp over the Routh-Hurwitz bound | at least 1 | 52.9 | 52.2 | ss_cold |
+| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.09% | -0.17% | ss_cold |
+| Model f0 at mid-code | 475 to 525 kHz | 480.1 kHz | 480.1 kHz | tt only |
+| Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 53.2 deg | 52.4 deg | ff_hot |
+| Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.7 mV | ss_cold |
+| Supply rejection at 2 MHz referred to IN (project row) | at least 20 dB | 43.5 dB | 25.9 dB | ss_cold |
+| Stopband, largest \|H\| from 20 to 100 MHz (project row) | at most -60 dB | -66.5 dB | -62.5 dB | ff_hot |
+| VDD current with EN at VSS (project row) | at most 1 uA | 1.41 nA | 1.41 nA | tt only |
+| VDD current with EN at VSS (project row) | at most 10 uA | 1.41 nA | 84.9 nA | ff_hot |
+| OUT with EN at VSS (project row) | at most 10 mV | 0.05 uV | 0.29 uV | ff_hot |
+| Wake-up, EN rising to OUT within 2 mV, codes 0, 32, 63 (project row) | at most 40 us | 12.24 us | 16.94 us | ss_cold, code 0 |
+| Q, from the ac bench | none | 0.795 | 0.796 | ss_cold |
 
 Every figure comes from the five extracted leaves. The tt column of rows judged at every corner is
 the tt entry of build/signoff/luzcs/spec/values.csv from the same run; the whole macro's trimmed f0
-comes from `signoff run signoff/luzcs_lpf.toml` on the same build (501.6, 500.1 and 500.4 kHz
+comes from `signoff run signoff/luzcs_lpf.toml` on the same build (502.1, 500.5 and 501.0 kHz
 at tt, ss_cold and ff_hot). For f0 held, it is the worst of the four supply and temperature points at tt
 (125 C, 1.62 V). The model rows compare the SystemVerilog model, parameterised from block runs at
 the same corner, with the extracted core. The four planted faults are caught in the same run:
-caps_swapped by overshoot (31.4 to 32.4%), msb_half by model_mid and, as msb_half_f0, by f0_mid
-(379.0 and 378.9 kHz at tt), and pd_gate_open, the gate line's power-down pull-down left
+caps_swapped by overshoot (31.0 to 31.9%), msb_half by model_mid and, as msb_half_f0, by f0_mid
+(379.3 kHz at tt in both), and pd_gate_open, the gate line's power-down pull-down left
 unconnected in the steering's schematic and layout, by pd_current (26.9 to 38.6 uA over the
 corners).
 
@@ -79,7 +80,7 @@ sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, bec
 sits outside their plane stack, although in silicon the top plate lies between the two metals. That
 is 46 fF a unit, 743 fF on C1 and 372 fF on C2, about 4% of each capacitor. The bench `shielded`
 takes exactly that over-count off the extracted array and measures 497.3 kHz, and the capacitor
-units (23.9 um a side) are sized on that figure. With the over-count f0 reads 480.0 kHz. Q and the
+units (23.9 um a side) are sized on that figure. With the over-count f0 reads 480.5 kHz. Q and the
 overshoot hold either way, since the over-count keeps the 2:1 ratio. The same rules add about 0.1 pF
 to each OTA's tail capacitor and about 85 fF to the input pole's capacitor (the INF wiring load),
 so the pole sits about 4% higher in silicon than in these runs.
@@ -93,7 +94,8 @@ INF to VSS) weakens what reaches the gates. The pole costs about 5% of the untri
 back. Review decks on the extracted core found 2 pF tails alone at -53.9 dB at tt, and 2 pF tails
 with a 10 kOhm, 2 pF pole at -58.8 dB at ff_hot, where the resistor and the MIM are both low.
 
-Q is 0.80 at every corner, about 13% above 0.707. Before the input pole and the tail capacitors it was 0.757,
+Q is 0.79 to 0.80 at every corner, about 12% above 0.707 (0.795, 0.796 and 0.792 at tt, ss_cold
+and ff_hot, bench `ac`). Before the input pole and the tail capacitors it was 0.757,
 which the model put mostly on the OTAs' own pole and a little on the buffer's phase lag; the pole
 adds most of the rest. The capacitor ratios bring Q back in a later step.
 
@@ -113,9 +115,9 @@ corners (bench `powerdown`); the reference input is never opened. A long NMOS (0
 VCASC, and through the pass switches every cascode gate, at VSS, and a third pulls the replica
 units' drains (DREP) to VSS. In the buffer a PMOS on EN takes the PMOS load gate to VDD and an NMOS
 on ENB pulls OUT to VSS. IN stays a gate and the TRIM pins draw nothing. The power-down rows start
-from a power-up with EN at VSS, never from an operating point: 0.77 nA from VDD at tt and 90.8 nA at
-ff_hot, OUT at 0.31 uV or less, and a wake-up (EN rising in 5 ns, OUT within 2 mV of its final
-value) of 13.25, 20.45 and 8.47 us at tt, ss_cold and ff_hot, each at code 0 (bench `wake` of
+from a power-up with EN at VSS, never from an operating point: 1.41 nA from VDD at tt and 84.9 nA at
+ff_hot, OUT at 0.29 uV or less, and a wake-up (EN rising in 5 ns, OUT within 2 mV of its final
+value) of 12.24, 16.94 and 7.93 us at tt, ss_cold and ff_hot, each at code 0 (bench `wake` of
 `signoff run signoff/luzcs.toml`, extracted leaves). At ss_cold OTA1 slews C1 on its 1.95 uA tail
 before OTA2 starts, as the design review's finding B1 expects.
 
@@ -169,15 +171,15 @@ wiring come from each report.json, and every wiring figure is capacitance only.
 
 | Cell | Matching and arrangement | Area | Wiring | Row, worst corner |
 |---|---|---|---|---|
-| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower beside them in its own isolated p-well with its body on SFB, 0.5 pF beyond, the 2.6 pF tail capacitor (two units) at the far end | 3145 um2 | 286 fF | wp_margin 42.8 at ss_cold |
-| luzcs_caps | 16 + 8 units of 23.9 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 35644 um2 | 1426 fF | overshoot 4.77% at ff_hot |
-| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 498.5 to 500.5 kHz |
-| luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias, the six code slices and the power-down slice between them | 3938 um2 | 508 fF | f0_trimmed 498.5 to 500.5 kHz |
+| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower beside them in its own isolated p-well with its body on SFB, 0.5 pF beyond, the 2.6 pF tail capacitor (two units) at the far end | 3145 um2 | 300 fF | wp_margin 50.0 at ss_cold |
+| luzcs_caps | 16 + 8 units of 23.9 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 35644 um2 | 1426 fF | overshoot 4.68% at ff_hot |
+| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 497.6 to 501.7 kHz |
+| luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias, the six code slices and the power-down slice between them | 3938 um2 | 508 fF | f0_trimmed 497.5 to 501.7 kHz |
 | luzcs_buffer | input pair and each mirror and cascode pair common-centroid with end dummies, M20 in 20 fingers beside M19, Cc (MIM) and R1 beside the second stage, the power-down switches above Cc | 4352 um2 | 592 fF | buffer_pm 55.9 deg at ff_hot |
 
 The top cell luzcs_lpf places the five leaves from their GDS (the OTA twice) and draws the straps,
 supply trunks, substrate tap rings and pins. It is 311 x 320.06 um (99,539 um2, the lef check's
-size in build/signoff/luzcs_lpf/report.json) with 6604 fF of wiring in its flat extraction, and
+size in build/signoff/luzcs_lpf/report.json) with 6707 fF of wiring in its flat extraction, and
 signoff/luzcs_lpf.toml holds it alone, extracted flat with its LEF, to the locked f0_trimmed row.
 The capacitor array sits in the middle, OTA1 and OTA2 stand upright on its west and east sides, and
 V1 and VO leave its north and south buses on metal4 routes that split to the two OTAs at equal
@@ -254,7 +256,8 @@ took 5 minutes 9 seconds on 8 cores, with 137 Tcl tests passed and all four conf
 SIGNOFF PASS. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN would mean that everything that
 failed is listed in signoff/pending, which also lists every cell, view, run and fault of the
-specification not built yet. It is empty now.
+specification not built yet. It holds one entry now, the 1 MHz mode (pin FSEL with its rows),
+which is not built yet.
 
 ## Repository
 
