@@ -102,9 +102,8 @@ adds most of the rest. The capacitor ratios bring Q back in a later step.
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.2 per
 volt at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
 the tail current to the power 0.71 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
-16, 32, 48 and 63 was 229, 374, 481, 565 and 631 kHz at tt before the input pole and the tail
-capacitors (bench `curves` of `make datasheet`, extracted core); codes 0, 32 and 63 now give 235.5,
-480.0 and 619.7 kHz (bench `model` at tt). The model takes that measured law, not the square root.
+16, 32, 48 and 63 is 235.8, 378.4, 480.5, 559.6 and 620.2 kHz at tt (bench `curves` of `make
+datasheet`, all five leaves extracted). The model takes that measured law, not the square root.
 
 ## Power-down
 
@@ -151,12 +150,12 @@ out the slewing of the wake-up, so its wake-up is shorter than the transistors' 
 `make ripple` feeds a synthetic current-sense signal (a 2 MHz triangle of 200 mVpp about an average
 of 1.15 V that steps to 1.25 V halfway) through the transistors and the model for 30 us, and through
 the model alone for 2 ms, at each corner. At tt (`signoff sim bench/ripple.toml ripple --corner tt`,
-extracted core) the transistors leave 10.3 mVpp of ripple at OUT (25.8 dB down) and the model 9.75
-mVpp, and the step settles to 1% in 2.0 us. The ripple shifts OUT's average by 1.8 mV on the
-transistors, and not at all in the model. The shift was under 0.1 mV before the tail capacitors and
+all five leaves extracted) the transistors leave 10.2 mVpp of ripple at OUT (25.8 dB down) and the
+model 9.7 mVpp, and the step settles to 1% in 2.0 us. The ripple shifts OUT's average by 1.8 mV on
+the transistors (2.7 mV at ss_cold), and not at all in the model. The shift was under 0.1 mV before the tail capacitors and
 the input pole; the pole is linear, so it comes with the tail capacitors, whose current follows the
 slope of the ripple's common mode at each tail (about 1 uA at the 0.4 V/us that OTA1's tail
-follows, against a 7.5 uA tail). The datasheet's ripple figures are from the design before both.
+follows, against a 7.5 uA tail). The datasheet has all three corners.
 
 LUZCS has no logic. The trim code is six static pins set by the tester and EN drives one
 transistor-level inverter in the steering, so the project has no RTL, no logic bench and no
@@ -247,8 +246,8 @@ datasheet` needs `python3` with matplotlib (`python3 -m pip install matplotlib`)
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make law` | f0 against code at tt and the gm exponent between codes |
 | `make model` | the model's block runs at tt and its f0 against the transistors at codes 0, 32 and 63 |
-| `make ripple` | the buck-ripple run on the transistors and the model at each corner, outside CI (about 3 minutes) |
-| `make datasheet` | the datasheet's records, its results table and its plots in doc/, outside CI (about 7 minutes, after `make test` and `make ripple`) |
+| `make ripple` | the buck-ripple run on the transistors and the model at each corner, outside CI (about 6 minutes) |
+| `make datasheet` | the datasheet's records, its results table and its plots in doc/, outside CI (about 16 minutes, after `make test` and `make ripple`) |
 | `make pictures` | renders doc/CELL.png of each drawn cell |
 
 `make test` is the test command, and `.ci/run` calls it. On a fresh clone with an empty HOME `.ci/run`
