@@ -1,7 +1,7 @@
 * LUZCS shared fixture: source impedance, load, PTAT reference and trim pins
 * A deck sets .param code, drives src and supplies vdd.
 
-XDUT vdd 0 in out iref trim5 trim4 trim3 trim2 trim1 trim0 en luzcs_lpf
+XDUT vdd 0 in out iref trim5 trim4 trim3 trim2 trim1 trim0 en fsel luzcs_lpf
 
 RSRC src in 1k
 CLOAD out 0 5p
@@ -31,3 +31,9 @@ RTRIM0 drive0 trim0 1k
 VENLEVEL en_level 0 pwl(0 {en_start} {en_edge} {en_start} {en_edge + 5n} {1 - en_start})
 BEN drive_en 0 V=v(vdd)*v(en_level)
 REN drive_en en 1k
+
+* FSEL follows the supply through 1 kOhm like the trim pins: fsel = 0 runs
+* the 500 kHz mode, fsel = 1 the 1 MHz mode
+.param fsel=0
+BFSEL drive_fsel 0 V=v(vdd)*fsel
+RFSEL drive_fsel fsel 1k

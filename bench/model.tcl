@@ -262,7 +262,7 @@ proc ::luzcs::model::row_value {rows key current} {
 proc ::luzcs::model::caps_deck {header netlist record} {
     variable frequency
     set text [deck_start "capacitor cell" $header $netlist]
-    append text "VC1 c1 0 1.2 ac 1\nVC2 c2 0 1.2 ac 1\nXCAPS c1 c2 0 luzcs_caps\n"
+    append text "VC1 c1 0 1.2 ac 1\nVC2 c2 0 1.2 ac 1\nXCAPS c1 c2 0 vdd 0 luzcs_caps\n"
     set control [list "ac lin 1 $frequency $frequency" \
         "let first = -imag(i(vc1))/(2*pi*$frequency)" \
         "let second = -imag(i(vc2))/(2*pi*$frequency)" \
