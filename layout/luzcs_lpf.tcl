@@ -380,6 +380,17 @@ strap m3 0.4 $x [expr {$buffer_top - 0.2}] $x $y
 strap m3 0.6 $x $y [expr {$vdd_right + 1.5}] $y
 via via3 [expr {$vdd_right + 1.5}] $y 1.0 0.6
 
+# Capacitor switches: their VDD and FSEL ports sit east of the array, 16.9
+# and 19.3 um below its centre. VDD rises on metal3 through the gap before
+# OTA2 to the north trunk, and FSEL beside it to its pin on the north edge.
+set x [expr {$caps_x + 115.0}]
+strap m3 0.6 $x [expr {$caps_y - 16.9}] $x [expr {$vdd_top + 1.5}]
+via via3 $x [expr {$vdd_top + 1.5}] 0.6 1.0
+set fsel_x [expr {$caps_x + 116.6}]
+set y [expr {$caps_y - 19.3}]
+strap m3 0.6 [expr {$caps_x + 115.25}] $y $fsel_x $y
+strap m3 0.6 $fsel_x $y $fsel_x [expr {$height - 0.3}]
+
 # Input pole below OTA1, beside the IN pin and away from V1, VO and OUT:
 # the resistor runs up the west side from IN to the strap into OTA1's INP,
 # and the capacitor's top plate rises to that strap on metal4. Its bottom
@@ -418,6 +429,7 @@ foreach bit {5 4 3 2 1 0} x {59.2 64.0 68.8 73.6 78.4 83.2} index {6 7 8 9 10 11
     pin TRIM$bit $index m3 [expr {$array_x + $x - 0.3}] 0.0 [expr {$array_x + $x + 0.3}] $pin_top input signal
 }
 pin EN 12 m3 [expr {$en_x - 0.3}] 0.0 [expr {$en_x + 0.3}] $pin_top input signal
+pin FSEL 13 m3 [expr {$fsel_x - 0.3}] [expr {$vdd_top - 1.0}] [expr {$fsel_x + 0.3}] $height input signal
 pin OUT 4 m3 $buffer_right [expr {$out_y - 0.5}] $width [expr {$out_y + 0.5}] output signal
 pin IN 3 m3 0.0 [expr {$in_y - 0.3}] 2.0 [expr {$in_y + 0.3}] input signal
 

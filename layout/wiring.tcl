@@ -19,6 +19,7 @@ set joins {
     OUT {luzcs_buffer OUT luzcs_buffer INN}
     EN {luzcs_dac_steer EN luzcs_buffer EN}
     ENB {luzcs_dac_steer ENB luzcs_buffer ENB}
+    FSEL {luzcs_caps FSEL}
 }
 
 set begin "* begin wiring"
