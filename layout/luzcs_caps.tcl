@@ -196,9 +196,9 @@ if {[catch {
     }
 
     # Islands joined on metal2 under the band: via2s in the gap between rows 2
-    # and 3, clear of the plates, B1's line below the gap and B2's above it
-    set line {B1 {-3.0 -1.2} B2 {1.2 3.0}}
-    set stub {B1 {-3.0 0.225} B2 {-0.225 3.0}}
+    # and 3, clear of the plates, B2's line below the gap and B1's above it
+    set line {B1 {1.2 3.0} B2 {-3.0 -1.2}}
+    set stub {B1 {-0.225 3.0} B2 {-3.0 0.225}}
     foreach {net group} $islands {
         set x0 [expr {[column_x [lindex $group 0]] - $half + 1.0}]
         set x1 [expr {[column_x [lindex $group end]] + $half - 3.0}]
@@ -229,42 +229,41 @@ if {[catch {
     set pmos_bottom -18.6
     set rail -29.4
     set vdd_rail -16.9
-    set column_b1 110.2
-    set column_b2 111.8
+    set column_b2 110.2
+    set column_b1 111.8
     set column_inverter 114.4
-    set stack_c1 108.6
-    set stack_c2 112.9
-    set stack_y -16.2
+    set stack_c2 {108.6 -16.2}
+    set stack_c1 {112.9 -12.5}
 
-    lassign [transistor n 8 $column_b1 $nmos_top top] strips far pad
-    lassign $strips ms1_vss ms1_b1
-    m1_strip $ms1_vss $far $rail
-    set gate_low [lindex $pad 0]
     lassign [transistor n 4 $column_b2 $nmos_top top] strips far pad
-    lassign $strips ms2_b2 ms2_vss
+    lassign $strips ms2_vss ms2_b2
     m1_strip $ms2_vss $far $rail
+    set gate_low [lindex $pad 0]
+    lassign [transistor n 8 $column_b1 $nmos_top top] strips far pad
+    lassign $strips ms1_b1 ms1_vss
+    m1_strip $ms1_vss $far $rail
     lassign [transistor n 0.42 $column_inverter $nmos_top top] strips far pad
     lassign $strips mnf_vss mnf_out
     m1_strip $mnf_vss $far $rail
     set mnf_far $far
 
-    lassign [transistor p 1 $column_b1 $pmos_bottom bottom] strips far pad
-    lassign $strips mb1_c1 mb1_b1
+    lassign [transistor p 1 $column_b2 $pmos_bottom bottom] strips far pad
+    lassign $strips mb2_c2 mb2_b2
     set gate_high [lindex $pad 1]
     set pmos_far $far
-    lassign [transistor p 1 $column_b2 $pmos_bottom bottom] strips far pad
-    lassign $strips mb2_b2 mb2_c2
+    lassign [transistor p 1 $column_b1 $pmos_bottom bottom] strips far pad
+    lassign $strips mb1_b1 mb1_c1
     lassign [transistor p 0.42 $column_inverter $pmos_bottom bottom] strips far pad
     lassign $strips mpf_vdd mpf_out
     set mpf_far $far
 
     # gates: FSELB down each switch column and along the channel, FSEL across
     # the inverter's channel and out east
-    foreach x [list $column_b1 $column_b2] {
+    foreach x [list $column_b2 $column_b1] {
         paint_box m1 [expr {$x - 0.145}] $gate_low [expr {$x + 0.145}] $gate_high
     }
     set channel [expr {($nmos_top + $pmos_bottom) / 2.0}]
-    paint_box m1 $column_b1 [expr {$channel - 0.15}] 112.6 [expr {$channel + 0.15}]
+    paint_box m1 $column_b2 [expr {$channel - 0.15}] 112.6 [expr {$channel + 0.15}]
     paint_box m1 [expr {$column_inverter - 0.145}] $gate_low [expr {$column_inverter + 0.145}] $gate_high
     paint_box m1 $column_inverter [expr {$channel - 0.15}] 115.45 [expr {$channel + 0.15}]
     via via1 115.25 $channel
@@ -283,24 +282,25 @@ if {[catch {
     paint_box m1 112.45 $out_low 112.75 $channel
 
     # islands' lines: east under the band, then down onto the drains
-    foreach {net x pmos_strip nmos_strip from} [list B1 $ms1_b1 $mb1_b1 $ms1_b1 [column_x 1] \
-            B2 $ms2_b2 $mb2_b2 $ms2_b2 [column_x 2]] {
+    foreach {net strip from low} [list B1 $ms1_b1 [column_x 1] [expr {$nmos_top - 8.0}] \
+            B2 $ms2_b2 [column_x 2] [expr {$nmos_top - 4.0}]] {
         lassign [dict get $line $net] y0 y1
-        paint_box m2 [expr {$from - $half + 0.8}] $y0 [expr {$x + 0.25}] $y1
-        paint_box m2 [expr {$x - 0.25}] [expr {$nmos_top - 7.5}] [expr {$x + 0.25}] $y1
-        m1_strip $pmos_strip $pmos_bottom [expr {$pmos_far + 0.3}]
-        via via1 $pmos_strip [expr {$pmos_far + 0.3}]
-        for {set y [expr {$nmos_top - 0.4}]} {$y > $nmos_top - ($net eq "B1" ? 7.8 : 3.8)} {set y [expr {$y - 0.6}]} {
-            via via1 $nmos_strip $y
+        paint_box m2 [expr {$from - $half + 0.8}] $y0 [expr {$strip + 0.25}] $y1
+        paint_box m2 [expr {$strip - 0.25}] [expr {$low + 0.2}] [expr {$strip + 0.25}] $y1
+        m1_strip $strip $pmos_bottom [expr {$pmos_far + 0.3}]
+        via via1 $strip [expr {$pmos_far + 0.3}]
+        for {set y [expr {$nmos_top - 0.4}]} {$y > $low + 0.2} {set y [expr {$y - 0.6}]} {
+            via via1 $strip $y
         }
     }
 
     # top plates of the ties: C1 from the east C1 column's strap, C2 from the
     # south bus, each down a via stack onto its PMOS's outer strip
-    foreach {strip x} [list $mb1_c1 $stack_c1 $mb2_c2 $stack_c2] {
-        m1_strip $strip $pmos_bottom $stack_y
-        paint_box m1 [expr {min($strip, $x) - 0.115}] [expr {$stack_y - 0.2}] [expr {max($strip, $x) + 0.115}] [expr {$stack_y + 0.2}]
-        stack $x $stack_y
+    foreach {strip place} [list $mb2_c2 $stack_c2 $mb1_c1 $stack_c1] {
+        lassign $place x y
+        m1_strip $strip $pmos_bottom $y
+        paint_box m1 [expr {min($strip, $x) - 0.115}] [expr {$y - 0.2}] [expr {max($strip, $x) + 0.115}] [expr {$y + 0.2}]
+        stack $x $y
     }
 
     # VSS rail over a substrate tap, up to the sheet at its west end
@@ -315,8 +315,9 @@ if {[catch {
     via via2 [expr {$rail_left + 0.3}] [expr {$rail + 0.24}]
     paint_box m3 $right [expr {$rail - 0.2}] [expr {$rail_left + 0.5}] [expr {$rail + 0.68}]
 
-    # N-well of the PMOS row, its tap and VDD rail over the inverter
-    paint_box nwell 109.2 [expr {$pmos_bottom - 0.6}] 115.6 [expr {$vdd_rail + 0.6}]
+    # N-well of the PMOS row with a tap at each end, the VDD rail over the
+    # inverter's
+    paint_box nwell 108.7 [expr {$pmos_bottom - 0.6}] 115.6 [expr {$vdd_rail + 0.6}]
     paint_box nsd 113.6 [expr {$vdd_rail - 0.24}] 115.2 [expr {$vdd_rail + 0.24}]
     paint_box nsc 113.8 [expr {$vdd_rail - 0.085}] 115.0 [expr {$vdd_rail + 0.085}]
     paint_box li 113.72 [expr {$vdd_rail - 0.165}] 115.08 [expr {$vdd_rail + 0.165}]
@@ -325,6 +326,11 @@ if {[catch {
     m1_strip $mpf_vdd $pmos_bottom $vdd_rail
     via via1 115.0 $vdd_rail
     via via2 115.0 $vdd_rail
+    paint_box nsd 108.9 -18.6 109.38 -17.6
+    paint_box nsc 109.055 -18.5 109.225 -17.7
+    paint_box li 108.975 -18.58 109.305 -17.62
+    paint_box mcon 109.055 -18.5 109.225 -17.7
+    paint_box m1 109.0 -18.6 109.28 -17.6
 
     # top-plate straps, C1 to the north bus and C2 to the south bus.
     # Every strap starts at the far unit of its column and crosses one dummy.
@@ -360,14 +366,15 @@ if {[catch {
         }
         if {$net eq "C1"} {
             paint_box m5 $bus_left $north $bus_right [expr {$north + $bus_width}]
-            # east stub to the tie's stack, above the C2 stub's end
-            paint_box m5 [expr {$bus_right - $strap_width}] [expr {$stack_y - 0.8}] \
-                [expr {$stack_c1 + 0.8}] [expr {$stack_y + 0.8}]
+            # east stub to the tie's stack, above the end of C2's
+            lassign $stack_c1 x y
+            paint_box m5 [expr {$bus_right - $strap_width}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
         } else {
             paint_box m5 $bus_left [expr {$south - $bus_width}] $bus_right $south
             # the bus runs on east and up to the tie's stack
-            paint_box m5 $bus_right [expr {$south - $bus_width}] [expr {$stack_c2 + 0.8}] $south
-            paint_box m5 [expr {$stack_c2 - 0.8}] [expr {$south - $bus_width}] [expr {$stack_c2 + 0.8}] [expr {$stack_y + 0.8}]
+            lassign $stack_c2 x y
+            paint_box m5 $bus_right [expr {$south - $bus_width}] [expr {$x + 0.8}] $south
+            paint_box m5 [expr {$x - 0.8}] [expr {$south - $bus_width}] [expr {$x + 0.8}] [expr {$y + 0.8}]
         }
     }
 

@@ -1,0 +1,27 @@
+* LUZCS ac_fast: f0 at mid-code, passband gain and Q in the 1 MHz mode
+.include spice/luzcs_trimdac.spice
+.include spice/luzcs_lpf.spice
+.include bench/fixture.spice
+.param code=32
+.param fsel=1
+
+VDD vdd 0 {vdd}
+VIN src 0 dc 1.2 ac 1
+
+.control
+save v(in) v(out)
+ac dec 200 1k 10meg
+let response = v(out)/v(in)
+let phase = cph(response)*180/pi
+let magnitude = abs(response)
+meas ac f0 when phase=-90
+meas ac peak find magnitude when phase=-90
+meas ac passband find magnitude at=10e3
+let f0_khz = f0/1e3
+let gain_db = 20*log10(passband)
+let q = peak/passband
+echo "f0_khz = $&f0_khz"
+echo "gain_db = $&gain_db"
+echo "q = $&q"
+.endc
+.end
