@@ -243,9 +243,24 @@ architecture's section on high-frequency rejection plans for.
        trimmed code.
      - serious
      - The split is sized on the fast mode's measured -90 degree frequency at
-       tt with the trimmed code.
-     - row f0_fast at every corner and the model in both modes (fast-mode
-       step, not built yet)
+       tt with the trimmed code, on the extracted array. Each part takes its
+       own unit size on one grid (C1 fixed 23.9 x 26.09 um, both switched
+       parts 23.9 x 27.09 um, C2 fixed 18.55 um square), since one size moves
+       a part in steps of 4 to 12%. Review runs with all five leaves
+       extracted (the production trim at 27 C and 1.8 V, then both modes at
+       its code): 1002 kHz at tt (code 35), 992 kHz at ss_cold (code 50) and
+       1011 kHz at ff_hot (code 24). The spread is about 2%, not the 0.3%
+       planned, because the input pole ahead of OTA1, added later, varies
+       with the res and cap corners and its lag doubles at 1 MHz. An opened
+       island left floating sat at VSS and the signal took its junction to
+       -98.5 mV (ff_hot, schematic), so a PMOS on FSELB ties each opened
+       island to its top plate. With 200 mVpp at IN in the 1 MHz mode the
+       islands stay at 1.10 V or above at ff_hot and at ss, 125 C, 1.62 V
+       (review deck at 200 kHz, 700 kHz and 1 MHz, extracted leaves), so
+       the switch's junction is reverse-biased by 1.10 V. The switches' zero
+       sits at 89 MHz (C1) and 88 MHz (C2) at ss, 125 C, 1.62 V.
+     - rows q and q_fast at every corner; row f0_fast at every corner and the
+       model in both modes
    * - B3
      - Area. The capacitor array (224 x 167 um) and DAC array (177 x 92 um)
        stacked are 259 um tall before the steering, rails, pins and deep

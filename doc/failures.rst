@@ -38,6 +38,25 @@ Unit too large for the kit generator
    16 on C1 and 8 on C2, first of 24.85 by 24.85 um (1.25 pF) and now of
    24.61 um (1.23 pF), as the last layout entry below explains.
 
+Half split in the 1 MHz mode
+   A first cut with half of each capacitor switched read 925.6 kHz and Q 0.875
+   in the 1 MHz mode at tt and mid-code (bench ``ac`` with FSEL at VDD,
+   schematic leaves), against 504.4 kHz and Q 0.792 at 500 kHz. The node
+   capacitance that does not switch, and the lags of the OTAs, the buffer and
+   the input pole, which double at 1 MHz, leave f0 short of twice and raise Q
+   more. Each part now has its own unit size, sized on the extracted array:
+   C1's fixed part 23.9 x 26.09 um, both switched parts 23.9 x 27.09 um and
+   C2's fixed part 18.55 um square.
+
+Opened bottom plates forward-biased
+   With the switches alone, an opened island floated at VSS, where the switch's
+   channel and junction hold it, and followed the signal through its plate to
+   -98.5 mV with 200 mVpp at 200 kHz at IN in the 1 MHz mode at ff_hot
+   (review deck, schematic leaves). A PMOS on FSELB now ties each opened
+   island to its own top plate, where the capacitor carries no charge, and
+   the islands stay at 1.10 V or above at ff_hot and at ss, 125 C (the same
+   deck, extracted leaves).
+
 Output buffer
 -------------
 

@@ -1,10 +1,10 @@
 # LUZCS integrating capacitors C1 and C2, one common-centroid MIM array, with
 # the FSEL switches and their inverter beside it
 
-# Units, w across and l up. C1's two parts and C2's switched part share the
-# main unit. C2's fixed part takes a smaller square on the same centres, and
-# the dummy rows a shorter plate, which keeps the array inside the macro's
-# frame.
+# Units, w across and l up, each part's own (the schematic gives the sizing).
+# Both switched parts share the main unit, C1's fixed part is a little
+# shorter and C2's a smaller square on the same centres. The dummy rows take
+# a shorter plate, which keeps the array inside the macro's frame.
 set main {w 23.9 l 27.09}
 set fixed {w 23.9 l 26.09}
 set small {w 18.55 l 18.55}

@@ -37,51 +37,53 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| f0 at mid-code, untrimmed | 475 to 525 kHz | 480.5 kHz | 480.5 kHz | tt only |
-| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 497.8 kHz | 497.8 kHz | tt only |
-| Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.051 dB | -0.057 dB | ss_cold |
+| f0 at mid-code, untrimmed | 475 to 525 kHz | 482.8 kHz | 482.8 kHz | tt only |
+| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 499.9 kHz | 499.9 kHz | tt only |
+| Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.052 dB | -0.058 dB | ss_cold |
 | f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.4 to 502.6 kHz | 497.4 kHz | tt |
-| f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 502.1 kHz | 502.1 kHz | tt |
-| f0 with the code held over supply and temperature | 450 to 550 kHz | 488.1 kHz | 480.4 kHz | ss_cold, 125 C, 1.62 V |
-| Step overshoot | at most 10% | 4.54% | 4.73% | ff_hot |
-| THD, 200 mVpp at 100 kHz | at most -40 dBc | -52.4 dBc | -47.2 dBc | ss_cold |
-| Supply rejection at 2 MHz, VDD to OUT | at least 14 dB | 67.1 dB | 51.9 dB | ss_cold |
-| Output offset, 3 sigma of 30 samples | within 20 mV | 13.7 mV | 15.6 mV | ff_hot |
+| f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 499.0 kHz | 496.7 kHz | ff_hot |
+| f0 with the code held over supply and temperature | 450 to 550 kHz | 485.6 kHz | 481.9 kHz | ss_cold, 125 C, 1.62 V |
+| Step overshoot | at most 10% | 1.67% | 1.76% | ff_hot |
+| THD, 200 mVpp at 100 kHz | at most -40 dBc | -51.9 dBc | -46.9 dBc | ss_cold |
+| Supply rejection at 2 MHz, VDD to OUT | at least 14 dB | 68.2 dB | 52.9 dB | ss_cold |
+| Output offset, 3 sigma of 30 samples | within 20 mV | 9.3 mV | 11.1 mV | ff_hot |
 | Supply power | at most 400 uW | 295 uW | 295 uW | tt only |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 93 uVrms | 106 uVrms | ff_hot |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 93 uVrms | 105 uVrms | ff_hot |
 | Buffer phase margin | at least 45 deg | 58.4 deg | 55.9 deg | ff_hot |
 | Buffer unity-gain bandwidth | 14 to 28 MHz | 19.0 MHz | 16.0 MHz | ss_cold |
-| wp over the Routh-Hurwitz bound | at least 1 | 52.9 | 52.2 | ss_cold |
-| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.09% | -0.17% | ss_cold |
-| Model f0 at mid-code | 475 to 525 kHz | 480.1 kHz | 480.1 kHz | tt only |
+| wp over the Routh-Hurwitz bound | at least 1 | 81.0 | 79.9 | ss_cold |
+| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.20% | -0.23% | ss_cold |
+| Model f0 at mid-code | 475 to 525 kHz | 481.9 kHz | 481.9 kHz | tt only |
 | Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 53.2 deg | 52.4 deg | ff_hot |
 | Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.7 mV | ss_cold |
-| Supply rejection at 2 MHz referred to IN (project row) | at least 20 dB | 43.5 dB | 25.9 dB | ss_cold |
-| Stopband, largest \|H\| from 20 to 100 MHz (project row) | at most -60 dB | -66.5 dB | -62.5 dB | ff_hot |
-| VDD current with EN at VSS (project row) | at most 1 uA | 1.41 nA | 1.41 nA | tt only |
-| VDD current with EN at VSS (project row) | at most 10 uA | 1.41 nA | 84.9 nA | ff_hot |
+| Supply rejection at 2 MHz referred to IN (project row) | at least 20 dB | 44.7 dB | 26.9 dB | ss_cold |
+| Stopband, largest \|H\| from 20 to 100 MHz (project row) | at most -60 dB | -65.4 dB | -61.5 dB | ff_hot |
+| VDD current with EN at VSS (project row) | at most 1 uA | 1.42 nA | 1.42 nA | tt only |
+| VDD current with EN at VSS (project row) | at most 10 uA | 1.42 nA | 104 nA | ff_hot |
 | OUT with EN at VSS (project row) | at most 10 mV | 0.05 uV | 0.29 uV | ff_hot |
-| Wake-up, EN rising to OUT within 2 mV, codes 0, 32, 63 (project row) | at most 40 us | 12.24 us | 16.94 us | ss_cold, code 0 |
-| Q, from the ac bench | none | 0.795 | 0.796 | ss_cold |
+| Wake-up, EN rising to OUT within 2 mV, codes 0, 32, 63 (project row) | at most 40 us | 11.66 us | 16.42 us | ss_cold, code 0 |
+| Q at 500 kHz, mid-code (project row) | 0.693 to 0.721 | 0.708 | 0.710 | ss_cold |
+| Q at 1 MHz, FSEL at VDD, mid-code (project row) | 0.693 to 0.721 | 0.707 | 0.703 | ff_hot |
 
 Every figure comes from the five extracted leaves. The tt column of rows judged at every corner is
 the tt entry of build/signoff/luzcs/spec/values.csv from the same run; the whole macro's trimmed f0
-comes from `signoff run signoff/luzcs_lpf.toml` on the same build (502.1, 500.5 and 501.0 kHz
+comes from `signoff run signoff/luzcs_lpf.toml` on the same build (499.0, 501.9 and 496.7 kHz
 at tt, ss_cold and ff_hot). For f0 held, it is the worst of the four supply and temperature points at tt
 (125 C, 1.62 V). The model rows compare the SystemVerilog model, parameterised from block runs at
-the same corner, with the extracted core. The four planted faults are caught in the same run:
-caps_swapped by overshoot (31.0 to 31.9%), msb_half by model_mid and, as msb_half_f0, by f0_mid
-(379.3 kHz at tt in both), and pd_gate_open, the gate line's power-down pull-down left
+the same corner, with the extracted core. The five planted faults are caught in the same run:
+caps_swapped by overshoot (35.9 to 36.8%), msb_half by model_mid and, as msb_half_f0, by f0_mid
+(381.4 and 381.7 kHz at tt), pd_gate_open, the gate line's power-down pull-down left
 unconnected in the steering's schematic and layout, by pd_current (26.9 to 38.6 uA over the
-corners).
+corners), and fsel_c2_fixed, the gate line of C2's switch and tie tied to VDD in the capacitor
+cell's schematic and layout, by q_fast (1.019 to 1.024).
 
 The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They count the metal4
 sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
 sits outside their plane stack, although in silicon the top plate lies between the two metals. That
-is 46 fF a unit, 743 fF on C1 and 372 fF on C2, about 4% of each capacitor. The bench `shielded`
-takes exactly that over-count off the extracted array and measures 497.3 kHz, and the capacitor
-units (23.9 um a side) are sized on that figure. With the over-count f0 reads 480.5 kHz. Q and the
-overshoot hold either way, since the over-count keeps the 2:1 ratio. The same rules add about 0.1 pF
+is 28 to 53 fF a unit, 828 fF on C1 and 322 fF on C2, about 4% of each unit. The bench `shielded`
+takes exactly that over-count off the extracted array and measures 499.9 kHz, and the capacitor
+units are sized on that figure. With the over-count f0 reads 482.8 kHz. Q and the overshoot hold
+either way, since the over-count is about the same share of every unit. The same rules add about 0.1 pF
 to each OTA's tail capacitor and about 85 fF to the input pole's capacitor (the INF wiring load),
 so the pole sits about 4% higher in silicon than in these runs.
 
@@ -94,17 +96,21 @@ INF to VSS) weakens what reaches the gates. The pole costs about 5% of the untri
 back. Review decks on the extracted core found 2 pF tails alone at -53.9 dB at tt, and 2 pF tails
 with a 10 kOhm, 2 pF pole at -58.8 dB at ff_hot, where the resistor and the MIM are both low.
 
-Q is 0.79 to 0.80 at every corner, about 12% above 0.707 (0.795, 0.796 and 0.792 at tt, ss_cold
-and ff_hot, bench `ac`). Before the input pole and the tail capacitors it was 0.757,
-which the model put mostly on the OTAs' own pole and a little on the buffer's phase lag; the pole
-adds most of the rest. The capacitor ratios bring Q back in a later step.
+With C2 at half of C1, Q was 0.79 to 0.80 at every corner, about 12% above 0.707 (0.795, 0.796
+and 0.792 at tt, ss_cold and ff_hot, bench `ac`). Before the input pole and the tail capacitors it
+was 0.757, which the model put mostly on the OTAs' own pole and a little on the buffer's phase lag;
+the pole adds most of the rest. The capacitor ratios now take that excess back: C2/C1 is about 0.39
+at 500 kHz and 0.28 at 1 MHz, where the lags double. Q reads 0.708, 0.710 and 0.705 at tt, ss_cold
+and ff_hot at 500 kHz (row q, bench `ac`) and 0.707, 0.708 and 0.703 at 1 MHz (row q_fast, bench
+`ac_fast`), in the same run.
+
 
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.2 per
 volt at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
 the tail current to the power 0.71 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
 16, 32, 48 and 63 was 229, 374, 481, 565 and 631 kHz at tt before the input pole and the tail
-capacitors (bench `curves` of `make datasheet`, extracted core); codes 0, 32 and 63 now give 235.5,
-480.0 and 619.7 kHz (bench `model` at tt). The model takes that measured law, not the square root.
+capacitors (bench `curves` of `make datasheet`, extracted core); codes 0, 32 and 63 now give 237.9,
+482.8 and 621.7 kHz (bench `model` at tt). The model takes that measured law, not the square root.
 
 ## Power-down
 
@@ -130,6 +136,30 @@ VSS, and at ff_hot the buffer's Miller node. The ss_cold figure leaves 5 mV of m
 by the long NMOS so that it falls behind the gate line, since with a 0.42 / 0.5 pull-down the
 reference cascode opened first, the gate line rose and its fall took those drains to -0.34 V at
 ss_cold (the steering as schematic with the drawn array).
+
+## 1 MHz mode
+
+FSEL at VDD doubles f0 at the same trim code. C1 and C2 each have a fixed part and a switched part.
+The switched parts' bottom plates are metal3 islands that an NMOS (8 um for C1, 4 um for C2, at
+L 0.15 um) takes to VSS on FSELB, from an inverter in the capacitor cell. With FSEL at VSS the
+switches are on, and their zero with the switched capacitance sits at 89 MHz (C1) and 88 MHz (C2)
+at ss, 125 C, 1.62 V (review deck, extracted array). With FSEL at VDD the switches open and a PMOS
+on FSELB ties each island to its own top plate, so the island follows the signal at the top plate's
+level and its junction stays reverse-biased: with 200 mVpp at IN the islands stay at 1.10 V or above
+at ff_hot and at ss, 125 C (review deck, extracted leaves). A floating island would sit at VSS and
+swing 98 mV below it. The split is sized on the 1 MHz mode's -90 degree frequency with the code that
+the production trim finds at 500 kHz: 1002 kHz at tt, 992 kHz at ss_cold and 1011 kHz at ff_hot
+(review runs of the trim followed by both modes at its code, extracted leaves). The spread comes
+from the input pole, whose resistor and capacitor move with the res and cap corners and whose lag
+doubles at 1 MHz. Each part has its own unit size on one grid, since one size moves a part in steps
+of 4 to 12% where the windows allow about 1%.
+
+| Part | Units | Unit | Bottom plate |
+|---|---|---|---|
+| C1 fixed | 8 | 23.9 x 26.09 um | VSS |
+| C1 switched | 8 | 23.9 x 27.09 um | island B1, switched |
+| C2 fixed | 4 | 18.55 x 18.55 um | VSS |
+| C2 switched | 4 | 23.9 x 27.09 um | island B2, switched |
 
 ## Model
 
@@ -171,15 +201,15 @@ wiring come from each report.json, and every wiring figure is capacitance only.
 
 | Cell | Matching and arrangement | Area | Wiring | Row, worst corner |
 |---|---|---|---|---|
-| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower beside them in its own isolated p-well with its body on SFB, 0.5 pF beyond, the 2.6 pF tail capacitor (two units) at the far end | 3145 um2 | 300 fF | wp_margin 50.0 at ss_cold |
-| luzcs_caps | 16 + 8 units of 23.9 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies | 35644 um2 | 1426 fF | overshoot 4.68% at ff_hot |
-| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 497.6 to 501.7 kHz |
-| luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias, the six code slices and the power-down slice between them | 3938 um2 | 508 fF | f0_trimmed 497.5 to 501.7 kHz |
+| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower beside them in its own isolated p-well with its body on SFB, 0.5 pF beyond, the 2.6 pF tail capacitor (two units) at the far end | 3145 um2 | 300 fF | wp_margin 77.0 at ss_cold |
+| luzcs_caps | C1 and C2 each a fixed and a switched part, each part with its own unit on one grid (C1 fixed 8 x 23.9 x 26.09 um, switched 8 and 4 x 23.9 x 27.09 um, C2 fixed 4 x 18.55 um square) in whole columns D C1 C2 C1 C1 C2 C1 D, fixed parts in rows 1 and 4 and switched parts in rows 2 and 3, ring of dummies; the switches, their ties and the FSEL inverter east of the array | 37013 um2 | 1702 fF | overshoot 1.73% at ff_hot |
+| luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 499.2 to 500.9 kHz |
+| luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias, the six code slices and the power-down slice between them | 3938 um2 | 508 fF | f0_trimmed 499.2 to 500.8 kHz |
 | luzcs_buffer | input pair and each mirror and cascode pair common-centroid with end dummies, M20 in 20 fingers beside M19, Cc (MIM) and R1 beside the second stage, the power-down switches above Cc | 4352 um2 | 592 fF | buffer_pm 55.9 deg at ff_hot |
 
 The top cell luzcs_lpf places the five leaves from their GDS (the OTA twice) and draws the straps,
 supply trunks, substrate tap rings and pins. It is 311 x 320.06 um (99,539 um2, the lef check's
-size in build/signoff/luzcs_lpf/report.json) with 6707 fF of wiring in its flat extraction, and
+size in build/signoff/luzcs_lpf/report.json) with 7001 fF of wiring in its flat extraction, and
 signoff/luzcs_lpf.toml holds it alone, extracted flat with its LEF, to the locked f0_trimmed row.
 The capacitor array sits in the middle, OTA1 and OTA2 stand upright on its west and east sides, and
 V1 and VO leave its north and south buses on metal4 routes that split to the two OTAs at equal
@@ -189,10 +219,13 @@ beside the VSS trunk and its capacitor sits under OTA1, and INF crosses to OTA1 
 used before; neither crosses a strap of VO, V1 or OUT. Each OTA stands 124 um tall with its tail
 capacitor at the north end. EN
 runs from its pin on metal3 into the steering and on metal2 east below the steering and up to the
-buffer, and ENB leaves the steering's east side on metal3 and rises to the buffer on metal2. The top-level wiring in spice/luzcs_lpf.spice is the flat extraction less the leaves' own, written by
-`make wiring` (layout/wiring.tcl) and checked by `make generated`: 47.8 fF on V1, 56.0 fF on VO,
+buffer, and ENB leaves the steering's east side on metal3 and rises to the buffer on metal2. FSEL
+enters at the east end of the north edge and runs down on metal3 through the gap between the
+capacitor array and OTA2 to the capacitor cell's switches, beside the cell's VDD, which rises to the
+north trunk. The top-level wiring in spice/luzcs_lpf.spice is the flat extraction less the leaves' own, written by
+`make wiring` (layout/wiring.tcl) and checked by `make generated`: 48.8 fF on V1, 56.1 fF on VO,
 18.1 fF on OUT, 101.0 fF on INF, most of it the MIM over-count of the pole's capacitor,
-19.3 fF on EN and 10.8 fF on ENB.
+19.3 fF on EN, 10.8 fF on ENB and 13.6 fF on FSEL.
 
 | Pin | Edge | Layer | Use |
 |---|---|---|---|
@@ -203,6 +236,7 @@ buffer, and ENB leaves the steering's east side on metal3 and rises to the buffe
 | IREF | south | metal3 | input |
 | TRIM5..TRIM0 | south, left to right | metal3 | input |
 | EN | south, right of TRIM0 | metal3 | input |
+| FSEL | north, east end | metal3 | input |
 
 VDD runs as metal4 trunks on the west, north and east sides and VSS as metal4 trunks inside them on
 the west, south and east sides, so every pin leaves on metal3 beneath them. The LEF abstract,
@@ -230,6 +264,7 @@ at fs, 125 C, 1.62 V, code 63 was 19.6 mV until the pair's body was tied to TAIL
 | IREF | bias in | 10 uA PTAT at 27 C, sunk by the macro |
 | TRIM5..TRIM0 | digital in | static binary code, TRIM5 the MSB, mid-code 32 |
 | EN | digital in | VDD runs the macro; VSS takes every branch to zero current and OUT to VSS |
+| FSEL | digital in | VSS runs the 500 kHz mode, VDD the 1 MHz mode with the capacitors' switched parts opened |
 
 ## Using it
 
