@@ -14,7 +14,7 @@ raise Q double at 1 MHz, and a unit of one size moves a part in steps of 4 to 12
 where the windows allow about 1%. Sized on the extracted array (all five leaves
 extracted): Q 0.708 at 500 kHz and 0.707 at 1 MHz at tt and mid-code (benches ac
 and ac_fast), f0 1002 kHz at tt in the 1 MHz mode with the code trimmed at 500 kHz,
-992 to 1012 kHz over the corners (a trim run followed by both modes at its code),
+992 to 1011 kHz over the corners (a trim run followed by both modes at its code),
 and f0 at mid-code 500.0 kHz with the MIM over-count taken off (bench shielded).} -400 -520 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=C1}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=C2}
