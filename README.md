@@ -62,6 +62,11 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 | VDD current with EN at VSS (project row) | at most 10 uA | 1.41 nA | 84.9 nA | ff_hot |
 | OUT with EN at VSS (project row) | at most 10 mV | 0.05 uV | 0.29 uV | ff_hot |
 | Wake-up, EN rising to OUT within 2 mV, codes 0, 32, 63 (project row) | at most 40 us | 12.24 us | 16.94 us | ss_cold, code 0 |
+| f0 with FSEL at VDD, code of the 500 kHz trim, 27 C, 1.8 V (project row) | 970 to 1030 kHz | 1002.0 kHz | 1011.4 kHz | ff_hot |
+| f0 with FSEL at VDD, that code held over supply and temperature (project row) | 900 to 1100 kHz | 972.6 kHz | 950.1 kHz | ss_cold, 125 C, 1.62 V |
+| Step overshoot with FSEL at VDD (project row) | at most 10% | 0.09% | 0.12% | ff_hot |
+| THD with FSEL at VDD, 200 mVpp at 200 kHz (project row) | at most -40 dBc | -46.8 dBc | -41.9 dBc | ss_cold |
+| wp over the Routh-Hurwitz bound with FSEL at VDD (project row) | at least 1 | 118.4 | 116.3 | ss_cold |
 | Q, from the ac bench | none | 0.795 | 0.796 | ss_cold |
 
 Every figure comes from the five extracted leaves. The tt column of rows judged at every corner is
@@ -74,6 +79,16 @@ caps_swapped by overshoot (31.0 to 31.9%), msb_half by model_mid and, as msb_hal
 (379.3 kHz at tt in both), and pd_gate_open, the gate line's power-down pull-down left
 unconnected in the steering's schematic and layout, by pd_current (26.9 to 38.6 uA over the
 corners).
+
+The rows with FSEL at VDD come from a `signoff run signoff/luzcs.toml` on the drawn capacitor split
+that ends SIGNOFF PASS, with the five leaves extracted. The bench `trim_fast` runs the production
+trim in the 500 kHz mode at 27 C and 1.8 V, then measures the -90 degree frequency with FSEL at VDD
+at the same code, at 27 C and 1.8 V and at the four points of f0 held. The trim finds codes 35, 50
+and 24 at tt, ss_cold and ff_hot, and f0 with FSEL at VDD is 2.008, 1.976 and 2.037 times the
+500 kHz mode's there, so its spread over the corners (991.7 to 1011.4 kHz) is that of the mode
+ratio. The row wp_margin_fast reads the OTAs' excess phase at 1 MHz and the bound from the array's
+C1 and C2 with FSEL at VDD (10.8 and 3.1 pF at tt). The bound is 1.03 Mrad/s against 1.54 in the
+500 kHz mode, not twice it, because the fast mode's C1 is 3.5 times its C2.
 
 The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They count the metal4
 sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
