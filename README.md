@@ -90,7 +90,11 @@ and 24 at tt, ss_cold and ff_hot, and f0 with FSEL at VDD is 2.008, 1.976 and 2.
 500 kHz mode's there, so its spread over the corners (991.7 to 1011.4 kHz) is that of the mode
 ratio. The row wp_margin_fast reads the OTAs' excess phase at 1 MHz and the bound from the array's
 C1 and C2 with FSEL at VDD (10.8 and 3.1 pF at tt). The bound is 1.03 Mrad/s against 1.54 in the
-500 kHz mode, not twice it, because the fast mode's C1 is 3.5 times its C2.
+500 kHz mode, not twice it, because the fast mode's C1 is 3.5 times its C2. THD with FSEL at VDD
+is mostly second harmonic from the OTAs' tail capacitors, whose current grows with the signal's
+frequency. The thd_fast deck of that run at ss_cold, rerun with the two tail capacitor units of
+each OTA taken out, gives -55.7 dBc in place of -41.9 dBc (second harmonic 0.13 mV in place of
+0.77 mV, extracted leaves).
 
 The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They count the metal4
 sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
