@@ -248,11 +248,17 @@ proc ::luzcs::datasheet::record_path {plot} {
 
 # Benches
 
-# Magnitude and phase from IN to OUT, 1 kHz to 100 MHz, on the ac bench
-proc ::luzcs::datasheet::response {} {
+# Magnitude and phase from IN to OUT, 1 kHz to 100 MHz, on the ac bench of
+# each mode
+proc ::luzcs::datasheet::response {{mode slow}} {
     variable stopband
     variable band
-    lassign [run_bench response bench/ac.spice \
+    set decks {slow {response bench/ac.spice} fast {response_fast bench/ac_fast.spice}}
+    if {![dict exists $decks $mode]} {
+        error "unknown mode '$mode'"
+    }
+    lassign [dict get $decks $mode] plot path
+    lassign [run_bench $plot $path \
         {"ac dec 200 1k 10meg" "ac dec 200 1k 100meg"} {magnitude phase} {f0_khz gain_db q}] \
         table figures
     set f0 [expr {[dict get $figures f0_khz] * 1e3}]
@@ -267,22 +273,35 @@ proc ::luzcs::datasheet::response {} {
         dict set figures ideal_${label}_db [format %.2f [ideal_db $frequency $f0 $q]]
     }
     dict set figures stop_max_db [format %.2f [largest_db $table {*}$band]]
-    write_record [record_path response] [dict merge [run_fields response] $figures] $table \
+    write_record [record_path $plot] [dict merge [run_fields $plot] $figures] $table \
         {frequency frequency magnitude magnitude phase phase}
     dict for {name value} $figures {
         puts "$name = $value"
     }
 }
 
-# 100 mV input step, on the step bench
-proc ::luzcs::datasheet::step {} {
-    lassign [run_bench step bench/step.spice {"save v(out)" "save v(out) v(src)"} {v(out) v(src)} \
+proc ::luzcs::datasheet::response_fast {} {
+    response fast
+}
+
+# 100 mV input step, on the step bench of each mode
+proc ::luzcs::datasheet::step {{mode slow}} {
+    set decks {slow {step bench/step.spice} fast {step_fast bench/step_fast.spice}}
+    if {![dict exists $decks $mode]} {
+        error "unknown mode '$mode'"
+    }
+    lassign [dict get $decks $mode] plot path
+    lassign [run_bench $plot $path {"save v(out)" "save v(out) v(src)"} {v(out) v(src)} \
         {overshoot_pct settling_us step_mv}] table figures
-    set fields [dict merge [run_fields step] $figures]
-    write_record [record_path step] $fields $table {time time out v(out) source v(src)}
+    set fields [dict merge [run_fields $plot] $figures]
+    write_record [record_path $plot] $fields $table {time time out v(out) source v(src)}
     dict for {name value} $figures {
         puts "$name = $value"
     }
+}
+
+proc ::luzcs::datasheet::step_fast {} {
+    step fast
 }
 
 # Buffer loop gain, broken as in the loop bench
@@ -368,7 +387,7 @@ proc ::luzcs::datasheet::table {} {
 }
 
 proc ::luzcs::datasheet::main {arguments} {
-    set commands {response step loop supply wake table}
+    set commands {response response_fast step step_fast loop supply wake table}
     if {[llength $arguments] != 1 || [lindex $arguments 0] ni $commands} {
         error "usage: datasheet.tcl [join $commands |]"
     }

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -137,7 +138,44 @@ def ideal_phase(frequency, f0, q):
     return -math.degrees(math.atan2(x / q, 1 - x * x))
 
 
-def response_plot(records, path):
+def pole_pair(record):
+    """The low pole pair of a fit of the response from 10 kHz to 2.5 f0.
+
+    Q from |H| at the -90 degree point takes in the lags outside the loop (the
+    input pole, the buffer), so the pole pair's own Q comes from a linear
+    least-squares fit of H = K / D(s) with D of fourth order, weighted by 1/|H|.
+    """
+    f0 = record.figure("f0_hz")
+    frequency = numpy.array(record.column("frequency"))
+    magnitude = numpy.array(record.column("magnitude"))
+    phase = numpy.radians(numpy.array(record.column("phase")))
+    inside = (frequency >= 10e3) & (frequency <= 2.5 * f0)
+    if inside.sum() < 20:
+        raise RecordError(f"record {record.path} has too few points below 2.5 f0 for the pole fit")
+    response = magnitude[inside] * numpy.exp(1j * phase[inside])
+    scale = 2 * math.pi * f0
+    s = 2j * math.pi * frequency[inside] / scale
+    order = 4
+    matrix = numpy.column_stack([numpy.ones_like(s)] + [-response * s ** k for k in range(1, order + 1)])
+    weight = 1 / numpy.abs(response)
+    matrix = matrix * weight[:, None]
+    target = response * weight
+    solution = numpy.linalg.lstsq(numpy.vstack([matrix.real, matrix.imag]),
+                                  numpy.concatenate([target.real, target.imag]), rcond=None)[0]
+    denominator = numpy.concatenate([solution[1:][::-1], [1.0]])
+    fitted = solution[0] / numpy.polyval(denominator, s)
+    error = float(numpy.max(numpy.abs(numpy.log(fitted / response))))
+    if error > 0.01:
+        raise RecordError(f"record {record.path}: the pole fit misses the response by {error:.3f} in log")
+    pairs = sorted((abs(root) * scale, abs(root) / (2 * abs(root.real)))
+                   for root in numpy.roots(denominator) if root.imag > 1e-3 * abs(root) and root.real < 0)
+    if not pairs:
+        raise RecordError(f"record {record.path}: the pole fit finds no complex pair")
+    omega, q = pairs[0]
+    return omega / (2 * math.pi), q
+
+
+def response_plot(records, path, mode):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                                               gridspec_kw={"height_ratios": [3, 2]})
     for corner, record in records.items():
@@ -145,7 +183,10 @@ def response_plot(records, path):
         frequency = record.column("frequency")
         f0 = record.figure("f0_hz")
         q = record.figure("q")
-        label = f"{corner}: f0 {f0 / 1e3:.1f} kHz, Q {q:.3f}"
+        pair_frequency, pair_q = pole_pair(record)
+        print(f"{path.name} {corner}: f0 {f0 / 1e3:.1f} kHz, Q {q:.4f}, "
+              f"pole pair {pair_frequency / 1e3:.1f} kHz with Q {pair_q:.3f}")
+        label = f"{corner}: f0 {f0 / 1e3:.1f} kHz, Q {q:.3f} (pole pair {pair_frequency / 1e3:.0f} kHz, Q {pair_q:.2f})"
         magnitude.semilogx(frequency, [20 * math.log10(value) for value in record.column("magnitude")],
                            color=colour, linewidth=1.4, label=label)
         magnitude.semilogx(frequency, [ideal_db(value, f0, q) for value in frequency],
@@ -170,7 +211,7 @@ def response_plot(records, path):
     magnitude.set_ylim(-100, 10)
     magnitude.set_ylabel("|H| IN to OUT (dB)")
     magnitude.legend(fontsize=7, loc="upper right")
-    magnitude.set_title("Response at mid-code, f0 marked (-90 degrees)", fontsize=10)
+    magnitude.set_title(f"Response at mid-code, {mode}, f0 marked (-90 degrees)", fontsize=10)
     phase.set_ylim(-600, 30)
     phase.set_yticks(range(-540, 1, 180))
     phase.set_ylabel("Phase (deg)")
@@ -182,7 +223,7 @@ def response_plot(records, path):
     finish(figure, source_note(records["tt"]), path)
 
 
-def step_plot(records, path):
+def step_plot(records, path, mode, end_us):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner, record in records.items():
         time = [value * 1e6 for value in record.column("time")]
@@ -192,10 +233,10 @@ def step_plot(records, path):
     source = records["tt"]
     axis.plot([value * 1e6 for value in source.column("time")], source.column("source"), color="0.5",
               linewidth=0.9, linestyle="--", label="source, ahead of the 1 kOhm")
-    axis.set_xlim(0, 12)
+    axis.set_xlim(0, end_us)
     axis.set_xlabel("Time (us)")
     axis.set_ylabel("OUT (V)")
-    axis.set_title("Response to a 100 mV input step at mid-code", fontsize=10)
+    axis.set_title(f"Response to a 100 mV input step at mid-code, {mode}", fontsize=10)
     axis.grid(True, linewidth=0.3, color="0.85")
     axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -390,14 +431,17 @@ def main(arguments):
     if not output.is_dir():
         raise RecordError(f"output folder {output} does not exist")
 
-    response = corner_records(folder, "response",
-                              ["f0_hz", "q", "h_50mhz_db", "ideal_50mhz_db", "stop_max_db"],
-                              ["frequency", "magnitude", "phase"], "frequency", (1e3, 1e8))
-    for record in response.values():
-        if min(record.column("magnitude")) <= 0:
-            raise RecordError(f"record {record.path}: a magnitude is not positive")
-    step = corner_records(folder, "step", ["overshoot_pct", "settling_us"], ["time", "out", "source"], "time",
-                          (0, 12e-6))
+    response = {}
+    step = {}
+    for plot, end in (("", 12e-6), ("_fast", 8e-6)):
+        response[plot] = corner_records(folder, "response" + plot,
+                                        ["f0_hz", "q", "h_50mhz_db", "ideal_50mhz_db", "stop_max_db"],
+                                        ["frequency", "magnitude", "phase"], "frequency", (1e3, 1e8))
+        for record in response[plot].values():
+            if min(record.column("magnitude")) <= 0:
+                raise RecordError(f"record {record.path}: a magnitude is not positive")
+        step[plot] = corner_records(folder, "step" + plot, ["overshoot_pct", "settling_us"],
+                                    ["time", "out", "source"], "time", (0, end))
     loop = corner_records(folder, "loop", ["pm_deg", "ugbw_mhz"], ["frequency", "gain_db", "phase_deg"],
                           "frequency", (10, 1e9))
     sweep = read_record(folder / "wp_sweep_ss_cold.dat", [],
@@ -425,11 +469,13 @@ def main(arguments):
                                      (0, 30e-6))
     ripple_model = read_record(ripple / "model_tt_with_ripple.dat", [], ["time", "in", "out"], "time", (0, 30e-6))
 
-    response_plot(response, output / "response.png")
+    response_plot(response[""], output / "response.png", "FSEL at VSS (500 kHz)")
+    response_plot(response["_fast"], output / "response_fast.png", "FSEL at VDD (1 MHz)")
     ripple_plot(ripple_transistors, ripple_model, ripple_figures, output / "ripple.png")
     law_plot(law_transistors, law_model, output / "law.png")
     drift_plot(drift_transistors, drift_model, output / "drift.png")
-    step_plot(step, output / "step.png")
+    step_plot(step[""], output / "step.png", "FSEL at VSS (500 kHz)", 12)
+    step_plot(step["_fast"], output / "step_fast.png", "FSEL at VDD (1 MHz)", 8)
     wake_plot(wake, output / "wake.png")
     wp_plot(sweep, model, output / "wp_bound.png")
     loop_plot(loop, output / "loop.png")
