@@ -7,6 +7,14 @@
 // measured rows, and temperature linearly between blocks. The equations are written once: the time
 // domain steps them by the trapezoidal rule and `response` solves them as phasors.
 //
+// FSEL picks C1 and C2 from the capacitor cell's block runs in that mode, with FSEL at VSS (c1, c2)
+// or at VDD (c1_fast, c2_fast). With the switches open the block run's figure already holds the
+// opened parts in series with their switches' junctions. The model leaves out the switches'
+// on-resistance, the zero it puts in series with the switched parts, and the opened junctions' loss.
+// The OTA, buffer and input-pole figures are the same in both modes: their poles come from phases
+// measured at 500 kHz and hold at 1 MHz as far as each is one pole. A change of FSEL keeps V1 and VO
+// and leaves out the charge that the switched parts share as their switches close.
+//
 // With EN low OUT is 0 V and the states sit in the power-down state that a power-up with EN low
 // leaves (V1, VO and OUT at 0 V). After EN rises the same linear equations run from there. The
 // model leaves out the slewing of the wake-up: on the transistors each OTA delivers at most its
@@ -23,6 +31,7 @@ module luzcs_lpf #(
     input  real        in,
     input  logic [5:0] trim,
     input  logic       en,
+    input  logic       fsel,
     output real        out
 );
 
@@ -30,7 +39,7 @@ module luzcs_lpf #(
     localparam int BLOCKS = 16;
     localparam int ROWS   = 32;
     localparam int CODES  = 64;
-    localparam int KEYS   = 8;
+    localparam int KEYS   = 10;
     localparam real PI    = 3.14159265358979323846;
 
     // State order: OTA currents, node charges, buffer output, OTA1's input
@@ -40,6 +49,7 @@ module luzcs_lpf #(
     int  blocks;
     real block_temperature [BLOCKS];
     real block_c1 [BLOCKS], block_c2 [BLOCKS];
+    real block_c1_fast [BLOCKS], block_c2_fast [BLOCKS];
     real block_node1 [BLOCKS], block_node2 [BLOCKS];
     real block_buffer [BLOCKS];
     real block_couple1 [BLOCKS], block_couple2 [BLOCKS];
@@ -133,7 +143,17 @@ module luzcs_lpf #(
             return 6;
         if (key == "input")
             return 7;
+        if (key == "c1_fast")
+            return 8;
+        if (key == "c2_fast")
+            return 9;
         return -1;
+    endfunction
+
+    function automatic string key_name(input int index);
+        string names [KEYS] = '{"c1", "c2", "node1", "node2", "buffer", "couple1", "couple2", "input",
+                                "c1_fast", "c2_fast"};
+        return names[index];
     endfunction
 
     task automatic read_parameters;
@@ -186,6 +206,8 @@ module luzcs_lpf #(
                     5: block_couple1[block] = value;
                     6: block_couple2[block] = value;
                     7: block_input[block] = value;
+                    8: block_c1_fast[block] = value;
+                    9: block_c2_fast[block] = value;
                 endcase
             end else if (key == "tail") begin
                 fields = $sscanf(line, "%s %d %f %f %s", key, code, first, second, extra);
@@ -227,8 +249,7 @@ module luzcs_lpf #(
         for (int k = 0; k < blocks; k++) begin
             for (int n = 0; n < KEYS; n++)
                 if (!block_seen[k][n])
-                    fail($sformatf("block at %g C lacks one of c1, c2, node1, node2, buffer, couple1, couple2, input",
-                                   block_temperature[k]));
+                    fail($sformatf("block at %g C lacks %s", block_temperature[k], key_name(n)));
             for (int n = 0; n < CODES; n++)
                 if (!block_tail_seen[k][n])
                     fail($sformatf("block at %g C has no tail line for code %0d", block_temperature[k], n));
@@ -268,8 +289,8 @@ module luzcs_lpf #(
                      row_go[block][side][row], row_go[block][side][row + 1]);
     endtask
 
-    // Element values at a code and temperature
-    task automatic set_elements(input int code, input real temperature);
+    // Element values at a code, mode and temperature
+    task automatic set_elements(input int code, input bit fast, input real temperature);
         int low, high;
         real share;
         real gm_low, wp_low, go_low, gm_high, wp_high, go_high;
@@ -301,8 +322,15 @@ module luzcs_lpf #(
         wp2 = mix(wp_low, wp_high, share);
         go2 = mix(go_low, go_high, share);
 
-        c1 = mix(block_c1[low], block_c1[high], share);
-        c2 = mix(block_c2[low], block_c2[high], share);
+        if (fast) begin
+            c1 = mix(block_c1_fast[low], block_c1_fast[high], share);
+            c2 = mix(block_c2_fast[low], block_c2_fast[high], share);
+        end else begin
+            c1 = mix(block_c1[low], block_c1[high], share);
+            c2 = mix(block_c2[low], block_c2[high], share);
+        end
+        if (c1 <= 0.0 || c2 <= 0.0)
+            fail($sformatf("C1 or C2 is zero %s", fast ? "with FSEL high" : "with FSEL low"));
         node1 = mix(block_node1[low], block_node1[high], share);
         node2 = mix(block_node2[low], block_node2[high], share);
         couple1 = mix(block_couple1[low], block_couple1[high], share);
@@ -464,11 +492,30 @@ module luzcs_lpf #(
         end
     endfunction
 
-    // Settings for a testbench: elements at a code, then the matrices
-    task automatic configure(input int code, input real temperature);
-        set_elements(code, temperature);
+    // Settings for a testbench: elements at a code and mode, then the matrices
+    task automatic configure(input int code, input bit fast, input real temperature);
+        set_elements(code, fast, temperature);
         build();
     endtask
+
+    // V1 and VO from the states, with OTA1's input at vin
+    task automatic node_voltages(input real vin, output real v1, output real vo);
+        real total1, total2, determinant;
+        total1 = c1 + node1 + couple2;
+        total2 = c2 + node2 + couple2 + couple1;
+        determinant = total1 * total2 - couple2 * couple2;
+        v1 = (total2 * x[Q1] + couple2 * (x[Q2] + couple1 * vin)) / determinant;
+        vo = (couple2 * x[Q1] + total1 * (x[Q2] + couple1 * vin)) / determinant;
+    endtask
+
+    task automatic set_charges(input real vin, input real v1, input real vo);
+        x[Q1] = (c1 + node1 + couple2) * v1 - couple2 * vo;
+        x[Q2] = (c2 + node2 + couple2 + couple1) * vo - couple2 * v1 - couple1 * vin;
+    endtask
+
+    function automatic real input_voltage;
+        return (wi > 0.0) ? x[VIN] : u_previous;
+    endfunction
 
     // Time domain
 
@@ -479,14 +526,23 @@ module luzcs_lpf #(
         u_previous = 0.0;
         out = VCM;
 
-        // The trim pins are static, but a new code takes effect at once
+        // The trim and FSEL pins are static, but a new setting takes effect at once
         forever begin
+            real v1, vo, vin;
             #0;
             if ($isunknown(trim))
                 fail("trim code has unknown bits");
-            configure(trim, TEMPERATURE);
+            if ($isunknown(fsel))
+                fail("FSEL is unknown");
+            if (ready) begin
+                vin = input_voltage();
+                node_voltages(vin, v1, vo);
+            end
+            configure(trim, fsel, TEMPERATURE);
+            if (ready)
+                set_charges(input_voltage(), v1, vo);
             ready = 1;
-            @(trim);
+            @(trim or fsel);
         end
     end
 

@@ -15,6 +15,7 @@ module luzcs_lpf_tb #(
     real out;
     logic [5:0] trim = 6'd32;
     logic en = 1'b1;
+    logic fsel = 1'b0;
 
     luzcs_lpf #(
         .PARAMETER_FILE(PARAMETER_FILE),
@@ -25,6 +26,7 @@ module luzcs_lpf_tb #(
         .in(in),
         .trim(trim),
         .en(en),
+        .fsel(fsel),
         .out(out)
     );
 
@@ -120,13 +122,14 @@ module luzcs_lpf_tb #(
             phase += 360.0;
     endtask
 
-    // Secant search in log frequency from the trim's tone and a second tone 20% above
+    // Secant search in log frequency from the trim's tone and a second tone 20% above,
+    // both doubled with FSEL high
     task automatic tone_f0(output real f0);
         real low, high, phase_low, phase_high, next, start;
 
         start = 0.0;
-        low = 500.0e3;
-        high = 600.0e3;
+        low = (fsel === 1'b1) ? 1.0e6 : 500.0e3;
+        high = 1.2 * low;
         tone_phase(low, start, phase_low);
         tone_phase(high, start, phase_high);
         repeat (12) begin
@@ -174,7 +177,7 @@ module luzcs_lpf_tb #(
 
     initial begin
         string mode, record;
-        int code, file, every, with_ripple;
+        int code, fast, file, every, with_ripple;
         real f0, tone, start, stop, frequency, duration, early, late, final_level;
 
         if (!$value$plusargs("mode=%s", mode))
@@ -183,7 +186,12 @@ module luzcs_lpf_tb #(
             code = 32;
         if (code < 0 || code > 63)
             $fatal(1, "luzcs_lpf_tb: code %0d out of range 0 to 63", code);
+        if (!$value$plusargs("fsel=%d", fast))
+            fast = 0;
+        if (fast != 0 && fast != 1)
+            $fatal(1, "luzcs_lpf_tb: FSEL %0d is not 0 or 1", fast);
         trim = code;
+        fsel = fast;
         #(STEP * 1.0e9 / 4.0);
 
         if (mode == "f0") begin
@@ -268,6 +276,19 @@ module luzcs_lpf_tb #(
                 $fatal(1, "luzcs_lpf_tb: OUT has not settled within +duration");
             $display("low_v = %.6e", early);
             $display("wake_s = %.6e", late);
+
+        end else if (mode == "switch") begin
+            // 10 mV at IN for +duration, then FSEL turned over: OUT's largest move in
+            // the next +duration
+            if (!$value$plusargs("duration=%f", duration))
+                $fatal(1, "luzcs_lpf_tb: switch needs +duration");
+            step_to(VCM + 10.0e-3);
+            repeat ($rtoi(duration / STEP)) step_to(in);
+            final_level = out;
+            fsel = !fsel;
+            deviation($rtoi(duration / STEP), final_level, late);
+            $display("settled_v = %.9e", final_level - VCM);
+            $display("move_v = %.6e", late);
 
         end else if (mode == "ripple") begin
             // the current-sense signal for +duration, into +record
@@ -356,7 +377,7 @@ module luzcs_lpf_tb #(
         $display("ratio q peaking_db");
         for (int n = 0; n <= 25; n++) begin
             ratio = (n < 24) ? 2.0 ** (6.0 - n / 4.0) : 1.1 - 0.05 * (n - 24);
-            dut.configure(trim, TEMPERATURE);
+            dut.configure(trim, fsel, TEMPERATURE);
             dut.wp1 = ratio * bound;
             dut.wp2 = ratio * bound;
             dut.build();
@@ -367,7 +388,7 @@ module luzcs_lpf_tb #(
     endtask
 
     task automatic set_parts(input bit pole, input bit node, input bit conductance, input bit buffer);
-        dut.configure(trim, TEMPERATURE);
+        dut.configure(trim, fsel, TEMPERATURE);
         if (!pole) begin
             dut.wp1 = 0.0;
             dut.wp2 = 0.0;

@@ -59,53 +59,68 @@ proc ::luzcs::model::figures {output names} {
     return $figures
 }
 
-# One run at a code in a mode, and the figures it prints
-proc ::luzcs::model::measure {folder params code temperature mode names args} {
+# One run at a code in a mode of the testbench, and the figures it prints.
+# FSEL is 0 for the 500 kHz mode and 1 for the fast mode.
+proc ::luzcs::model::measure {folder params code temperature fsel mode names args} {
     check_code $code
+    check_fsel $fsel
     set image [compile $folder $params $temperature]
-    return [figures [run $image +mode=$mode +code=$code {*}$args] $names]
+    return [figures [run $image +mode=$mode +code=$code +fsel=$fsel {*}$args] $names]
 }
 
 # f0 at a code from the phasor response and from the tone search, and Q
-proc ::luzcs::model::f0 {folder params code temperature} {
-    return [measure $folder $params $code $temperature f0 {phasor_hz tone_hz q}]
+proc ::luzcs::model::f0 {folder params code temperature {fsel 0}} {
+    return [measure $folder $params $code $temperature $fsel f0 {phasor_hz tone_hz q}]
 }
 
 # f0 and Q at a code from the phasor response alone
-proc ::luzcs::model::phasor {folder params code temperature} {
-    return [measure $folder $params $code $temperature phasor {phasor_hz q}]
+proc ::luzcs::model::phasor {folder params code temperature {fsel 0}} {
+    return [measure $folder $params $code $temperature $fsel phasor {phasor_hz q}]
 }
 
 # Phasor response from start to stop Hz, 100 points a decade: rows of
 # {frequency magnitude_db phase_deg}
-proc ::luzcs::model::response {folder params code temperature start stop} {
+proc ::luzcs::model::response {folder params code temperature start stop {fsel 0}} {
     check_code $code
+    check_fsel $fsel
     set image [compile $folder $params $temperature]
-    set output [run $image +mode=response +code=$code +start=$start +stop=$stop]
+    set output [run $image +mode=response +code=$code +fsel=$fsel +start=$start +stop=$stop]
     return [rows $output frequency 3]
 }
 
 # Q with the ideal elements, with each non-ideal part alone, and with all
-proc ::luzcs::model::q_split {folder params code temperature} {
-    return [measure $folder $params $code $temperature qsplit {q_ideal q_wp q_node q_go q_buffer q_all}]
+proc ::luzcs::model::q_split {folder params code temperature {fsel 0}} {
+    return [measure $folder $params $code $temperature $fsel qsplit {q_ideal q_wp q_node q_go q_buffer q_all}]
 }
 
 # Error of OUT against its final level over the second and the last quarter
 # after a 10 mV step
-proc ::luzcs::model::settle {folder params code temperature duration} {
-    return [measure $folder $params $code $temperature settle {early_error_v late_error_v} \
+proc ::luzcs::model::settle {folder params code temperature duration {fsel 0}} {
+    return [measure $folder $params $code $temperature $fsel settle {early_error_v late_error_v} \
         +duration=$duration]
 }
 
 # EN low with a tone at IN, then high: the largest |OUT| while low and the
 # time from the edge to OUT within 2 mV of its final value
-proc ::luzcs::model::wake {folder params code temperature duration} {
-    return [measure $folder $params $code $temperature wake {low_v wake_s} +duration=$duration]
+proc ::luzcs::model::wake {folder params code temperature duration {fsel 0}} {
+    return [measure $folder $params $code $temperature $fsel wake {low_v wake_s} +duration=$duration]
+}
+
+# 10 mV at IN held, then FSEL turned over: OUT's level before and its largest
+# move after
+proc ::luzcs::model::switch {folder params code temperature duration {fsel 0}} {
+    return [measure $folder $params $code $temperature $fsel switch {settled_v move_v} +duration=$duration]
 }
 
 proc ::luzcs::model::check_code {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 63} {
         error "code '$code' out of range 0 to 63"
+    }
+}
+
+proc ::luzcs::model::check_fsel {fsel} {
+    if {$fsel ne "0" && $fsel ne "1"} {
+        error "FSEL '$fsel' is not 0 or 1"
     }
 }
 
@@ -139,9 +154,10 @@ proc ::luzcs::model::rows {output first count} {
 }
 
 # Phasor f0 and Q at every code: rows of {code f0_hz q}
-proc ::luzcs::model::law {folder params temperature} {
+proc ::luzcs::model::law {folder params temperature {fsel 0}} {
+    check_fsel $fsel
     set image [compile $folder $params $temperature]
-    set output [run $image +mode=law]
+    set output [run $image +mode=law +fsel=$fsel]
     set rows {}
     foreach line [split $output \n] {
         if {[regexp {^code (\d+) f0_hz (\S+) q (\S+)} $line -> code f0 q]} {
@@ -156,10 +172,11 @@ proc ::luzcs::model::law {folder params temperature} {
 
 # Q and peaking with both OTA poles set from 64 times the bound down to 1.05:
 # the bound in rad/s and rows of {ratio q peaking_db}
-proc ::luzcs::model::wp_sweep {folder params code temperature} {
+proc ::luzcs::model::wp_sweep {folder params code temperature {fsel 0}} {
     check_code $code
+    check_fsel $fsel
     set image [compile $folder $params $temperature]
-    set output [run $image +mode=wpsweep +code=$code]
+    set output [run $image +mode=wpsweep +code=$code +fsel=$fsel]
     set bound [dict get [figures $output bound_rad] bound_rad]
     return [list $bound [rows $output ratio 3]]
 }
@@ -167,8 +184,9 @@ proc ::luzcs::model::wp_sweep {folder params code temperature} {
 # The buck current-sense signal through the model, written to a record of time,
 # in and out. `signal` holds common, ripple_vpp, step_size, period and rise_time
 # in volts and seconds, and with_ripple 0 or 1; the step comes halfway.
-proc ::luzcs::model::ripple {folder params code temperature duration signal record {every 10}} {
+proc ::luzcs::model::ripple {folder params code temperature duration signal record {every 10} {fsel 0}} {
     check_code $code
+    check_fsel $fsel
     set settings {}
     foreach key {common ripple_vpp step_size period rise_time with_ripple} {
         if {![dict exists $signal $key] || ![string is double -strict [dict get $signal $key]]} {
@@ -178,7 +196,8 @@ proc ::luzcs::model::ripple {folder params code temperature duration signal reco
     }
     set image [compile $folder $params $temperature ripple]
     file delete $record
-    run $image +mode=ripple +code=$code +duration=$duration +record=$record +every=$every {*}$settings
+    run $image +mode=ripple +code=$code +fsel=$fsel +duration=$duration +record=$record +every=$every \
+        {*}$settings
     if {![file exists $record]} {
         error "model wrote no record $record"
     }

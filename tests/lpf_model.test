@@ -3,14 +3,20 @@
 source [file join [file dirname [file normalize [info script]]] .. model model.tcl]
 
 # A parameter file with one tail current at every code and flat OTA rows,
-# written to the scratch folder. `blocks` is a list of {temperature c1 c2 gm wp}.
+# written to the scratch folder. `blocks` is a list of {temperature c1 c2 gm wp
+# c1_fast c2_fast}, where the fast mode's capacitors default to half of C1 and C2.
 proc model_params {name blocks {tail 10e-6} {rows {}}} {
     set path [file join $::scratch $name]
     set handle [open $path w]
     foreach block $blocks {
-        lassign $block temperature c1 c2 gm wp
+        lassign $block temperature c1 c2 gm wp c1_fast c2_fast
+        if {$c1_fast eq ""} {
+            set c1_fast [expr {$c1 / 2.0}]
+            set c2_fast [expr {$c2 / 2.0}]
+        }
         puts $handle "temperature $temperature"
         puts $handle "c1 $c1\nc2 $c2\nnode1 0\nnode2 0\nbuffer 0\ncouple1 0\ncouple2 0\ninput 0"
+        puts $handle "c1_fast $c1_fast\nc2_fast $c2_fast"
         for {set code 0} {$code < 64} {incr code} {
             puts $handle "tail $code $tail $tail"
         }
@@ -153,3 +159,46 @@ test model-wake {after EN rises the ideal biquad settles as from a 1.2 V step fr
     set expected [step_settling $w0 [expr {sqrt(0.5)}] 1.2 2e-3 20e-6]
     list [expr {$expected > 1e-6}] [within [dict get $figures wake_s] $expected 0.005]
 } -result {1 1}
+
+test model-fast {half of C1 and C2 with FSEL high give 1 MHz and Q 0.707, by phasor and by tone} -body {
+    set params [model_params fast.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    set figures [::luzcs::model::f0 $::scratch $params 32 27 1]
+    list [within [dict get $figures phasor_hz] 1e6 0.002] \
+        [within [dict get $figures tone_hz] 1e6 0.002] \
+        [within [dict get $figures q] 0.7071 0.005]
+} -result {1 1 1}
+
+test model-fast-own {each mode takes its own capacitors from the same file} -body {
+    set params [model_params own.params {{27 20e-12 10e-12 44.43e-6 0 5e-12 10e-12}}]
+    set slow [::luzcs::model::phasor $::scratch $params 32 27 0]
+    set fast [::luzcs::model::phasor $::scratch $params 32 27 1]
+    list [within [dict get $slow phasor_hz] 500e3 0.002] [within [dict get $slow q] 0.7071 0.005] \
+        [within [dict get $fast phasor_hz] 1e6 0.002] [within [dict get $fast q] 1.4142 0.005]
+} -result {1 1 1 1}
+
+test model-fast-missing {a block without the fast mode's C2 fails} -body {
+    set params [model_params unfast.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    ::luzcs::write_file $params [regsub {c2_fast [^\n]*\n} [::luzcs::read_file $params] {}]
+    ::luzcs::model::phasor $::scratch $params 32 27 1
+} -returnCodes error -match glob -result {*block at 27 C lacks c2_fast*}
+
+test model-fast-zero {a fast-mode capacitor of zero fails when the fast mode is set} -body {
+    set params [model_params zero.params {{27 20e-12 10e-12 44.43e-6 0 0 5e-12}}]
+    list [catch {::luzcs::model::phasor $::scratch $params 32 27 0}] \
+        [catch {::luzcs::model::phasor $::scratch $params 32 27 1} message] $message
+} -match glob -result {0 1 {*C1 or C2 is zero with FSEL high*}}
+
+test model-fsel {FSEL other than 0 or 1 fails, in Tcl and in the testbench} -body {
+    set params [model_params fsel.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    set image [::luzcs::model::compile $::scratch $params 27 fsel]
+    list [catch {::luzcs::model::phasor $::scratch $params 32 27 2} message] $message \
+        [catch {::luzcs::model::run $image +mode=phasor +code=32 +fsel=2} message] $message
+} -match glob -result {1 {FSEL '2' is not 0 or 1} 1 {*FSEL 2 is not 0 or 1*}}
+
+test model-switch {turning FSEL over keeps OUT where it was, in both directions} -body {
+    set params [model_params switch.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    lmap fsel {0 1} {
+        set figures [::luzcs::model::switch $::scratch $params 32 27 20e-6 $fsel]
+        list [within [dict get $figures settled_v] 10e-3 1e-4] [expr {[dict get $figures move_v] < 1e-6}]
+    }
+} -result {{1 1} {1 1}}
