@@ -6,6 +6,7 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 namespace eval ::luzcs::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable codes {0 32 63}
+    variable sweep {100e3 5e6}
     variable extra_temperatures {-40 27 125}
     variable frequency 500e3
     variable low_frequency 1e3
@@ -259,10 +260,15 @@ proc ::luzcs::model::row_value {rows key current} {
     error "tail current $current A lies outside the OTA rows"
 }
 
-proc ::luzcs::model::caps_deck {header netlist record} {
+# The capacitor cell with FSEL at VSS (fsel 0) or at VDD (fsel 1)
+proc ::luzcs::model::caps_deck {header netlist fsel record} {
     variable frequency
-    set text [deck_start "capacitor cell" $header $netlist]
-    append text "VC1 c1 0 1.2 ac 1\nVC2 c2 0 1.2 ac 1\nXCAPS c1 c2 0 vdd 0 luzcs_caps\n"
+    if {$fsel ni {0 1}} {
+        error "FSEL '$fsel' is not 0 or 1"
+    }
+    set text [deck_start "capacitor cell, FSEL at $fsel" $header $netlist]
+    append text "VC1 c1 0 1.2 ac 1\nVC2 c2 0 1.2 ac 1\nVFSEL fsel 0 [expr {$fsel ? {{vdd}} : 0}]\n"
+    append text "XCAPS c1 c2 0 vdd fsel luzcs_caps\n"
     set control [list "ac lin 1 $frequency $frequency" \
         "let first = -imag(i(vc1))/(2*pi*$frequency)" \
         "let second = -imag(i(vc2))/(2*pi*$frequency)" \
@@ -472,7 +478,7 @@ proc ::luzcs::model::node_sums {ota1 ota2 buffer wiring} {
 # One temperature block of the parameter file
 proc ::luzcs::model::block_text {temperature figures tails rows1 rows2} {
     set lines [list [format "temperature %g" $temperature]]
-    foreach key {c1 c2 node1 node2 buffer couple1 couple2 input} {
+    foreach key {c1 c2 c1_fast c2_fast node1 node2 buffer couple1 couple2 input} {
         lappend lines [format "%s %.6g" $key [dict get $figures $key]]
     }
     foreach entry $tails {
@@ -535,7 +541,10 @@ proc ::luzcs::model::parameters {folder header netlist temperatures} {
         set table [block_table $folder ota_$tag ota_deck $text $netlist $currents]
         set rows1 [ota_rows $table 1 $currents]
         set rows2 [ota_rows $table 2 $currents]
-        set figures [caps_figures [block_table $folder caps_$tag caps_deck $text $netlist]]
+        set figures [caps_figures [block_table $folder caps_$tag caps_deck $text $netlist 0]]
+        dict for {name value} [caps_figures [block_table $folder caps_fast_$tag caps_deck $text $netlist 1]] {
+            dict set figures ${name}_fast $value
+        }
         set buffer [buffer_figures [block_table $folder buffer_$tag buffer_deck $text $netlist]]
 
         # OTA capacitances at each OTA's mid-code tail
@@ -577,6 +586,44 @@ proc ::luzcs::model::parameters {folder header netlist temperatures} {
 }
 
 # Model against transistors
+
+# The whole filter in the fixture with FSEL at `fsel`, set after the fixture's
+# own level so that it wins
+proc ::luzcs::model::filter_deck {header netlist code fsel record} {
+    variable root
+    variable sweep
+    if {$fsel ni {0 1}} {
+        error "FSEL '$fsel' is not 0 or 1"
+    }
+    set text "* LUZCS model bench: f0 with FSEL at $fsel, code $code\n$header\n.include $netlist\n"
+    foreach part [::luzcs::filter_parts $netlist] {
+        append text ".include [file join $root $part]\n"
+    }
+    append text ".param code=$code\n.param fsel=$fsel\nVDD vdd 0 {vdd}\nVIN src 0 dc 1.2 ac 1\n"
+    set control [list "save v(in) v(out)" "ac dec 200 [join $sweep { }]" \
+        "let ph = cph(v(out)/v(in))*180/pi" "set wr_singlescale" "set wr_vecnames" "wrdata $record ph"]
+    append text ".control\n[join $control \n]\n.endc\n.end\n"
+    return $text
+}
+
+# The -90 degree frequency of a phase record whose sweep starts in the passband
+proc ::luzcs::model::phase_f0 {table} {
+    set phases [::luzcs::column $table ph]
+    if {[llength $phases] == 0 || [lindex $phases 0] <= -45} {
+        error "phase record does not start in the passband"
+    }
+    return [::luzcs::crossing_frequency $table ph -90.0]
+}
+
+proc ::luzcs::model::filter_f0 {folder header code fsel} {
+    check_code $code
+    set name filter_fsel${fsel}_$code
+    set record [file join $folder $name.dat]
+    file delete $record
+    set log [::luzcs::run_deck $folder $name [filter_deck $header $::env(SIGNOFF_NETLIST) $code $fsel $record]]
+    check_log $log [::luzcs::read_file $log]
+    return [phase_f0 [::luzcs::read_table $record]]
+}
 
 proc ::luzcs::model::error_pct {model transistors} {
     foreach value [list $model $transistors] {
@@ -640,6 +687,16 @@ proc ::luzcs::model::main {} {
     }
     lassign [worst_error $entries] worst_code worst
 
+    # Fast mode, FSEL at VDD
+    set entries {}
+    foreach code $codes {
+        set model [dict get [phasor $folder $params $code $temperature 1] phasor_hz]
+        set transistors [filter_f0 $folder $header $code 1]
+        dict set fast $code [dict create model $model transistors $transistors]
+        lappend entries [list $code $model $transistors]
+    }
+    lassign [worst_error $entries] fast_code fast_worst
+
     set mid [dict get $results $mid_code model]
     puts "parameters: $params"
     puts [format "model_f0_khz = %.3f" [expr {[dict get $mid phasor_hz] / 1e3}]]
@@ -655,6 +712,12 @@ proc ::luzcs::model::main {} {
     }
     puts [format "f0_error_pct = %.3f" $worst]
     puts "f0_error_code = $worst_code"
+    foreach code $codes {
+        puts [format "model_fast_code%d_khz = %.3f" $code [expr {[dict get $fast $code model] / 1e3}]]
+        puts [format "f0_fast_code%d_khz = %.3f" $code [expr {[dict get $fast $code transistors] / 1e3}]]
+    }
+    puts [format "model_fast_pct = %.3f" $fast_worst]
+    puts "model_fast_code = $fast_code"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -161,7 +161,7 @@ test value-1 {a capacitance at the geometric middle of two rows is their mean} -
 
 test block-1 {OTA rows that stop short of the largest tail fail} -body {
     set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 5e-6 gm 3e-5 wp 1e8 go 1e-7]]
-    set figures [dict create c1 20e-12 c2 10e-12 node1 1e-13 node2 2e-13 buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 4e7]
+    set figures [dict create c1 20e-12 c2 10e-12 c1_fast 10e-12 c2_fast 5e-12 node1 1e-13 node2 2e-13 buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 4e7]
     ::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows
 } -returnCodes error -match glob -result {OTA1 rows do not span*}
 
@@ -178,3 +178,58 @@ test header-3 {a header moved to another temperature keeps its supply} -body {
     set text [::luzcs::point_header "* ss_cold\n.temp -40\n.param vdd=1.62" 125]
     list [regexp -line {^\.temp 125$} $text] [regexp -line {^\.param vdd=1\.62$} $text]
 } -result {1 1}
+
+test block-2 {a block's text carries both modes' capacitors} -body {
+    set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 8e-6 gm 3e-5 wp 1e8 go 1e-7]]
+    set figures [dict create c1 20e-12 c2 10e-12 c1_fast 9e-12 c2_fast 4.5e-12 node1 1e-13 node2 2e-13 \
+        buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 4e7]
+    set text [::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows]
+    lsearch -all -inline -regexp [split $text \n] {^c[12]}
+} -result {{c1 2e-11} {c2 1e-11} {c1_fast 9e-12} {c2_fast 4.5e-12}}
+
+test caps-fast-1 {the capacitor cell's block run sets FSEL at VSS or at VDD} -body {
+    set slow [::luzcs::model::caps_deck "* header" cells.spice 0 caps.dat]
+    set fast [::luzcs::model::caps_deck "* header" cells.spice 1 caps.dat]
+    list [regexp -line {^VFSEL fsel 0 0$} $slow] [regexp -line {^VFSEL fsel 0 \{vdd\}$} $fast] \
+        [regexp -line {^XCAPS c1 c2 0 vdd fsel luzcs_caps$} $fast] \
+        [catch {::luzcs::model::caps_deck "* header" cells.spice 2 caps.dat} message] $message
+} -result {1 1 1 1 {FSEL '2' is not 0 or 1}}
+
+test filter-fast-1 {the filter deck sets FSEL after the fixture, so that its level wins} -body {
+    set netlist [file join $::scratch filter_cells.spice]
+    ::luzcs::write_file $netlist "* cells"
+    set lines [split [::luzcs::model::filter_deck "* header" $netlist 32 1 phase.dat] \n]
+    set fixture [lsearch -regexp $lines {^\.include .*bench/fixture\.spice$}]
+    set level [lsearch -exact $lines {.param fsel=1}]
+    list [expr {$fixture > 0}] [expr {$level > $fixture}] [llength [lsearch -all -regexp $lines {^\.param fsel}]] \
+        [catch {::luzcs::model::filter_deck "* header" $netlist 32 yes phase.dat}]
+} -result {1 1 1 1}
+
+proc phase_record {name start} {
+    set rows {}
+    foreach frequency [log_sweep 100e3 5e6 20] {
+        set x [expr {$frequency / 1e6}]
+        set phase [expr {-atan2(sqrt(2) * $x, 1 - $x * $x) * 180 / acos(-1) + $start}]
+        lappend rows [list $frequency $phase]
+    }
+    write_record $name {frequency ph} $rows
+}
+
+test phase-f0-1 {-90 degrees of a 1 MHz Butterworth phase record} -body {
+    format %.0f [::luzcs::model::phase_f0 [::luzcs::read_table [phase_record phase_good.dat 0]]]
+} -result 1000000
+
+test phase-f0-2 {a record that starts past -45 degrees fails} -body {
+    ::luzcs::model::phase_f0 [::luzcs::read_table [phase_record phase_late.dat -60]]
+} -returnCodes error -match glob -result {*does not start in the passband}
+
+test phase-f0-3 {a missing, garbled or phase-less record fails} -body {
+    set path [phase_record phase_garbled.dat 0]
+    set handle [open $path a]
+    puts $handle " 6e6  -nan"
+    close $handle
+    set other [write_record phase_other.dat {frequency gain} {{1e5 1.0} {1e6 0.5}}]
+    list [catch {::luzcs::read_table [file join $::scratch no_such_phase.dat]}] \
+        [catch {::luzcs::read_table $path}] \
+        [catch {::luzcs::model::phase_f0 [::luzcs::read_table $other]} message] $message
+} -match glob -result {1 1 1 {record has no column 'ph'*}}
