@@ -29,6 +29,29 @@ namespace eval ::luzcs::ripple {
     variable periods 2
     variable least_samples 20
     variable settle_share 0.01
+
+    # The 500 kHz mode as above, and the fast mode with FSEL at VDD under a
+    # 4 MHz buck. `transistors` is the pattern of the corners that run the
+    # transistors, and `prefix` starts the names of the mode's records.
+    variable fsel 0
+    variable prefix ""
+    variable transistors *
+    variable modes {
+        slow {fsel 0 prefix "" transistors * period 500e-9 step_time 15e-6 stop 30e-6 timestep 2e-9
+              long_stop 2e-3}
+        fast {fsel 1 prefix fast_ transistors tt period 250e-9 step_time 7.5e-6 stop 15e-6 timestep 1e-9
+              long_stop 1e-3}
+    }
+}
+
+proc ::luzcs::ripple::use_mode {name} {
+    variable modes
+    if {![dict exists $modes $name]} {
+        error "no ripple mode '$name', only [join [dict keys $modes] { and }]"
+    }
+    dict for {key value} [dict get $modes $name] {
+        variable $key $value
+    }
 }
 
 # Signal
@@ -284,12 +307,13 @@ proc ::luzcs::ripple::deck {header netlist points record} {
     variable code
     variable stop
     variable timestep
+    variable fsel
     set root [pwd]
-    set text "* LUZCS ripple, code $code\n$header\n.include $netlist\n"
+    set text "* LUZCS ripple, code $code, FSEL at $fsel\n$header\n.include $netlist\n"
     foreach part {spice/luzcs_trimdac.spice spice/luzcs_lpf.spice bench/fixture.spice} {
         append text ".include [file join $root $part]\n"
     }
-    append text ".param code=$code\nVDD vdd 0 {vdd}\n[source_line VIN $points]\n"
+    append text ".param code=$code\n.param fsel=$fsel\nVDD vdd 0 {vdd}\n[source_line VIN $points]\n"
 
     # The time step is held to the output grid, so that both runs meet the same
     # numerical error and their difference is the circuit's.
@@ -319,27 +343,77 @@ proc ::luzcs::ripple::report {prefix result} {
     keep ${prefix}step_mv [format %.2f [expr {[dict get $result step] * 1e3}]]
 }
 
+# A figure goes into the mode's record by its name and is printed with the
+# mode's prefix, so that both modes' figures of one run stay apart
 proc ::luzcs::ripple::keep {name value} {
     variable kept
-    puts "$name = $value"
+    variable prefix
+    puts "$prefix$name = $value"
     dict set kept $name $value
 }
 
-# Transistors and model over the same 30 us, then the model alone for 2 ms, at
-# the corner, mid-code
-proc ::luzcs::ripple::main {} {
+# One mode at the corner: transistors and model over the same window where
+# the mode runs the transistors, the model alone over it elsewhere, then the
+# model's long run, all mid-code. Writes the mode's records into `keep`.
+proc ::luzcs::ripple::run_mode {name corner temperature folder header params keep} {
     variable step_time
     variable stop
     variable long_stop
     variable long_every
     variable code
+    variable fsel
+    variable prefix
+    variable period
+    variable transistors
+    use_mode $name
+    variable kept [dict create]
+
+    if {[string match $transistors $corner]} {
+        foreach {run with_ripple} {with_ripple 1 without_ripple 0} {
+            set record [file join $folder $prefix$run.dat]
+            file delete $record
+            ::luzcs::run_deck $folder $prefix$run [deck $header $::env(SIGNOFF_NETLIST) [corners $stop $with_ripple] $record]
+            set tables($run) [::luzcs::read_table $record]
+            file copy -force $record [file join $keep ${prefix}transistors_${corner}_$run.dat]
+        }
+        report "" [figures $tables(with_ripple) $tables(without_ripple) out $step_time $stop]
+    }
+
+    # The model over the same window
+    foreach {run with_ripple} {with_ripple 1 without_ripple 0} {
+        set record [file join $keep ${prefix}model_${corner}_$run.dat]
+        ::luzcs::model::ripple $folder $params $code $temperature $stop [signal $with_ripple] $record 1 $fsel
+        set models($run) [::luzcs::read_table $record]
+    }
+    report model_ [figures $models(with_ripple) $models(without_ripple) out $step_time $stop]
+
+    # The model's long run
+    set record [file join $keep ${prefix}model_${corner}_long.dat]
+    ::luzcs::model::ripple $folder $params $code $temperature $long_stop [signal 1] $record $long_every $fsel
+    set long [::luzcs::read_table $record]
+    set middle [expr {$long_stop / 2.0}]
+    set errors [average_error $long $middle $long_stop]
+    foreach place {before end} {
+        set finish [expr {$place eq "before" ? $middle : $long_stop}]
+        set swing [peak_to_peak $long out [expr {$finish - 2 * $period}] $finish]
+        keep long_ripple_${place}_mvpp [format %.3f [expr {$swing * 1e3}]]
+        keep long_attenuation_${place}_db [format %.2f [attenuation_db $swing]]
+        keep long_average_error_${place}_mv [format %.3f [expr {[dict get $errors error_$place] * 1e3}]]
+    }
+    keep long_settling_us [format %.3f [expr {[settling_time $long $middle $long_stop] * 1e6}]]
+    return $kept
+}
+
+# Both modes at the corner, from one set of block runs for the model
+proc ::luzcs::ripple::main {} {
+    variable modes
+    variable period
     ::luzcs::require_environment
     foreach key {SIGNOFF_CORNER SIGNOFF_TEMP} {
         if {![info exists ::env($key)] || $::env($key) eq ""} {
             error "$key is not set"
         }
     }
-    variable kept [dict create]
     set corner $::env(SIGNOFF_CORNER)
     set temperature $::env(SIGNOFF_TEMP)
     set folder $::env(SIGNOFF_DIR)
@@ -347,45 +421,18 @@ proc ::luzcs::ripple::main {} {
     set keep [file join [pwd] build ripple]
     file mkdir $keep
 
-    foreach {run with_ripple} {with_ripple 1 without_ripple 0} {
-        set record [file join $folder $run.dat]
-        file delete $record
-        ::luzcs::run_deck $folder $run [deck $header $::env(SIGNOFF_NETLIST) [corners $stop $with_ripple] $record]
-        set tables($run) [::luzcs::read_table $record]
-        file copy -force $record [file join $keep transistors_${corner}_$run.dat]
-    }
-    report "" [figures $tables(with_ripple) $tables(without_ripple) out $step_time $stop]
-
-    # The model from block runs at the corner, over the same window
     set params [::luzcs::model::parameters $folder $header $::env(SIGNOFF_NETLIST) \
         [::luzcs::model::temperatures $temperature]]
-    foreach {run with_ripple} {with_ripple 1 without_ripple 0} {
-        set record [file join $keep model_${corner}_$run.dat]
-        ::luzcs::model::ripple $folder $params $code $temperature $stop [signal $with_ripple] $record 1
-        set models($run) [::luzcs::read_table $record]
-    }
-    report model_ [figures $models(with_ripple) $models(without_ripple) out $step_time $stop]
-
-    # The model's long run
-    set record [file join $keep model_${corner}_long.dat]
-    ::luzcs::model::ripple $folder $params $code $temperature $long_stop [signal 1] $record $long_every
-    set long [::luzcs::read_table $record]
-    set middle [expr {$long_stop / 2.0}]
-    set errors [average_error $long $middle $long_stop]
-    foreach place {before end} {
-        set start [expr {($place eq "before" ? $middle : $long_stop) - 2 * $::luzcs::ripple::period}]
-        set finish [expr {$place eq "before" ? $middle : $long_stop}]
-        set swing [peak_to_peak $long out $start $finish]
-        keep long_ripple_${place}_mvpp [format %.3f [expr {$swing * 1e3}]]
-        keep long_attenuation_${place}_db [format %.2f [attenuation_db $swing]]
-        keep long_average_error_${place}_mv [format %.3f [expr {[dict get $errors error_$place] * 1e3}]]
-    }
-    keep long_settling_us [format %.3f [expr {[settling_time $long $middle $long_stop] * 1e6}]]
-
     set views [::luzcs::datasheet::views [::luzcs::read_file $::env(SIGNOFF_NETLIST)]]
-    set fields [dict create run "signoff sim bench/ripple.toml ripple" corner $corner \
-        extracted [dict get $views extracted] schematic [dict get $views schematic]]
-    ::luzcs::datasheet::write_record [file join $keep figures_$corner.dat] [dict merge $fields $kept]
+    foreach name [dict keys $modes] {
+        set kept [run_mode $name $corner $temperature $folder $header $params $keep]
+        set fields [dict create run "signoff sim bench/ripple.toml ripple" corner $corner \
+            fsel [dict get $modes $name fsel] period_ns [format %g [expr {$period * 1e9}]] \
+            extracted [dict get $views extracted] schematic [dict get $views schematic]]
+        ::luzcs::datasheet::write_record [file join $keep [dict get $modes $name prefix]figures_$corner.dat] \
+            [dict merge $fields $kept]
+    }
+    use_mode slow
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

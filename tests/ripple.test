@@ -179,3 +179,42 @@ test average-error-1 {OUT's mean less IN's, before the step and at the end} -bod
     set table [::luzcs::read_table [settling_record error.dat 40e-6 0.5e-6]]
     millivolts [dict values [::luzcs::ripple::average_error $table 20e-6 40e-6]]
 } -result {0.500 0.500}
+
+test mode-1 {the fast mode's input: a 4 MHz triangle, the step at 7.5 us on a trough, 15 us long} -body {
+    ::luzcs::ripple::use_mode fast
+    set points [::luzcs::ripple::corners $::luzcs::ripple::stop 1]
+    set step [lsearch -exact -real -index 0 $points 7.5e-6]
+    set result [list [format %.1f [expr {[lindex $points 1 0] * 1e9}]] [millivolts [lindex $points 1 1]] \
+        [millivolts [lindex $points $step 1]] [millivolts [lindex $points $step+1 1]] \
+        [format %.1f [expr {[lindex $points end 0] * 1e6}]] [llength $points]]
+    ::luzcs::ripple::use_mode slow
+    set result
+} -result {125.0 1250.000 1050.000 1158.000 15.0 122}
+
+test mode-2 {the fast mode's transistor deck sets FSEL at VDD after the fixture, the 500 kHz mode at VSS} -body {
+    set result {}
+    foreach mode {fast slow} {
+        ::luzcs::ripple::use_mode $mode
+        set lines [split [::luzcs::ripple::deck "* header" cells.spice \
+            [::luzcs::ripple::corners $::luzcs::ripple::stop 0] out.dat] \n]
+        set fixture [lsearch -regexp $lines {^\.include .*bench/fixture\.spice$}]
+        set level [lsearch -regexp $lines {^\.param fsel=}]
+        lappend result [lindex $lines $level] [expr {$level > $fixture}] \
+            [lindex $lines [lsearch -regexp $lines {^tran }]]
+    }
+    set result
+} -result {{.param fsel=1} 1 {tran 1e-9 15e-6 0 1e-9} {.param fsel=0} 1 {tran 2e-9 30e-6 0 2e-9}}
+
+test mode-3 {an unknown mode fails and leaves the 500 kHz mode in place} -body {
+    list [catch {::luzcs::ripple::use_mode medium} message] $message $::luzcs::ripple::period \
+        $::luzcs::ripple::prefix
+} -result {1 {no ripple mode 'medium', only slow and fast} 500e-9 {}}
+
+test mode-4 {figures of a fast-mode run read over its own whole periods} -body {
+    ::luzcs::ripple::use_mode fast
+    set with [::luzcs::read_table [ripple_record fast_with.dat 1.2005 1.2995 0.008 0.004 15e-6]]
+    set without [::luzcs::read_table [ripple_record fast_without.dat 1.2 1.3 0 0 15e-6]]
+    set result [::luzcs::ripple::figures $with $without out 7.5e-6 15e-6]
+    ::luzcs::ripple::use_mode slow
+    millivolts [dict values [dict filter $result key ripple_* shift_* step]]
+} -result {8.000 0.500 4.000 -0.500 100.000}
