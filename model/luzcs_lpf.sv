@@ -10,10 +10,17 @@
 // FSEL picks C1 and C2 from the capacitor cell's block runs in that mode, with FSEL at VSS (c1, c2)
 // or at VDD (c1_fast, c2_fast). With the switches open the block run's figure already holds the
 // opened parts in series with their switches' junctions. The model leaves out the switches'
-// on-resistance, the zero it puts in series with the switched parts, and the opened junctions' loss.
+// on-resistance and the loss of the opened junctions.
 // The OTA, buffer and input-pole figures are the same in both modes: their poles come from phases
 // measured at 500 kHz and hold at 1 MHz as far as each is one pole. A change of FSEL keeps V1 and VO
 // and leaves out the charge that the switched parts share as their switches close.
+//
+// Each OTA is one pole and has no common-mode path. On the transistors gm rises by about 15% towards
+// 7 MHz before it falls, and the tail capacitor's current leaves a common-mode transconductance that
+// grows as the square of frequency, an eighth of gm at 3.2 MHz and nearly half at 7.1 MHz (a review
+// deck of the OTA block run, schematic, tt, 7.5 uA tail). f0 holds without them (rows model_f0 and
+// model_fast), but both raise what passes at the ripple frequencies, so the model's ripple at OUT
+// falls short of the transistors' (bench `ripple`), more so in the fast mode.
 //
 // With EN low OUT is 0 V and the states sit in the power-down state that a power-up with EN low
 // leaves (V1, VO and OUT at 0 V). After EN rises the same linear equations run from there. The
