@@ -32,15 +32,17 @@ namespace eval ::luzcs::ripple {
 
     # The 500 kHz mode as above, and the fast mode with FSEL at VDD under a
     # 4 MHz buck. `transistors` is the pattern of the corners that run the
-    # transistors, and `prefix` starts the names of the mode's records.
+    # transistors, and `prefix` starts the names of the mode's records. The
+    # long run's samples must land on the triangle's crests, or the input's
+    # mean reads low: every 10 ns missed each 125 ns crest by 0.16 mV.
     variable fsel 0
     variable prefix ""
     variable transistors *
     variable modes {
         slow {fsel 0 prefix "" transistors * period 500e-9 step_time 15e-6 stop 30e-6 timestep 2e-9
-              long_stop 2e-3}
+              long_stop 2e-3 long_every 10}
         fast {fsel 1 prefix fast_ transistors tt period 250e-9 step_time 7.5e-6 stop 15e-6 timestep 1e-9
-              long_stop 1e-3}
+              long_stop 1e-3 long_every 5}
     }
 }
 

@@ -275,6 +275,14 @@ Mirror loop read inside the whole filter
    degrees at mid-code at tt on the schematic, and 61.0 degrees at code 63 with
    the extracted OTA, its unity gain near 11 MHz.
 
+Fast-mode ripple average read low
+   The fast mode's 1 ms model run first kept every tenth 1 ns step, which
+   missed each crest of the 4 MHz triangle by 5 ns. The input's mean then read
+   0.16 mV low, and the average error came out 0.456 mV before the step and
+   -0.136 mV after it instead of equal and opposite (bench ``ripple`` at tt,
+   model). The fast mode now keeps every fifth step, and a test checks that
+   each mode's samples land on the triangle's corners.
+
 The main command passed without measuring
    On a fresh clone, ``make typ`` printed "there is no file
    build/layout/luzcs_ota.gds" for every bench, measured nothing and exited 0.

@@ -218,3 +218,15 @@ test mode-4 {figures of a fast-mode run read over its own whole periods} -body {
     ::luzcs::ripple::use_mode slow
     millivolts [dict values [dict filter $result key ripple_* shift_* step]]
 } -result {8.000 0.500 4.000 -0.500 100.000}
+
+test mode-5 {each mode's records sample every corner of its triangle, at 1 ns model steps} -body {
+    set result {}
+    foreach mode {slow fast} {
+        ::luzcs::ripple::use_mode $mode
+        set half [expr {round($::luzcs::ripple::period / 2 * 1e9)}]
+        lappend result [expr {$half % $::luzcs::ripple::long_every}] \
+            [expr {$half % round($::luzcs::ripple::timestep * 1e9)}]
+    }
+    ::luzcs::ripple::use_mode slow
+    set result
+} -result {0 0 0 0}
