@@ -280,8 +280,9 @@ Fast-mode ripple average read low
    missed each crest of the 4 MHz triangle by 5 ns. The input's mean then read
    0.16 mV low, and the average error came out 0.456 mV before the step and
    -0.136 mV after it instead of equal and opposite (bench ``ripple`` at tt,
-   model). The fast mode now keeps every fifth step, and a test checks that
-   each mode's samples land on the triangle's corners.
+   model, extracted core). The fast mode now keeps every fifth step, the error
+   reads 0.296 and -0.296 mV, and a test checks that each mode's samples land
+   on the triangle's corners.
 
 The main command passed without measuring
    On a fresh clone, ``make typ`` printed "there is no file
