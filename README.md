@@ -148,6 +148,14 @@ With EN low the model holds OUT at 0 V and its states in the power-down state th
 EN low leaves (V1, VO and OUT at 0 V); after EN rises its linear equations run from there. It leaves
 out the slewing of the wake-up, so its wake-up is shorter than the transistors' (row wake_us).
 
+FSEL selects the model's C1 and C2. The bench `model` makes the capacitor cell's block run twice,
+with FSEL at VSS and at VDD, and the parameter file carries both pairs (c1 and c2, c1_fast and
+c2_fast), while the OTAs, the buffer and the input pole stay the same in both modes. The bench also
+compares the model's f0 with the whole filter's with FSEL at VDD at codes 0, 32 and 63 (row
+model_fast). At tt the fast mode reads 502.9, 974.4 and 1225.2 kHz on the model against 500.4,
+972.2 and 1223.5 kHz on the transistors, 0.49% at worst (`make model`, extracted leaves). The
+model leaves out the switches' on-resistance, and a change of FSEL keeps V1 and VO where they were.
+
 `make ripple` feeds a synthetic current-sense signal (a 2 MHz triangle of 200 mVpp about an average
 of 1.15 V that steps to 1.25 V halfway) through the transistors and the model for 30 us, and through
 the model alone for 2 ms, at each corner. At tt (`signoff sim bench/ripple.toml ripple --corner tt`,
@@ -157,6 +165,23 @@ transistors, and not at all in the model. The shift was under 0.1 mV before the 
 the input pole; the pole is linear, so it comes with the tail capacitors, whose current follows the
 slope of the ripple's common mode at each tail (about 1 uA at the 0.4 V/us that OTA1's tail
 follows, against a 7.5 uA tail). The datasheet's ripple figures are from the design before both.
+
+In the fast mode `make ripple` feeds a 4 MHz triangle of 200 mVpp with the same 100 mV step, FSEL at
+VDD, through the model for 15 us and 1 ms at each corner and through the transistors for 15 us at
+tt. Its records in build/ripple begin with fast_ (fast_figures_tt.dat and so on) and hold fsel = 1,
+where the 500 kHz mode's hold fsel = 0. At tt the transistors leave 12.4 mVpp at OUT (24.1 dB
+down) and the model 9.80 mVpp, and the model's step settles to 1% in 0.72 us (`signoff sim
+bench/ripple.toml ripple --corner tt`, extracted leaves). The ripple shifts OUT's average by 3.2 mV
+on the transistors.
+
+The model's ripple falls short because its OTAs are one pole each with no common-mode path. On the
+transistors each OTA's gm rises by about 15% towards 7 MHz, and the tail capacitor's current leaves
+a common-mode transconductance that grows as the square of frequency, an eighth of gm at 3.2 MHz (a
+review deck of the OTA block run, schematic, tt, 7.5 uA tail). Both grow with frequency, so the
+shortfall is 5% at 2 MHz in the 500 kHz mode and 21% at 4 MHz in the fast mode. The OTA
+currents that the review deck measured at 4 MHz, put into the model's node equations, give -23.6 dB
+from IN to OUT against -23.2 dB on the transistors and -25.7 dB from the model (fast mode, tt,
+schematic). f0 is not affected (rows model_f0 and model_fast).
 
 LUZCS has no logic. The trim code is six static pins set by the tester and EN drives one
 transistor-level inverter in the steering, so the project has no RTL, no logic bench and no
@@ -246,8 +271,8 @@ datasheet` needs `python3` with matplotlib (`python3 -m pip install matplotlib`)
 | `make test` | checks the generated files, netlists the leaf schematics, builds the layouts, runs the Tcl tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make law` | f0 against code at tt and the gm exponent between codes |
-| `make model` | the model's block runs at tt and its f0 against the transistors at codes 0, 32 and 63 |
-| `make ripple` | the buck-ripple run on the transistors and the model at each corner, outside CI (about 3 minutes) |
+| `make model` | the model's block runs at tt and its f0 against the transistors at codes 0, 32 and 63, in both modes |
+| `make ripple` | the buck-ripple run on the transistors and the model at each corner, and the fast mode's on the model at each corner and the transistors at tt, outside CI (about 8 minutes at tt) |
 | `make datasheet` | the datasheet's records, its results table and its plots in doc/, outside CI (about 7 minutes, after `make test` and `make ripple`) |
 | `make pictures` | renders doc/CELL.png of each drawn cell |
 
