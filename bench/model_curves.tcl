@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 source [file join [file dirname [file normalize [info script]]] .. model model.tcl]
+source [file join [file dirname [file normalize [info script]]] trim_fast.tcl]
 
 namespace eval ::luzcs::curves {
     variable codes {0 16 32 48 63}
@@ -44,35 +45,36 @@ proc ::luzcs::curves::corner {} {
         [::luzcs::model::temperatures $temperature]]
     file copy -force $params [::luzcs::datasheet::record_path model_params]
 
-    # f0 against code
-    set model [::luzcs::model::law $folder $params $temperature]
-    set table [dict create code {} f0_khz {} q {}]
-    foreach row $model {
-        lassign $row code f0 q
-        dict lappend table code $code
-        dict lappend table f0_khz [format %.3f [expr {$f0 / 1e3}]]
-        dict lappend table q [format %.5f $q]
-    }
-    ::luzcs::datasheet::write_record [::luzcs::datasheet::record_path law_model] [fields curves] \
-        $table {code code f0_khz f0_khz q q}
+    # f0 against code and the Q split at mid-code, in each mode
+    foreach fsel {0 1} suffix {"" _fast} {
+        set model [::luzcs::model::law $folder $params $temperature $fsel]
+        set table [dict create code {} f0_khz {} q {}]
+        foreach row $model {
+            lassign $row code f0 q
+            dict lappend table code $code
+            dict lappend table f0_khz [format %.3f [expr {$f0 / 1e3}]]
+            dict lappend table q [format %.5f $q]
+        }
+        ::luzcs::datasheet::write_record [::luzcs::datasheet::record_path law_model$suffix] \
+            [dict merge [fields curves] [dict create fsel $fsel]] $table {code code f0_khz f0_khz q q}
 
-    set table [dict create code {} f0_khz {}]
-    foreach code $codes {
-        set f0 [::luzcs::measure_f0 $folder $header $code]
-        dict lappend table code $code
-        dict lappend table f0_khz [format %.3f [expr {$f0 / 1e3}]]
-        puts [format "f0_code%d_khz = %.3f" $code [expr {$f0 / 1e3}]]
-        puts [format "model_code%d_khz = %.3f" $code [expr {[lindex $model $code 1] / 1e3}]]
-    }
-    ::luzcs::datasheet::write_record [::luzcs::datasheet::record_path law_transistors] [fields curves] \
-        $table {code code f0_khz f0_khz}
+        set table [dict create code {} f0_khz {}]
+        foreach code $codes {
+            set f0 [::luzcs::fast::measure $folder $header $::env(SIGNOFF_NETLIST) $code $fsel]
+            dict lappend table code $code
+            dict lappend table f0_khz [format %.3f [expr {$f0 / 1e3}]]
+            puts [format "f0%s_code%d_khz = %.3f" $suffix $code [expr {$f0 / 1e3}]]
+            puts [format "model%s_code%d_khz = %.3f" $suffix $code [expr {[lindex $model $code 1] / 1e3}]]
+        }
+        ::luzcs::datasheet::write_record [::luzcs::datasheet::record_path law_transistors$suffix] \
+            [dict merge [fields curves] [dict create fsel $fsel]] $table {code code f0_khz f0_khz}
 
-    # Q split at mid-code
-    set split [::luzcs::model::q_split $folder $params 32 $temperature]
-    ::luzcs::datasheet::write_record [::luzcs::datasheet::record_path q_split] \
-        [dict merge [fields curves] $split]
-    dict for {name value} $split {
-        puts "$name = $value"
+        set split [::luzcs::model::q_split $folder $params 32 $temperature $fsel]
+        ::luzcs::datasheet::write_record [::luzcs::datasheet::record_path q_split$suffix] \
+            [dict merge [fields curves] [dict create fsel $fsel] $split]
+        dict for {name value} $split {
+            puts "$name$suffix = $value"
+        }
     }
 
     # The model's gain where the ripple and the stopband floor are read

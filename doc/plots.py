@@ -334,25 +334,32 @@ def model_note(record):
 
 
 def law_plot(transistors, model, path):
+    """transistors and model map "" (FSEL at VSS) and "_fast" (FSEL at VDD) to corner records."""
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        colour = COLOURS[corner]
-        axis.plot(model[corner].column("code"), model[corner].column("f0_khz"), color=colour, linewidth=1.2,
-                  label=f"{corner}, model")
-        axis.plot(transistors[corner].column("code"), transistors[corner].column("f0_khz"), color=colour,
-                  marker="o", linestyle="none", markersize=5, label=f"{corner}, transistors")
+    for mode, style, marker in (("", "-", "o"), ("_fast", "--", "s")):
+        name = "1 MHz" if mode else "500 kHz"
+        for corner in CORNERS:
+            colour = COLOURS[corner]
+            axis.plot(model[mode][corner].column("code"), model[mode][corner].column("f0_khz"), color=colour,
+                      linewidth=1.2, linestyle=style, label=f"{corner}, {name}, model")
+            axis.plot(transistors[mode][corner].column("code"), transistors[mode][corner].column("f0_khz"),
+                      color=colour, marker=marker, linestyle="none", markersize=5,
+                      label=f"{corner}, {name}, transistors")
     axis.axhspan(485, 515, color="0.9", zorder=0)
     axis.axhline(500, color="0.5", linewidth=0.7)
     axis.text(1, 517, "trim target 500 kHz, 485 to 515 after trim", fontsize=7, color="0.35")
+    axis.axhspan(970, 1030, color="0.9", zorder=0)
+    axis.text(1, 1032, "1 MHz mode with the trimmed code, 970 to 1030", fontsize=7, color="0.35")
     axis.set_xlim(0, 63)
     axis.set_xticks(range(0, 64, 8))
     axis.set_xlabel("Trim code TRIM[5:0]")
     axis.set_ylabel("f0, -90 degrees IN to OUT (kHz)")
-    axis.set_title("f0 against trim code at the three corners", fontsize=9)
+    axis.set_title("f0 against trim code at the three corners, FSEL at VSS (solid) and VDD (dashed)",
+                   fontsize=9)
     axis.grid(True, linewidth=0.3, color="0.85")
-    axis.legend(fontsize=7.5, loc="lower right", ncol=3)
+    axis.legend(fontsize=6.5, loc="upper left", ncol=2)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    finish(figure, model_note(transistors["tt"]), path)
+    finish(figure, model_note(transistors[""]["tt"]), path)
 
 
 def drift_plot(transistors, model, path):
@@ -453,8 +460,12 @@ def main(arguments):
     model = read_record(model_path, [], ["ratio", "q"]) if model_path.exists() else None
 
     wake = corner_records(folder, "wake", ["code", "wake_us", "out_v"], ["time", "out"], "time", (-5e-6, 50e-6))
-    law_transistors = corner_records(folder, "law_transistors", [], ["code", "f0_khz"], "code", (0, 63))
-    law_model = corner_records(folder, "law_model", [], ["code", "f0_khz"], "code", (0, 63))
+    law_transistors = {}
+    law_model = {}
+    for mode in ("", "_fast"):
+        law_transistors[mode] = corner_records(folder, "law_transistors" + mode, [], ["code", "f0_khz"], "code",
+                                               (0, 63))
+        law_model[mode] = corner_records(folder, "law_model" + mode, [], ["code", "f0_khz"], "code", (0, 63))
     drift_transistors = read_record(folder / "drift_transistors_tt.dat", ["code"],
                                     ["vdd", "temperature", "f0_khz"])
     drift_model = read_record(folder / "drift_model_tt.dat", ["code"], ["vdd", "temperature", "f0_khz"])
