@@ -95,7 +95,7 @@ model: netlist layout
 # The buck current-sense signal through the transistors and the model for 30 us,
 # and through the model alone for 2 ms, at each corner, outside CI. The fast
 # mode's 4 MHz signal goes through the model for 15 us and 1 ms at each corner
-# and through the transistors for 15 us at tt (about 6 minutes at tt, 4 at the
+# and through the transistors for 15 us at tt (about 8 minutes at tt, 4 at the
 # others). Records and figures go to build/ripple, the fast mode's named fast_.
 ripple: netlist layout
 	signoff sim -j 3 bench/ripple.toml ripple

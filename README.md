@@ -54,6 +54,7 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 | wp over the Routh-Hurwitz bound | at least 1 | 81.0 | 79.9 | ss_cold |
 | Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.20% | -0.23% | ss_cold |
 | Model f0 at mid-code | 475 to 525 kHz | 481.9 kHz | 481.9 kHz | tt only |
+| Model f0 against the transistors, FSEL at VDD, codes 0, 32, 63 (project row) | within 2% | 0.49% | 0.65% | ff_hot, code 0 |
 | Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 53.2 deg | 52.4 deg | ff_hot |
 | Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.7 mV | ss_cold |
 | Supply rejection at 2 MHz referred to IN (project row) | at least 20 dB | 44.7 dB | 26.9 dB | ss_cold |
@@ -183,13 +184,15 @@ with FSEL at VSS and at VDD, and the parameter file carries both pairs (c1 and c
 c2_fast), while the OTAs, the buffer and the input pole stay the same in both modes. The bench also
 compares the model's f0 with the whole filter's with FSEL at VDD at codes 0, 32 and 63 (row
 model_fast). At tt the fast mode reads 502.9, 974.4 and 1225.2 kHz on the model against 500.4,
-972.2 and 1223.5 kHz on the transistors, 0.49% at worst (`make model`, extracted leaves). The
-model leaves out the switches' on-resistance, and a change of FSEL keeps V1 and VO where they were.
+972.2 and 1223.5 kHz on the transistors, and the worst error is 0.49% at tt, 0.25% at ss_cold and
+0.65% at ff_hot, each at code 0 (bench `model` of `signoff run signoff/luzcs.toml`, extracted
+leaves). The model leaves out the switches' on-resistance, and a change of FSEL keeps V1 and VO
+where they were.
 
 `make ripple` feeds a synthetic current-sense signal (a 2 MHz triangle of 200 mVpp about an average
 of 1.15 V that steps to 1.25 V halfway) through the transistors and the model for 30 us, and through
 the model alone for 2 ms, at each corner. At tt (`signoff sim bench/ripple.toml ripple --corner tt`,
-extracted core) the transistors leave 10.3 mVpp of ripple at OUT (25.8 dB down) and the model 9.75
+extracted core) the transistors leave 10.3 mVpp of ripple at OUT (25.8 dB down) and the model 9.72
 mVpp, and the step settles to 1% in 2.0 us. The ripple shifts OUT's average by 1.8 mV on the
 transistors, and not at all in the model. The shift was under 0.1 mV before the tail capacitors and
 the input pole; the pole is linear, so it comes with the tail capacitors, whose current follows the
@@ -200,9 +203,15 @@ In the fast mode `make ripple` feeds a 4 MHz triangle of 200 mVpp with the same 
 VDD, through the model for 15 us and 1 ms at each corner and through the transistors for 15 us at
 tt. Its records in build/ripple begin with fast_ (fast_figures_tt.dat and so on) and hold fsel = 1,
 where the 500 kHz mode's hold fsel = 0. At tt the transistors leave 12.4 mVpp at OUT (24.1 dB
-down) and the model 9.80 mVpp, and the model's step settles to 1% in 0.72 us (`signoff sim
-bench/ripple.toml ripple --corner tt`, extracted leaves). The ripple shifts OUT's average by 3.2 mV
-on the transistors.
+down) and the model 9.80 mVpp, and the ripple shifts OUT's average by 3.2 mV on the transistors
+(`signoff sim bench/ripple.toml ripple`, extracted leaves).
+
+| Fast mode, 4 MHz ripple | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ripple at OUT, transistors, 15 us | 12.41 mVpp | not run | not run |
+| Ripple at OUT, model, 1 ms | 9.80 mVpp | 6.94 mVpp | 12.96 mVpp |
+| Model's average error, OUT less IN, before and after the step | 0.296 and -0.296 mV | 0.310 and -0.310 mV | 0.330 and -0.330 mV |
+| Model's 1% settling after the step | 0.72 us | 0.82 us | 0.65 us |
 
 The model's ripple falls short because its OTAs are one pole each with no common-mode path. On the
 transistors each OTA's gm rises by about 15% towards 7 MHz, and the tail capacitor's current leaves
