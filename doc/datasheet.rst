@@ -6,15 +6,19 @@ SKY130, for the inductor-current-sense path of a buck controller. It sits
 between the current-sense amplifier and the controller's ADC and removes the
 switching ripple, so the ADC samples the average inductor current. The corner
 is a 500 kHz Butterworth response (Q = 0.707), set in production by a 6-bit
-trim code held on static pins. We define f0 as the frequency at which the
-phase from IN to OUT reaches -90 degrees, and every figure below uses that
-definition.
+trim code held on static pins, and pin FSEL doubles it to 1 MHz with the same
+code for a buck that switches at 4 MHz. We define f0 as the frequency at which
+the phase from IN to OUT reaches -90 degrees and Q as |H| there over |H| at
+10 kHz, and every figure below uses those definitions.
 
 The core is the two-OTA, two-grounded-capacitor biquad. OTA1 compares IN with
 the core output VO and charges C1 (node V1), OTA2 compares V1 with VO and
-charges C2, and a unity-gain two-stage buffer copies VO to OUT. With equal OTAs
-and C1 = 2 C2, w0 = sqrt(gm1 gm2 / (C1 C2)) and Q = sqrt(C2 gm1 / (C1 gm2)) =
-0.707. A binary-weighted cascode mirror DAC scales the 10 uA PTAT reference
+charges C2, and a unity-gain two-stage buffer copies VO to OUT. With equal OTAs,
+w0 = sqrt(gm1 gm2 / (C1 C2)) and Q = sqrt(C2 gm1 / (C1 gm2)), so C1 = 2 C2
+would give 0.707 with ideal parts. The OTAs' excess phase, the buffer's lag and
+a pole ahead of OTA1 raise Q, and C2/C1 is set lower to bring it back (about
+0.39 at 500 kHz and 0.28 at 1 MHz). With FSEL at VDD, switches open part of C1
+and C2. A binary-weighted cascode mirror DAC scales the 10 uA PTAT reference
 into both OTA tails, 16 + code units each, so the code moves gm and f0 together
 and leaves Q alone.
 
@@ -66,6 +70,9 @@ Ports
      - digital input
      - VDD runs the macro; VSS stops every branch, sinks IREF near VSS and
        holds OUT at VSS
+   * - FSEL
+     - digital input
+     - VSS for the 500 kHz mode, VDD for the 1 MHz mode at the same trim code
 
 Operating conditions
 --------------------
@@ -87,8 +94,9 @@ Operating conditions
      - 5 pF in parallel with 100 kOhm to VSS
    * - Reference
      - 10 uA at 27 C, proportional to absolute temperature
-   * - EN, TRIM5 .. TRIM0
-     - static CMOS levels, VSS or VDD; EN may switch at any time
+   * - EN, FSEL, TRIM5 .. TRIM0
+     - static CMOS levels, VSS or VDD; EN may switch at any time, and FSEL
+       and the trim code are set while EN is at VSS or left to settle
 
 Electrical characteristics
 --------------------------
@@ -106,84 +114,98 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 at tt only. f0_trimmed is the production trim at 27 C and 1.8 V on 30
 fixed-seed mismatch samples, f0_held is the trimmed code held over the four
 supply and temperature extremes, and the offset gives the mean minus and plus
-3 sigma of 30 samples. The whole run ended SIGNOFF PASS, with all four planted
+3 sigma of 30 samples. The whole run ended SIGNOFF PASS, with all five planted
 faults caught. The rows past the specification (supply rejection referred to
-IN, stopband, power-down and wake-up, and the block rows) are the project's
-own.
+IN, stopband, power-down and wake-up, Q and the 1 MHz mode, and the block rows)
+are the project's own. A row name ending in _fast is judged with FSEL at VDD.
 
 .. include:: results.rst
 
-The untrimmed f0 at mid-code, 480.5 kHz, carries an over-count of the kit's
+The untrimmed f0 at mid-code, 482.8 kHz, carries an over-count of the kit's
 Magic extraction rules. They charge the metal4 sheet on every MIM top plate
 against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer lies
 outside their plane stack, although in silicon the top plate sits between the
-two metals. That is 46 fF a unit of 23.9 um, 743 fF on C1 and 372 fF on C2.
-Row f0_mid_shielded takes exactly that capacitance off the extracted array and
-reads 497.8 kHz with all five leaves extracted.
+two metals. That is 28 to 53 fF a unit, 828 fF on C1 and 322 fF on C2. Row
+f0_mid_shielded takes exactly that capacitance off the extracted array and
+reads 499.9 kHz with all five leaves extracted.
 
 Frequency response
 ------------------
 
 .. image:: response.png
 
-The response is flat to 0.06 dB at 10 kHz and has Q 0.795, 0.796 and 0.792
-at tt, ss_cold and ff_hot (``signoff sim bench/datasheet.toml response``, all
-five leaves extracted, mid-code). f0 follows the process corner untrimmed,
-421.8 kHz at ss_cold and 540.3 kHz at ff_hot. The plot runs to 100 MHz and
-draws the limit of the project's stopband row, at most -60 dB from 20 to
-100 MHz.
+.. image:: response_fast.png
+
+With FSEL at VSS the response is flat to 0.06 dB at 10 kHz and has Q 0.708,
+0.710 and 0.705 at tt, ss_cold and ff_hot, and with FSEL at VDD Q is 0.707,
+0.708 and 0.703 (``signoff sim bench/datasheet.toml response response_fast``,
+all five leaves extracted, mid-code). Untrimmed, f0 follows the process corner:
+482.8, 423.5 and 543.2 kHz at 500 kHz, and 972.2, 850.8 and 1096.7 kHz at
+1 MHz. The plots run to 100 MHz and draw the limit of the project's stopband
+row, at most -60 dB from 20 to 100 MHz, which is judged at 500 kHz.
+
+Q here is read at the -90 degree point, and the lags outside the filter's loop
+(the pole ahead of OTA1 and the buffer) move that point below the pole pair's
+own frequency, where |H| is higher. A fourth-order fit to each response from
+10 kHz to 2.5 f0 (``doc/plots.py``, in the plots' legends) puts the pole pair
+at 545, 480 and 609 kHz with Q 0.638 at all three corners at 500 kHz, and at
+1289, 1132 and 1446 kHz with Q 0.56 at 1 MHz. So the magnitude is -3 dB at f0
+in both modes, as in a Butterworth filter, while the step response overshoots
+less than a Butterworth pole pair would (see the step response below).
 
 OTA1's input pair couples IN to VO through its gate capacitance and, higher
 up, through the tail node that it drives. On its own that coupling held the
 response near -45 dB from 5 MHz up. A 2.6 pF MIM from each OTA's tail to VSS
 holds the tail still, and a pole near 6 MHz ahead of OTA1 (12 kOhm of
 res_high_po and 2.1 pF of MIM) weakens what reaches the gates. The row
-stopband_db reads -66.5, -71.8 and -62.5 dB at tt, ss_cold and ff_hot
+stopband_db reads -65.4, -70.6 and -61.5 dB at tt, ss_cold and ff_hot
 (``signoff run signoff/luzcs.toml``). ff_hot is the worst corner because the
-resistor and the MIM are both low there, so the pole sits highest.
+resistor and the MIM are both low there, so the pole sits highest. At 1 MHz
+the largest gain from 20 to 100 MHz is -57.8, -62.5 and -53.7 dB, since every
+frequency there is nearer the corner; no row judges it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Gain IN to OUT (dB)
+   * - Gain IN to OUT at 500 kHz (dB)
      - tt
      - ss_cold
      - ff_hot
    * - 10 MHz, transistors
-     - -54.7
-     - -57.6
+     - -54.4
+     - -57.1
      - -52.7
    * - 10 MHz, model
-     - -52.8
-     - -54.8
-     - -51.1
+     - -51.5
+     - -53.5
+     - -49.7
    * - 10 MHz, ideal second order of the same f0 and Q
      - -52.7
-     - -55.0
-     - -50.7
+     - -54.9
+     - -50.6
    * - 50 MHz, transistors
-     - -89.8
-     - -95.7
-     - -84.3
-   * - 50 MHz, model
-     - -71.3
-     - -75.2
-     - -67.5
-   * - 50 MHz, ideal
-     - -80.7
+     - -88.4
+     - -94.2
      - -83.0
-     - -78.7
+   * - 50 MHz, model
+     - -70.1
+     - -74.1
+     - -66.3
+   * - 50 MHz, ideal
+     - -80.6
+     - -82.9
+     - -78.6
    * - Largest from 20 to 100 MHz, transistors
-     - -66.7
-     - -72.0
-     - -62.7
+     - -65.6
+     - -70.7
+     - -61.7
 
 The transistor rows come from the response bench above and the model rows from
 ``signoff sim bench/datasheet.toml curves`` (model, parameters from the block
 runs of that run). The model holds the gate coupling as a capacitance and the
 tail capacitors only through the OTA block runs, so it overstates the
-feedthrough at 50 MHz. At 2 MHz, the ripple frequency, the gain is -23.6,
--25.9 and -21.5 dB on the transistors and -24.4, -27.0 and -22.3 dB in the
+feedthrough at 50 MHz. At 2 MHz, the ripple frequency, the gain is -23.5,
+-25.9 and -21.5 dB on the transistors and -24.4, -26.9 and -22.2 dB in the
 model. The largest gain from 20 to 100 MHz in the response record differs from
 the row by up to 0.2 dB, since the stopband bench has its own frequency points.
 
@@ -192,13 +214,27 @@ Step response
 
 .. image:: step.png
 
-A 100 mV step at IN overshoots by 4.54% at tt, 4.27% at ss_cold and 4.73% at
-ff_hot, and settles to 1% in 2.01, 2.29 and 1.79 us (``signoff sim
-bench/datasheet.toml step``, all five leaves extracted). The Butterworth
-figure is 4.3%. A plain second-order response with Q 0.795 would overshoot by
-7.9%. Q here is |H| at the -90 degree point over the passband, and the input
-pole's lag moves that point below the pole pair's own frequency, where |H| is
-higher, so Q reads above the pole pair's own Q.
+.. image:: step_fast.png
+
+A 100 mV step at IN overshoots by 1.67% at tt, 1.53% at ss_cold and 1.76% at
+ff_hot at 500 kHz and settles to 1% in 1.94, 2.19 and 1.73 us. At 1 MHz it
+overshoots by 0.09, 0.06 and 0.12% and settles in 0.69, 0.81 and 0.61 us
+(``signoff sim bench/datasheet.toml step step_fast``, all five leaves
+extracted, mid-code). A Butterworth pole pair would overshoot by 4.3%. The pole
+pairs' own Q of 0.64 and 0.56 (above) sets the smaller figures, since Q is held
+at 0.707 at the -90 degree point.
+
+Distortion
+----------
+
+With 200 mVpp at IN, THD is -51.9, -46.9 and -56.6 dBc at 100 kHz at 500 kHz
+(row thd) and -46.8, -41.9 and -51.6 dBc at 200 kHz at 1 MHz (row thd_fast),
+at tt, ss_cold and ff_hot (``signoff run signoff/luzcs.toml``, mid-code). The
+1 MHz mode at ss_cold keeps 1.9 dB to its -40 dBc limit. Its distortion is
+mostly second harmonic from the OTAs' tail capacitors: the same deck with the
+two tail capacitor units of each OTA removed reads -55.7 dBc (review rerun of
+that run's ss_cold deck). The tail capacitors hold the stopband row, so they
+stay.
 
 Trim
 ----
@@ -208,11 +244,23 @@ Trim
 The production procedure applies a 500 kHz tone, reads the phase of OUT
 against IN and sets the bits MSB first, keeping a bit while the lag still
 exceeds 90 degrees. It then keeps whichever of the final code and the next one
-up lies nearer -90 degrees, so the error is at most half a step. At tt the
-procedure picks code 36. The trim range runs from 236 to 620 kHz at tt, 202 to
-554 kHz at ss_cold and 271 to 684 kHz at ff_hot, so 500 kHz lies inside it at
-every corner (``signoff sim bench/datasheet.toml curves``, all five leaves
-extracted, points at codes 0, 16, 32, 48 and 63, model line at every code).
+up lies nearer -90 degrees, so the error is at most half a step. The trim
+always runs with FSEL at VSS. The trim range runs from 238 to 622 kHz at tt,
+204 to 555 kHz at ss_cold and 273 to 687 kHz at ff_hot, so 500 kHz lies inside
+it at every corner, and with FSEL at VDD the same codes give 500 to 1224, 430
+to 1086 and 573 to 1359 kHz (``signoff sim bench/datasheet.toml curves``, all
+five leaves extracted, points at codes 0, 16, 32, 48 and 63, model line at
+every code).
+
+The 1 MHz mode is used with the code of the 500 kHz trim. The bench
+``trim_fast`` of ``signoff run signoff/luzcs.toml`` runs the production trim at
+27 C and 1.8 V and then measures f0 with FSEL at VDD at its code: codes 35, 50
+and 24 give 1002.0, 991.7 and 1011.4 kHz at tt, ss_cold and ff_hot (row
+f0_fast, 970 to 1030 kHz). The fast mode reads 2.008, 1.976 and 2.037 times
+the slow one, because the pole ahead of OTA1 moves with the resistor and
+capacitor corners and its lag doubles at 1 MHz. Held over supply and
+temperature the code gives 950.1 to 1005.9 kHz (row f0_fast_held, 900 to
+1100 kHz), lowest at ss_cold, 125 C, 1.62 V.
 
 The pair runs in the upper end of moderate inversion. gm/Id is 12.2 per volt
 at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench ``ota`` in ``make test``,
@@ -226,12 +274,12 @@ Temperature
 
 .. image:: drift.png
 
-With code 36 trimmed at 27 C and 1.8 V and then held, f0 at tt stays within
-488.1 to 500.8 kHz at 1.62 V and 492.6 to 504.1 kHz at 1.98 V from -40 to
+With code 35 trimmed at 27 C and 1.8 V and then held, f0 at tt stays within
+485.6 to 497.6 kHz at 1.62 V and 490.0 to 500.8 kHz at 1.98 V from -40 to
 125 C (``signoff sim bench/datasheet.toml drift``, all five leaves extracted,
 points;
 model line from block runs at -40, 0, 27, 85 and 125 C). Over all three corners
-the row f0_held spans 480.4 to 507.7 kHz against 450 to 550 kHz. The PTAT
+the row f0_held spans 481.9 to 508.9 kHz against 450 to 550 kHz. The PTAT
 reference raises the tail current with temperature while the mobility falls,
 and in moderate inversion the two nearly cancel.
 
@@ -243,9 +291,11 @@ OTA pole against the Routh-Hurwitz bound
 Each OTA has a parasitic pole wp, mostly from its level-shifted PMOS mirror.
 With equal poles the biquad is stable only while wp > 2 gm1/C1 - gm2/(2 C2),
 the Routh-Hurwitz bound of the two-OTA low-pass with one-pole OTAs ("Trade-offs
-in the OTA-based analog filter design", section 3.2). With C1 = 2 C2 the bound
-is gm/(2 C2), about 2 Mrad/s here, and LUZCS keeps wp 52 to 54 times above it
-at every corner (row wp_margin).
+in the OTA-based analog filter design", section 3.2). With C1 2.55 times C2 at
+500 kHz the bound is about 1.4 Mrad/s, and LUZCS keeps wp 80 to 83 times above
+it at every corner (row wp_margin). At 1 MHz C1 is 3.5 times C2, the bound is
+about 1.0 Mrad/s rather than twice the 500 kHz figure, and wp sits 116 to 121
+times above it (row wp_margin_fast, read at 1 MHz).
 
 The plot shows how Q grows as wp comes down, at ss_cold and mid-code. On the
 transistors (``signoff sim bench/datasheet.toml wp_sweep``), an RC of 100 kOhm
@@ -258,56 +308,82 @@ stalls at 4.4 times the bound. The model line sets both poles directly from 64
 times the bound down to 1.05 times (``signoff sim bench/datasheet.toml
 curves``).
 
-Transistors and model agree to within about 10% in Q down to 2.2 times the
-bound, where Q has already reached 1.73. Below that the one-pole model's Q
-rises without limit while the transistors read Q 3.43 and 12.9 dB of peaking at
-a measured 0.92 times the bound. Near the bound a few percent of error in the measured wp moves Q by
+Transistors and model agree to within about 8% in Q down to 2.7 times the
+bound, where Q has already reached 1.61. Below that the one-pole model's Q
+rises without limit while the transistors read Q 3.59 and 13.0 dB of peaking at
+a measured 0.89 times the bound. Near the bound a few percent of error in the measured wp moves Q by
 a large factor, and the input RC is not exactly a pole of the output current,
 so this part of the sweep shows the trend, not the exact boundary.
 
-Q is 0.795 against 0.707 at tt, and 0.792 to 0.796 over the corners. The
-model splits that rise by turning on each non-ideal part alone at mid-code
+The capacitor ratios set Q, and the model splits what sets it on top of the
+ratios by turning on each non-ideal part alone at mid-code, in both modes
 (``signoff sim bench/datasheet.toml curves``). Its ideal case keeps the input
 pole ahead of OTA1, since that pole is part of the design.
 
 .. list-table::
    :header-rows: 1
 
-   * - Q
+   * - Q, model
      - tt
      - ss_cold
      - ff_hot
+     - tt, 1 MHz
+     - ss_cold, 1 MHz
+     - ff_hot, 1 MHz
    * - Ideal OTAs, capacitors and buffer, with the input pole
-     - 0.746
-     - 0.748
-     - 0.743
+     - 0.666
+     - 0.669
+     - 0.663
+     - 0.612
+     - 0.616
+     - 0.608
    * - With wp alone
-     - 0.782
-     - 0.785
-     - 0.779
+     - 0.697
+     - 0.700
+     - 0.694
+     - 0.665
+     - 0.669
+     - 0.660
    * - With node capacitance and gate coupling alone
-     - 0.746
-     - 0.748
-     - 0.743
+     - 0.666
+     - 0.669
+     - 0.663
+     - 0.615
+     - 0.618
+     - 0.610
    * - With output conductance alone
-     - 0.742
-     - 0.744
-     - 0.739
+     - 0.663
+     - 0.665
+     - 0.660
+     - 0.610
+     - 0.614
+     - 0.605
    * - With the buffer's pole alone
-     - 0.756
-     - 0.759
-     - 0.753
+     - 0.676
+     - 0.679
+     - 0.673
+     - 0.632
+     - 0.636
+     - 0.627
    * - Everything
-     - 0.787
-     - 0.790
-     - 0.783
+     - 0.704
+     - 0.707
+     - 0.700
+     - 0.682
+     - 0.686
+     - 0.677
 
-The input pole's lag gives 0.039 of the rise, since Q is read at the -90 degree
-point. The OTA pole gives 0.036 more, even at 52 times the bound, because the
-excess phase of both integrators adds up in the loop. The buffer adds 0.010
-through its phase lag at f0, output conductance takes 0.004 away, and node
-capacitance with the gate coupling changes Q by less than 0.001. The model's
-Q with everything reads 0.008 below the transistors'.
+With ideal parts the ratios alone would give 0.666 at 500 kHz and 0.612 at
+1 MHz, with the input pole's lag already in. The OTA pole adds 0.031 and 0.053,
+even at 80 and 116 times the bound, because the excess phase of both
+integrators adds up in the loop, and it grows with f0. The buffer adds 0.010
+and 0.020 through its phase lag at f0, output conductance takes about 0.003
+away, and node capacitance with the gate coupling changes Q by less than
+0.003. With everything the model reads 0.704, 0.707 and 0.700 at 500 kHz,
+against 0.708, 0.710 and 0.705 on the transistors, and 0.682, 0.686 and 0.677
+at 1 MHz, 0.025 below the transistors' 0.707, 0.708 and 0.703. The model's
+one-pole OTAs leave out the rise of gm above f0 that the transistors show (see
+the ripple below), which matters more at 1 MHz.
 
 Output buffer
 -------------
@@ -331,17 +407,17 @@ Supply
      - ss_cold
      - ff_hot
    * - Supply rejection at 2 MHz, VDD to OUT
-     - 67.1 dB
-     - 51.9 dB
-     - 59.9 dB
+     - 68.2 dB
+     - 52.9 dB
+     - 56.4 dB
    * - Gain IN to OUT at 2 MHz
-     - -23.6 dB
+     - -23.5 dB
      - -25.9 dB
      - -21.5 dB
    * - Supply rejection at 2 MHz, referred to IN
-     - 43.6 dB
-     - 26.0 dB
-     - 38.4 dB
+     - 44.7 dB
+     - 27.0 dB
+     - 34.9 dB
    * - Supply power
      - 295 uW
      - 204 uW
@@ -349,9 +425,9 @@ Supply
 
 The locked row psrr is judged from VDD to OUT (at least 14 dB) and the project's
 row psrr_in_db referred to the input (at least 20 dB). Referred to the input, a
-2 MHz ripple on VDD appears like a ripple at IN 26.0 dB smaller at ss_cold, the
+2 MHz ripple on VDD appears like a ripple at IN 27.0 dB smaller at ss_cold, the
 worst corner, since the filter takes 25.9 dB off IN at that frequency and
-51.9 dB lie between VDD and OUT. The path was the biquad's, not the buffer's.
+52.9 dB lie between VDD and OUT. The path was the biquad's, not the buffer's.
 Each OTA's level-shift follower had its body on VSS, so X moved about 1.19 times
 a VDD ripple, and the 0.5 pF damping capacitor from X to VDD turned the excess
 into a current that the mirror copied to the output. The follower now sits in
@@ -379,43 +455,52 @@ see the same 30 us, and the model then runs alone for 2 ms with the step at
      - ss_cold
      - ff_hot
    * - Ripple at OUT, transistors, 30 us
-     - 10.22 mVpp (25.8 dB)
-     - 7.56 mVpp (28.5 dB)
+     - 10.26 mVpp (25.8 dB)
+     - 7.62 mVpp (28.4 dB)
      - 13.22 mVpp (23.6 dB)
    * - Ripple at OUT, model, 30 us
-     - 9.69 mVpp (26.3 dB)
-     - 7.21 mVpp (28.9 dB)
-     - 12.47 mVpp (24.1 dB)
+     - 9.72 mVpp (26.3 dB)
+     - 7.26 mVpp (28.8 dB)
+     - 12.48 mVpp (24.1 dB)
    * - Shift of OUT's average by the ripple, transistors
-     - +1.75 mV
-     - +2.66 mV
-     - +1.12 mV
+     - +1.79 mV
+     - +2.70 mV
+     - +1.15 mV
    * - Ripple at OUT, model, 2 ms
-     - 9.68 mVpp
-     - 7.20 mVpp
+     - 9.72 mVpp
+     - 7.26 mVpp
      - 12.47 mVpp
    * - OUT's average less IN's, model, 2 ms
      - -0.30 mV
      - -0.31 mV
      - -0.33 mV
    * - 1% settling of the 100 mV step, model, 2 ms
-     - 2.04 us
-     - 2.31 us
-     - 1.83 us
+     - 1.96 us
+     - 2.22 us
+     - 1.76 us
 
 The filter takes 24 to 29 dB off the ripple. The 2 MHz fundamental is only
 0.81 of the triangle's peak, and the harmonics are cut harder, so the
 attenuation reads 2 to 3 dB better than the gain at 2 MHz. The ripple moves
-OUT's average by 1.1 to 2.7 mV on the transistors and not at all in the model.
+OUT's average by 1.2 to 2.7 mV on the transistors and not at all in the model.
 It was under 0.1 mV before the tail capacitors and the input pole. The pole is
 linear, so the shift comes with the tail capacitors, whose current follows the
 slope of the common mode at each tail (about 1 uA at the 0.4 V/us that OTA1's
-tail follows, against a 7.5 uA tail). The model leaves 5% less ripple than the transistors, since
-it carries the tail capacitors only through the OTA block runs. Its average
-error of about 0.3 mV is the gain error of its output conductance on the
-50 mV between the input and the model's 1.2 V reference. The model holds no
-offset, so the 3-sigma offset row above adds to it on silicon. The step
-settles to 1% in the time of the step response above.
+tail follows, against a 7.5 uA tail). The model leaves 5% less ripple than the
+transistors. Its one-pole OTAs leave out two things that the OTA's block run
+shows: gm rises by about 15% towards 7 MHz, and the tail capacitor's current
+leaves a common-mode transconductance that grows as the square of frequency.
+Its average error of about 0.3 mV is the gain error of its output conductance
+on the 50 mV between the input and the model's 1.2 V reference. The model holds
+no offset, so the 3-sigma offset row above adds to it on silicon.
+
+With FSEL at VDD the run feeds a 4 MHz triangle of 200 mVpp with the same step,
+through the model for 1 ms at each corner and through the transistors for 15 us
+at tt. At tt the transistors leave 12.41 mVpp (24.1 dB down) and shift OUT's
+average by 3.2 mV; the model leaves 9.80 mVpp at tt, 6.94 mVpp at ss_cold and
+12.96 mVpp at ff_hot, and settles to 1% in 0.72, 0.82 and 0.65 us. Both parts
+that the model leaves out grow with frequency, so its shortfall is 21% at
+4 MHz against 5% at 2 MHz. f0 is not affected (rows model_f0 and model_fast).
 
 Power-down
 ----------
@@ -435,9 +520,9 @@ each from a power-up or a running state reached by a transient.
      - ss_cold
      - ff_hot
    * - VDD current with EN at VSS, mid-code
-     - 1.41 nA
-     - 0.35 nA
-     - 84.9 nA
+     - 1.42 nA
+     - 0.36 nA
+     - 104 nA
    * - OUT with EN at VSS
      - 0.05 uV
      - 0.04 uV
@@ -447,9 +532,9 @@ each from a power-up or a running state reached by a transient.
      - 15.5 mV
      - 35.9 mV
    * - wake-up, EN rising in 5 ns to OUT within 2 mV, code 0 / 32 / 63
-     - 12.24 / 5.02 / 4.12 us
-     - 16.94 / 7.50 / 5.41 us
-     - 7.93 / 3.41 / 3.02 us
+     - 11.66 / 5.23 / 3.74 us
+     - 16.42 / 7.05 / 4.94 us
+     - 8.26 / 3.59 / 2.64 us
    * - EN falling with 200 mVpp at 100 kHz on IN: OUT below 10 mV after
      - 0.097 us
      - 0.101 us
@@ -457,7 +542,7 @@ each from a power-up or a running state reached by a transient.
    * - lowest node during that entry
      - -0.257 V
      - -0.297 V
-     - -0.263 V
+     - -0.262 V
    * - highest node above VDD during that entry
      - 0.3 mV
      - 2.5 mV
@@ -482,7 +567,7 @@ Layout
 The macro is 311 x 320.06 um (99,539 um2) in the lef check of ``signoff run
 signoff/luzcs_lpf.toml``, which also signs off its DRC, its LVS as one flat
 cell, its LEF abstract and the trimmed f0 on the whole macro extracted flat
-(502.1, 500.5 and 501.0 kHz at tt, ss_cold and ff_hot, limit 485 to
+(499.0, 501.9 and 496.7 kHz at tt, ss_cold and ff_hot, limit 485 to
 515 kHz). The capacitor array sits in the middle with the OTAs upright on its
 west and east sides, the DAC array and its steering below it, and the buffer
 at the OUT side. Every pin is on metal3 at the macro's edge.
@@ -496,6 +581,9 @@ at the OUT side. Every pin is on metal3 at the macro's edge.
    * - VDD
      - north
      - power
+   * - FSEL
+     - north, east end
+     - input signal
    * - VSS
      - south
      - ground
@@ -524,9 +612,12 @@ at the OUT side. Every pin is on metal3 at the macro's edge.
      - 3145 um2
      - 300 fF
    * - luzcs_caps
-     - 16 + 8 units of 23.9 um in whole columns D C1 C2 C1 C1 C2 C1 D, ring of dummies
-     - 35644 um2
-     - 1426 fF
+     - C1 and C2 each a fixed and a switched part, each part with its own
+       unit on one grid, in whole columns D C1 C2 C1 C1 C2 C1 D, fixed parts
+       in rows 1 and 4 and switched parts in rows 2 and 3, ring of dummies;
+       the switches, their ties and the FSEL inverter east of the array
+     - 37013 um2
+     - 1702 fF
    * - luzcs_dac_array
      - 290 units point-symmetric about the centre, LSB pair at the centre, ring of dummies
      - 16232 um2
@@ -558,8 +649,9 @@ Each drawn leaf has its own sign-off configuration with its one locked row
 SIGNOFF PASS in ``make test`` with no DRC error and an LVS match. Areas and
 wiring (capacitance only) come from each run's report. The top-level wiring
 in the SPICE top is the whole macro's flat extraction less the leaves' own:
-47.8 fF on V1, 56.0 fF on VO, 18.1 fF on OUT and 101.0 fF on INF, the input
-pole's node, most of it the MIM over-count of the pole's capacitor.
+48.8 fF on V1, 56.1 fF on VO, 18.1 fF on OUT, 13.6 fF on FSEL and
+101.0 fF on INF, the input pole's node, most of it the MIM over-count of the
+pole's capacitor.
 
 Model
 -----
@@ -573,14 +665,17 @@ current, the tail current at each code from the DAC itself, and everything
 from block runs at the corner's process and supply at several temperatures.
 The equations are written once, and the same parameters give f0 by a
 time-domain tone search and by the phasor response, which agree to about
-1 ppm. With EN low the model holds OUT at 0 V and its states in the power-down
+1 ppm. FSEL selects between two pairs of C1 and C2, each from a block run of
+the capacitor cell in its mode; the model leaves out the switches'
+on-resistance. With EN low the model holds OUT at 0 V and its states in the power-down
 state, and after EN rises its linear equations run from there. It leaves out
 the slewing of the wake-up, so its wake-up is shorter than the transistors'.
 
-Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.09%
-at tt, -0.17% at ss_cold and -0.08% at ff_hot (row model_f0). With the DAC's
-MSB drawn with 16 units in place of 32 (planted fault msb_half), the model and
-the transistors read 379.3 and 379.3 kHz at mid-code, and rows model_mid
+Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.20%
+at tt, -0.23% at ss_cold and -0.23% at ff_hot (row model_f0), and with FSEL at
+VDD within 0.49, 0.25 and 0.65% (row model_fast), worst at code 0. With the
+DAC's MSB drawn with 16 units in place of 32 (planted fault msb_half), the
+model and the transistors read 381.4 and 381.7 kHz at mid-code, and rows model_mid
 and f0_mid both fail as they should.
 
 Known limits

@@ -208,10 +208,10 @@ The plan for the whole macro, power-down, high-frequency rejection and the
 1 MHz mode was reviewed in the same way before the layout of the top began.
 The cases below were worked at the worst corners by hand and with review decks
 on the sign-off headers. B3 is met by the drawn macro, B1 and B4 by the
-power-down step and B5 by the OTA's isolated follower; B2 belongs to the
-fast-mode step, which is listed in signoff/pending until it is built. B6 and
-B7 were found while the macro was drawn, and B8 is the stopband that the
-architecture's section on high-frequency rejection plans for.
+power-down step, B5 by the OTA's isolated follower and B2 by the capacitor
+split of the 1 MHz mode. B6 and B7 were found while the macro was drawn, B8 is
+the stopband that the architecture's section on high-frequency rejection plans
+for, and B9 was found when the step response was read beside the Q rows.
 
 .. list-table::
    :header-rows: 1
@@ -231,10 +231,11 @@ architecture's section on high-frequency rejection plans for.
      - Budget 40 us, measured from the power-down state reached by a
        transient. Precharging V1 and VO to IN is allowed if the stopband row
        carries its off-state coupling.
-     - row wake_us at every corner, worst of codes 0, 32 and 63: 12.24,
-       16.94 and 7.93 us at tt, ss_cold and ff_hot, each at code 0 (bench
+     - row wake_us at every corner, worst of codes 0, 32 and 63: 11.66,
+       16.42 and 8.26 us at tt, ss_cold and ff_hot, each at code 0 (bench
        ``wake`` of ``signoff run signoff/luzcs.toml``, extracted leaves with
-       the tail capacitors and the input pole); the waveforms are the
+       the tail capacitors, the input pole and the capacitor split); the
+       waveforms are the
        datasheet's wake-up plot
    * - B2
      - With C1 and C2 split on capacitance alone, the lags that the 500 kHz
@@ -259,8 +260,11 @@ architecture's section on high-frequency rejection plans for.
        (review deck at 200 kHz, 700 kHz and 1 MHz, extracted leaves), so
        the switch's junction is reverse-biased by 1.10 V. The switches' zero
        sits at 89 MHz (C1) and 88 MHz (C2) at ss, 125 C, 1.62 V.
-     - rows q and q_fast at every corner; row f0_fast at every corner and the
-       model in both modes
+     - rows f0_fast (1002.0, 991.7 and 1011.4 kHz at tt, ss_cold and
+       ff_hot, bench ``trim_fast``), f0_fast_held (950.1 to 1005.9 kHz), q
+       and q_fast at every corner, and model_fast (0.49, 0.25 and 0.65%)
+       beside model_f0 (``signoff run signoff/luzcs.toml``, extracted
+       leaves)
    * - B3
      - Area. The capacitor array (224 x 167 um) and DAC array (177 x 92 um)
        stacked are 259 um tall before the steering, rails, pins and deep
@@ -280,7 +284,7 @@ architecture's section on high-frequency rejection plans for.
      - serious
      - The gate-line pull-down sinks IREF, so the pin sits near VSS.
      - rows pd_current_tt and pd_current from a power-up with EN at VSS
-       (1.41 nA at tt, 0.35 nA at ss_cold, 84.9 nA at ff_hot, bench
+       (1.42 nA at tt, 0.36 nA at ss_cold, 104 nA at ff_hot, bench
        ``powerdown`` of ``signoff run signoff/luzcs.toml``, extracted
        leaves); the pin sits at 15 to 36 mV (the same bench before the tail
        capacitors and the input pole)
@@ -300,10 +304,10 @@ architecture's section on high-frequency rejection plans for.
        the same drawn in its own isolated p-well and extracted, kept, 72.5,
        54.3 and 57.7 dB, referred 47.7, 27.2 and 34.9 dB. The mirror loop
        gives up about 8 degrees of margin (53.1, 53.3 and 52.3 degrees).
-       With the tail capacitors and the input pole as well, the rows read
-       67.1, 51.9 and 59.9 dB from VDD to OUT and 43.5, 25.9 and 38.4 dB
-       referred to IN, and mirror_pm 53.2, 53.4 and 52.4 degrees (``signoff
-       run signoff/luzcs.toml``, extracted leaves).
+       With the tail capacitors, the input pole and the capacitor split as
+       well, the rows read 68.2, 52.9 and 56.4 dB from VDD to OUT and 44.7,
+       26.9 and 34.8 dB referred to IN, and mirror_pm 53.2, 53.4 and 52.4
+       degrees (``signoff run signoff/luzcs.toml``, extracted leaves).
      - rows psrr_in_db and psrr at every corner; row mirror_pm
    * - B6
      - With the steering drawn, the headroom bench no longer recognised the
@@ -317,7 +321,7 @@ architecture's section on high-frequency rejection plans for.
      - The top-level wiring was an estimate (30 fF on V1, 40 fF on VO).
      - minor
      - The loads in spice/luzcs_lpf.spice come from the top's flat extraction
-       less the leaves' own (47.8 fF on V1, 56.0 fF on VO, 18.1 fF on OUT),
+       less the leaves' own (48.8 fF on V1, 56.1 fF on VO, 18.1 fF on OUT),
        and ``make generated`` checks in CI that they match the layout.
      - ``make generated``; row f0_trimmed of signoff/luzcs_lpf.toml on the
        whole macro extracted flat
@@ -334,6 +338,25 @@ architecture's section on high-frequency rejection plans for.
        alone -53.9 dB at tt; 2 pF tails and a 10 kOhm, 2 pF pole -58.8 dB
        at ff_hot, where the resistor and the MIM are both low; 2.6 pF tails
        with 10 kOhm -60.9 dB there, and with 12 kOhm -62.6 dB, kept.
-     - row stopband_db at every corner: -66.5, -71.8 and -62.5 dB at tt,
+     - row stopband_db at every corner: -65.4, -70.6 and -61.5 dB at tt,
        ss_cold and ff_hot (``signoff run signoff/luzcs.toml``, extracted
-       leaves); row f0_mid 480.5 kHz
+       leaves, with the capacitor split, whose smaller C2 took about 1 dB);
+       row f0_mid 482.8 kHz
+   * - B9
+     - Q is read as |H| at the -90 degree point over |H| at 10 kHz, the point
+       that defines f0. The lags outside the loop (the pole ahead of OTA1,
+       the buffer) move that point below the pole pair's own frequency, so
+       with Q held at 0.707 by the capacitor ratios the pole pair's own Q is
+       lower: 0.638 at 500 kHz and 0.56 at 1 MHz at every corner (fourth-order
+       fit from 10 kHz to 2.5 f0, ``doc/plots.py`` on the records of ``make
+       datasheet``), and the step overshoots by 1.5 to 1.8% and 0.06 to 0.12%
+       against a Butterworth pole pair's 4.3%.
+     - moderate
+     - Kept on the -90 degree definition that f0 and the production trim use,
+       so the magnitude is -3 dB at f0 in both modes. Scaled by the same
+       ratios (1.11 and 1.26), a pole pair at 0.707 would read about 0.78 and
+       0.89 by this definition, outside the rows q and q_fast. The datasheet
+       gives both figures and the step response.
+     - rows q and q_fast (0.708, 0.710 and 0.705; 0.707, 0.708 and 0.703);
+       rows overshoot and overshoot_fast; the pole-pair fit in the
+       datasheet's response plots

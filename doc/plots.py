@@ -175,7 +175,7 @@ def pole_pair(record):
     return omega / (2 * math.pi), q
 
 
-def response_plot(records, path, mode):
+def response_plot(records, path, mode, judged):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                                               gridspec_kw={"height_ratios": [3, 2]})
     for corner, record in records.items():
@@ -205,7 +205,8 @@ def response_plot(records, path, mode):
     magnitude.text(0.015, 0.04, "Stopband, 20 to 100 MHz\n" + floor, transform=magnitude.transAxes,
                    fontsize=7, va="bottom", bbox={"facecolor": "white", "edgecolor": "0.7", "alpha": 0.9})
     magnitude.plot(STOPBAND_HZ, [STOPBAND_LIMIT_DB] * 2, color="black", linewidth=1.6,
-                   label=f"row stopband_db: at most {STOPBAND_LIMIT_DB} dB from 20 to 100 MHz")
+                   label=f"row stopband_db: at most {STOPBAND_LIMIT_DB} dB from 20 to 100 MHz"
+                   + ("" if judged else ", judged with FSEL at VSS only"))
     magnitude.plot([], [], color="0.3", linewidth=0.9, linestyle="--",
                    label="ideal second order, same f0 and Q")
     magnitude.set_ylim(-100, 10)
@@ -480,8 +481,8 @@ def main(arguments):
                                      (0, 30e-6))
     ripple_model = read_record(ripple / "model_tt_with_ripple.dat", [], ["time", "in", "out"], "time", (0, 30e-6))
 
-    response_plot(response[""], output / "response.png", "FSEL at VSS (500 kHz)")
-    response_plot(response["_fast"], output / "response_fast.png", "FSEL at VDD (1 MHz)")
+    response_plot(response[""], output / "response.png", "FSEL at VSS (500 kHz)", True)
+    response_plot(response["_fast"], output / "response_fast.png", "FSEL at VDD (1 MHz)", False)
     ripple_plot(ripple_transistors, ripple_model, ripple_figures, output / "ripple.png")
     law_plot(law_transistors, law_model, output / "law.png")
     drift_plot(drift_transistors, drift_model, output / "drift.png")

@@ -124,13 +124,19 @@ at 500 kHz and 0.28 at 1 MHz, where the lags double. Q reads 0.708, 0.710 and 0.
 and ff_hot at 500 kHz (row q, bench `ac`) and 0.707, 0.708 and 0.703 at 1 MHz (row q_fast, bench
 `ac_fast`), in the same run.
 
+Q is read at the -90 degree point that defines f0, so it takes in the lags outside the loop (the
+input pole and the buffer). The pole pair's own Q is lower, 0.638 at 500 kHz and 0.56 at 1 MHz at
+every corner (a fourth-order fit to the response records of `make datasheet`, in doc/plots.py), and
+the step overshoots by 1.7% and 0.1% at tt against a Butterworth pole pair's 4.3%. The magnitude is
+-3 dB at f0 in both modes. The design review's finding B9 gives the reasons for keeping Q on this
+definition.
 
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.2 per
 volt at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
 the tail current to the power 0.71 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
-16, 32, 48 and 63 was 235.8, 378.4, 480.5, 559.6 and 620.2 kHz at tt before the capacitor split
-(bench `curves` of `make datasheet`, all five leaves extracted); codes 0, 32 and 63 now give 237.9,
-482.8 and 621.7 kHz (bench `model` at tt). The model takes that measured law, not the square root.
+16, 32, 48 and 63 is 237.9, 380.8, 482.8, 561.5 and 621.7 kHz at tt with FSEL at VSS and 500.4,
+780.5, 972.2, 1115.9 and 1223.5 kHz with FSEL at VDD (bench `curves` of `make datasheet`, all five
+leaves extracted). The model takes that measured law, not the square root.
 
 ## Power-down
 
@@ -141,9 +147,9 @@ corners (bench `powerdown`); the reference input is never opened. A long NMOS (0
 VCASC, and through the pass switches every cascode gate, at VSS, and a third pulls the replica
 units' drains (DREP) to VSS. In the buffer a PMOS on EN takes the PMOS load gate to VDD and an NMOS
 on ENB pulls OUT to VSS. IN stays a gate and the TRIM pins draw nothing. The power-down rows start
-from a power-up with EN at VSS, never from an operating point: 1.41 nA from VDD at tt and 84.9 nA at
+from a power-up with EN at VSS, never from an operating point: 1.42 nA from VDD at tt and 104 nA at
 ff_hot, OUT at 0.29 uV or less, and a wake-up (EN rising in 5 ns, OUT within 2 mV of its final
-value) of 12.24, 16.94 and 7.93 us at tt, ss_cold and ff_hot, each at code 0 (bench `wake` of
+value) of 11.66, 16.42 and 8.26 us at tt, ss_cold and ff_hot, each at code 0 (bench `wake` of
 `signoff run signoff/luzcs.toml`, extracted leaves). At ss_cold OTA1 slews C1 on its 1.95 uA tail
 before OTA2 starts, as the design review's finding B1 expects.
 
@@ -335,8 +341,8 @@ datasheet` needs `python3` with matplotlib (`python3 -m pip install matplotlib`)
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make law` | f0 against code at tt and the gm exponent between codes |
 | `make model` | the model's block runs at tt and its f0 against the transistors at codes 0, 32 and 63, in both modes |
-| `make ripple` | the buck-ripple run on the transistors and the model at each corner, and the fast mode's on the model at each corner and the transistors at tt, outside CI (about 8 minutes) |
-| `make datasheet` | the datasheet's records, its results table and its plots in doc/, outside CI (about 20 minutes, after `make test` and `make ripple`) |
+| `make ripple` | the buck-ripple run on the transistors and the model at each corner, and the fast mode's on the model at each corner and the transistors at tt, outside CI (about 10 minutes) |
+| `make datasheet` | the datasheet's records, its results table and its plots in doc/, outside CI (about 9 minutes, after `make test` and `make ripple`) |
 | `make pictures` | renders doc/CELL.png of each drawn cell |
 
 `make test` is the test command, and `.ci/run` calls it. On a fresh clone with an empty HOME `.ci/run`
@@ -344,8 +350,8 @@ took 12 minutes 7 seconds on 8 cores that other runs shared at the time, with `m
 Tcl tests passed and all seven configurations ending SIGNOFF PASS. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN would mean that everything that
 failed is listed in signoff/pending, which also lists every cell, view, run and fault of the
-specification not built yet. It holds one entry now, the 1 MHz mode (pin FSEL with its rows),
-which is not built yet.
+specification not built yet. It holds no entry now: every row of the specification and of the
+project is met and every cell, view, run and fault is built.
 
 ## Repository
 
