@@ -6,7 +6,6 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 namespace eval ::luzcs::model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable codes {0 32 63}
-    variable sweep {100e3 5e6}
     variable extra_temperatures {-40 27 125}
     variable frequency 500e3
     variable low_frequency 1e3
@@ -587,44 +586,6 @@ proc ::luzcs::model::parameters {folder header netlist temperatures} {
 
 # Model against transistors
 
-# The whole filter in the fixture with FSEL at `fsel`, set after the fixture's
-# own level so that it wins
-proc ::luzcs::model::filter_deck {header netlist code fsel record} {
-    variable root
-    variable sweep
-    if {$fsel ni {0 1}} {
-        error "FSEL '$fsel' is not 0 or 1"
-    }
-    set text "* LUZCS model bench: f0 with FSEL at $fsel, code $code\n$header\n.include $netlist\n"
-    foreach part [::luzcs::filter_parts $netlist] {
-        append text ".include [file join $root $part]\n"
-    }
-    append text ".param code=$code\n.param fsel=$fsel\nVDD vdd 0 {vdd}\nVIN src 0 dc 1.2 ac 1\n"
-    set control [list "save v(in) v(out)" "ac dec 200 [join $sweep { }]" \
-        "let ph = cph(v(out)/v(in))*180/pi" "set wr_singlescale" "set wr_vecnames" "wrdata $record ph"]
-    append text ".control\n[join $control \n]\n.endc\n.end\n"
-    return $text
-}
-
-# The -90 degree frequency of a phase record whose sweep starts in the passband
-proc ::luzcs::model::phase_f0 {table} {
-    set phases [::luzcs::column $table ph]
-    if {[llength $phases] == 0 || [lindex $phases 0] <= -45} {
-        error "phase record does not start in the passband"
-    }
-    return [::luzcs::crossing_frequency $table ph -90.0]
-}
-
-proc ::luzcs::model::filter_f0 {folder header code fsel} {
-    check_code $code
-    set name filter_fsel${fsel}_$code
-    set record [file join $folder $name.dat]
-    file delete $record
-    set log [::luzcs::run_deck $folder $name [filter_deck $header $::env(SIGNOFF_NETLIST) $code $fsel $record]]
-    check_log $log [::luzcs::read_file $log]
-    return [phase_f0 [::luzcs::read_table $record]]
-}
-
 proc ::luzcs::model::error_pct {model transistors} {
     foreach value [list $model $transistors] {
         if {![string is double -strict $value] || $value <= 0} {
@@ -691,7 +652,7 @@ proc ::luzcs::model::main {} {
     set entries {}
     foreach code $codes {
         set model [dict get [phasor $folder $params $code $temperature 1] phasor_hz]
-        set transistors [filter_f0 $folder $header $code 1]
+        set transistors [::luzcs::mode_f0 $folder $header $code 1]
         dict set fast $code [dict create model $model transistors $transistors]
         lappend entries [list $code $model $transistors]
     }

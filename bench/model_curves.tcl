@@ -3,7 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 source [file join [file dirname [file normalize [info script]]] model.tcl]
 source [file join [file dirname [file normalize [info script]]] .. model model.tcl]
-source [file join [file dirname [file normalize [info script]]] trim_fast.tcl]
 
 namespace eval ::luzcs::curves {
     variable codes {0 16 32 48 63}
@@ -60,7 +59,7 @@ proc ::luzcs::curves::corner {} {
 
         set table [dict create code {} f0_khz {}]
         foreach code $codes {
-            set f0 [::luzcs::fast::measure $folder $header $::env(SIGNOFF_NETLIST) $code $fsel]
+            set f0 [::luzcs::mode_f0 $folder $header $code $fsel]
             dict lappend table code $code
             dict lappend table f0_khz [format %.3f [expr {$f0 / 1e3}]]
             puts [format "f0%s_code%d_khz = %.3f" $suffix $code [expr {$f0 / 1e3}]]

@@ -4,8 +4,6 @@
 source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
 
 namespace eval ::luzcs::fast {
-    variable start 100e3
-    variable stop 10e6
     variable fixture bench/fixture.spice
 }
 
@@ -32,53 +30,6 @@ proc ::luzcs::fast::fixture_level {path} {
     return $level
 }
 
-proc ::luzcs::fast::check_code {code} {
-    if {![string is integer -strict $code] || $code < 0 || $code >= $::luzcs::codes} {
-        error "code '$code' is not a trim code from 0 to [expr {$::luzcs::codes - 1}]"
-    }
-}
-
-# The filter in the fixture with FSEL at `fsel` (0 or 1), its phase from IN
-# to OUT into `record`
-proc ::luzcs::fast::deck {header netlist code fsel record} {
-    variable start
-    variable stop
-    check_code $code
-    if {$fsel ni {0 1}} {
-        error "fsel '$fsel' is neither 0 nor 1"
-    }
-    set root [pwd]
-    set text "* LUZCS f0 with FSEL at $fsel, code $code\n$header\n.include $netlist\n"
-    foreach part [::luzcs::filter_parts $netlist] {
-        append text ".include [file join $root $part]\n"
-    }
-    append text ".param code=$code\n.param fsel=$fsel\n"
-    append text "VDD vdd 0 {vdd}\nVIN src 0 dc 1.2 ac 1\n"
-    append text ".control\nsave v(in) v(out)\nac dec 200 $start $stop\n"
-    append text "let ph = cph(v(out)/v(in))*180/pi\n"
-    append text "set wr_singlescale\nset wr_vecnames\nwrdata $record ph\n.endc\n.end"
-    return $text
-}
-
-# -90 degree frequency of a phase record. The phase must start in the
-# passband, so that a record whose f0 lies below the sweep can't pass.
-proc ::luzcs::fast::f0 {table} {
-    set phases [::luzcs::column $table ph]
-    if {[lindex $phases 0] <= -45} {
-        error [format "phase is %.1f degrees at the start of the record, not in the passband" \
-            [lindex $phases 0]]
-    }
-    return [::luzcs::crossing_frequency $table ph $::luzcs::target]
-}
-
-proc ::luzcs::fast::measure {folder header netlist code fsel} {
-    set name f0_fsel$fsel
-    set record [file join $folder $name.dat]
-    file delete $record
-    ::luzcs::run_deck $folder $name [deck $header $netlist $code $fsel $record]
-    return [f0 [::luzcs::read_table $record]]
-}
-
 proc ::luzcs::fast::main {} {
     variable fixture
     ::luzcs::require_environment
@@ -91,8 +42,8 @@ proc ::luzcs::fast::main {} {
     set code [dict get $result code]
 
     set header [::luzcs::read_file $::env(SIGNOFF_HEADER)]
-    set slow [measure $folder $header $netlist $code 0]
-    set fast [measure $folder $header $netlist $code 1]
+    set slow [::luzcs::mode_f0 $folder $header $code 0 $netlist]
+    set fast [::luzcs::mode_f0 $folder $header $code 1 $netlist]
 
     puts "code = $code"
     puts [format "tone_phase_deg = %.3f" [dict get $result phase]]

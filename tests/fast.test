@@ -54,7 +54,7 @@ test fixture-5 {the project's fixture leaves FSEL at 0} -body {
 test deck-1 {the fast deck sets the code and FSEL after the fixture, so they override it} -body {
     set netlist [file join $::scratch fast_leaves.spice]
     ::luzcs::write_file $netlist "* leaves\n.subckt luzcs_ota VDD VSS INP INN OUT\n.ends"
-    set lines [split [::luzcs::fast::deck "* header\n.temp 27" $netlist 41 1 out.dat] \n]
+    set lines [split [::luzcs::filter_deck f0_fsel1 "* header\n.temp 27" 41 "wrdata out.dat ph" $netlist 1] \n]
     set fixture [lsearch -glob $lines {.include */bench/fixture.spice}]
     set code [lsearch -exact $lines {.param code=41}]
     set fsel [lsearch -exact $lines {.param fsel=1}]
@@ -67,7 +67,7 @@ test deck-2 {codes outside 0 to 63 and an FSEL other than 0 or 1 are refused} -b
     ::luzcs::write_file $netlist "* leaves\n.subckt luzcs_ota VDD VSS INP INN OUT\n.ends"
     set messages {}
     foreach {code fsel} {64 1 -1 1 3.5 1 x 1 32 2} {
-        catch {::luzcs::fast::deck "* header" $netlist $code $fsel out.dat} message
+        catch {::luzcs::filter_deck f0 "* header" $code "wrdata out.dat ph" $netlist $fsel} message
         lappend messages $message
     }
     join $messages \n
@@ -79,23 +79,23 @@ fsel '2' is neither 0 nor 1"
 
 test f0-1 {a 1 MHz Butterworth low-pass reads 1000 kHz} -body {
     set table [::luzcs::read_table [fast_lowpass_record fast_a.dat 1e6 0.7071 1e5 1e7]]
-    format %.1f [expr {[::luzcs::fast::f0 $table] / 1e3}]
+    format %.1f [expr {[::luzcs::passband_f0 $table] / 1e3}]
 } -result 1000.0
 
 test f0-2 {f0 below the sweep's start is refused rather than read at a later crossing} -body {
     set table [::luzcs::read_table [fast_lowpass_record fast_b.dat 50e3 0.7071 1e5 1e7]]
-    ::luzcs::fast::f0 $table
+    ::luzcs::passband_f0 $table
 } -returnCodes error -match glob -result {phase is * at the start of the record, not in the passband}
 
 test f0-3 {f0 above the sweep's end is refused} -body {
     set table [::luzcs::read_table [fast_lowpass_record fast_c.dat 50e6 0.7071 1e5 1e7]]
-    ::luzcs::fast::f0 $table
+    ::luzcs::passband_f0 $table
 } -returnCodes error -match glob -result {phase never falls*}
 
 test f0-4 {a garbled or missing phase record fails} -body {
-    list [catch {::luzcs::fast::f0 [::luzcs::read_table [file join $::cases tone_garbled.dat]]} a] \
+    list [catch {::luzcs::passband_f0 [::luzcs::read_table [file join $::cases tone_garbled.dat]]} a] \
         [string match {*is not a number} $a] \
-        [catch {::luzcs::fast::f0 [::luzcs::read_table [file join $::cases no_such_f0.dat]]} b] \
+        [catch {::luzcs::passband_f0 [::luzcs::read_table [file join $::cases no_such_f0.dat]]} b] \
         [string match {record * is missing} $b]
 } -result {1 1 1 1}
 

@@ -195,15 +195,17 @@ test caps-fast-1 {the capacitor cell's block run sets FSEL at VSS or at VDD} -bo
         [catch {::luzcs::model::caps_deck "* header" cells.spice 2 caps.dat} message] $message
 } -result {1 1 1 1 {FSEL '2' is not 0 or 1}}
 
-test filter-fast-1 {the filter deck sets FSEL after the fixture, so that its level wins} -body {
+test filter-fast-1 {the filter deck sets FSEL after the fixture only when a level is given} -body {
     set netlist [file join $::scratch filter_cells.spice]
     ::luzcs::write_file $netlist "* cells"
-    set lines [split [::luzcs::model::filter_deck "* header" $netlist 32 1 phase.dat] \n]
+    set lines [split [::luzcs::filter_deck f0 "* header" 32 "wrdata phase.dat ph" $netlist 1] \n]
     set fixture [lsearch -regexp $lines {^\.include .*bench/fixture\.spice$}]
     set level [lsearch -exact $lines {.param fsel=1}]
+    set plain [split [::luzcs::filter_deck f0 "* header" 32 "wrdata phase.dat ph" $netlist] \n]
     list [expr {$fixture > 0}] [expr {$level > $fixture}] [llength [lsearch -all -regexp $lines {^\.param fsel}]] \
-        [catch {::luzcs::model::filter_deck "* header" $netlist 32 yes phase.dat}]
-} -result {1 1 1 1}
+        [llength [lsearch -all -regexp $plain {^\.param fsel}]] \
+        [catch {::luzcs::filter_deck f0 "* header" 32 "wrdata phase.dat ph" $netlist yes}]
+} -result {1 1 1 0 1}
 
 proc phase_record {name start} {
     set rows {}
@@ -216,12 +218,12 @@ proc phase_record {name start} {
 }
 
 test phase-f0-1 {-90 degrees of a 1 MHz Butterworth phase record} -body {
-    format %.0f [::luzcs::model::phase_f0 [::luzcs::read_table [phase_record phase_good.dat 0]]]
+    format %.0f [::luzcs::passband_f0 [::luzcs::read_table [phase_record phase_good.dat 0]]]
 } -result 1000000
 
 test phase-f0-2 {a record that starts past -45 degrees fails} -body {
-    ::luzcs::model::phase_f0 [::luzcs::read_table [phase_record phase_late.dat -60]]
-} -returnCodes error -match glob -result {*does not start in the passband}
+    ::luzcs::passband_f0 [::luzcs::read_table [phase_record phase_late.dat -60]]
+} -returnCodes error -match glob -result {*not in the passband}
 
 test phase-f0-3 {a missing, garbled or phase-less record fails} -body {
     set path [phase_record phase_garbled.dat 0]
@@ -231,5 +233,5 @@ test phase-f0-3 {a missing, garbled or phase-less record fails} -body {
     set other [write_record phase_other.dat {frequency gain} {{1e5 1.0} {1e6 0.5}}]
     list [catch {::luzcs::read_table [file join $::scratch no_such_phase.dat]}] \
         [catch {::luzcs::read_table $path}] \
-        [catch {::luzcs::model::phase_f0 [::luzcs::read_table $other]} message] $message
+        [catch {::luzcs::passband_f0 [::luzcs::read_table $other]} message] $message
 } -match glob -result {1 1 1 {record has no column 'ph'*}}

@@ -141,9 +141,12 @@ proc ::luzcs::filter_parts {netlist} {
 # One ngspice run of the filter in the shared fixture. `analysis` is the .control
 # body that writes the record. A bench that corrects the supplied cells passes
 # its own copy of their netlist.
-proc ::luzcs::run_filter {folder name header code analysis {netlist ""}} {
-    if {$netlist eq ""} {
-        set netlist $::env(SIGNOFF_NETLIST)
+# The filter in the fixture at a code. An FSEL level of 0 or 1 is set after the
+# fixture, so that it wins; without one the fixture's own level stands.
+proc ::luzcs::filter_deck {name header code analysis netlist {fsel ""}} {
+    check_code $code
+    if {$fsel ni {"" 0 1}} {
+        error "fsel '$fsel' is neither 0 nor 1"
     }
     set root [pwd]
     set text "* LUZCS run $name, code $code\n$header\n"
@@ -152,9 +155,26 @@ proc ::luzcs::run_filter {folder name header code analysis {netlist ""}} {
         append text ".include [file join $root $part]\n"
     }
     append text ".param code=$code\n"
+    if {$fsel ne ""} {
+        append text ".param fsel=$fsel\n"
+    }
     append text "VDD vdd 0 {vdd}\nVIN src 0 dc 1.2 ac 1\n"
     append text ".control\n$analysis\n.endc\n.end"
-    return [run_deck $folder $name $text]
+    return $text
+}
+
+proc ::luzcs::run_filter {folder name header code analysis {netlist ""} {fsel ""}} {
+    if {$netlist eq ""} {
+        set netlist $::env(SIGNOFF_NETLIST)
+    }
+    return [run_deck $folder $name [filter_deck $name $header $code $analysis $netlist $fsel]]
+}
+
+proc ::luzcs::check_code {code} {
+    variable codes
+    if {![string is integer -strict $code] || $code < 0 || $code >= $codes} {
+        error "code '$code' is not a trim code from 0 to [expr {$codes - 1}]"
+    }
 }
 
 proc ::luzcs::tone_phase {folder header code} {
@@ -186,6 +206,33 @@ proc ::luzcs::measure_f0 {folder header code {netlist ""}} {
         "set wr_vecnames" \
         "wrdata $record ph"] \n] $netlist
     return [crossing_frequency [read_table $record] ph $target]
+}
+
+# -90 degree frequency of a phase record. The phase must start in the
+# passband, so that a record whose f0 lies below the sweep can't pass.
+proc ::luzcs::passband_f0 {table} {
+    variable target
+    set phases [column $table ph]
+    if {[lindex $phases 0] <= -45} {
+        error [format "phase is %.1f degrees at the start of the record, not in the passband" \
+            [lindex $phases 0]]
+    }
+    return [crossing_frequency $table ph $target]
+}
+
+# f0 with FSEL at 0 or 1 at a code, over a sweep that holds both modes
+proc ::luzcs::mode_f0 {folder header code fsel {netlist ""}} {
+    set name f0_fsel$fsel
+    set record [file join $folder $name.dat]
+    file delete $record
+    run_filter $folder $name $header $code [join [list \
+        "save v(in) v(out)" \
+        "ac dec 200 100k 10meg" \
+        "let ph = cph(v(out)/v(in))*180/pi" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $record ph"] \n] $netlist $fsel
+    return [passband_f0 [read_table $record]]
 }
 
 # Trim at 27 C and 1.8 V, then measure f0 at the point with the code held.
