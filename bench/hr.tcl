@@ -5,11 +5,14 @@ source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval ::luzcs::headroom {
-    # Code, power-down and capacitor switches and their inverters work in
-    # triode by design, and the start-up device is off once the bias is up.
-    # They are found by their gate net (a TRIM pin, its complement, IREF, EN,
-    # ENB, FSEL or FSELB), since a drawn cell's devices are renumbered.
-    variable exempt_gates {luzcs_dac_steer {trim* iref en enb} luzcs_buffer {en enb} luzcs_caps {fsel fselb}}
+    # Code, power-down and capacitor switches, their logic and the capacitor
+    # cell's power-down detector work in triode by design, and the start-up
+    # device is off once the bias is up. They are found by their gate net (a
+    # TRIM pin, its complement, IREF, EN, ENB, and in the capacitor cell FSEL,
+    # TIMER, CLOSE, DOWN, IREF or VSS), since a drawn cell's devices are
+    # renumbered.
+    variable exempt_gates {luzcs_dac_steer {trim* iref en enb} luzcs_buffer {en enb}
+        luzcs_caps {fsel timer close down iref vss}}
 
     # The wide-swing replica units run in triode too, found by their drain net.
     variable exempt_drains {luzcs_dac_array DREP}

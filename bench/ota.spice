@@ -32,7 +32,7 @@ XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 dac1 dac2 sfb1 sfb2 ibuf vdd
 * Capacitor array, one source on each top plate
 VC1 c1 0 1.2 ac 1
 VC2 c2 0 1.2 ac 1
-XCAPS c1 c2 0 vdd 0 luzcs_caps
+XCAPS c1 c2 0 vdd 0 iref bp luzcs_caps
 
 .control
 save i(vout1) i(vout2) i(vc1) i(vc2) i(vtail1)
