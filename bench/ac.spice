@@ -1,4 +1,4 @@
-* LUZCS ac: f0 at mid-code, passband gain and Q
+* LUZCS ac: f0 at mid-code, passband gain, Q and the response's shape
 .include spice/luzcs_trimdac.spice
 .include spice/luzcs_lpf.spice
 .include bench/fixture.spice
@@ -19,8 +19,22 @@ meas ac passband find magnitude at=10e3
 let f0_khz = f0/1e3
 let gain_db = 20*log10(passband)
 let q = peak/passband
+
+* shape against the ideal Butterworth of the same -3 dB point
+let norm = magnitude/passband
+meas ac f3 when norm=0.70710678
+let ideal = 1/sqrt(1 + (real(frequency)/f3)^4)
+let deviation = 20*log10(norm/ideal)
+meas ac low min deviation from=10e3 to=$&f0
+meas ac high max deviation from=10e3 to=$&f0
+let shape_db = abs(high)
+if abs(low) > shape_db
+  let shape_db = abs(low)
+end
+
 echo "f0_khz = $&f0_khz"
 echo "gain_db = $&gain_db"
 echo "q = $&q"
+echo "shape_db = $&shape_db"
 .endc
 .end

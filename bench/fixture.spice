@@ -33,7 +33,12 @@ BEN drive_en 0 V=v(vdd)*v(en_level)
 REN drive_en en 1k
 
 * FSEL follows the supply through 1 kOhm like the trim pins: fsel = 0 runs
-* the 500 kHz mode, fsel = 1 the 1 MHz mode
+* the 500 kHz mode, fsel = 1 the 1 MHz mode. A deck that sets fsel_edge (s)
+* makes one 5 ns edge there to the other level, and fsel_back a second one
+* back to fsel.
 .param fsel=0
-BFSEL drive_fsel 0 V=v(vdd)*fsel
+.param fsel_edge=1e3 fsel_back=2e3
+VFSELLEVEL fsel_level 0 pwl(0 {fsel} {fsel_edge} {fsel} {fsel_edge + 5n} {1 - fsel}
++ {fsel_back} {1 - fsel} {fsel_back + 5n} {fsel})
+BFSEL drive_fsel 0 V=v(vdd)*v(fsel_level)
 RFSEL drive_fsel fsel 1k

@@ -256,7 +256,7 @@ The 1 MHz mode is used with the code of the 500 kHz trim. The bench
 ``trim_fast`` of ``signoff run signoff/luzcs.toml`` runs the production trim at
 27 C and 1.8 V and then measures f0 with FSEL at VDD at its code: codes 35, 50
 and 24 give 1002.0, 991.7 and 1011.4 kHz at tt, ss_cold and ff_hot (row
-f0_fast, 970 to 1030 kHz). The fast mode reads 2.008, 1.976 and 2.037 times
+f0_fast, 985 to 1015 kHz). The fast mode reads 2.008, 1.976 and 2.037 times
 the slow one, because the pole ahead of OTA1 moves with the resistor and
 capacitor corners and its lag doubles at 1 MHz. Held over supply and
 temperature the code gives 950.1 to 1005.9 kHz (row f0_fast_held, 900 to

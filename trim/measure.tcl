@@ -2,7 +2,7 @@
 
 namespace eval ::luzcs {
     namespace export read_table column value_at crossing_frequency nearer_code phase_margin \
-        rh_bound wp_from_phase smallest least_by
+        rh_bound wp_from_phase smallest least_by largest_by
 }
 
 # Read a whitespace table written by ngspice's wrdata (wr_singlescale, wr_vecnames).
@@ -216,4 +216,10 @@ proc ::luzcs::least_by {entries key} {
         }
     }
     return $least
+}
+
+# The entry with the largest magnitude under key
+proc ::luzcs::largest_by {entries key} {
+    set negated [lmap entry $entries {dict merge $entry [dict create negated [expr {-abs([dict get $entry $key])}]]}]
+    return [dict remove [least_by $negated negated] negated]
 }

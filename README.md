@@ -65,7 +65,7 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 | Wake-up, EN rising to OUT within 2 mV, codes 0, 32, 63 (project row) | at most 40 us | 11.66 us | 16.42 us | ss_cold, code 0 |
 | Q at 500 kHz, mid-code (project row) | 0.693 to 0.721 | 0.708 | 0.710 | ss_cold |
 | Q at 1 MHz, FSEL at VDD, mid-code (project row) | 0.693 to 0.721 | 0.707 | 0.703 | ff_hot |
-| f0 with FSEL at VDD, code of the 500 kHz trim, 27 C, 1.8 V (project row) | 970 to 1030 kHz | 1002.0 kHz | 1011.4 kHz | ff_hot |
+| f0 with FSEL at VDD, code of the 500 kHz trim, 27 C, 1.8 V (project row) | 985 to 1015 kHz | 1002.0 kHz | 1011.4 kHz | ff_hot |
 | f0 with FSEL at VDD, that code held over supply and temperature (project row) | 900 to 1100 kHz | 972.6 kHz | 950.1 kHz | ss_cold, 125 C, 1.62 V |
 | Step overshoot with FSEL at VDD (project row) | at most 10% | 0.09% | 0.12% | ff_hot |
 | THD with FSEL at VDD, 200 mVpp at 200 kHz (project row) | at most -40 dBc | -46.8 dBc | -41.9 dBc | ss_cold |
