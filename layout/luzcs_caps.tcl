@@ -1,18 +1,20 @@
 # LUZCS integrating capacitors C1 and C2, one common-centroid MIM array, with
-# the FSEL switches and their inverter beside it
+# the switches of the 1 MHz mode, their holds and their timer in a strip on its
+# west side
 
-# Units, w across and l up, each part's own (the schematic gives the sizing).
-# Both switched parts share the main unit, C1's fixed part is a little
-# shorter and C2's a smaller square on the same centres. The dummy rows take
-# a shorter plate, which keeps the array inside the macro's frame.
-set main {w 23.9 l 27.09}
-set fixed {w 23.9 l 26.09}
-set small {w 18.55 l 18.55}
+# Units, w across and l up, one for each part, as the schematic sizes them.
+# The dummy rows take a shorter plate, which keeps the array inside the
+# macro's frame.
+set c1_fixed {w 23.9 l 26.94}
+set c1_switched {w 23.9 l 26.24}
+set c2_fixed {w 21.12 l 21.12}
+set c2_switched {w 23.9 l 22.82}
 set edge {w 23.9 l 18.52}
 
-# unit geometry as the generator draws it, relative to its origin: the plate
-# sits 0.73 um west of the origin at any size, its bottom-plate contact east
-set width [dict get $main w]
+# Unit geometry as the generator draws it, relative to its origin: the plate
+# sits 0.73 um west of the origin at any size, its bottom-plate contact east.
+# Columns are set by the widest unit.
+set width [dict get $c1_fixed w]
 set half [expr {$width / 2.0}]
 set plate_x -0.73
 set plate_right [expr {$plate_x + $half - 0.175}]
@@ -39,8 +41,8 @@ set via_height 1.18
 set bus_width 4.0
 set bus_gap 2.0
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+proc rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}]um [expr {min($y0, $y1)}]um [expr {max($x0, $x1)}]um [expr {max($y0, $y1)}]um
     paint $layer
 }
 
@@ -50,19 +52,25 @@ proc via {kind x y} {
     sky130::${kind}_draw
 }
 
-# Via stack from metal1 up to metal5
-proc stack {x y} {
-    foreach kind {via1 via2 via3 via4} {
+# Via stack from metal1 up to the named metal
+proc stack {x y top} {
+    foreach {kind metal} {via1 m2 via2 m3 via3 m4 via4 m5} {
         via $kind $x $y
+        if {$metal eq $top} {
+            return
+        }
     }
-    paint_box m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    paint_box m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
 }
 
 proc label_port {name index layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    rect $layer $x0 $y0 $x1 $y1
     label $name c $layer
     port make $index
+}
+
+proc label_net {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
 }
 
 proc column_x {column} {
@@ -70,18 +78,30 @@ proc column_x {column} {
     return [expr {($column - ([llength $columns] - 1) / 2.0) * $pitch_x}]
 }
 
-# Unit of a row: the switched parts' in rows 2 and 3, C1's fixed part's in
-# rows 1 and 4, the shorter dummy at the edges
-proc row_unit {row} {
-    global rows main fixed edge switched_rows
-    if {$row == 0 || $row == $rows - 1} {
-        return $edge
+# Part of each unit place; dummies have none
+proc part {column row} {
+    global columns rows switched_rows
+    set net [lindex $columns $column]
+    if {$net eq "D" || $row == 0 || $row == $rows - 1} {
+        return ""
     }
-    return [expr {$row in $switched_rows ? $main : $fixed}]
+    return [expr {$row in $switched_rows ? "${net}_switched" : "${net}_fixed"}]
+}
+
+# A row is as tall as its tallest part
+proc row_length {row} {
+    global rows switched_rows edge c1_fixed c1_switched c2_fixed c2_switched
+    if {$row == 0 || $row == $rows - 1} {
+        return [dict get $edge l]
+    }
+    if {$row in $switched_rows} {
+        return [expr {max([dict get $c1_switched l], [dict get $c2_switched l])}]
+    }
+    return [expr {max([dict get $c1_fixed l], [dict get $c2_fixed l])}]
 }
 
 proc unit_half_y {row} {
-    return [expr {[dict get [row_unit $row] l] / 2.0 + 0.2}]
+    return [expr {[row_length $row] / 2.0 + 0.2}]
 }
 
 # Row centres, the array's centre in the gap between rows 2 and 3
@@ -105,44 +125,105 @@ proc row_y {row} {
     error "no row $row"
 }
 
-# Single-finger transistors from the kit's generator, gate contact on the
-# given side. Returns the two strips' x, the diffusion's far edge and the gate
-# pad's y span; the device is placed by its diffusion edge on the gate side.
-proc transistor {type w x edge gate_side} {
-    set name [string map {. p} "luzcs_caps_${type}_${w}_$gate_side"]
-    if {[lsearch [cellname list allcells] $name] < 0} {
-        load $name -silent
+# Transistors from the kit's generator, gate contact on top, one cell a size.
+# A device is placed by its origin, turned by orientation (90 turns it
+# clockwise), and its terminals are kept in cell coordinates: the
+# diffusion, the source and drain strips from west to east before turning,
+# and the gate contact of each finger.
+proc corner {orientation x y} {
+    switch -- $orientation {
+        0 {return [list $x $y]}
+        90 {return [list $y [expr {-$x}]]}
+        180 {return [list [expr {-$x}] [expr {-$y}]]}
+        270 {return [list [expr {-$y}] $x]}
+    }
+    error "no orientation $orientation"
+}
+
+proc turned {orientation px py x0 y0 x1 y1} {
+    lassign [corner $orientation $x0 $y0] ax ay
+    lassign [corner $orientation $x1 $y1] bx by
+    return [list [expr {$px + min($ax, $bx)}] [expr {$py + min($ay, $by)}] \
+        [expr {$px + max($ax, $bx)}] [expr {$py + max($ay, $by)}]]
+}
+
+proc mos {name type w l nf orientation px py} {
+    global devices
+    set cell [string map {. p} "luzcs_caps_${type}_${w}_${l}_$nf"]
+    if {[lsearch [cellname list allcells] $cell] < 0} {
+        load $cell -silent
         box values 0 0 0 0
         set draw [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $type]
-        set contacts [expr {$gate_side eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
         sky130::${draw}_draw [dict merge [sky130::${draw}_defaults] \
-            [list w $w l 0.15 nf 1 guard 0] $contacts]
-    }
-    set shift [expr {$type eq "p" ? 0.18 : 0.155}]
-    if {$gate_side eq "bottom"} {
-        set y [expr {$edge + $w / 2.0 - $shift}]
-        set far [expr {$edge + $w}]
-        set pad [expr {$type eq "p" ? [list [expr {$edge - 0.435}] [expr {$edge - 0.205}]] \
-            : [list [expr {$edge - 0.39}] [expr {$edge - 0.16}]]}]
-    } else {
-        set y [expr {$edge - $w / 2.0 + $shift}]
-        set far [expr {$edge - $w}]
-        set pad [list [expr {$edge + 0.16}] [expr {$edge + 0.39}]]
+            [list w $w l $l nf $nf guard 0 topc 1 botc 0]]
     }
     load luzcs_caps
     box values 0 0 0 0
-    getcell $name child 0 0 parent ${x}um ${y}um
-    return [list [list [expr {$x - 0.22}] [expr {$x + 0.22}]] $far $pad]
+    getcell $cell $orientation child 0 0 parent ${px}um ${py}um
+
+    set shift [expr {$type eq "p" ? 0.18 : 0.155}]
+    set contact_gap [expr {$type eq "p" ? 0.205 : 0.16}]
+    set bottom [expr {-$w / 2.0 - $shift}]
+    set top [expr {$w / 2.0 - $shift}]
+    set pitch [expr {$l + 0.29}]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {($k - $nf / 2.0) * $pitch}]
+        lappend strips [turned $orientation $px $py [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] $top]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set x [expr {($k + 0.5 - $nf / 2.0) * $pitch}]
+        set reach [expr {max($l / 2.0 - 0.02, 0.145)}]
+        lappend gates [turned $orientation $px $py [expr {$x - $reach}] [expr {$top + $contact_gap}] \
+            [expr {$x + $reach}] [expr {$top + $contact_gap + 0.23}]]
+    }
+    set edge [expr {$nf * $pitch / 2.0 + 0.145}]
+    dict set devices $name [dict create diff [turned $orientation $px $py -$edge $bottom $edge $top] \
+        strips $strips gates $gates]
 }
 
-proc m1_strip {x from to} {
-    paint_box m1 [expr {$x - 0.115}] [expr {min($from, $to)}] [expr {$x + 0.115}] [expr {max($from, $to)}]
+proc terminal {name part {index 0}} {
+    global devices
+    if {$part eq "diff"} {
+        return [dict get $devices $name diff]
+    }
+    return [lindex [dict get $devices $name $part] $index]
+}
+
+# Centre of a terminal
+proc centre {name part {index 0}} {
+    lassign [terminal $name $part $index] x0 y0 x1 y1
+    return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+}
+
+# Metal from a terminal out to a point, at most 1 um wide, so that it stays
+# clear of the wide-metal spacing
+proc reach {name part index layer x y} {
+    lassign [terminal $name $part $index] x0 y0 x1 y1
+    if {$x >= $x0 && $x <= $x1} {
+        rect $layer $x0 $y $x1 [expr {$y < $y0 ? $y1 : $y0}]
+    } else {
+        set middle [expr {($y0 + $y1) / 2.0}]
+        rect $layer $x [expr {max($y0, $middle - 0.5)}] [expr {$x < $x0 ? $x1 : $x0}] [expr {min($y1, $middle + 0.5)}]
+    }
+}
+
+# Tap strip of the given kind (psd on the substrate, nsd in an n-well) with
+# its local interconnect and metal1
+proc tap {kind x0 y0 x1 y1} {
+    set contact [dict get {psd psc nsd nsc} $kind]
+    rect $kind $x0 $y0 $x1 $y1
+    rect $contact [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
+    rect li [expr {$x0 + 0.085}] [expr {$y0 + 0.085}] [expr {$x1 - 0.085}] [expr {$y1 - 0.085}]
+    rect mcon [expr {$x0 + 0.165}] [expr {$y0 + 0.165}] [expr {$x1 - 0.165}] [expr {$y1 - 0.165}]
+    rect m1 $x0 $y0 $x1 $y1
 }
 
 if {[catch {
     # one cell a unit size
-    foreach {cell size} [list luzcs_caps_unit $main luzcs_caps_fixed $fixed luzcs_caps_small $small \
-            luzcs_caps_edge $edge] {
+    foreach {cell size} [list luzcs_caps_c1_fixed $c1_fixed luzcs_caps_c1_switched $c1_switched \
+            luzcs_caps_c2_fixed $c2_fixed luzcs_caps_c2_switched $c2_switched luzcs_caps_edge $edge] {
         load $cell
         sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] $size]
     }
@@ -150,26 +231,25 @@ if {[catch {
     load luzcs_caps
     set tabs [dict create]
     for {set column 0} {$column < [llength $columns]} {incr column} {
-        set net [lindex $columns $column]
         for {set row 0} {$row < $rows} {incr row} {
             set x [column_x $column]
             set y [row_y $row]
-            set dummy [expr {$net eq "D" || $row == 0 || $row == $rows - 1}]
-            set cell [dict get {0 luzcs_caps_edge 1 luzcs_caps_fixed 2 luzcs_caps_unit 3 luzcs_caps_unit
-                4 luzcs_caps_fixed 5 luzcs_caps_edge} $row]
-            set plate_l [dict get [row_unit $row] l]
-            if {!$dummy && $net eq "C2" && $row ni $switched_rows} {
-                set cell luzcs_caps_small
-                set plate_l [dict get $small l]
-            }
+            set unit [part $column $row]
             box values ${x}um ${y}um ${x}um ${y}um
-            getcell $cell child 0 0
-            if {$dummy} {
+            if {$unit eq ""} {
+                # dummies of the inner rows take their row's C1 unit
+                set cell luzcs_caps_edge
+                if {$row != 0 && $row != $rows - 1} {
+                    set cell [expr {$row in $switched_rows ? "luzcs_caps_c1_switched" : "luzcs_caps_c1_fixed"}]
+                }
+                getcell $cell child 0 0
                 # dummy top plate tied to its own bottom-plate contact, so LVS drops it
-                paint_box m4 [expr {$x + $plate_right - 1.0}] [expr {$y - 2.0}] \
+                rect m4 [expr {$x + $plate_right - 1.0}] [expr {$y - 2.0}] \
                     [expr {$x + $contact_left + 0.2}] [expr {$y + 2.0}]
             } else {
-                dict lappend tabs $column [expr {$y + $plate_l / 2.0 - 0.175}]
+                getcell luzcs_caps_[string tolower $unit] child 0 0
+                set size [set [string tolower $unit]]
+                dict lappend tabs $column [expr {$y + [dict get $size l] / 2.0 - 0.175}]
             }
         }
     }
@@ -180,7 +260,7 @@ if {[catch {
     set right [expr {[column_x [expr {[llength $columns] - 1}]] + $unit_half_x}]
     set bottom [expr {[row_y 0] - [unit_half_y 0]}]
     set top [expr {[row_y [expr {$rows - 1}]] + [unit_half_y [expr {$rows - 1}]]}]
-    paint_box m3 $left $bottom $right $top
+    rect m3 $left $bottom $right $top
     set band_left [expr {[column_x 1] - $unit_half_x}]
     set band_right [expr {[column_x 6] + $unit_half_x}]
     set band_bottom [expr {[row_y 2] - [unit_half_y 2]}]
@@ -192,13 +272,15 @@ if {[catch {
     foreach {net group} $islands {
         set x0 [expr {[column_x [lindex $group 0]] - $unit_half_x}]
         set x1 [expr {[column_x [lindex $group end]] + $unit_half_x}]
-        paint_box m3 $x0 $band_bottom $x1 $band_top
+        rect m3 $x0 $band_bottom $x1 $band_top
     }
 
     # Islands joined on metal2 under the band: via2s in the gap between rows 2
-    # and 3, clear of the plates, B2's line below the gap and B1's above it
+    # and 3, clear of the plates, B2's line below the gap and B1's above it.
+    # Both lines run west to the strip.
     set line {B1 {1.2 3.0} B2 {-3.0 -1.2}}
     set stub {B1 {-0.225 3.0} B2 {-3.0 0.225}}
+    set line_east {}
     foreach {net group} $islands {
         set x0 [expr {[column_x [lindex $group 0]] - $half + 1.0}]
         set x1 [expr {[column_x [lindex $group end]] + $half - 3.0}]
@@ -206,131 +288,296 @@ if {[catch {
             via via2 $x 0
         }
         lassign [dict get $stub $net] y0 y1
-        paint_box m2 [expr {$x0 - 0.2}] $y0 [expr {$x1 + 0.2}] $y1
+        rect m2 [expr {$x0 - 0.2}] $y0 [expr {$x1 + 0.2}] $y1
+        dict set line_east $net [expr {$x1 + 0.2}]
     }
 
-    # substrate tie on the west side, stacked up to the sheet
-    set tie_left [expr {$left - 3.0}]
-    set tie_right [expr {$left - 1.0}]
-    paint_box psd $tie_left -10 $tie_right 10
-    paint_box li $tie_left -10 $tie_right 10
-    paint_box m1 $tie_left -10 $tie_right 10
-    paint_box m2 $tie_left -10 $tie_right 10
-    paint_box psc [expr {$tie_left + 0.3}] -9.7 [expr {$tie_right - 0.3}] 9.7
-    paint_box mcon [expr {$tie_left + 0.3}] -9.7 [expr {$tie_right - 0.3}] 9.7
-    paint_box via1 [expr {$tie_left + 0.3}] -9.7 [expr {$tie_right - 0.3}] 9.7
-    paint_box via2 [expr {$tie_left + 0.3}] -9.7 [expr {$tie_right - 0.3}] 9.7
-    paint_box m3 $tie_left -10 $left 10
+    # The strip
 
-    # Switches and inverter east of the array. Each switch stands under the
-    # PMOS that ties its island to its top plate in the 1 MHz mode, with their
-    # gates joined across the channel between the rows.
-    set nmos_top -20.0
-    set pmos_bottom -18.6
-    set rail -29.4
-    set vdd_rail -16.9
-    set column_b2 110.2
-    set column_b1 111.8
-    set column_inverter 114.4
-    set stack_c2 {108.6 -16.2}
-    set stack_c1 {112.9 -12.5}
-
-    lassign [transistor n 4 $column_b2 $nmos_top top] strips far pad
-    lassign $strips ms2_vss ms2_b2
-    m1_strip $ms2_vss $far $rail
-    set gate_low [lindex $pad 0]
-    lassign [transistor n 8 $column_b1 $nmos_top top] strips far pad
-    lassign $strips ms1_b1 ms1_vss
-    m1_strip $ms1_vss $far $rail
-    lassign [transistor n 0.42 $column_inverter $nmos_top top] strips far pad
-    lassign $strips mnf_vss mnf_out
-    m1_strip $mnf_vss $far $rail
-    set mnf_far $far
-
-    lassign [transistor p 1 $column_b2 $pmos_bottom bottom] strips far pad
-    lassign $strips mb2_c2 mb2_b2
-    set gate_high [lindex $pad 1]
-    set pmos_far $far
-    lassign [transistor p 1 $column_b1 $pmos_bottom bottom] strips far pad
-    lassign $strips mb1_b1 mb1_c1
-    lassign [transistor p 0.42 $column_inverter $pmos_bottom bottom] strips far pad
-    lassign $strips mpf_vdd mpf_out
-    set mpf_far $far
-
-    # gates: FSELB down each switch column and along the channel, FSEL across
-    # the inverter's channel and out east
-    foreach x [list $column_b2 $column_b1] {
-        paint_box m1 [expr {$x - 0.145}] $gate_low [expr {$x + 0.145}] $gate_high
+    # Substrate tie between the strip and the array, the strip's VSS rail,
+    # stacked up to the sheet clear of the island lines
+    set tie_left -108.4
+    set tie_right -107.8
+    set strip_bottom -88.3
+    set strip_top 84.0
+    tap psd $tie_left $strip_bottom $tie_right $strip_top
+    foreach {y0 y1} [list [expr {$bottom + 1.0}] -4.0 4.0 [expr {$top - 1.0}]] {
+        rect via1 [expr {$tie_left + 0.17}] $y0 [expr {$tie_right - 0.17}] $y1
+        rect m2 $tie_left [expr {$y0 - 0.1}] $tie_right [expr {$y1 + 0.1}]
+        rect via2 [expr {$tie_left + 0.16}] $y0 [expr {$tie_right - 0.16}] $y1
     }
-    set channel [expr {($nmos_top + $pmos_bottom) / 2.0}]
-    paint_box m1 $column_b2 [expr {$channel - 0.15}] 112.6 [expr {$channel + 0.15}]
-    paint_box m1 [expr {$column_inverter - 0.145}] $gate_low [expr {$column_inverter + 0.145}] $gate_high
-    paint_box m1 $column_inverter [expr {$channel - 0.15}] 115.45 [expr {$channel + 0.15}]
-    via via1 115.25 $channel
-    via via2 115.25 $channel
+    rect m3 $tie_left $bottom $left $top
 
-    # inverter output: both drains up and down to metal2, over to the channel bar
-    set out_high [expr {$mpf_far + 0.3}]
-    set out_low [expr {$mnf_far - 0.5}]
-    m1_strip $mpf_out $pmos_bottom $out_high
-    m1_strip $mnf_out $nmos_top $out_low
-    via via1 $mpf_out $out_high
-    via via1 $mnf_out $out_low
-    paint_box m2 [expr {$mpf_out - 0.15}] $out_low [expr {$mpf_out + 0.15}] $out_high
-    paint_box m2 112.45 [expr {$out_low - 0.15}] $mpf_out [expr {$out_low + 0.15}]
-    via via1 112.6 $out_low
-    paint_box m1 112.45 $out_low 112.75 $channel
+    # Devices on the DAC's gate line in two columns beside the IREF trunk
+    # (metal2), gates towards it: the west column turned so its sources and
+    # drains leave west, the east column so they leave east. Each hold pair
+    # shares its middle contact.
+    set west_x -115.255
+    set east_x -113.715
+    set trunk_west -115.05
+    set trunk_east -113.92
+    set holds_top -5.5
+    set hold_pitch 20.29
+    set hold_half 10.29
+    set y [expr {$holds_top - $hold_half}]
+    mos MH1A n 0.5 20 1 90 $west_x $y
+    mos MH1B n 0.5 20 1 90 $west_x [expr {$y - $hold_pitch}]
+    mos MH2A n 0.5 20 1 270 $east_x $y
+    mos MH2B n 0.5 20 1 270 $east_x [expr {$y - $hold_pitch}]
+    set y [expr {$y - $hold_pitch - $hold_half - 0.3 - $hold_half}]
+    mos MHPA n 0.5 20 1 90 $west_x $y
+    mos MHPB n 0.5 20 1 90 $west_x [expr {$y - $hold_pitch}]
 
-    # islands' lines: east under the band, then down onto the drains
-    foreach {net strip from low} [list B1 $ms1_b1 [column_x 1] [expr {$nmos_top - 8.0}] \
-            B2 $ms2_b2 [column_x 2] [expr {$nmos_top - 4.0}]] {
-        lassign [dict get $line $net] y0 y1
-        paint_box m2 [expr {$from - $half + 0.8}] $y0 [expr {$strip + 0.25}] $y1
-        paint_box m2 [expr {$strip - 0.25}] [expr {$low + 0.2}] [expr {$strip + 0.25}] $y1
-        m1_strip $strip $pmos_bottom [expr {$pmos_far + 0.3}]
-        via via1 $strip [expr {$pmos_far + 0.3}]
-        for {set y [expr {$nmos_top - 0.4}]} {$y > $low + 0.2} {set y [expr {$y - 0.6}]} {
-            via via1 $strip $y
+    # detector and timer mirror below C2's holds, gate contacts in line
+    # with the holds'
+    set y [expr {[lindex [terminal MH2B diff] 1] - 0.3 - 8.725}]
+    mos MDN n 4 4 4 270 [expr {$east_x + 1.75}] $y
+    set y [expr {[lindex [terminal MDN diff] 1] - 0.3 - 8.29}]
+    mos MTN n 0.5 16 1 270 $east_x $y
+
+    # switch of the input pole's part, west of its holds, gate down
+    mos MSP n 4 0.15 1 180 -117.0 -50.0
+
+    # C2's and C1's switches on one column above the island lines
+    set switch_x -112.0
+    mos MS2 n 4 0.15 1 0 $switch_x 5.555
+    mos MS1 n 8 0.15 1 0 $switch_x 12.755
+
+    # Timer capacitor, gate west, and the detector's long PMOS side by side
+    # beside it, gates east
+    set timer_y 29.735
+    mos MC n 5 12 2 270 -111.465 $timer_y
+    mos MDPB p 0.5 20 1 90 -117.3 $timer_y
+    mos MDPA p 0.5 20 1 90 -115.9 $timer_y
+
+    # NAND and timer mirror: PMOS west, NMOS east, gate contacts on top and
+    # sources and drains leaving below
+    set pmos_x -116.4
+    set nmos_x -113.0
+    mos MPA p 0.42 0.15 1 0 $pmos_x 81.5
+    mos MNA n 0.42 0.15 1 0 $nmos_x 81.5
+    mos MPB p 0.42 1 1 0 $pmos_x 78.0
+    mos MNB n 0.42 1 1 0 $nmos_x 78.0
+    mos MTP p 2 2 1 0 $pmos_x 74.0
+    mos MR n 0.42 0.15 1 0 $nmos_x 74.0
+    mos MTD p 2 2 1 0 $pmos_x 69.5
+
+    # Long lines run north on metal3 on the east side and turn west on
+    # metal2. CLOSE runs westmost, since its bar to the pole's switch stays on
+    # metal3 across the IREF trunk.
+    set close_x -111.1
+    set down_x -110.35
+    set mirror_x -109.6
+    set rail_left -118.55
+    set rail_right -118.05
+
+    # VSS: rail of the west column, joined to the tie by a bar at the foot
+    tap psd $rail_left $strip_bottom $rail_right -45.8
+    rect m1 $rail_left $strip_bottom $tie_left [expr {$strip_bottom + 0.4}]
+    foreach {name index} {MH1B 1 MSP 1} {
+        reach $name strips $index m1 $rail_right 0
+    }
+    lassign [terminal MHPB strips 1] x0 y0 x1 y1
+    rect m1 $x0 $strip_bottom $x1 $y1
+    foreach {name index} {MH2B 0 MDN 0 MDN 2 MDN 4 MTN 0 MS2 1 MS1 1 MNB 1 MR 1 MC 0 MC 1 MC 2} {
+        reach $name strips $index m1 $tie_left 0
+    }
+
+    # IREF: the trunk between the columns, every gate on it, the port at its foot
+    rect m2 $trunk_west [expr {$strip_bottom - 0.75}] $trunk_east -12.0
+    foreach name {MH1A MH1B MHPA MHPB MH2A MH2B MTN} {
+        lassign [centre $name gates] x y
+        foreach dy {-5.0 5.0} {
+            via via1 $x [expr {$y + $dy}]
         }
     }
+    lassign [terminal MDN gates 0] x0 y0 x1 y1
+    lassign [terminal MDN gates 3] - - - y1
+    rect m1 $x0 $y0 $x1 $y1
+    for {set k 0} {$k < 4} {incr k} {
+        via via1 {*}[centre MDN gates $k]
+    }
+    set x [expr {($trunk_west + $trunk_east) / 2.0}]
+    set y [expr {$strip_bottom - 0.45}]
+    via via2 $x $y
+    label_port IREF 6 m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 
-    # top plates of the ties: C1 from the east C1 column's strap, C2 from the
-    # south bus, each down a via stack onto its PMOS's outer strip
-    foreach {strip place} [list $mb2_c2 $stack_c2 $mb1_c1 $stack_c1] {
-        lassign $place x y
-        m1_strip $strip $pmos_bottom $y
-        paint_box m1 [expr {min($strip, $x) - 0.115}] [expr {$y - 0.2}] [expr {max($strip, $x) + 0.115}] [expr {$y + 0.2}]
-        stack $x $y
+    # Islands: each line west to its switch's drain and down to its hold
+    foreach {net x0} {B1 -115.61 B2 -113.76} {
+        lassign [dict get $line $net] y0 y1
+        rect m2 $x0 $y0 [dict get $line_east $net] $y1
+    }
+    lassign [centre MH1A strips 0] x y
+    via via1 $x $y
+    rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] 3.0
+    lassign [centre MH2A strips 1] x y
+    via via1 $x $y
+    rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] -1.2
+    lassign [terminal MS2 strips 0] x0 y0 x1 y1
+    rect m1 $x0 -2.5 $x1 $y0
+    via via1 [expr {($x0 + $x1) / 2.0}] -2.1
+    lassign [centre MS1 strips 0] x y
+    via via1 $x [expr {$y - 3.6}]
+    rect m2 [expr {$x - 0.13}] 1.2 [expr {$x + 0.13}] [expr {$y - 3.6}]
+    label_net B1 m2 -115.41 2.1
+    label_net B2 m2 -113.56 -2.1
+    foreach {net name index} {HOLD1 MH1B 0 HOLD2 MH2B 1 HOLDP MHPB 0} {
+        rect m1 {*}[terminal $name strips $index]
+        label_net $net m1 {*}[centre $name strips $index]
     }
 
-    # VSS rail over a substrate tap, up to the sheet at its west end
-    set rail_left 108.0
-    set rail_right 115.0
-    paint_box psd $rail_left $rail [expr {$rail_right}] [expr {$rail + 0.48}]
-    paint_box psc [expr {$rail_left + 0.2}] [expr {$rail + 0.155}] [expr {$rail_right - 0.2}] [expr {$rail + 0.325}]
-    paint_box li [expr {$rail_left + 0.12}] [expr {$rail + 0.075}] [expr {$rail_right - 0.12}] [expr {$rail + 0.405}]
-    paint_box mcon [expr {$rail_left + 0.2}] [expr {$rail + 0.155}] [expr {$rail_right - 0.2}] [expr {$rail + 0.325}]
-    paint_box m1 $rail_left $rail $rail_right [expr {$rail + 0.48}]
-    via via1 [expr {$rail_left + 0.3}] [expr {$rail + 0.24}]
-    via via2 [expr {$rail_left + 0.3}] [expr {$rail + 0.24}]
-    paint_box m3 $right [expr {$rail - 0.2}] [expr {$rail_left + 0.5}] [expr {$rail + 0.68}]
+    # BP: the port on the west edge, the pole's hold and its switch
+    lassign [centre MHPA strips 0] x y
+    via via1 $x $y
+    rect m2 -118.9 [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+    via via2 -118.7 $y
+    label_port BP 7 m3 -119.0 [expr {$y - 0.3}] -118.4 [expr {$y + 0.3}]
+    lassign [terminal MSP strips 0] x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2.0}]
+    via via1 $x [expr {$y1 - 0.25}]
+    rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.25}] [expr {$x + 0.13}] $y
 
-    # N-well of the PMOS row with a tap at each end, the VDD rail over the
-    # inverter's
-    paint_box nwell 108.7 [expr {$pmos_bottom - 0.6}] 115.6 [expr {$vdd_rail + 0.6}]
-    paint_box nsd 113.6 [expr {$vdd_rail - 0.24}] 115.2 [expr {$vdd_rail + 0.24}]
-    paint_box nsc 113.8 [expr {$vdd_rail - 0.085}] 115.0 [expr {$vdd_rail + 0.085}]
-    paint_box li 113.72 [expr {$vdd_rail - 0.165}] 115.08 [expr {$vdd_rail + 0.165}]
-    paint_box mcon 113.8 [expr {$vdd_rail - 0.085}] 115.0 [expr {$vdd_rail + 0.085}]
-    paint_box m1 113.6 [expr {$vdd_rail - 0.24}] 115.2 [expr {$vdd_rail + 0.24}]
-    m1_strip $mpf_vdd $pmos_bottom $vdd_rail
-    via via1 115.0 $vdd_rail
-    via via2 115.0 $vdd_rail
-    paint_box nsd 108.9 -18.6 109.38 -17.6
-    paint_box nsc 109.055 -18.5 109.225 -17.7
-    paint_box li 108.975 -18.58 109.305 -17.62
-    paint_box mcon 109.055 -18.5 109.225 -17.7
-    paint_box m1 109.0 -18.6 109.28 -17.6
+    # CLOSE: down the east side to C1's and C2's switches, and across to the
+    # pole's switch
+    lassign [terminal MSP gates] x0 y0 x1 y1
+    set y [expr {$y0 - 0.35}]
+    rect m1 $x0 $y $x1 $y1
+    via via1 -117.0 $y
+    via via2 -117.0 $y
+    rect m3 -117.2 [expr {$y - 0.2}] [expr {$close_x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$close_x - 0.2}] [expr {$y - 0.2}] [expr {$close_x + 0.2}] 80.5
+    foreach name {MS2 MS1} {
+        lassign [terminal $name gates] x0 y0 x1 y1
+        set y [expr {($y0 + $y1) / 2.0}]
+        rect m1 $x0 $y0 $close_x $y1
+        via via1 $close_x $y
+        via via2 $close_x $y
+    }
+    label_net CLOSE m3 $close_x 0
+
+    # DOWN and MIRROR from the detector and the mirror's NMOS
+    foreach k {1 3} {
+        lassign [centre MDN strips $k] - y
+        via via1 $down_x $y
+        via via2 $down_x $y
+    }
+    lassign [terminal MTN strips 1] x0 y0 x1 y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    rect m1 $x1 $y0 [expr {$mirror_x + 0.2}] $y1
+    via via1 $mirror_x $y
+    via via2 $mirror_x $y
+    set down_bottom [lindex [centre MDN strips 1] 1]
+    rect m3 [expr {$down_x - 0.2}] $down_bottom [expr {$down_x + 0.2}] 74.5
+    rect m3 [expr {$mirror_x - 0.2}] $y [expr {$mirror_x + 0.2}] 70.8
+    label_net DOWN m3 $down_x 0
+    label_net MIRROR m3 $mirror_x 0
+
+    # Detector's PMOS: VDD at MDPB's top, DOWN_MID across their feet, DOWN
+    # from MDPA's top, gates to the tie on metal2
+    set well_right -114.7
+    rect nwell -118.75 19.0 $well_right 84.0
+    tap nsd $rail_left 19.2 $rail_right 83.8
+    reach MDPB strips 0 m1 $rail_right 0
+    foreach name {MDPB MDPA} {
+        lassign [terminal $name strips 1] x0 y0 x1 y1
+        rect m1 $x0 [expr {$y0 - 0.7}] $x1 $y1
+    }
+    lassign [terminal MDPB strips 1] x0 y0
+    lassign [terminal MDPA strips 1] - - x1
+    rect m1 $x0 [expr {$y0 - 0.7}] $x1 [expr {$y0 - 0.4}]
+    label_net DOWN_MID m1 [expr {($x0 + $x1) / 2.0}] [expr {$y0 - 0.55}]
+    lassign [centre MDPA strips 0] x y
+    via via1 $x $y
+    rect m2 $x [expr {$y - 0.18}] $down_x [expr {$y + 0.18}]
+    via via2 $down_x $y
+    foreach name {MDPB MDPA} {
+        lassign [centre $name gates] x
+        via via1 $x $timer_y
+    }
+    rect m2 [lindex [centre MDPB gates] 0] [expr {$timer_y - 0.18}] $tie_right [expr {$timer_y + 0.18}]
+
+    # TIMER: up the timer capacitor's gate line to the NAND's second gate,
+    # with the mirror's output and the reset on the way
+    lassign [terminal MC gates 0] x0 y0 x1
+    lassign [terminal MNB gates] - - - top
+    rect m1 $x0 $y0 $x1 $top
+    set timer_left $x0
+    set timer_right $x1
+    lassign [terminal MPB gates] x0 y0
+    lassign [terminal MNB gates] - - x1 y1
+    rect m1 $x0 $y0 $x1 $y1
+    reach MTP strips 1 m1 $timer_left 0
+    reach MR strips 0 m1 $timer_right 0
+    label_net TIMER m1 [expr {($timer_left + $timer_right) / 2.0}] 50.0
+
+    # Sources of the PMOS to the VDD rail
+    foreach name {MPA MPB MTP MTD} {
+        reach $name strips 0 m1 $rail_right 0
+    }
+
+    # MIRROR: both gates of the mirror joined over MTP's channel, MTD's drain
+    # up to its gate, and the line in on metal2
+    lassign [terminal MTD gates] x0 y0 x1 y1
+    lassign [terminal MTP gates] - - - top
+    rect m1 [expr {$pmos_x - 0.15}] $y0 [expr {$pmos_x + 0.15}] $top
+    lassign [terminal MTD strips 1] sx0 sy0 sx1 sy1
+    rect m1 [expr {$x1 - 0.05}] $sy1 $sx1 $y1
+    set y [expr {($y0 + $y1) / 2.0}]
+    via via1 [expr {$sx0 + 0.05}] $y
+    rect m2 [expr {$sx0 + 0.05}] [expr {$y - 0.18}] $mirror_x [expr {$y + 0.18}]
+    via via2 $mirror_x $y
+
+    # FSEL across both first gates, up to the port
+    lassign [terminal MPA gates] x0 y0
+    lassign [terminal MNA gates] - - x1 y1
+    rect m1 $x0 $y0 $x1 $y1
+    set fsel_x -114.6
+    set y [expr {($y0 + $y1) / 2.0}]
+    via via1 $fsel_x $y
+    via via2 $fsel_x $y
+    rect m3 [expr {$fsel_x - 0.2}] $y [expr {$fsel_x + 0.2}] [expr {$strip_top - 0.6}]
+    label_port FSEL 5 m3 [expr {$fsel_x - 0.3}] [expr {$strip_top - 0.6}] [expr {$fsel_x + 0.3}] [expr {$strip_top + 0.4}]
+
+    # CLOSE from the NAND's drains on one metal2 bar
+    set close_y 80.3
+    foreach {name index} {MPA 1 MNA 0} {
+        lassign [terminal $name strips $index] x0 y0 x1
+        rect m1 $x0 [expr {$close_y - 0.15}] $x1 $y0
+        via via1 [expr {($x0 + $x1) / 2.0}] $close_y
+    }
+    lassign [terminal MPB strips 1] x0 y0 x1
+    set x [expr {($x0 + $x1) / 2.0}]
+    rect m1 $x0 [expr {$y0 - 0.55}] $x1 $y0
+    via via1 $x [expr {$y0 - 0.4}]
+    rect m2 [expr {$x - 0.13}] [expr {$y0 - 0.4}] [expr {$x + 0.13}] $close_y
+    rect m2 [lindex [centre MPA strips 1] 0] [expr {$close_y - 0.18}] $close_x [expr {$close_y + 0.18}]
+    via via2 $close_x $close_y
+
+    # SERIES from MNA's source down to MNB's drain
+    lassign [terminal MNA strips 1] x0 y0 x1
+    set x [expr {($x0 + $x1) / 2.0}]
+    rect m1 $x0 [expr {$close_y - 1.0}] $x1 $y0
+    via via1 $x [expr {$close_y - 0.85}]
+    lassign [terminal MNB strips 0] sx0 sy0 sx1
+    set sx [expr {($sx0 + $sx1) / 2.0}]
+    rect m1 $sx0 [expr {$sy0 - 0.55}] $sx1 $sy0
+    via via1 $sx [expr {$sy0 - 0.4}]
+    rect m2 [expr {$x - 0.13}] [expr {$sy0 - 0.4}] [expr {$x + 0.13}] [expr {$close_y - 0.85}]
+    rect m2 $sx [expr {$sy0 - 0.58}] [expr {$x + 0.13}] [expr {$sy0 - 0.22}]
+    label_net SERIES m1 $x [expr {$close_y - 0.5}]
+
+    # DOWN into the reset's gate
+    lassign [centre MR gates] x y
+    via via1 $x $y
+    rect m2 $x [expr {$y - 0.18}] $down_x [expr {$y + 0.18}]
+    via via2 $down_x $y
+
+    # VDD: the rail up to the port
+    set x [expr {($rail_left + $rail_right) / 2.0}]
+    set y [expr {$strip_top - 0.5}]
+    via via1 $x $y
+    via via2 $x $y
+    label_port VDD 4 m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$strip_top + 0.4}]
 
     # top-plate straps, C1 to the north bus and C2 to the south bus.
     # Every strap starts at the far unit of its column and crosses one dummy.
@@ -347,53 +594,33 @@ if {[catch {
             # Magic can't stack via4 on the unit's mimcc, so each unit's via4 sits
             # on a metal4 tab in the gap above its plate.
             foreach y [dict get $tabs $column] {
-                paint_box m4 [expr {$x - $via_width / 2}] [expr {$y - 0.4}] \
+                rect m4 [expr {$x - $via_width / 2}] [expr {$y - 0.4}] \
                     [expr {$x + $via_width / 2}] [expr {$y + 0.3}]
-                paint_box via4 [expr {$x - $via_width / 2}] [expr {$y + 0.05}] \
+                rect via4 [expr {$x - $via_width / 2}] [expr {$y + 0.05}] \
                     [expr {$x + $via_width / 2}] [expr {$y + 0.05 + $via_height}]
             }
             set first [lindex [dict get $tabs $column] 0]
             set last [lindex [dict get $tabs $column] end]
             if {$net eq "C1"} {
-                paint_box m5 $strap_left [expr {$first - 0.4}] \
-                    $strap_right [expr {$north + $bus_width}]
+                rect m5 $strap_left [expr {$first - 0.4}] $strap_right [expr {$north + $bus_width}]
             } else {
-                paint_box m5 $strap_left [expr {$south - $bus_width}] \
-                    $strap_right [expr {$last + $via_height + 0.45}]
+                rect m5 $strap_left [expr {$south - $bus_width}] $strap_right [expr {$last + $via_height + 0.45}]
             }
             set bus_left [expr {min($bus_left, $strap_left)}]
             set bus_right [expr {max($bus_right, $strap_right)}]
         }
         if {$net eq "C1"} {
-            paint_box m5 $bus_left $north $bus_right [expr {$north + $bus_width}]
-            # east stub to the tie's stack, above the end of C2's
-            lassign $stack_c1 x y
-            paint_box m5 [expr {$bus_right - $strap_width}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+            rect m5 $bus_left $north $bus_right [expr {$north + $bus_width}]
         } else {
-            paint_box m5 $bus_left [expr {$south - $bus_width}] $bus_right $south
-            # the bus runs on east and up to the tie's stack
-            lassign $stack_c2 x y
-            paint_box m5 $bus_right [expr {$south - $bus_width}] [expr {$x + 0.8}] $south
-            paint_box m5 [expr {$x - 0.8}] [expr {$south - $bus_width}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+            rect m5 $bus_left [expr {$south - $bus_width}] $bus_right $south
         }
-    }
-
-    # internal nets named for the benches
-    foreach {net x y layer} [list B1 [expr {$ms1_b1}] -10.0 m2 B2 [expr {$ms2_b2}] -10.0 m2 \
-            FSELB 112.6 $channel m1] {
-        box values ${x}um ${y}um ${x}um ${y}um
-        label $net c $layer
     }
 
     label_port C1 1 m5 [expr {[column_x 1] + $plate_x - 1.0}] [expr {$north + 1.0}] \
         [expr {[column_x 1] + $plate_x + 1.0}] [expr {$north + 3.0}]
     label_port C2 2 m5 [expr {[column_x 2] + $plate_x - 1.0}] [expr {$south - 3.0}] \
         [expr {[column_x 2] + $plate_x + 1.0}] [expr {$south - 1.0}]
-    paint_box m3 114.7 [expr {$vdd_rail - 0.3}] 115.3 [expr {$vdd_rail + 0.3}]
-    paint_box m3 114.95 [expr {$channel - 0.3}] 115.55 [expr {$channel + 0.3}]
     label_port VSS 3 m3 $tie_left -10 $left 10
-    label_port VDD 4 m3 114.7 [expr {$vdd_rail - 0.3}] 115.3 [expr {$vdd_rail + 0.3}]
-    label_port FSEL 5 m3 114.95 [expr {$channel - 0.3}] 115.55 [expr {$channel + 0.3}]
 
     # stop on any rule error rather than write a bad layout
     select top cell
@@ -401,7 +628,12 @@ if {[catch {
     drc catchup
     set errors [drc list count total]
     if {$errors != 0} {
-        puts [drc listall why]
+        # boxes come in Magic's internal units of 5 nm
+        foreach {why boxes} [drc listall why] {
+            foreach b [lrange $boxes 0 5] {
+                puts "$why: [lmap v $b {format %.3f [expr {$v / 200.0}]}]"
+            }
+        }
         error "magic drc: $errors errors"
     }
 
