@@ -85,16 +85,18 @@ foreach cell {luzcs_caps luzcs_ota luzcs_dac_array luzcs_dac_steer luzcs_buffer}
 tap_ring luzcs_lpf_ota_ring 21.0 125.0
 tap_ring luzcs_lpf_array_ring 178.8 95.3
 
-# Input pole, its resistor and its two capacitor units stacked by the
-# generator, which joins their top plates down the middle
+# Input pole, its resistor and its capacitor's two units: the fixed one on
+# VSS and the one that the capacitor cell switches on BP
 load luzcs_lpf_pole_resistor
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_0p69_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] \
     {w 0.69 l 24.8 guard 0}]
-load luzcs_lpf_pole_cap
-box values 0 0 0 0
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    {w 25 l 20.5 ny 2}]
+set pole_units {fixed {w 25 l 8} switched {w 25 l 33}}
+dict for {part size} $pole_units {
+    load luzcs_lpf_pole_$part
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] $size]
+}
 
 load luzcs_lpf
 
@@ -380,21 +382,31 @@ strap m3 0.4 $x [expr {$buffer_top - 0.2}] $x $y
 strap m3 0.6 $x $y [expr {$vdd_right + 1.5}] $y
 via via3 [expr {$vdd_right + 1.5}] $y 1.0 0.6
 
-# Capacitor switches: their VDD and FSEL ports sit east of the array, 16.9
-# and 19.3 um below its centre. VDD rises on metal3 through the gap before
-# OTA2 to the north trunk, and FSEL beside it to its pin on the north edge.
-set x [expr {$caps_x + 115.0}]
-strap m3 0.6 $x [expr {$caps_y - 16.9}] $x [expr {$vdd_top + 1.5}]
+# Capacitor cell's strip between OTA1 and the array: its ports, from the
+# cell's origin. VDD comes down from the north trunk and FSEL from its pin on
+# metal3, IREF up from the DAC array's gate strap, which ends at the array's
+# north edge, below the VSS route.
+set caps_ports {VDD {-118.3 83.8} FSEL {-114.6 83.9} IREF {-114.485 -88.75} BP {-118.7 -46.815}}
+proc caps_port {name} {
+    global caps_ports caps_x caps_y
+    lassign [dict get $caps_ports $name] x y
+    list [expr {$caps_x + $x}] [expr {$caps_y + $y}]
+}
+lassign [caps_port VDD] x y
+strap m3 0.6 $x $y $x [expr {$vdd_top + 1.5}]
 via via3 $x [expr {$vdd_top + 1.5}] 0.6 1.0
-set fsel_x [expr {$caps_x + 116.6}]
-set y [expr {$caps_y - 19.3}]
-strap m3 0.6 [expr {$caps_x + 115.25}] $y $fsel_x $y
+lassign [caps_port FSEL] fsel_x y
 strap m3 0.6 $fsel_x $y $fsel_x [expr {$height - 0.3}]
+lassign [caps_port IREF] x y
+set gate_x [expr {$array_x - 3.3}]
+set turn [expr {$vss_route + 1.0}]
+strap m3 0.4 $gate_x [expr {$array_y + 85.0}] $gate_x $turn
+strap m3 0.4 $gate_x $turn $x $turn
+strap m3 0.4 $x $turn $x $y
 
 # Input pole below OTA1, beside the IN pin and away from V1, VO and OUT:
 # the resistor runs up the west side from IN to the strap into OTA1's INP,
-# and the capacitor's top plate rises to that strap on metal4. Its bottom
-# plates reach the VSS route on their contact side.
+# and the capacitor's top plates rise to that strap on metal4.
 set resistor_x 9.6
 set resistor_y [expr {$ota_y + 4.1}]
 set inf_y [dict get $strap_y IN]
@@ -409,14 +421,22 @@ strap m3 0.4 $resistor_x $inf_y $bus $inf_y
 via via2 $bus $inf_y
 strap m3 0.4 0.2 $in_y $resistor_x $in_y
 
+# The fixed unit sits at the foot, its bottom plate down to the VSS route on
+# its contact side, and the switched unit above it, 1.2 um between their
+# bottom plates, its bottom plate east to the cell's BP port under OTA1's VO
+# column. A metal4 strap joins both top plates to INF.
 set pole_x [expr {11.2 + 13.43}]
-set pole_y [expr {$ota_y - 8.0 - 21.5}]
-place luzcs_lpf_pole_cap xpole_cap $pole_x $pole_y 0
+set fixed_y [expr {$ota_y - 46.8}]
+set switched_y [expr {$fixed_y + ([dict get $pole_units fixed l] + [dict get $pole_units switched l]) / 2.0 + 1.6}]
+place luzcs_lpf_pole_fixed xpole_fixed $pole_x $fixed_y 0
+place luzcs_lpf_pole_switched xpole_switched $pole_x $switched_y 0
 set x [expr {$pole_x - 11.9}]
-strap m4 1.0 $x [expr {$pole_y + 17.0}] $x $inf_y
+strap m4 1.0 $x $fixed_y $x $inf_y
 via via3 $x $inf_y 0 0
 set x [expr {$pole_x + 13.1}]
-strap m4 0.5 $x $vss_route $x [expr {$pole_y - 15.0}]
+strap m4 0.5 $x $vss_route $x $fixed_y
+lassign [caps_port BP] x y
+strap m3 0.6 [expr {$pole_x + 12.9}] $y $x $y
 
 # Pins on the macro edge
 pin VDD 1 m3 [expr {$bus_x - 3.0}] [expr {$vdd_top - 1.0}] [expr {$bus_x + 3.0}] $height inout power
