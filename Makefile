@@ -50,7 +50,7 @@ build/layout/luzcs_lpf.lef: build/layout/luzcs_lpf.gds
 # generated checks that they are the ones the layout gives.
 build/generated/luzcs_lpf.spice: netlist layout
 	@mkdir -p build/generated
-	signoff extract signoff/luzcs.toml luzcs_ota luzcs_caps luzcs_dac_steer luzcs_buffer
+	signoff extract signoff/luzcs.toml luzcs_ota luzcs_caps luzcs_dac_array luzcs_dac_steer luzcs_buffer
 	signoff extract signoff/luzcs_lpf.toml luzcs_lpf
 	tclsh layout/wiring.tcl build/extracted spice/luzcs_lpf.spice $@
 

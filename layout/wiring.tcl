@@ -20,6 +20,8 @@ set joins {
     EN {luzcs_dac_steer EN luzcs_buffer EN}
     ENB {luzcs_dac_steer ENB luzcs_buffer ENB}
     FSEL {luzcs_caps FSEL}
+    IREF {luzcs_dac_steer IREF luzcs_dac_array GATE luzcs_caps IREF}
+    BP {luzcs_caps BP}
 }
 
 set begin "* begin wiring"
