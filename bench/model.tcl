@@ -259,15 +259,25 @@ proc ::luzcs::model::row_value {rows key current} {
     error "tail current $current A lies outside the OTA rows"
 }
 
-# The capacitor cell with FSEL at VSS (fsel 0) or at VDD (fsel 1)
-proc ::luzcs::model::caps_deck {header netlist fsel record} {
-    variable frequency
+# The capacitor cell with FSEL at VSS (fsel 0) or at VDD (fsel 1). Its holds
+# and its wake-up timer take their gates from IREF, so the DAC sets IREF as in
+# the filter, with its outputs parked.
+proc ::luzcs::model::caps_cell {fsel} {
     if {$fsel ni {0 1}} {
         error "FSEL '$fsel' is not 0 or 1"
     }
-    set text [deck_start "capacitor cell, FSEL at $fsel" $header $netlist]
-    append text "VC1 c1 0 1.2 ac 1\nVC2 c2 0 1.2 ac 1\nVFSEL fsel 0 [expr {$fsel ? {{vdd}} : 0}]\n"
-    append text "XCAPS c1 c2 0 vdd fsel luzcs_caps\n"
+    set text "VFSEL fsel 0 [expr {$fsel ? {{vdd}} : 0}]\nXCAPS c1 c2 0 vdd fsel iref bp luzcs_caps\n\n"
+    append text [mid_code_pins]
+    append text "VTAILS tails 0 0.4\nVFOLLOWERS followers 0 0.6\nVIBUF ibuf 0 0.8\n"
+    append text "XDAC vdd 0 iref trim5 trim4 trim3 trim2 trim1 trim0 tails tails followers followers ibuf vdd enb luzcs_trimdac\n"
+    return $text
+}
+
+proc ::luzcs::model::caps_deck {header netlist fsel record} {
+    variable frequency
+    set cell [caps_cell $fsel]
+    set text [deck_start "capacitor cell, FSEL at $fsel" $header $netlist 1]
+    append text "VC1 c1 0 1.2 ac 1\nVC2 c2 0 1.2 ac 1\n$cell"
     set control [list "ac lin 1 $frequency $frequency" \
         "let first = -imag(i(vc1))/(2*pi*$frequency)" \
         "let second = -imag(i(vc2))/(2*pi*$frequency)" \
@@ -331,9 +341,11 @@ proc ::luzcs::model::buffer_figures {table} {
     return [dict create bandwidth $bandwidth cin $cin]
 }
 
-# The top cell's devices on OTA1's input INF (the pole's resistor, its
-# capacitor and the wiring load), with their nets named for a block run
+# The top cell's devices on OTA1's input INF and on BP, the island under the
+# pole's switched part (the pole's resistor, its capacitors and the wiring
+# loads), with their nets named for a block run
 proc ::luzcs::model::pole_lines {text} {
+    set names {IN in INF inf BP bp VSS 0}
     set lines {}
     set found 0
     foreach entry [::luzcs::netlist::owned_lines $text] {
@@ -356,16 +368,16 @@ proc ::luzcs::model::pole_lines {text} {
         }
         # the last bare word is the model or subcircuit, or a capacitor's value
         set nets [lrange $nets 0 end-1]
-        if {"INF" ni [string toupper $nets]} {
+        if {"INF" ni [string toupper $nets] && "BP" ni [string toupper $nets]} {
             continue
         }
         set mapped [list [lindex $words 0]]
         foreach word [lrange $words 1 end] {
             set key [string toupper $word]
-            if {[dict exists {IN in INF inf VSS 0} $key]} {
-                lappend mapped [dict get {IN in INF inf VSS 0} $key]
+            if {[dict exists $names $key]} {
+                lappend mapped [dict get $names $key]
             } elseif {[regexp {^[A-Za-z]\w*$} $word] && $word in $nets} {
-                error "input pole line joins net $word, not IN, INF or VSS: $line"
+                error "input pole line joins net $word, not IN, INF, BP or VSS: $line"
             } else {
                 lappend mapped $word
             }
@@ -381,11 +393,13 @@ proc ::luzcs::model::pole_lines {text} {
     return $lines
 }
 
-# OTA1's input behind the pole, with OTA1's + input as a capacitor
-proc ::luzcs::model::pole_deck {header netlist lines cin record} {
+# OTA1's input behind the pole, with OTA1's + input as a capacitor and BP on
+# the capacitor cell's switch, which FSEL at VDD opens
+proc ::luzcs::model::pole_deck {header netlist lines cin fsel record} {
     variable frequency
-    set text [deck_start "input pole" $header $netlist]
-    append text "VIN in 0 1.2 ac 1\n[join $lines \n]\nCINP inf 0 $cin\n"
+    set cell [caps_cell $fsel]
+    set text [deck_start "input pole, FSEL at $fsel" $header $netlist 1]
+    append text "VIN in 0 1.2 ac 1\n[join $lines \n]\nCINP inf 0 $cin\nVC1 c1 0 1.2\nVC2 c2 0 1.2\n$cell"
     set control [list "ac lin 1 $frequency $frequency" \
         "let phase = 180/pi*cph(v(inf))" \
         "let gain = mag(v(inf))" \
@@ -477,7 +491,10 @@ proc ::luzcs::model::node_sums {ota1 ota2 buffer wiring} {
 # One temperature block of the parameter file
 proc ::luzcs::model::block_text {temperature figures tails rows1 rows2} {
     set lines [list [format "temperature %g" $temperature]]
-    foreach key {c1 c2 c1_fast c2_fast node1 node2 buffer couple1 couple2 input} {
+    foreach key {c1 c2 input c1_fast c2_fast input_fast node1 node2 buffer couple1 couple2} {
+        if {![dict exists $figures $key]} {
+            error "no $key figure at $temperature C"
+        }
         lappend lines [format "%s %.6g" $key [dict get $figures $key]]
     }
     foreach entry $tails {
@@ -569,11 +586,15 @@ proc ::luzcs::model::parameters {folder header netlist temperatures} {
         }
         # no lines on INF means no pole
         dict set figures input 0
+        dict set figures input_fast 0
         if {[llength $pole] > 0} {
             dict set figures input [pole_figures [block_table $folder pole_$tag pole_deck $text $netlist \
-                $pole [dict get $capacitances1 cinp]]]
-            lappend notes [format "# input pole at %g C, %.3f MHz" $temperature \
-                [expr {[dict get $figures input] / (2e6 * acos(-1))}]]
+                $pole [dict get $capacitances1 cinp] 0]]
+            dict set figures input_fast [pole_figures [block_table $folder pole_fast_$tag pole_deck $text \
+                $netlist $pole [dict get $capacitances1 cinp] 1]]
+            lappend notes [format "# input pole at %g C, %.3f MHz with FSEL at VSS, %.3f MHz at VDD" \
+                $temperature [expr {[dict get $figures input] / (2e6 * acos(-1))}] \
+                [expr {[dict get $figures input_fast] / (2e6 * acos(-1))}]]
         }
 
         lappend blocks "[join $notes \n]\n[block_text $temperature $figures $tails $rows1 $rows2]"

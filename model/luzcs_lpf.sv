@@ -7,13 +7,13 @@
 // measured rows, and temperature linearly between blocks. The equations are written once: the time
 // domain steps them by the trapezoidal rule and `response` solves them as phasors.
 //
-// FSEL picks C1 and C2 from the capacitor cell's block runs in that mode, with FSEL at VSS (c1, c2)
-// or at VDD (c1_fast, c2_fast). With the switches open the block run's figure already holds the
-// opened parts in series with their switches' junctions. The model leaves out the switches'
-// on-resistance and the loss of the opened junctions.
-// The OTA, buffer and input-pole figures are the same in both modes: their poles come from phases
-// measured at 500 kHz and hold at 1 MHz as far as each is one pole. A change of FSEL keeps V1 and VO
-// and leaves out the charge that the switched parts share as their switches close.
+// FSEL picks C1, C2 and the input pole from the block runs in that mode, with FSEL at VSS (c1, c2,
+// input) or at VDD (c1_fast, c2_fast, input_fast). With the switches open the block run's figure
+// already holds the opened parts in series with their switches' junctions. The model leaves out the
+// switches' on-resistance and the loss of the opened junctions.
+// The OTA and buffer figures are the same in both modes. Their poles, like the input pole, come from
+// phases measured at 500 kHz and hold at 1 MHz as far as each is one pole. A change of FSEL keeps
+// INF, V1 and VO and leaves out the charge that the switched parts share as their switches close.
 //
 // Each OTA is one pole and has no common-mode path. On the transistors gm rises by about 15% towards
 // 7 MHz before it falls, and the tail capacitor's current leaves a common-mode transconductance that
@@ -46,7 +46,7 @@ module luzcs_lpf #(
     localparam int BLOCKS = 16;
     localparam int ROWS   = 32;
     localparam int CODES  = 64;
-    localparam int KEYS   = 10;
+    localparam int KEYS   = 11;
     localparam real PI    = 3.14159265358979323846;
 
     // State order: OTA currents, node charges, buffer output, OTA1's input
@@ -60,7 +60,7 @@ module luzcs_lpf #(
     real block_node1 [BLOCKS], block_node2 [BLOCKS];
     real block_buffer [BLOCKS];
     real block_couple1 [BLOCKS], block_couple2 [BLOCKS];
-    real block_input [BLOCKS];
+    real block_input [BLOCKS], block_input_fast [BLOCKS];
     real block_tail [BLOCKS][2][CODES];
     int  block_tail_seen [BLOCKS][CODES];
     int  block_rows [BLOCKS][2];
@@ -154,12 +154,14 @@ module luzcs_lpf #(
             return 8;
         if (key == "c2_fast")
             return 9;
+        if (key == "input_fast")
+            return 10;
         return -1;
     endfunction
 
     function automatic string key_name(input int index);
         string names [KEYS] = '{"c1", "c2", "node1", "node2", "buffer", "couple1", "couple2", "input",
-                                "c1_fast", "c2_fast"};
+                                "c1_fast", "c2_fast", "input_fast"};
         return names[index];
     endfunction
 
@@ -215,6 +217,7 @@ module luzcs_lpf #(
                     7: block_input[block] = value;
                     8: block_c1_fast[block] = value;
                     9: block_c2_fast[block] = value;
+                    10: block_input_fast[block] = value;
                 endcase
             end else if (key == "tail") begin
                 fields = $sscanf(line, "%s %d %f %f %s", key, code, first, second, extra);
@@ -332,9 +335,11 @@ module luzcs_lpf #(
         if (fast) begin
             c1 = mix(block_c1_fast[low], block_c1_fast[high], share);
             c2 = mix(block_c2_fast[low], block_c2_fast[high], share);
+            wi = mix(block_input_fast[low], block_input_fast[high], share);
         end else begin
             c1 = mix(block_c1[low], block_c1[high], share);
             c2 = mix(block_c2[low], block_c2[high], share);
+            wi = mix(block_input[low], block_input[high], share);
         end
         if (c1 <= 0.0 || c2 <= 0.0)
             fail($sformatf("C1 or C2 is zero %s", fast ? "with FSEL high" : "with FSEL low"));
@@ -343,7 +348,6 @@ module luzcs_lpf #(
         couple1 = mix(block_couple1[low], block_couple1[high], share);
         couple2 = mix(block_couple2[low], block_couple2[high], share);
         wb = mix(block_buffer[low], block_buffer[high], share);
-        wi = mix(block_input[low], block_input[high], share);
     endtask
 
     function automatic real mix(input real low, input real high, input real share);
@@ -546,8 +550,10 @@ module luzcs_lpf #(
                 node_voltages(vin, v1, vo);
             end
             configure(trim, fsel, TEMPERATURE);
-            if (ready)
+            if (ready) begin
+                x[VIN] = vin;
                 set_charges(input_voltage(), v1, vo);
+            end
             ready = 1;
             @(trim or fsel);
         end

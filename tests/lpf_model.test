@@ -4,19 +4,24 @@ source [file join [file dirname [file normalize [info script]]] .. model model.t
 
 # A parameter file with one tail current at every code and flat OTA rows,
 # written to the scratch folder. `blocks` is a list of {temperature c1 c2 gm wp
-# c1_fast c2_fast}, where the fast mode's capacitors default to half of C1 and C2.
+# c1_fast c2_fast input input_fast}, where the fast mode's capacitors default to
+# half of C1 and C2 and the input poles to none.
 proc model_params {name blocks {tail 10e-6} {rows {}}} {
     set path [file join $::scratch $name]
     set handle [open $path w]
     foreach block $blocks {
-        lassign $block temperature c1 c2 gm wp c1_fast c2_fast
+        lassign $block temperature c1 c2 gm wp c1_fast c2_fast input input_fast
         if {$c1_fast eq ""} {
             set c1_fast [expr {$c1 / 2.0}]
             set c2_fast [expr {$c2 / 2.0}]
         }
+        if {$input eq ""} {
+            set input 0
+            set input_fast 0
+        }
         puts $handle "temperature $temperature"
-        puts $handle "c1 $c1\nc2 $c2\nnode1 0\nnode2 0\nbuffer 0\ncouple1 0\ncouple2 0\ninput 0"
-        puts $handle "c1_fast $c1_fast\nc2_fast $c2_fast"
+        puts $handle "c1 $c1\nc2 $c2\nnode1 0\nnode2 0\nbuffer 0\ncouple1 0\ncouple2 0\ninput $input"
+        puts $handle "c1_fast $c1_fast\nc2_fast $c2_fast\ninput_fast $input_fast"
         for {set code 0} {$code < 64} {incr code} {
             puts $handle "tail $code $tail $tail"
         }
@@ -197,6 +202,57 @@ test model-fsel {FSEL other than 0 or 1 fails, in Tcl and in the testbench} -bod
 
 test model-switch {turning FSEL over keeps OUT where it was, in both directions} -body {
     set params [model_params switch.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    lmap fsel {0 1} {
+        set figures [::luzcs::model::switch $::scratch $params 32 27 20e-6 $fsel]
+        list [within [dict get $figures settled_v] 10e-3 1e-4] [expr {[dict get $figures move_v] < 1e-6}]
+    }
+} -result {{1 1} {1 1}}
+
+# Phase in degrees of the ideal biquad of C1, C2 and gm at f Hz behind an input pole of wi rad/s
+proc biquad_phase {c1 c2 gm wi f} {
+    set w [expr {2 * acos(-1) * $f}]
+    set w0 [expr {$gm / sqrt($c1 * $c2)}]
+    set lag [expr {atan2($w * $gm / $c2, $w0 * $w0 - $w * $w) + atan($w / $wi)}]
+    return [expr {-$lag * 180 / acos(-1)}]
+}
+
+test model-input-fast {each mode lags by its own input pole, 6 MHz with FSEL low and 22 MHz high} -body {
+    set slow [expr {2 * acos(-1) * 6e6}]
+    set fast [expr {2 * acos(-1) * 22e6}]
+    set params [model_params poles.params [list [list 27 20e-12 10e-12 44.43e-6 0 10e-12 5e-12 $slow $fast]]]
+    lmap fsel {0 1} f0 {500e3 1e6} c1 {20e-12 10e-12} c2 {10e-12 5e-12} wi [list $slow $fast] {
+        set row [lindex [::luzcs::model::response $::scratch $params 32 27 $f0 [expr {1.001 * $f0}] $fsel] 0]
+        lassign $row frequency magnitude phase
+        expr {abs($phase - [biquad_phase $c1 $c2 44.43e-6 $wi $frequency]) < 0.01}
+    }
+} -result {1 1}
+
+test model-input-fast-lag {the fast mode's pole lags 2.6 degrees at 1 MHz where the slow mode's would lag 9.5} -body {
+    set slow [expr {2 * acos(-1) * 6e6}]
+    set fast [expr {2 * acos(-1) * 22e6}]
+    set own [model_params own_pole.params [list [list 27 20e-12 10e-12 44.43e-6 0 10e-12 5e-12 $slow $fast]]]
+    set same [model_params same_pole.params [list [list 27 20e-12 10e-12 44.43e-6 0 10e-12 5e-12 $slow $slow]]]
+    lmap params [list $own $same] {
+        set row [lindex [::luzcs::model::response $::scratch $params 32 27 1e6 1.001e6 1] 0]
+        format %.1f [expr {[biquad_phase 10e-12 5e-12 44.43e-6 1e30 [lindex $row 0]] - [lindex $row 2]}]
+    }
+} -result {2.6 9.5}
+
+test model-input-fast-missing {a block without the fast mode's input pole fails} -body {
+    set params [model_params nopole.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    ::luzcs::write_file $params [regsub {input_fast [^\n]*\n} [::luzcs::read_file $params] {}]
+    ::luzcs::model::phasor $::scratch $params 32 27 0
+} -returnCodes error -match glob -result {*block at 27 C lacks input_fast*}
+
+test model-input-fast-garbled {a fast-mode pole with a unit suffix, or negative, fails with its line} -body {
+    set params [model_params negative.params {{27 20e-12 10e-12 44.43e-6 0}}]
+    ::luzcs::write_file $params [string map {"input_fast 0\n" "input_fast -1.38e8\n"} [::luzcs::read_file $params]]
+    list [catch {::luzcs::model::phasor $::scratch [file join $::cases model_pole_garbled.params] 32 27 1} message] \
+        $message [catch {::luzcs::model::phasor $::scratch $params 32 27 1} message] $message
+} -match glob -result {1 {*line 11: input_fast needs one number*} 1 {*line 12: input_fast needs one number, not negative*}}
+
+test model-switch-pole {turning FSEL over onto an input pole that the other mode lacks keeps OUT where it was} -body {
+    set params [model_params switch_pole.params [list [list 27 20e-12 10e-12 44.43e-6 0 10e-12 5e-12 0 1.38e8]]]
     lmap fsel {0 1} {
         set figures [::luzcs::model::switch $::scratch $params 32 27 20e-6 $fsel]
         list [within [dict get $figures settled_v] 10e-3 1e-4] [expr {[dict get $figures move_v] < 1e-6}]

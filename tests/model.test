@@ -161,7 +161,7 @@ test value-1 {a capacitance at the geometric middle of two rows is their mean} -
 
 test block-1 {OTA rows that stop short of the largest tail fail} -body {
     set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 5e-6 gm 3e-5 wp 1e8 go 1e-7]]
-    set figures [dict create c1 20e-12 c2 10e-12 c1_fast 10e-12 c2_fast 5e-12 node1 1e-13 node2 2e-13 buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 4e7]
+    set figures [dict create c1 20e-12 c2 10e-12 c1_fast 10e-12 c2_fast 5e-12 node1 1e-13 node2 2e-13 buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 4e7 input_fast 1.4e8]
     ::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows
 } -returnCodes error -match glob -result {OTA1 rows do not span*}
 
@@ -179,21 +179,78 @@ test header-3 {a header moved to another temperature keeps its supply} -body {
     list [regexp -line {^\.temp 125$} $text] [regexp -line {^\.param vdd=1\.62$} $text]
 } -result {1 1}
 
-test block-2 {a block's text carries both modes' capacitors} -body {
+test block-2 {a block's text carries both modes' capacitors and input poles} -body {
     set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 8e-6 gm 3e-5 wp 1e8 go 1e-7]]
     set figures [dict create c1 20e-12 c2 10e-12 c1_fast 9e-12 c2_fast 4.5e-12 node1 1e-13 node2 2e-13 \
-        buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 4e7]
+        buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 3.77e7 input_fast 1.38e8]
     set text [::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows]
-    lsearch -all -inline -regexp [split $text \n] {^c[12]}
-} -result {{c1 2e-11} {c2 1e-11} {c1_fast 9e-12} {c2_fast 4.5e-12}}
+    lsearch -all -inline -regexp [split $text \n] {^(c[12]|input)}
+} -result {{c1 2e-11} {c2 1e-11} {input 3.77e+07} {c1_fast 9e-12} {c2_fast 4.5e-12} {input_fast 1.38e+08}}
 
-test caps-fast-1 {the capacitor cell's block run sets FSEL at VSS or at VDD} -body {
+test block-3 {a block without the fast mode's input pole fails} -body {
+    set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 8e-6 gm 3e-5 wp 1e8 go 1e-7]]
+    set figures [dict create c1 20e-12 c2 10e-12 c1_fast 9e-12 c2_fast 4.5e-12 node1 1e-13 node2 2e-13 \
+        buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 3.77e7]
+    ::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows
+} -returnCodes error -result {no input_fast figure at 27 C}
+
+test caps-fast-1 {the capacitor cell's block run sets FSEL at VSS or at VDD, with IREF from the DAC} -body {
     set slow [::luzcs::model::caps_deck "* header" cells.spice 0 caps.dat]
     set fast [::luzcs::model::caps_deck "* header" cells.spice 1 caps.dat]
     list [regexp -line {^VFSEL fsel 0 0$} $slow] [regexp -line {^VFSEL fsel 0 \{vdd\}$} $fast] \
-        [regexp -line {^XCAPS c1 c2 0 vdd fsel luzcs_caps$} $fast] \
+        [regexp -line {^XCAPS c1 c2 0 vdd fsel iref bp luzcs_caps$} $fast] \
+        [regexp -line {^XDAC vdd 0 iref .* luzcs_trimdac$} $fast] [regexp -line {^BIREF 0 iref } $fast] \
         [catch {::luzcs::model::caps_deck "* header" cells.spice 2 caps.dat} message] $message
-} -result {1 1 1 1 {FSEL '2' is not 0 or 1}}
+} -result {1 1 1 1 1 1 {FSEL '2' is not 0 or 1}}
+
+set pole_text {* top
+.subckt luzcs_lpf VDD VSS IN OUT IREF FSEL
+XRPOLE IN INF VSS sky130_fd_pr__res_high_po W=0.69 L=24.8 mult=1 m=1
+XCPOLE1 INF VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=8 MF=1 m=1
+XCPOLE2 INF BP sky130_fd_pr__cap_mim_m3_1 W=25 L=33 MF=1 m=1
+XOTA1 VDD VSS INF VO V1 TAIL1 SF1 luzcs_ota
+XCAPS V1 VO VSS VDD FSEL IREF BP luzcs_caps
+CWV1 V1 VSS 48.78f
+CWINF INF VSS 100.95f $ top 107.20 fF
+CWBP BP VSS 3.1f
+.ends luzcs_lpf}
+
+test pole-lines-1 {the pole's devices on INF and on BP, named for the block run, without the cells} -body {
+    ::luzcs::model::pole_lines $pole_text
+} -result {{XRPOLE in inf 0 sky130_fd_pr__res_high_po W=0.69 L=24.8 mult=1 m=1} {XCPOLE1 inf 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=8 MF=1 m=1} {XCPOLE2 inf bp sky130_fd_pr__cap_mim_m3_1 W=25 L=33 MF=1 m=1} {CWINF inf 0 100.95f} {CWBP bp 0 3.1f}}
+
+test pole-lines-2 {a pole device on another net, or no resistor from IN, fails} -body {
+    list [catch {::luzcs::model::pole_lines [string map {"XCPOLE2 INF BP" "XCPOLE2 INF V1"} $pole_text]} message] \
+        $message [catch {::luzcs::model::pole_lines [string map {XRPOLE CRPOLE res_high_po 1p} $pole_text]} message] \
+        $message
+} -match glob -result {1 {*joins net V1, not IN, INF, BP or VSS*} 1 {INF carries no resistor from IN*}}
+
+test pole-deck-1 {the input pole's block run sets FSEL at VSS or at VDD, with the switch on BP} -body {
+    set lines [::luzcs::model::pole_lines $pole_text]
+    set slow [::luzcs::model::pole_deck "* header" cells.spice $lines 80e-15 0 pole.dat]
+    set fast [::luzcs::model::pole_deck "* header" cells.spice $lines 80e-15 1 pole.dat]
+    list [regexp -line {^VFSEL fsel 0 0$} $slow] [regexp -line {^VFSEL fsel 0 \{vdd\}$} $fast] \
+        [regexp -line {^XCAPS c1 c2 0 vdd fsel iref bp luzcs_caps$} $fast] [regexp -line {^XCPOLE2 inf bp } $fast] \
+        [regexp -line {^CINP inf 0 80e-15$} $fast] \
+        [catch {::luzcs::model::pole_deck "* header" cells.spice $lines 80e-15 high pole.dat} message] $message
+} -result {1 1 1 1 1 1 {FSEL 'high' is not 0 or 1}}
+
+test pole-1 {6 and 22 MHz poles from their phases at 500 kHz} -body {
+    lmap pole {6e6 22e6} {
+        set phase [expr {-atan(500e3 / $pole) * 180 / acos(-1)}]
+        set record [write_record pole_[expr {int($pole / 1e6)}].dat {phase gain} [list [list $phase 1.0]]]
+        format %.4f [expr {[::luzcs::model::pole_figures [::luzcs::read_table $record]] / (2 * acos(-1) * $pole)}]
+    }
+} -result {1.0000 1.0000}
+
+test pole-2 {a pole record with a gain far from one, two rows, or garbled, fails} -body {
+    set low [write_record pole_low.dat {phase gain} {{-1.3 0.5}}]
+    set twice [write_record pole_twice.dat {phase gain} {{-1.3 1.0} {-1.3 1.0}}]
+    set garbled [write_record pole_garbled.dat {phase gain} {{-1.3 nan}}]
+    list [catch {::luzcs::model::pole_figures [::luzcs::read_table $low]} message] $message \
+        [catch {::luzcs::model::pole_figures [::luzcs::read_table $twice]} message] $message \
+        [catch {::luzcs::read_table $garbled}] [catch {::luzcs::read_table [file join $::scratch no_such_pole.dat]}]
+} -match glob -result {1 {*gain 0.5 at the tone is not near one} 1 {*holds 2 rows, not one} 1 1}
 
 test filter-fast-1 {the filter deck sets FSEL after the fixture only when a level is given} -body {
     set netlist [file join $::scratch filter_cells.spice]
