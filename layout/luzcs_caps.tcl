@@ -5,10 +5,10 @@
 # Units, w across and l up, one for each part, as the schematic sizes them.
 # The dummy rows take a shorter plate, which keeps the array inside the
 # macro's frame.
-set c1_fixed {w 23.9 l 26.94}
-set c1_switched {w 23.9 l 26.24}
-set c2_fixed {w 21.12 l 21.12}
-set c2_switched {w 23.9 l 22.82}
+set c1_fixed {w 23.9 l 26.58}
+set c1_switched {w 23.9 l 26.60}
+set c2_fixed {w 20.95 l 20.95}
+set c2_switched {w 23.9 l 23.12}
 set edge {w 23.9 l 18.52}
 
 # Unit geometry as the generator draws it, relative to its origin: the plate
