@@ -3,8 +3,11 @@
 source [file join [file dirname [file normalize [info script]]] wake.tcl]
 
 namespace eval ::luzcs::fsel {
-    variable code 32
-    variable inputs {1.1 1.2 1.3}
+    # IN, how EN comes up and the code: EN rising at 30 us after a power-up
+    # with EN at VSS, or tied to VDD through the power-up, where the timer
+    # must still start from VSS. Code 0 slews longest, so it is the powered
+    # case's, where the timer has least time to spare.
+    variable cases {{1.1 woken 32} {1.2 woken 32} {1.3 woken 32} {1.2 powered 0}}
     # The supply is up at 10 us and EN rises at 30 us with FSEL at VDD, so the
     # switched parts charge with V1 and VO during the wake-up. Each edge has
     # 30 us to itself; the last 2 us before it give OUT's level there and the
@@ -23,18 +26,22 @@ namespace eval ::luzcs::fsel {
     variable gate v(xdut.xcaps.close)
 }
 
-proc ::luzcs::fsel::deck {header netlist input record} {
-    variable code
+proc ::luzcs::fsel::deck {header netlist input record {enable woken} {code 32}} {
     variable wake
     variable fall
     variable rise
     variable stop
     variable islands
     variable gate
-    set parameters [list code=$code "en_start=0 en_edge=$wake" "fsel=1 fsel_edge=$fall fsel_back=$rise"]
+    switch -- $enable {
+        woken {set en "en_start=0 en_edge=$wake"}
+        powered {set en "en_start=1"}
+        default {error "EN '$enable' is neither woken nor powered"}
+    }
+    set parameters [list code=$code $en "fsel=1 fsel_edge=$fall fsel_back=$rise"]
     set vectors [list v(out) v(vdd) v(fsel) $gate {*}$islands]
-    return [::luzcs::wake::powerup_deck "FSEL edges, code $code, IN at $input V" $header $netlist \
-        $parameters $input $stop $vectors $record]
+    return [::luzcs::wake::powerup_deck "FSEL edges, code $code, IN at $input V, EN $enable" $header \
+        $netlist $parameters $input $stop $vectors $record]
 }
 
 # A column's values at times from start to end
@@ -146,38 +153,38 @@ proc ::luzcs::fsel::island_low {table} {
 }
 
 proc ::luzcs::fsel::main {} {
-    variable inputs
+    variable cases
     ::luzcs::require_environment
     set folder $::env(SIGNOFF_DIR)
     set header [::luzcs::read_file $::env(SIGNOFF_HEADER)]
 
-    set cases {}
+    set results {}
     set lows {}
-    foreach input $inputs {
-        set name fsel_[expr {round($input * 1e3)}]
+    foreach entry $cases {
+        lassign $entry input enable code
+        set name fsel_[expr {round($input * 1e3)}]_$enable
         set record [file join $folder $name.dat]
         file delete $record
-        ::luzcs::run_deck $folder $name [deck $header $::env(SIGNOFF_NETLIST) $input $record]
+        ::luzcs::run_deck $folder $name [deck $header $::env(SIGNOFF_NETLIST) $input $record $enable $code]
         set table [::luzcs::read_table $record]
         foreach result [edge_figures $table $input] {
-            set edge [dict get $result edge]
-            set tag ${edge}_[expr {round($input * 1e3)}]
+            set tag [dict get $result edge]_[expr {round($input * 1e3)}]_$enable
             puts [format "step_%s_mv = %.3f" $tag [expr {[dict get $result move] * 1e3}]]
             puts [format "settle_%s_us = %.3f" $tag [expr {[dict get $result settle] * 1e6}]]
-            lappend cases [dict merge $result [dict create input $input]]
+            lappend results [dict merge $result [dict create input $input enable $enable]]
         }
-        lappend lows [dict merge [island_low $table] [dict create input $input]]
+        lappend lows [dict merge [island_low $table] [dict create input $input enable $enable]]
     }
 
-    set worst [::luzcs::largest_by $cases move]
+    set worst [::luzcs::largest_by $results move]
     puts [format "fsel_step_mv = %.3f" [expr {abs([dict get $worst move]) * 1e3}]]
-    puts "worst step: FSEL's [dict get $worst edge], IN at [dict get $worst input] V"
-    set worst [::luzcs::largest_by $cases settle]
+    puts "worst step: FSEL's [dict get $worst edge], IN at [dict get $worst input] V, EN [dict get $worst enable]"
+    set worst [::luzcs::largest_by $results settle]
     puts [format "fsel_settle_us = %.3f" [expr {[dict get $worst settle] * 1e6}]]
-    puts "worst settling: FSEL's [dict get $worst edge], IN at [dict get $worst input] V"
+    puts "worst settling: FSEL's [dict get $worst edge], IN at [dict get $worst input] V, EN [dict get $worst enable]"
     set lowest [::luzcs::least_by $lows low]
     puts [format "island_low_v = %.4f" [dict get $lowest low]]
-    puts "lowest island: [dict get $lowest island], IN at [dict get $lowest input] V"
+    puts "lowest island: [dict get $lowest island], IN at [dict get $lowest input] V, EN [dict get $lowest enable]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

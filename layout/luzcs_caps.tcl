@@ -358,9 +358,15 @@ if {[catch {
     mos MNA n 0.42 0.15 1 0 $nmos_x 81.5
     mos MPB p 0.42 1 1 0 $pmos_x 78.0
     mos MNB n 0.42 1 1 0 $nmos_x 78.0
-    mos MTP p 2 2 1 0 $pmos_x 74.0
     mos MR n 0.42 0.15 1 0 $nmos_x 74.0
-    mos MTD p 2 2 1 0 $pmos_x 69.5
+
+    # Timer mirror, long and narrow as the detector's PMOS and above them:
+    # while the supply ramps with EN tied high, the gate line overshoots and
+    # the mirror's diode is not yet in regulation, and a short mirror would
+    # charge TIMER most of the way at once
+    set mirror_y 52.0
+    mos MTD p 0.5 16 1 90 -117.3 $mirror_y
+    mos MTP p 0.5 16 1 90 -115.9 $mirror_y
 
     # Long lines run north on metal3 on the east side and turn west on
     # metal2. CLOSE runs westmost, since its bar to the pole's switch stays on
@@ -468,7 +474,7 @@ if {[catch {
     via via2 $mirror_x $y
     set down_bottom [lindex [centre MDN strips 1] 1]
     rect m3 [expr {$down_x - 0.2}] $down_bottom [expr {$down_x + 0.2}] 74.5
-    rect m3 [expr {$mirror_x - 0.2}] $y [expr {$mirror_x + 0.2}] 70.8
+    rect m3 [expr {$mirror_x - 0.2}] $y [expr {$mirror_x + 0.2}] [expr {$mirror_y + 0.3}]
     label_net DOWN m3 $down_x 0
     label_net MIRROR m3 $mirror_x 0
 
@@ -499,33 +505,43 @@ if {[catch {
     # TIMER: up the timer capacitor's gate line to the NAND's second gate,
     # with the mirror's output and the reset on the way
     lassign [terminal MC gates 0] x0 y0 x1
-    lassign [terminal MNB gates] - - - top
-    rect m1 $x0 $y0 $x1 $top
+    lassign [terminal MNB gates] - - - timer_top
+    rect m1 $x0 $y0 $x1 $timer_top
     set timer_left $x0
     set timer_right $x1
     lassign [terminal MPB gates] x0 y0
     lassign [terminal MNB gates] - - x1 y1
     rect m1 $x0 $y0 $x1 $y1
-    reach MTP strips 1 m1 $timer_left 0
+    lassign [centre MTP strips 1] x y
+    via via1 $x $y
+    rect m2 $x [expr {$y - 0.18}] [expr {$timer_left + 0.2}] [expr {$y + 0.18}]
+    via via1 [expr {$timer_left + 0.2}] $y
     reach MR strips 0 m1 $timer_right 0
     label_net TIMER m1 [expr {($timer_left + $timer_right) / 2.0}] 50.0
 
-    # Sources of the PMOS to the VDD rail
-    foreach name {MPA MPB MTP MTD} {
+    # Sources of the PMOS to the VDD rail, the mirror's on metal2 over MTD's
+    # gate contact
+    foreach name {MPA MPB} {
         reach $name strips 0 m1 $rail_right 0
     }
+    reach MTD strips 0 m1 $rail_right 0
+    lassign [centre MTP strips 0] x y
+    via via1 $x $y
+    rect m2 $rail_left [expr {$y - 0.18}] $x [expr {$y + 0.18}]
+    via via1 [expr {($rail_left + $rail_right) / 2.0}] $y
 
-    # MIRROR: both gates of the mirror joined over MTP's channel, MTD's drain
-    # up to its gate, and the line in on metal2
-    lassign [terminal MTD gates] x0 y0 x1 y1
-    lassign [terminal MTP gates] - - - top
-    rect m1 [expr {$pmos_x - 0.15}] $y0 [expr {$pmos_x + 0.15}] $top
+    # MIRROR: both gates joined on metal2 and in to the line, MTD's drain
+    # down to its gate
+    foreach name {MTD MTP} {
+        lassign [centre $name gates] x
+        via via1 $x $mirror_y
+    }
+    rect m2 [lindex [centre MTD gates] 0] [expr {$mirror_y - 0.18}] $mirror_x [expr {$mirror_y + 0.18}]
+    via via2 $mirror_x $mirror_y
     lassign [terminal MTD strips 1] sx0 sy0 sx1 sy1
-    rect m1 [expr {$x1 - 0.05}] $sy1 $sx1 $y1
-    set y [expr {($y0 + $y1) / 2.0}]
-    via via1 [expr {$sx0 + 0.05}] $y
-    rect m2 [expr {$sx0 + 0.05}] [expr {$y - 0.18}] $mirror_x [expr {$y + 0.18}]
-    via via2 $mirror_x $y
+    lassign [terminal MTD gates] gx0 gy0 gx1 gy1
+    rect m1 $sx0 $sy0 $gx1 $sy1
+    rect m1 $gx0 [expr {min($sy0, $gy0)}] $gx1 [expr {max($sy1, $gy1)}]
 
     # FSEL across both first gates, up to the port
     lassign [terminal MPA gates] x0 y0

@@ -146,3 +146,13 @@ test fsel-13 {the project's fixture drives FSEL from fsel, fsel_edge and fsel_ba
     list [regexp {\{fsel_edge \+ 5n\} \{1 - fsel\}} $text] [regexp {\{fsel_back \+ 5n\} \{fsel\}} $text] \
         [regexp {BFSEL drive_fsel 0 V=v\(vdd\)\*v\(fsel_level\)} $text]
 } -result {1 1 1}
+
+test fsel-14 {EN tied high through the power-up sets no EN edge and the code asked for, and a third kind of EN fails} -body {
+    set netlist [file join $::scratch fsel_leaves.spice]
+    ::luzcs::write_file $netlist "* leaves\n.subckt luzcs_ota VDD VSS INP INN OUT\n.ends"
+    set lines [split [::luzcs::fsel::deck "* header" $netlist 1.2 out.dat powered 0] \n]
+    list [expr {[lsearch -exact $lines {.param en_start=1}] > 0}] \
+        [expr {[lsearch -exact $lines {.param code=0}] > 0}] \
+        [llength [lsearch -all -glob $lines {*en_edge*}]] \
+        [catch {::luzcs::fsel::deck "* header" $netlist 1.2 out.dat sleeping} message] $message
+} -result {1 1 0 1 {EN 'sleeping' is neither woken nor powered}}

@@ -218,9 +218,12 @@ C {devices/lab_pin.sym} 800 960 0 1 {name=l97 lab=MIRROR}
 C {devices/lab_pin.sym} 760 990 0 0 {name=l98 lab=IREF}
 C {devices/lab_pin.sym} 800 1020 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 800 990 0 1 {name=l100 lab=VSS}
-T {about 15 nA from the gate line,
-mirrored into TIMER} 1000 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 990 0 0 {name=MTD L=2 W=2 nf=1 mult=1
+T {about 15 nA from the gate line, mirrored
+into TIMER by long, narrow PMOS: while the
+supply ramps with EN tied high the gate line
+overshoots, and a 2 / 2 mirror charged
+TIMER most of the way at once} 1000 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 990 0 0 {name=MTD L=16 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -228,7 +231,7 @@ C {devices/lab_pin.sym} 1060 960 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 1020 990 0 0 {name=l102 lab=MIRROR}
 C {devices/lab_pin.sym} 1060 1020 0 1 {name=l103 lab=MIRROR}
 C {devices/lab_pin.sym} 1060 990 0 1 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 990 0 0 {name=MTP L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1300 990 0 0 {name=MTP L=16 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -254,7 +257,7 @@ C {devices/lab_pin.sym} 1840 960 0 1 {name=l113 lab=VSS}
 C {devices/lab_pin.sym} 1800 990 0 0 {name=l114 lab=TIMER}
 C {devices/lab_pin.sym} 1840 1020 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1840 990 0 1 {name=l116 lab=VSS}
-T {about 1 pF: the switches open 25 to 30 us
+T {about 1 pF: the switches open 26 to 31 us
 after EN rises, once V1 and VO are up} 2040 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1290 0 0 {name=MPA L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
