@@ -1,4 +1,4 @@
-* LUZCS ac_fast: f0 at mid-code, passband gain, Q and the response's shape in the 1 MHz mode
+* LUZCS ac_fast: f0 at mid-code, passband gain, Q, the response's shape and the stopband in the 1 MHz mode
 .include spice/luzcs_trimdac.spice
 .include spice/luzcs_lpf.spice
 .include bench/fixture.spice
@@ -10,7 +10,7 @@ VIN src 0 dc 1.2 ac 1
 
 .control
 save v(in) v(out)
-ac dec 200 1k 10meg
+ac dec 200 1k 100meg
 let response = v(out)/v(in)
 let phase = cph(response)*180/pi
 let magnitude = abs(response)
@@ -33,9 +33,14 @@ if abs(low) > shape_db
   let shape_db = abs(low)
 end
 
+* stopband, printed for the record: no row judges it in this mode
+meas ac stop max magnitude from=20e6 to=100e6
+let stopband_db = 20*log10(stop)
+
 echo "f0_khz = $&f0_khz"
 echo "gain_db = $&gain_db"
 echo "q = $&q"
 echo "shape_db = $&shape_db"
+echo "stopband_db = $&stopband_db"
 .endc
 .end
