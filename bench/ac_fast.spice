@@ -10,7 +10,7 @@ VIN src 0 dc 1.2 ac 1
 
 .control
 save v(in) v(out)
-ac dec 200 1k 100meg
+ac dec 200 1k 10meg
 let response = v(out)/v(in)
 let phase = cph(response)*180/pi
 let magnitude = abs(response)
@@ -33,14 +33,16 @@ if abs(low) > shape_db
   let shape_db = abs(low)
 end
 
-* stopband, printed for the record: no row judges it in this mode
-meas ac stop max magnitude from=20e6 to=100e6
-let stopband_db = 20*log10(stop)
-
 echo "f0_khz = $&f0_khz"
 echo "gain_db = $&gain_db"
 echo "q = $&q"
 echo "shape_db = $&shape_db"
+
+* stopband, printed for the record: no row judges it in this mode
+ac dec 400 20meg 100meg
+let stop = abs(v(out)/v(in))
+meas ac peak_stop max stop from=20e6 to=100e6
+let stopband_db = 20*log10(peak_stop)
 echo "stopband_db = $&stopband_db"
 .endc
 .end

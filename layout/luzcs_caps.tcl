@@ -5,10 +5,10 @@
 # Units, w across and l up, one for each part, as the schematic sizes them.
 # The dummy rows take a shorter plate, which keeps the array inside the
 # macro's frame.
-set c1_fixed {w 23.9 l 26.58}
-set c1_switched {w 23.9 l 26.60}
-set c2_fixed {w 20.95 l 20.95}
-set c2_switched {w 23.9 l 23.12}
+set c1_fixed {w 23.9 l 26.74}
+set c1_switched {w 23.9 l 26.44}
+set c2_fixed {w 21.05 l 21.05}
+set c2_switched {w 23.9 l 22.94}
 set edge {w 23.9 l 18.52}
 
 # Unit geometry as the generator draws it, relative to its origin: the plate
@@ -310,8 +310,7 @@ if {[catch {
 
     # Devices on the DAC's gate line in two columns beside the IREF trunk
     # (metal2), gates towards it: the west column turned so its sources and
-    # drains leave west, the east column so they leave east. Each hold pair
-    # shares its middle contact.
+    # drains leave west, the east column so they leave east.
     set west_x -115.255
     set east_x -113.715
     set trunk_west -115.05
@@ -321,17 +320,15 @@ if {[catch {
     set hold_half 10.29
     set y [expr {$holds_top - $hold_half}]
     mos MH1A n 0.5 20 1 90 $west_x $y
-    mos MH1B n 0.5 20 1 90 $west_x [expr {$y - $hold_pitch}]
     mos MH2A n 0.5 20 1 270 $east_x $y
-    mos MH2B n 0.5 20 1 270 $east_x [expr {$y - $hold_pitch}]
     set y [expr {$y - $hold_pitch - $hold_half - 0.3 - $hold_half}]
-    mos MHPA n 0.5 20 1 90 $west_x $y
-    mos MHPB n 0.5 20 1 90 $west_x [expr {$y - $hold_pitch}]
+    # BP's port, where the top cell's route from the pole arrives
+    set bp_y [expr {$y + 10.145}]
 
     # detector and timer mirror below C2's holds, gate contacts in line
     # with the holds'
-    set y [expr {[lindex [terminal MH2B diff] 1] - 0.3 - 8.725}]
-    mos MDN n 4 4 4 270 [expr {$east_x + 1.75}] $y
+    set y [expr {[lindex [terminal MH2A diff] 1] - $hold_pitch - 0.3 - 2.435}]
+    mos MDN n 4 2 2 270 [expr {$east_x + 1.75}] $y
     set y [expr {[lindex [terminal MDN diff] 1] - 0.3 - 8.29}]
     mos MTN n 0.5 16 1 270 $east_x $y
 
@@ -380,27 +377,26 @@ if {[catch {
     # VSS: rail of the west column, joined to the tie by a bar at the foot
     tap psd $rail_left $strip_bottom $rail_right -45.8
     rect m1 $rail_left $strip_bottom $tie_left [expr {$strip_bottom + 0.4}]
-    foreach {name index} {MH1B 1 MSP 1} {
+    foreach {name index} {MH1A 1 MSP 1} {
         reach $name strips $index m1 $rail_right 0
     }
-    lassign [terminal MHPB strips 1] x0 y0 x1 y1
-    rect m1 $x0 $strip_bottom $x1 $y1
-    foreach {name index} {MH2B 0 MDN 0 MDN 2 MDN 4 MTN 0 MS2 1 MS1 1 MNB 1 MR 1 MC 0 MC 1 MC 2} {
+    rect m1 $rail_left -46.3 $rail_right [lindex [terminal MH1A strips 1] 3]
+    foreach {name index} {MH2A 0 MDN 0 MDN 2 MTN 0 MS2 1 MS1 1 MR 1 MC 0 MC 1 MC 2} {
         reach $name strips $index m1 $tie_left 0
     }
 
     # IREF: the trunk between the columns, every gate on it, the port at its foot
     rect m2 $trunk_west [expr {$strip_bottom - 0.75}] $trunk_east -12.0
-    foreach name {MH1A MH1B MHPA MHPB MH2A MH2B MTN} {
+    foreach name {MH1A MH2A MTN} {
         lassign [centre $name gates] x y
         foreach dy {-5.0 5.0} {
             via via1 $x [expr {$y + $dy}]
         }
     }
     lassign [terminal MDN gates 0] x0 y0 x1 y1
-    lassign [terminal MDN gates 3] - - - y1
+    lassign [terminal MDN gates 1] - - - y1
     rect m1 $x0 $y0 $x1 $y1
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < 2} {incr k} {
         via via1 {*}[centre MDN gates $k]
     }
     set x [expr {($trunk_west + $trunk_east) / 2.0}]
@@ -427,19 +423,14 @@ if {[catch {
     rect m2 [expr {$x - 0.13}] 1.2 [expr {$x + 0.13}] [expr {$y - 3.6}]
     label_net B1 m2 -115.41 2.1
     label_net B2 m2 -113.56 -2.1
-    foreach {net name index} {HOLD1 MH1B 0 HOLD2 MH2B 1 HOLDP MHPB 0} {
-        rect m1 {*}[terminal $name strips $index]
-        label_net $net m1 {*}[centre $name strips $index]
-    }
 
-    # BP: the port on the west edge, the pole's hold and its switch
-    lassign [centre MHPA strips 0] x y
-    via via1 $x $y
-    rect m2 -118.9 [expr {$y - 0.2}] $x [expr {$y + 0.2}]
-    via via2 -118.7 $y
-    label_port BP 7 m3 -119.0 [expr {$y - 0.3}] -118.4 [expr {$y + 0.3}]
+    # BP: the port on the west edge and the pole's switch
+    set y $bp_y
     lassign [terminal MSP strips 0] x0 y0 x1 y1
     set x [expr {($x0 + $x1) / 2.0}]
+    rect m2 -118.9 [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    via via2 -118.7 $y
+    label_port BP 7 m3 -119.0 [expr {$y - 0.3}] -118.4 [expr {$y + 0.3}]
     via via1 $x [expr {$y1 - 0.25}]
     rect m2 [expr {$x - 0.13}] [expr {$y1 - 0.25}] [expr {$x + 0.13}] $y
 
@@ -462,7 +453,7 @@ if {[catch {
     label_net CLOSE m3 $close_x 0
 
     # DOWN and MIRROR from the detector and the mirror's NMOS
-    foreach k {1 3} {
+    foreach k {1} {
         lassign [centre MDN strips $k] - y
         via via1 $down_x $y
         via via2 $down_x $y
@@ -554,13 +545,23 @@ if {[catch {
     rect m3 [expr {$fsel_x - 0.2}] $y [expr {$fsel_x + 0.2}] [expr {$strip_top - 0.6}]
     label_port FSEL 5 m3 [expr {$fsel_x - 0.3}] [expr {$strip_top - 0.6}] [expr {$fsel_x + 0.3}] [expr {$strip_top + 0.4}]
 
-    # CLOSE from the NAND's drains on one metal2 bar
+    # CLOSE from the NAND's drains: the PMOS on one metal2 bar, MNB on
+    # metal2 below it. MNA, on FSEL, sits at VSS's end of the NMOS pair, so
+    # that SERIES never floats while FSEL is high.
     set close_y 80.3
-    foreach {name index} {MPA 1 MNA 0} {
-        lassign [terminal $name strips $index] x0 y0 x1
-        rect m1 $x0 [expr {$close_y - 0.15}] $x1 $y0
-        via via1 [expr {($x0 + $x1) / 2.0}] $close_y
-    }
+    lassign [terminal MPA strips 1] x0 y0 x1
+    rect m1 $x0 [expr {$close_y - 0.15}] $x1 $y0
+    via via1 [expr {($x0 + $x1) / 2.0}] $close_y
+    lassign [terminal MNB strips 1] x0 y0 x1
+    set x [expr {($x0 + $x1) / 2.0}]
+    rect m1 $x0 76.75 $x1 $y0
+    via via1 $x 76.9
+    rect m2 [expr {$x - 0.13}] 76.72 $close_x 77.08
+    via via2 $close_x 76.9
+    lassign [centre MNA strips 0] x y
+    via via1 $x $y
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {($tie_left + $tie_right) / 2.0}] [expr {$y + 0.18}]
+    via via1 [expr {($tie_left + $tie_right) / 2.0}] $y
     lassign [terminal MPB strips 1] x0 y0 x1
     set x [expr {($x0 + $x1) / 2.0}]
     rect m1 $x0 [expr {$y0 - 0.55}] $x1 $y0
@@ -569,7 +570,7 @@ if {[catch {
     rect m2 [lindex [centre MPA strips 1] 0] [expr {$close_y - 0.18}] $close_x [expr {$close_y + 0.18}]
     via via2 $close_x $close_y
 
-    # SERIES from MNA's source down to MNB's drain
+    # SERIES from MNA's drain down to MNB's source
     lassign [terminal MNA strips 1] x0 y0 x1
     set x [expr {($x0 + $x1) / 2.0}]
     rect m1 $x0 [expr {$close_y - 1.0}] $x1 $y0
