@@ -10,6 +10,15 @@ VIN src 0 dc 1.2 ac 1
 
 .control
 save v(in) v(out)
+
+* stopband, printed for the record: no row judges it in this mode. It runs
+* first, so that the main sweep's vectors are the ones left for a record.
+ac dec 400 20meg 100meg
+let stop = abs(v(out)/v(in))
+meas ac peak_stop max stop from=20e6 to=100e6
+let stopband_db = 20*log10(peak_stop)
+echo "stopband_db = $&stopband_db"
+
 ac dec 200 1k 10meg
 let response = v(out)/v(in)
 let phase = cph(response)*180/pi
@@ -38,11 +47,5 @@ echo "gain_db = $&gain_db"
 echo "q = $&q"
 echo "shape_db = $&shape_db"
 
-* stopband, printed for the record: no row judges it in this mode
-ac dec 400 20meg 100meg
-let stop = abs(v(out)/v(in))
-meas ac peak_stop max stop from=20e6 to=100e6
-let stopband_db = 20*log10(peak_stop)
-echo "stopband_db = $&stopband_db"
 .endc
 .end

@@ -17,8 +17,8 @@ charges C2, and a unity-gain two-stage buffer copies VO to OUT. With equal OTAs,
 w0 = sqrt(gm1 gm2 / (C1 C2)) and Q = sqrt(C2 gm1 / (C1 gm2)), so C1 = 2 C2
 would give 0.707 with ideal parts. The OTAs' excess phase, the buffer's lag and
 a pole ahead of OTA1 raise Q, and C2/C1 is set lower to bring it back (about
-0.39 at 500 kHz and 0.28 at 1 MHz). With FSEL at VDD, switches open part of C1
-and C2. A binary-weighted cascode mirror DAC scales the 10 uA PTAT reference
+0.39 at 500 kHz and 0.35 at 1 MHz). With FSEL at VDD, switches open part of C1,
+of C2 and of the pole's capacitor. A binary-weighted cascode mirror DAC scales the 10 uA PTAT reference
 into both OTA tails, 16 + code units each, so the code moves gm and f0 together
 and leaves Q alone.
 
@@ -137,19 +137,23 @@ Frequency response
 .. image:: response_fast.png
 
 With FSEL at VSS the response is flat to 0.06 dB at 10 kHz and has Q 0.708,
-0.710 and 0.705 at tt, ss_cold and ff_hot, and with FSEL at VDD Q is 0.707,
-0.708 and 0.703 (``signoff sim bench/datasheet.toml response response_fast``,
-all five leaves extracted, mid-code). Untrimmed, f0 follows the process corner:
-482.8, 423.5 and 543.2 kHz at 500 kHz, and 972.2, 850.8 and 1096.7 kHz at
-1 MHz. The plots run to 100 MHz and draw the limit of the project's stopband
+0.710 and 0.705 at tt, ss_cold and ff_hot, and with FSEL at VDD it is flat to
+0.10 dB and Q is 0.718, 0.718 and 0.716 (``signoff sim bench/datasheet.toml
+response response_fast``, all five leaves extracted, mid-code). Untrimmed, f0
+follows the process corner: 483.2, 423.8 and 543.7 kHz at 500 kHz, and 969.4,
+854.7 and 1084.2 kHz at 1 MHz. The passband's shape, the largest deviation of
+|H| over |H| at 10 kHz from the ideal Butterworth of the same -3 dB point from
+10 kHz to f0, is 0.317, 0.321 and 0.316 dB at 500 kHz and 0.383, 0.391 and
+0.377 dB at 1 MHz (rows shape and shape_fast, at most 0.4 dB, ``signoff run
+signoff/luzcs.toml``). The plots run to 100 MHz and draw the limit of the project's stopband
 row, at most -60 dB from 20 to 100 MHz, which is judged at 500 kHz.
 
 Q here is read at the -90 degree point, and the lags outside the filter's loop
 (the pole ahead of OTA1 and the buffer) move that point below the pole pair's
 own frequency, where |H| is higher. A fourth-order fit to each response from
 10 kHz to 2.5 f0 (``doc/plots.py``, in the plots' legends) puts the pole pair
-at 545, 480 and 609 kHz with Q 0.638 at all three corners at 500 kHz, and at
-1289, 1132 and 1446 kHz with Q 0.56 at 1 MHz. So the magnitude is -3 dB at f0
+at 546, 481 and 610 kHz with Q 0.638 at 500 kHz, and at 1143, 1010 and
+1274 kHz with Q 0.62 at 1 MHz, at tt, ss_cold and ff_hot. So the magnitude is -3 dB at f0
 in both modes, as in a Butterworth filter, while the step response overshoots
 less than a Butterworth pole pair would (see the step response below).
 
@@ -158,11 +162,13 @@ up, through the tail node that it drives. On its own that coupling held the
 response near -45 dB from 5 MHz up. A 2.6 pF MIM from each OTA's tail to VSS
 holds the tail still, and a pole near 6 MHz ahead of OTA1 (12 kOhm of
 res_high_po and 2.1 pF of MIM) weakens what reaches the gates. The row
-stopband_db reads -65.4, -70.6 and -61.5 dB at tt, ss_cold and ff_hot
+stopband_db reads -65.5, -70.6 and -61.6 dB at tt, ss_cold and ff_hot
 (``signoff run signoff/luzcs.toml``). ff_hot is the worst corner because the
 resistor and the MIM are both low there, so the pole sits highest. At 1 MHz
-the largest gain from 20 to 100 MHz is -57.8, -62.5 and -53.7 dB, since every
-frequency there is nearer the corner; no row judges it.
+the largest gain from 20 to 100 MHz is -50.7, -54.6 and -47.5 dB (printed by
+bench ``ac_fast``), since 1.7 pF of the pole's capacitor is switched out there
+to keep the passband's shape and every frequency there is nearer the corner;
+no row judges it.
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +178,9 @@ frequency there is nearer the corner; no row judges it.
      - ss_cold
      - ff_hot
    * - 10 MHz, transistors
-     - -54.4
-     - -57.1
-     - -52.7
+     - -54.5
+     - -57.2
+     - -52.8
    * - 10 MHz, model
      - -51.5
      - -53.5
@@ -184,9 +190,9 @@ frequency there is nearer the corner; no row judges it.
      - -54.9
      - -50.6
    * - 50 MHz, transistors
-     - -88.4
-     - -94.2
-     - -83.0
+     - -88.6
+     - -94.3
+     - -83.1
    * - 50 MHz, model
      - -70.1
      - -74.1
@@ -196,9 +202,9 @@ frequency there is nearer the corner; no row judges it.
      - -82.9
      - -78.6
    * - Largest from 20 to 100 MHz, transistors
-     - -65.6
-     - -70.7
-     - -61.7
+     - -65.7
+     - -70.8
+     - -61.8
 
 The transistor rows come from the response bench above and the model rows from
 ``signoff sim bench/datasheet.toml curves`` (model, parameters from the block
@@ -216,25 +222,25 @@ Step response
 
 .. image:: step_fast.png
 
-A 100 mV step at IN overshoots by 1.67% at tt, 1.53% at ss_cold and 1.76% at
-ff_hot at 500 kHz and settles to 1% in 1.94, 2.19 and 1.73 us. At 1 MHz it
-overshoots by 0.09, 0.06 and 0.12% and settles in 0.69, 0.81 and 0.61 us
+A 100 mV step at IN overshoots by 1.66% at tt, 1.52% at ss_cold and 1.75% at
+ff_hot at 500 kHz and settles to 1% in 1.93, 2.19 and 1.73 us. At 1 MHz it
+overshoots by 1.17, 1.00 and 1.31% and settles in 0.87, 0.69 and 0.80 us
 (``signoff sim bench/datasheet.toml step step_fast``, all five leaves
 extracted, mid-code). A Butterworth pole pair would overshoot by 4.3%. The pole
-pairs' own Q of 0.64 and 0.56 (above) sets the smaller figures, since Q is held
+pairs' own Q of 0.64 and 0.62 (above) sets the smaller figures, since Q is held
 at 0.707 at the -90 degree point.
 
 Distortion
 ----------
 
 With 200 mVpp at IN, THD is -51.9, -46.9 and -56.6 dBc at 100 kHz at 500 kHz
-(row thd) and -46.8, -41.9 and -51.6 dBc at 200 kHz at 1 MHz (row thd_fast),
+(row thd) and -51.2, -44.3 and -59.6 dBc at 200 kHz at 1 MHz (row thd_fast),
 at tt, ss_cold and ff_hot (``signoff run signoff/luzcs.toml``, mid-code). The
-1 MHz mode at ss_cold keeps 1.9 dB to its -40 dBc limit. Its distortion is
-mostly second harmonic from the OTAs' tail capacitors: the same deck with the
-two tail capacitor units of each OTA removed reads -55.7 dBc (review rerun of
-that run's ss_cold deck). The tail capacitors hold the stopband row, so they
-stay.
+1 MHz mode at ss_cold keeps 4.3 dB to its -40 dBc limit. Its distortion is
+mostly second harmonic from the OTAs' tail capacitors: in an earlier run,
+before the pole's capacitor was split, the ss_cold deck with the two tail
+capacitor units of each OTA removed read -55.7 dBc in place of -41.9 dBc
+(review rerun). The tail capacitors hold the stopband row, so they stay.
 
 Trim
 ----
@@ -246,20 +252,21 @@ against IN and sets the bits MSB first, keeping a bit while the lag still
 exceeds 90 degrees. It then keeps whichever of the final code and the next one
 up lies nearer -90 degrees, so the error is at most half a step. The trim
 always runs with FSEL at VSS. The trim range runs from 238 to 622 kHz at tt,
-204 to 555 kHz at ss_cold and 273 to 687 kHz at ff_hot, so 500 kHz lies inside
-it at every corner, and with FSEL at VDD the same codes give 500 to 1224, 430
-to 1086 and 573 to 1359 kHz (``signoff sim bench/datasheet.toml curves``, all
+204 to 556 kHz at ss_cold and 273 to 687 kHz at ff_hot, so 500 kHz lies inside
+it at every corner, and with FSEL at VDD the same codes give 474 to 1254, 408
+to 1126 and 541 to 1376 kHz (``signoff sim bench/datasheet.toml curves``, all
 five leaves extracted, points at codes 0, 16, 32, 48 and 63, model line at
 every code).
 
 The 1 MHz mode is used with the code of the 500 kHz trim. The bench
 ``trim_fast`` of ``signoff run signoff/luzcs.toml`` runs the production trim at
-27 C and 1.8 V and then measures f0 with FSEL at VDD at its code: codes 35, 50
-and 24 give 1002.0, 991.7 and 1011.4 kHz at tt, ss_cold and ff_hot (row
-f0_fast, 985 to 1015 kHz). The fast mode reads 2.008, 1.976 and 2.037 times
-the slow one, because the pole ahead of OTA1 moves with the resistor and
-capacitor corners and its lag doubles at 1 MHz. Held over supply and
-temperature the code gives 950.1 to 1005.9 kHz (row f0_fast_held, 900 to
+27 C and 1.8 V and then measures f0 with FSEL at VDD at its code: codes 35, 49
+and 24 give 1002.5, 1010.2 and 988.2 kHz at tt, ss_cold and ff_hot (row
+f0_fast, 985 to 1015 kHz). The fast mode reads 2.007, 2.027 and 1.988 times
+the slow one. Most of the pole ahead of OTA1 is switched out at 1 MHz, so the
+500 kHz mode alone carries its spread with the resistor and capacitor corners,
+and the capacitance that does not switch weighs more at 1 MHz. Held over supply
+and temperature the code gives 971.2 to 1022.5 kHz (row f0_fast_held, 900 to
 1100 kHz), lowest at ss_cold, 125 C, 1.62 V.
 
 The pair runs in the upper end of moderate inversion. gm/Id is 12.2 per volt
@@ -275,11 +282,11 @@ Temperature
 .. image:: drift.png
 
 With code 35 trimmed at 27 C and 1.8 V and then held, f0 at tt stays within
-485.6 to 497.6 kHz at 1.62 V and 490.0 to 500.8 kHz at 1.98 V from -40 to
+486.0 to 498.0 kHz at 1.62 V and 490.5 to 501.3 kHz at 1.98 V from -40 to
 125 C (``signoff sim bench/datasheet.toml drift``, all five leaves extracted,
 points;
 model line from block runs at -40, 0, 27, 85 and 125 C). Over all three corners
-the row f0_held spans 481.9 to 508.9 kHz against 450 to 550 kHz. The PTAT
+the row f0_held spans 479.0 to 505.1 kHz against 450 to 550 kHz. The PTAT
 reference raises the tail current with temperature while the mobility falls,
 and in moderate inversion the two nearly cancel.
 
@@ -293,9 +300,9 @@ With equal poles the biquad is stable only while wp > 2 gm1/C1 - gm2/(2 C2),
 the Routh-Hurwitz bound of the two-OTA low-pass with one-pole OTAs ("Trade-offs
 in the OTA-based analog filter design", section 3.2). With C1 2.55 times C2 at
 500 kHz the bound is about 1.4 Mrad/s, and LUZCS keeps wp 80 to 83 times above
-it at every corner (row wp_margin). At 1 MHz C1 is 3.5 times C2, the bound is
-about 1.0 Mrad/s rather than twice the 500 kHz figure, and wp sits 116 to 121
-times above it (row wp_margin_fast, read at 1 MHz).
+it at every corner (row wp_margin). At 1 MHz the bound is 2.1 to 2.7 Mrad/s,
+not twice the 500 kHz figure, since the fast mode's C2/C1 is lower, and wp
+sits 49 to 51 times above it (row wp_margin_fast, read at 1 MHz).
 
 The plot shows how Q grows as wp comes down, at ss_cold and mid-code. On the
 transistors (``signoff sim bench/datasheet.toml wp_sweep``), an RC of 100 kOhm
@@ -332,56 +339,56 @@ pole ahead of OTA1, since that pole is part of the design.
      - ff_hot, 1 MHz
    * - Ideal OTAs, capacitors and buffer, with the input pole
      - 0.666
-     - 0.669
+     - 0.668
      - 0.663
-     - 0.612
      - 0.616
-     - 0.608
+     - 0.617
+     - 0.614
    * - With wp alone
      - 0.697
      - 0.700
      - 0.694
-     - 0.665
-     - 0.669
-     - 0.660
+     - 0.679
+     - 0.681
+     - 0.677
    * - With node capacitance and gate coupling alone
      - 0.666
      - 0.669
      - 0.663
-     - 0.615
+     - 0.617
      - 0.618
-     - 0.610
+     - 0.615
    * - With output conductance alone
      - 0.663
      - 0.665
-     - 0.660
-     - 0.610
+     - 0.659
+     - 0.613
      - 0.614
-     - 0.605
+     - 0.611
    * - With the buffer's pole alone
      - 0.676
      - 0.679
      - 0.673
-     - 0.632
+     - 0.638
+     - 0.640
      - 0.636
-     - 0.627
    * - Everything
      - 0.704
      - 0.707
      - 0.700
-     - 0.682
-     - 0.686
-     - 0.677
+     - 0.696
+     - 0.698
+     - 0.692
 
-With ideal parts the ratios alone would give 0.666 at 500 kHz and 0.612 at
-1 MHz, with the input pole's lag already in. The OTA pole adds 0.031 and 0.053,
-even at 80 and 116 times the bound, because the excess phase of both
+With ideal parts the ratios alone would give 0.666 at 500 kHz and 0.616 at
+1 MHz, with the input pole's lag already in. The OTA pole adds 0.031 and 0.063,
+even at 80 and 50 times the bound, because the excess phase of both
 integrators adds up in the loop, and it grows with f0. The buffer adds 0.010
-and 0.020 through its phase lag at f0, output conductance takes about 0.003
+and 0.022 through its phase lag at f0, output conductance takes about 0.003
 away, and node capacitance with the gate coupling changes Q by less than
 0.003. With everything the model reads 0.704, 0.707 and 0.700 at 500 kHz,
-against 0.708, 0.710 and 0.705 on the transistors, and 0.682, 0.686 and 0.677
-at 1 MHz, 0.025 below the transistors' 0.707, 0.708 and 0.703. The model's
+against 0.708, 0.710 and 0.705 on the transistors, and 0.696, 0.698 and 0.692
+at 1 MHz, 0.022 below the transistors' 0.718, 0.718 and 0.716. The model's
 one-pole OTAs leave out the rise of gm above f0 that the transistors show (see
 the ripple below), which matters more at 1 MHz.
 
@@ -407,33 +414,33 @@ Supply
      - ss_cold
      - ff_hot
    * - Supply rejection at 2 MHz, VDD to OUT
-     - 68.2 dB
-     - 52.9 dB
-     - 56.4 dB
+     - 69.0 dB
+     - 52.6 dB
+     - 57.0 dB
    * - Gain IN to OUT at 2 MHz
      - -23.5 dB
      - -25.9 dB
      - -21.5 dB
    * - Supply rejection at 2 MHz, referred to IN
-     - 44.7 dB
-     - 27.0 dB
-     - 34.9 dB
+     - 45.5 dB
+     - 26.8 dB
+     - 35.5 dB
    * - Supply power
-     - 295 uW
+     - 296 uW
      - 204 uW
-     - 436 uW
+     - 437 uW
 
 The locked row psrr is judged from VDD to OUT (at least 14 dB) and the project's
 row psrr_in_db referred to the input (at least 20 dB). Referred to the input, a
-2 MHz ripple on VDD appears like a ripple at IN 27.0 dB smaller at ss_cold, the
+2 MHz ripple on VDD appears like a ripple at IN 26.8 dB smaller at ss_cold, the
 worst corner, since the filter takes 25.9 dB off IN at that frequency and
-52.9 dB lie between VDD and OUT. The path was the biquad's, not the buffer's.
+52.6 dB lie between VDD and OUT. The path was the biquad's, not the buffer's.
 Each OTA's level-shift follower had its body on VSS, so X moved about 1.19 times
 a VDD ripple, and the 0.5 pF damping capacitor from X to VDD turned the excess
 into a current that the mirror copied to the output. The follower now sits in
 its own isolated p-well with its body on its source. The power row holds at tt
-(295 uW against 400 uW). At ff_hot, with the PTAT reference at 125 C and
-1.98 V, the macro draws 436 uW. Figures from ``signoff sim
+(296 uW against 400 uW). At ff_hot, with the PTAT reference at 125 C and
+1.98 V, the macro draws 437 uW. Figures from ``signoff sim
 bench/datasheet.toml supply``, all five leaves extracted.
 
 Buck ripple
@@ -455,21 +462,21 @@ see the same 30 us, and the model then runs alone for 2 ms with the step at
      - ss_cold
      - ff_hot
    * - Ripple at OUT, transistors, 30 us
-     - 10.26 mVpp (25.8 dB)
-     - 7.62 mVpp (28.4 dB)
-     - 13.22 mVpp (23.6 dB)
+     - 10.28 mVpp (25.8 dB)
+     - 7.63 mVpp (28.4 dB)
+     - 13.26 mVpp (23.6 dB)
    * - Ripple at OUT, model, 30 us
-     - 9.72 mVpp (26.3 dB)
-     - 7.26 mVpp (28.8 dB)
-     - 12.48 mVpp (24.1 dB)
+     - 9.74 mVpp (26.3 dB)
+     - 7.27 mVpp (28.8 dB)
+     - 12.51 mVpp (24.1 dB)
    * - Shift of OUT's average by the ripple, transistors
-     - +1.79 mV
-     - +2.70 mV
+     - +1.78 mV
+     - +2.69 mV
      - +1.15 mV
    * - Ripple at OUT, model, 2 ms
-     - 9.72 mVpp
-     - 7.26 mVpp
-     - 12.47 mVpp
+     - 9.74 mVpp
+     - 7.27 mVpp
+     - 12.50 mVpp
    * - OUT's average less IN's, model, 2 ms
      - -0.30 mV
      - -0.31 mV
@@ -477,7 +484,7 @@ see the same 30 us, and the model then runs alone for 2 ms with the step at
    * - 1% settling of the 100 mV step, model, 2 ms
      - 1.96 us
      - 2.22 us
-     - 1.76 us
+     - 1.75 us
 
 The filter takes 24 to 29 dB off the ripple. The 2 MHz fundamental is only
 0.81 of the triangle's peak, and the harmonics are cut harder, so the
@@ -496,10 +503,10 @@ no offset, so the 3-sigma offset row above adds to it on silicon.
 
 With FSEL at VDD the run feeds a 4 MHz triangle of 200 mVpp with the same step,
 through the model for 1 ms at each corner and through the transistors for 15 us
-at tt. At tt the transistors leave 12.41 mVpp (24.1 dB down) and shift OUT's
-average by 3.2 mV; the model leaves 9.80 mVpp at tt, 6.94 mVpp at ss_cold and
-12.96 mVpp at ff_hot, and settles to 1% in 0.72, 0.82 and 0.65 us. Both parts
-that the model leaves out grow with frequency, so its shortfall is 21% at
+at tt. At tt the transistors leave 11.83 mVpp (24.6 dB down) and shift OUT's
+average by 4.8 mV; the model leaves 9.04 mVpp at tt, 6.80 mVpp at ss_cold and
+11.48 mVpp at ff_hot, and settles to 1% in 0.92, 1.04 and 0.83 us. Both parts
+that the model leaves out grow with frequency, so its shortfall is 24% at
 4 MHz against 5% at 2 MHz. f0 is not affected (rows model_f0 and model_fast).
 
 Power-down
@@ -520,9 +527,9 @@ each from a power-up or a running state reached by a transient.
      - ss_cold
      - ff_hot
    * - VDD current with EN at VSS, mid-code
-     - 1.42 nA
-     - 0.36 nA
-     - 104 nA
+     - 1.48 nA
+     - 0.40 nA
+     - 102 nA
    * - OUT with EN at VSS
      - 0.05 uV
      - 0.04 uV
@@ -531,22 +538,23 @@ each from a power-up or a running state reached by a transient.
      - 22.1 mV
      - 15.5 mV
      - 35.9 mV
-   * - wake-up, EN rising in 5 ns to OUT within 2 mV, code 0 / 32 / 63
-     - 11.66 / 5.23 / 3.74 us
-     - 16.42 / 7.05 / 4.94 us
-     - 8.26 / 3.59 / 2.64 us
+   * - wake-up, EN rising in 5 ns to OUT within 2 mV, code 0 / 32 / 63,
+       FSEL at VSS or at VDD
+     - 11.67 / 5.24 / 3.75 us
+     - 16.43 / 7.05 / 4.95 us
+     - 8.25 / 3.59 / 2.65 us
    * - EN falling with 200 mVpp at 100 kHz on IN: OUT below 10 mV after
-     - 0.097 us
+     - 0.098 us
      - 0.101 us
-     - 0.103 us
+     - 0.104 us
    * - lowest node during that entry
      - -0.257 V
      - -0.297 V
      - -0.262 V
    * - highest node above VDD during that entry
-     - 0.3 mV
+     - 1.1 mV
      - 2.5 mV
-     - 0.1 mV
+     - 1.3 mV
 
 .. image:: wake.png
 
@@ -557,7 +565,18 @@ code 0, the same deck as the row's bench). OUT jumps to 0.6 to 0.7 V about
 only once OTA1 has slewed V1. The lowest nodes during the entry
 are the drains of the DAC's off code groups, which the gate line's fall couples
 below VSS, and at ff_hot the buffer's Miller node. No junction sees more than
-0.3 V of forward bias, with 3 mV to spare at ss_cold.
+0.3 V of forward bias, with 3 mV to spare at ss_cold. The same entry with FSEL at
+VDD (a review run of the sleep deck) has the same lowest nodes, and its highest
+is the capacitor switches' gate line CLOSE, 3 to 66 mV above VDD.
+
+FSEL may change while the filter runs. The switched parts keep the charge of
+their working voltage, so bench ``fsel`` of ``signoff run signoff/luzcs.toml``
+(FSEL falling 80 us after a wake-up and rising 30 us later, IN at 1.1, 1.2 and
+1.3 V, and after a power-up with EN tied high) moves OUT by at most 0.91, 0.66
+and 1.09 mV at tt, ss_cold and ff_hot, and OUT never leaves a 2 mV band about
+its settled level (rows fsel_step, at most 20 mV, and fsel_settle, at most
+5 us). The switches stay closed while EN is low and for 26 to 31 us after it
+rises, so the wake-up is the same in both modes (row wake_fast).
 
 Layout
 ------
@@ -567,7 +586,7 @@ Layout
 The macro is 311 x 320.06 um (99,539 um2) in the lef check of ``signoff run
 signoff/luzcs_lpf.toml``, which also signs off its DRC, its LVS as one flat
 cell, its LEF abstract and the trimmed f0 on the whole macro extracted flat
-(499.0, 501.9 and 496.7 kHz at tt, ss_cold and ff_hot, limit 485 to
+(499.4, 498.5 and 497.2 kHz at tt, ss_cold and ff_hot, limit 485 to
 515 kHz). The capacitor array sits in the middle with the OTAs upright on its
 west and east sides, the DAC array and its steering below it, and the buffer
 at the OUT side. Every pin is on metal3 at the macro's edge.
@@ -582,7 +601,7 @@ at the OUT side. Every pin is on metal3 at the macro's edge.
      - north
      - power
    * - FSEL
-     - north, east end
+     - north, above the capacitor cell's west strip
      - input signal
    * - VSS
      - south
@@ -615,9 +634,10 @@ at the OUT side. Every pin is on metal3 at the macro's edge.
      - C1 and C2 each a fixed and a switched part, each part with its own
        unit on one grid, in whole columns D C1 C2 C1 C1 C2 C1 D, fixed parts
        in rows 1 and 4 and switched parts in rows 2 and 3, ring of dummies;
-       the switches, their ties and the FSEL inverter east of the array
-     - 37013 um2
-     - 1702 fF
+       the switches, holds, power-down detector, timer and NAND in a strip
+       on the west side
+     - 39241 um2
+     - 1816 fF
    * - luzcs_dac_array
      - 290 units point-symmetric about the centre, LSB pair at the centre, ring of dummies
      - 16232 um2
@@ -649,9 +669,9 @@ Each drawn leaf has its own sign-off configuration with its one locked row
 SIGNOFF PASS in ``make test`` with no DRC error and an LVS match. Areas and
 wiring (capacitance only) come from each run's report. The top-level wiring
 in the SPICE top is the whole macro's flat extraction less the leaves' own:
-48.8 fF on V1, 56.1 fF on VO, 18.1 fF on OUT, 13.6 fF on FSEL and
-101.0 fF on INF, the input pole's node, most of it the MIM over-count of the
-pole's capacitor.
+48.7 fF on V1, 56.9 fF on VO, 18.1 fF on OUT, 1.5 fF on FSEL, 27.6 fF on INF,
+the input pole's node, and 73.1 fF between INF and BP, the kit's MIM
+over-count of the pole's switched unit.
 
 Model
 -----
@@ -665,17 +685,17 @@ current, the tail current at each code from the DAC itself, and everything
 from block runs at the corner's process and supply at several temperatures.
 The equations are written once, and the same parameters give f0 by a
 time-domain tone search and by the phasor response, which agree to about
-1 ppm. FSEL selects between two pairs of C1 and C2, each from a block run of
-the capacitor cell in its mode; the model leaves out the switches'
-on-resistance. With EN low the model holds OUT at 0 V and its states in the power-down
+1 ppm. FSEL selects between two sets of C1, C2 and the input pole, each from
+block runs in its mode; the model leaves out the switches' on-resistance and
+the islands' holds. With EN low the model holds OUT at 0 V and its states in the power-down
 state, and after EN rises its linear equations run from there. It leaves out
 the slewing of the wake-up, so its wake-up is shorter than the transistors'.
 
 Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.20%
 at tt, -0.23% at ss_cold and -0.23% at ff_hot (row model_f0), and with FSEL at
-VDD within 0.49, 0.25 and 0.65% (row model_fast), worst at code 0. With the
-DAC's MSB drawn with 16 units in place of 32 (planted fault msb_half), the
-model and the transistors read 381.4 and 381.7 kHz at mid-code, and rows model_mid
+VDD within 0.14, -0.18 and 0.23% (row model_fast). With the DAC's MSB drawn
+with 16 units in place of 32 (planted fault msb_half), the model and the
+transistors read 381.7 and 382.1 kHz at mid-code, and rows model_mid
 and f0_mid both fail as they should.
 
 Known limits

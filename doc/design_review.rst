@@ -259,7 +259,9 @@ for, and B9 was found when the step response was read beside the Q rows.
        islands stay at 1.10 V or above at ff_hot and at ss, 125 C, 1.62 V
        (review deck at 200 kHz, 700 kHz and 1 MHz, extracted leaves), so
        the switch's junction is reverse-biased by 1.10 V. The switches' zero
-       sits at 89 MHz (C1) and 88 MHz (C2) at ss, 125 C, 1.62 V.
+       sits at 89 MHz (C1) and 88 MHz (C2) at ss, 125 C, 1.62 V. The ties
+       later gave way to the timer and holds of N4, and the units were
+       retuned for M1.
      - rows f0_fast (1002.0, 991.7 and 1011.4 kHz at tt, ss_cold and
        ff_hot, bench ``trim_fast``), f0_fast_held (950.1 to 1005.9 kHz), q
        and q_fast at every corner, and model_fast (0.49, 0.25 and 0.65%)
@@ -360,3 +362,119 @@ for, and B9 was found when the step response was read beside the Q rows.
      - rows q and q_fast (0.708, 0.710 and 0.705; 0.707, 0.708 and 0.703);
        rows overshoot and overshoot_fast; the pole-pair fit in the
        datasheet's response plots
+
+Mode changes, margins, views and self-calibration
+-------------------------------------------------
+
+The plan's next steps (clean mode changes, one response shape in both modes,
+margins, the integrator's views and self-calibration against the converter's
+clock) were read in one pass with the specification, the plan and the tables
+above. Five findings came back, N1 to N5, each checked against review decks of
+the macro as built, and the plan was fixed before the work began. N3 and N4
+belong to the mode-change step, which is built; N1, N2 and N5 belong to
+self-calibration, which is not. M1 to M3 were found while the mode-change step
+was built. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
+extracted unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Calibration tone of 100 mV at INF. OTA1's differential input at f0 is
+       about 1.2 times it, which compresses gm1's fundamental by about 6%, so
+       f0 sits about 3% low during the tone. The search also keeps the last
+       code below the target, and three tone levels leave 0.52% of detector
+       offset.
+     - serious
+     - Tone sized on OTA1's linearity (about 25 mV at INF, or its shift
+       measured under 0.2%), twelve cosine steps, and a search that rounds to
+       the nearest code.
+     - rows cal_f0 and cal_code of the self-calibration step, not built
+   * - N2
+     - Chopping undone after each sign decision. With an offset larger than
+       the difference, the two orientations split their votes and the tie
+       rule picks the code; 4.4 mV of offset spends the whole 2% row at a
+       100 mV tone.
+     - serious
+     - Both orientations' differences summed in the charge domain before one
+       comparison, or a preamp auto-zeroed in the tone's zero steps; residual
+       under 0.3 mV.
+     - row cal_f0 over mismatch samples, not built
+   * - N3
+     - Halving the input pole's capacitor in the 1 MHz mode leaves about 7.4
+       degrees outside the core against 6.1 at 500 kHz, so the fast mode's
+       passband may stay near the 0.4 dB row.
+     - moderate
+     - The pole's switched share sized from the measured lags. Building it
+       showed that matching the lags is not enough (M1).
+     - rows shape and shape_fast at every corner: 0.317, 0.321 and
+       0.316 dB; 0.383, 0.391 and 0.377 dB at tt, ss_cold and ff_hot
+   * - N4
+     - Both first fixes of the FSEL dip fail a row. A 20 us closing of C1's
+       switched part leaves OUT 14 to 25 mV off, and a 10 MOhm hold alone,
+       waking with FSEL at VDD, lets the island rise with V1 and drain over
+       110 us, about 4 mV at OUT at code 0.
+     - serious
+     - The switches stay closed while EN is low and until a timer on the
+       DAC's gate line runs out, 26 to 31 us after EN rises. An opened island
+       of C1 or C2 is held at VSS by one 0.5 / 20 NMOS on the gate line
+       (about 4.3 MOhm, current-limited to about 8 nA); BP needs none, since
+       IN drives INF.
+     - rows fsel_step and fsel_settle: 0.91, 0.66 and 1.09 mV, OUT never
+       leaving the 2 mV band; row wake_fast 11.67, 16.43 and 8.25 us, the
+       same as wake_us (bench ``fsel``, ``wake``); fault timer_cap_open
+   * - N5
+     - EN falling during a calibration, a wrong CLK and a stopped CLK end
+       with DONE high on an unchecked code, or with the tone's current left
+       in INF.
+     - serious
+     - EN low clears the logic and gates its clock; DONE only when the search
+       bracketed the target; the tone only while CLK runs.
+     - rows of the self-calibration step, not built
+   * - M1
+     - The passband shape follows the fast mode's C2/C1, which Q at the -90
+       degree point fixes against every lag outside the core, and the OTAs'
+       excess phase doubles at 1 MHz too. A pole share that matches the lags
+       left 0.47 dB at Q 0.707; the whole pole switched out left 0.35 dB but
+       spread f0 with FSEL at VDD over about 5%, where f0_fast allows 3%,
+       because the 500 kHz mode then carries the pole's corner spread alone,
+       and the trim's half step adds up to 0.7%.
+     - serious
+     - A fixed part of 8 of the pole's 41 um and Q near 0.718 in the 1 MHz
+       mode, where both rows hold. The mode ratio still spreads by about 2%
+       over the corners, so f0_fast keeps only 3 to 5 kHz of margin.
+     - rows shape_fast (above), f0_fast 1002.5, 1010.2 and 988.2 kHz and
+       q_fast 0.718, 0.718 and 0.716 at tt, ss_cold and ff_hot; the 1 MHz
+       mode's stopband, judged by no row, is printed by ``ac_fast``
+   * - M2
+     - A power-up with EN tied to VDD and FSEL at VDD. The reference current
+       drives the gate line to 1.26 V while the supply ramps, before the
+       timer's mirror regulates, and a 2 / 2 mirror ran the timer out at once:
+       FSEL falling later moved OUT by 527 to 578 mV.
+     - serious
+     - The timer starts from VSS at power-up as after a power-down, and its
+       mirror is 0.5 / 16, which takes about a sixteenth of that charge.
+     - row fsel_step, whose bench keeps this case at code 0; fault
+       timer_cap_open caught by it (520 to 614 mV)
+   * - M3
+     - The planned hold of 10 MOhm as a resistor would be some 1.7 mm of
+       res_xhigh_po, and an NMOS on the gate line is limited to L 20 um by
+       the kit's model bins (W 0.42 um at that length stops ngspice at
+       ss_cold). Two 0.5 / 20 in series reached 8.5 MOhm, but EN falling
+       coupled their middle node to -0.47 V at ss_cold, and in the same way
+       the detector's 16 / 4 NMOS took DOWN to -0.30 V and a NAND with its
+       FSEL device at the output left its middle node at 2.5 V at ff_hot.
+     - serious
+     - One 0.5 / 20 hold (about 4.3 MOhm at every corner, since the PTAT
+       current tracks kT/q), none on BP, the detector's NMOS at 8 / 2, and
+       the FSEL device at VSS's end of the NAND. The lowest node is again
+       the DAC's off code group at -0.297 V at ss_cold, and CLOSE the
+       highest at 66 mV above VDD with FSEL at VDD.
+     - bench ``sleep`` of ``make datasheet`` (FSEL at VSS), a review run of
+       the same deck with FSEL at VDD; rows fsel_step and shape_fast

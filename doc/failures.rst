@@ -57,6 +57,72 @@ Opened bottom plates forward-biased
    the islands stay at 1.10 V or above at ff_hot and at ss, 125 C (the same
    deck, extracted leaves).
 
+Dip when FSEL fell
+   With the ties, an opened part carried no charge, and when FSEL fell its
+   island dropped to VSS and took about 1.2 V times its capacitance from V1 and
+   VO at once. Bench ``fsel`` on that capacitor schematic read a 735 mV drop at
+   OUT, back within 2 mV after 3.0 us (tt, IN at 1.2 V). The ties are gone. The
+   switches now stay closed while EN is low and until a timer runs out after EN
+   rises, so the parts charge with V1 and VO in the wake-up, and an opened
+   island of C1 or C2 is held at VSS through about 4.3 MOhm on the DAC's gate
+   line. The fall now moves OUT by under 0.3 mV.
+
+Power-down detector stuck high
+   The first detector was an NMOS of 2 / 0.5 on the gate line against one
+   0.5 / 20 PMOS. At the unit's gate voltage of 0.57 V the short device barely
+   conducts, while the PMOS gives 0.64 uA, so DOWN sat at 1.50 V with the filter
+   running and the timer never started (review deck at tt, the capacitor cell as
+   SPICE with the other leaves extracted). The NMOS is now 16 / 4, eight units'
+   worth, against two 0.5 / 20 PMOS in series (0.31 uA at tt), and DOWN reads 9,
+   4 and 15 mV at tt, ss_cold and ff_hot in the same decks.
+
+Hold devices stop the simulator at ss_cold
+   Holds of 0.42 / 20 stopped ngspice at ss and -40 C with "Fatal: Pclm =
+   -0.00432268 is not positive", a parameter check of the kit's model for that
+   width and length. They are 0.5 / 20, which the model accepts at every corner.
+
+Nodes coupled outside the rails when EN falls
+   With each island's hold two 0.5 / 20 NMOS in series (8.5 MOhm), the gate
+   line's fall at power-down entry coupled their middle node to -0.42, -0.47
+   and -0.34 V at tt, ss_cold and ff_hot (bench ``sleep`` of ``make
+   datasheet``, extracted leaves), past the 0.3 V of forward bias a junction
+   may see. Each island of C1 and C2 now has one such device (4.3 MOhm), and
+   BP none: a single hold there, with BP's 1.7 pF, put its corner near 22 kHz
+   and raised shape_fast to 0.408 dB at ss_cold (review deck). The
+   detector's 16 / 4 NMOS then took DOWN to -0.303 V at ss_cold; at 8 / 2 it
+   dips to -0.095 V (review deck). The same deck with FSEL at VDD left the
+   NAND's middle node SERIES floating at 2.53 V at ff_hot, 0.55 V above VDD
+   and 2.5 V across MNB's gate, while its FSEL device sat at the output. That
+   device now sits at VSS's end, and the highest node is CLOSE, 66 mV above
+   VDD. The lowest node is the DAC's off code group again, -0.297 V at
+   ss_cold.
+
+Timer run out at a power-up with EN tied high
+   With a 2 / 2 PMOS mirror, a power-up with EN tied to VDD and FSEL at VDD
+   opened the switches while V1 rose, and FSEL falling later moved OUT by 527 to
+   578 mV over the corners (bench ``fsel``, extracted leaves). While the supply
+   ramps, the reference current drives the gate line to 1.26 V, the mirror's
+   diode is not yet in regulation and TIMER reached 0.78 V 7 us into the run.
+   The mirror is now 0.5 / 16, which carries about a sixteenth of that charge,
+   and the bench keeps the case at code 0, where the fall now moves OUT by
+   under 0.15 mV with the switches opening 23 to 29 us into the run.
+
+Shape of the 1 MHz mode with the pole's share matched
+   The input pole's switched share was first sized so that the lags outside
+   the core took the same share of the 1 MHz mode's f0 as of the 500 kHz
+   mode's (a fixed part of 13 to 14 of the 41 um). Held at Q 0.707, that left
+   the passband 0.47 dB below the Butterworth of the same -3 dB point (review
+   decks at tt, the extracted leaves with the capacitor sizes varied in their
+   netlist). The shape follows the fast mode's C2/C1, which Q at the -90
+   degree point fixes against the lags outside the core, and the OTAs' excess
+   phase doubles at 1 MHz as well. With the whole pole switched out the shape
+   read 0.35 dB, but f0 with FSEL at VDD spread over about 5%, from 979 to 1031
+   kHz with the trim's codes (the same decks at the corners' own supply and
+   temperature), since the 500 kHz mode alone then carries the pole's corner
+   spread, where the f0_fast window is 3% wide. A fixed
+   part of 8 um and Q near 0.718 meets both rows: shape_fast 0.377 to 0.391 dB
+   and f0_fast 988.2 to 1010.2 kHz (``signoff run signoff/luzcs.toml``).
+
 Output buffer
 -------------
 
@@ -213,6 +279,20 @@ Wiring check after a leaf change
    ``make generated`` failed once the follower's p-well moved the top's SF and
    TAIL wiring by a fraction of a femtofarad. Every change to a leaf's layout
    is now followed by ``make wiring``.
+
+C1's bus placed from a device's gate
+   The capacitor script reused the name of the array's top edge for a device's
+   gate contact, so C1's north bus sat wherever the last such device stood. A
+   moved timer mirror left the top cell's V1 pads outside the bus and Magic
+   reported seven metal5 errors in the macro. The bus is placed from the
+   array's top again.
+
+Pole over-count loading INF in the 1 MHz mode
+   The kit's MIM over-count of the pole's switched unit (73 fF) lies between
+   INF and its island BP, and the wiring script put it on INF to VSS, where the
+   1 MHz mode still saw it with the unit opened: f0 read 952.1 kHz and Q 0.7206
+   at tt in place of 958.9 kHz and 0.7171 (``signoff sim``, bench ``ac_fast``).
+   ``make wiring`` now keeps that pair's capacitance between INF and BP.
 
 Power-down and high-frequency rejection
 ---------------------------------------
