@@ -107,9 +107,9 @@ C {devices/lab_pin.sym} 20 360 0 1 {name=l49 lab=B1}
 C {devices/lab_pin.sym} -20 390 0 0 {name=l50 lab=CLOSE}
 C {devices/lab_pin.sym} 20 420 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l52 lab=VSS}
-T {8 / 0.15: its zero with C1's switched
-10.5 pF sits near 90 MHz at ss,
-125 C, 1.62 V} 220 440 0 0 0.2 0.2 {}
+T {8 / 0.15: about 150 Ohm at ss, 125 C,
+1.62 V, a zero near 100 MHz with
+C1's switched 10.2 pF} 220 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 390 0 0 {name=MS2 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,8 +118,8 @@ C {devices/lab_pin.sym} 280 360 0 1 {name=l53 lab=B2}
 C {devices/lab_pin.sym} 240 390 0 0 {name=l54 lab=CLOSE}
 C {devices/lab_pin.sym} 280 420 0 1 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 280 390 0 1 {name=l56 lab=VSS}
-T {half of MS1 for half
-the capacitance} 480 440 0 0 0.2 0.2 {}
+T {half of MS1 for C2's 4.4 pF:
+a zero near 120 MHz} 480 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 390 0 0 {name=MSP L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -128,9 +128,10 @@ C {devices/lab_pin.sym} 540 360 0 1 {name=l57 lab=BP}
 C {devices/lab_pin.sym} 500 390 0 0 {name=l58 lab=CLOSE}
 C {devices/lab_pin.sym} 540 420 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 540 390 0 1 {name=l60 lab=VSS}
-T {the pole's 1.7 pF switched part:
-its zero stays above 200 MHz, so the
-pole still shunts INF in the stopband} 740 440 0 0 0.2 0.2 {}
+T {the pole's 1.7 pF switched part: about
+300 Ohm, a zero near 310 MHz at ss, 125 C,
+1.62 V, so the pole still shunts INF
+in the stopband} 740 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 690 0 0 {name=MH1A L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
