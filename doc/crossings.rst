@@ -7,18 +7,18 @@ allow other crossings, so each block's shortest bench was run once at each of
 them with ``make crossings``, which runs ``signoff run bench/crossings.toml``.
 The configuration is kept out of signoff/ so that CI does not run it.
 
-The figures below come from that run on 2026-12-24, after the capacitor units
-were resized to 24.61 um and the pair's body was tied to TAIL, with the OTA, the capacitor
-array and the DAC unit array extracted from their layouts and the buffer and
-the DAC steering as schematic. Each row is held to the specification's limit:
-wp over the Routh-Hurwitz bound at least 1, mirror-loop phase margin at least
-45 degrees, overshoot at most 10%, buffer phase margin at least 45 degrees,
-buffer unity-gain bandwidth 14 to 28 MHz and headroom at least 50 mV. The
-mirror margin and the headroom are the worst of codes 0, 32 and 63.
+The figures below come from that run on 2026-12-24 with all five leaves
+extracted from their layouts, after the capacitor cell gained the switches,
+holds and timer of the 1 MHz mode. Each row is held to the specification's
+limit: wp over the Routh-Hurwitz bound at least 1, mirror-loop phase margin at
+least 45 degrees, overshoot at most 10%, buffer phase margin at least 45
+degrees, buffer unity-gain bandwidth 14 to 28 MHz, headroom at least 50 mV, and
+the project's limit of 20 mV on OUT's move at an FSEL edge (bench ``fsel``).
+The mirror margin and the headroom are the worst of codes 0, 32 and 63.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 11 11 11 11 11 11
+   :widths: 30 10 10 10 10 10 10 10
 
    * - Crossing
      - wp / bound
@@ -27,101 +27,116 @@ mirror margin and the headroom are the worst of codes 0, 32 and 63.
      - Buffer PM (deg)
      - UGBW (MHz)
      - Headroom (mV)
+     - FSEL edge (mV)
    * - tt, 27 C, 1.80 V
-     - 49.1
-     - 60.9
-     - 4.69
-     - 59.7
-     - 20.0
+     - 81.1
+     - 53.2
+     - 1.66
+     - 58.4
+     - 19.0
      - 66.7
+     - 0.91
    * - ss, -40 C, 1.62 V, res and cap high
-     - 49.2
-     - 61.2
-     - 4.48
-     - 61.5
-     - 16.8
-     - 54.8
+     - 80.0
+     - 53.4
+     - 1.52
+     - 60.3
+     - 16.0
+     - 54.7
+     - 0.66
    * - ss, -40 C, 1.62 V, res and cap low
-     - 47.9
-     - 56.9
-     - 4.54
-     - 51.8
-     - 20.2
-     - 54.8
-   * - ss, -40 C, 1.98 V, res and cap high
-     - 50.2
-     - 60.6
-     - 4.54
-     - 61.8
-     - 17.0
-     - 58.0
-   * - ss, -40 C, 1.98 V, res and cap low
-     - 49.0
-     - 56.2
-     - 4.59
-     - 52.0
-     - 20.5
-     - 58.0
-   * - ff, 125 C, 1.62 V, res and cap high
-     - 50.3
-     - 64.9
-     - 4.57
-     - 66.9
-     - 18.9
-     - 62.1
-   * - ff, 125 C, 1.62 V, res and cap low
-     - 49.0
-     - 60.7
-     - 4.63
-     - 57.0
-     - 22.7
-     - 62.1
-   * - ff, 125 C, 1.98 V, res and cap high
-     - 50.5
-     - 64.8
-     - 4.76
-     - 67.1
+     - 78.3
+     - 49.2
+     - 1.56
+     - 50.8
      - 19.1
-     - 83.0
-   * - ff, 125 C, 1.98 V, res and cap low
-     - 49.3
-     - 60.5
-     - 4.82
-     - 57.1
-     - 23.0
-     - 83.0
-   * - sf, -40 C, 1.62 V
-     - 48.4
-     - 59.4
-     - 4.49
-     - 58.1
-     - 18.1
-     - 55.3
-   * - sf, 125 C, 1.62 V
-     - 49.6
-     - 63.0
-     - 4.58
-     - 61.9
-     - 20.6
-     - 58.9
-   * - fs, -40 C, 1.62 V
-     - 48.9
-     - 58.8
-     - 4.50
+     - 54.7
+     - 0.84
+   * - ss, -40 C, 1.98 V, res and cap high
+     - 83.7
+     - 53.4
+     - 1.56
+     - 60.6
+     - 16.2
+     - 57.9
+     - 0.95
+   * - ss, -40 C, 1.98 V, res and cap low
+     - 81.9
+     - 49.2
+     - 1.59
+     - 51.0
+     - 19.4
+     - 57.9
+     - 1.17
+   * - ff, 125 C, 1.62 V, res and cap high
+     - 81.3
      - 56.9
-     - 18.4
+     - 1.60
+     - 65.6
+     - 18.1
+     - 62.4
+     - 0.71
+   * - ff, 125 C, 1.62 V, res and cap low
+     - 79.5
+     - 52.6
+     - 1.64
+     - 55.8
+     - 21.7
+     - 62.4
+     - 0.91
+   * - ff, 125 C, 1.98 V, res and cap high
+     - 84.7
+     - 56.7
+     - 1.71
+     - 65.8
+     - 18.3
+     - 82.9
+     - 0.90
+   * - ff, 125 C, 1.98 V, res and cap low
+     - 83.0
+     - 52.4
+     - 1.75
+     - 55.9
+     - 21.9
+     - 82.9
+     - 1.09
+   * - sf, -40 C, 1.62 V
+     - 78.0
+     - 51.6
+     - 1.53
+     - 56.4
+     - 17.3
+     - 55.8
+     - 4.35
+   * - sf, 125 C, 1.62 V
+     - 79.5
+     - 55.1
+     - 1.61
+     - 60.3
+     - 19.7
+     - 59.2
+     - 0.75
+   * - fs, -40 C, 1.62 V
+     - 80.0
+     - 51.2
+     - 1.54
+     - 56.4
+     - 17.5
      - 54.5
+     - 0.78
    * - fs, 125 C, 1.62 V
-     - 49.9
-     - 63.0
-     - 4.61
-     - 61.3
-     - 20.9
+     - 81.6
+     - 54.6
+     - 1.63
      - 60.4
+     - 19.8
+     - 60.8
+     - 0.80
 
 Every block keeps working at every crossing, and every row holds. The least
-headroom is 54.5 mV at fs, -40 C, 1.62 V and 54.8 mV at ss_cold, both on the
-DAC units at code 63.
+headroom is 54.5 mV at fs, -40 C, 1.62 V and 54.7 mV at ss_cold, both on the
+DAC units at code 63. The largest move at an FSEL edge, 4.35 mV, comes at sf,
+-40 C, 1.62 V; every other crossing reads 0.66 to 1.17 mV.
 
 The first drawn core missed at fs, 125 C and 1.62 V, with 19.6 mV at code 63
 on the cascode of tail 1's MSB group. At the trough of the input the pair's Vgs
@@ -145,6 +160,6 @@ mends were tried, each judged at that crossing and at the sign-off corners:
   moves from -58.8 to -57.7 dBc against -40, and the OTA grows from 966 to
   1104 um2. This one was taken.
 
-The least buffer phase margin, 51.8 degrees, comes with low res and cap at
--40 C, where the nulling resistor is lowest. The least mirror margin, 56.2
-degrees, is at ss, -40 C, 1.98 V with low passives.
+The least buffer phase margin, 50.8 degrees, comes with low res and cap at
+-40 C and 1.62 V, where the nulling resistor is lowest, and the least mirror
+margin, 49.2 degrees, at the same crossing.

@@ -361,7 +361,8 @@ doc/luzcs_dac_array.png, doc/luzcs_dac_steer.png and doc/luzcs_buffer.png, made 
 ![LUZCS macro layout](doc/luzcs_lpf.png)
 
 Each block's shortest bench was also run at the crossings that the ranges allow (`make crossings`,
-recorded in doc/crossings.rst). Every block works at every crossing, and every row holds. The headroom
+recorded in doc/crossings.rst). Every block works at every crossing, and every row holds; an FSEL
+edge moves OUT by at most 4.35 mV there (sf, -40 C, 1.62 V). The headroom
 at fs, 125 C, 1.62 V, code 63 was 19.6 mV until the pair's body was tied to TAIL, and is now 60.4 mV.
 
 ## Ports
