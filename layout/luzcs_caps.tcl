@@ -315,24 +315,20 @@ if {[catch {
     set east_x -113.715
     set trunk_west -115.05
     set trunk_east -113.92
-    set holds_top -5.5
-    set hold_pitch 20.29
-    set hold_half 10.29
-    set y [expr {$holds_top - $hold_half}]
-    mos MH1A n 0.5 20 1 90 $west_x $y
-    mos MH2A n 0.5 20 1 270 $east_x $y
-    set y [expr {$y - $hold_pitch - $hold_half - 0.3 - $hold_half}]
-    # BP's port, where the top cell's route from the pole arrives
-    set bp_y [expr {$y + 10.145}]
+    mos MH1A n 0.5 20 1 90 $west_x -15.79
+    mos MH2A n 0.5 20 1 270 $east_x -15.79
 
-    # detector and timer mirror below C2's holds, gate contacts in line
+    # BP's port, where the top cell's route from the pole arrives
+    set bp_y -46.815
+
+    # detector and timer mirror well below C2's hold, gate contacts in line
     # with the holds'
-    set y [expr {[lindex [terminal MH2A diff] 1] - $hold_pitch - 0.3 - 2.435}]
+    set y [expr {[lindex [terminal MH2A diff] 1] - 20.59 - 2.435}]
     mos MDN n 4 2 2 270 [expr {$east_x + 1.75}] $y
     set y [expr {[lindex [terminal MDN diff] 1] - 0.3 - 8.29}]
     mos MTN n 0.5 16 1 270 $east_x $y
 
-    # switch of the input pole's part, west of its holds, gate down
+    # switch of the input pole's part, gate down
     mos MSP n 4 0.15 1 180 -117.0 -50.0
 
     # C2's and C1's switches on one column above the island lines
