@@ -197,10 +197,12 @@ An opened part keeps the charge of its working voltage, so FSEL can change with 
 The timer is reset while EN is low: the power-down pulls the DAC's gate line to VSS, and a detector
 on that line (DOWN) holds TIMER at VSS. TIMER also starts at VSS at power-up, so EN tied high works
 the same way. Once the gate line is up, about 15 nA mirrored from it charges a 1 pF MOS capacitor,
-and TIMER crosses the NAND's threshold 26 to 31 us after EN rises. The switched parts therefore
+and TIMER crosses the NAND's threshold 26 to 31 us after EN rises (records of bench `fsel`, extracted
+leaves). The switched parts therefore
 charge with V1 and VO during the wake-up, which takes 8.2 to 16.5 us at code 0. Once opened, the
 islands of C1 and C2 are each held at VSS by one 0.5 / 20 NMOS on the gate line. It carries the
-PTAT current, which tracks kT/q, so the hold is about 4.3 MOhm at every corner, its corner with the
+PTAT current, which tracks kT/q, so the hold is about 4.3 MOhm at every corner (a review deck of the
+device on a unit mirror), its corner with the
 switched part sits near 3.6 kHz for C1 and 8 kHz for C2, and it passes no more than about 8 nA when
 an island is moved far. BP has no hold: IN drives INF, so FSEL falling recharges the pole's part
 from IN within tens of ns, and the switch's channel and junction keep BP near VSS. The timer's
