@@ -27,14 +27,14 @@ let ideal = 1/sqrt(1 + (real(frequency)/f3)^4)
 let deviation = 20*log10(norm/ideal)
 meas ac low min deviation from=10e3 to=$&f0
 meas ac high max deviation from=10e3 to=$&f0
-let shape_db = abs(high)
-if abs(low) > shape_db
-  let shape_db = abs(low)
+let passband_dev_db = abs(high)
+if abs(low) > passband_dev_db
+  let passband_dev_db = abs(low)
 end
 
 echo "f0_khz = $&f0_khz"
 echo "gain_db = $&gain_db"
 echo "q = $&q"
-echo "shape_db = $&shape_db"
+echo "passband_dev_db = $&passband_dev_db"
 .endc
 .end

@@ -144,7 +144,7 @@ follows the process corner: 483.2, 423.8 and 543.7 kHz at 500 kHz, and 969.4,
 854.7 and 1084.2 kHz at 1 MHz. The passband's shape, the largest deviation of
 |H| over |H| at 10 kHz from the ideal Butterworth of the same -3 dB point from
 10 kHz to f0, is 0.317, 0.321 and 0.316 dB at 500 kHz and 0.383, 0.391 and
-0.377 dB at 1 MHz (rows shape and shape_fast, at most 0.4 dB, ``signoff run
+0.377 dB at 1 MHz (rows passband_dev_db and passband_dev_fast_db, at most 0.4 dB, ``signoff run
 signoff/luzcs.toml``). The plots run to 100 MHz and draw the limit of the project's stopband
 row, at most -60 dB from 20 to 100 MHz, which is judged at 500 kHz.
 
@@ -574,9 +574,9 @@ their working voltage, so bench ``fsel`` of ``signoff run signoff/luzcs.toml``
 (FSEL falling 80 us after a wake-up and rising 30 us later, IN at 1.1, 1.2 and
 1.3 V, and after a power-up with EN tied high) moves OUT by at most 0.91, 0.66
 and 1.09 mV at tt, ss_cold and ff_hot, and OUT never leaves a 2 mV band about
-its settled level (rows fsel_step, at most 20 mV, and fsel_settle, at most
+its settled level (rows fsel_step_mv, at most 20 mV, and fsel_settle_us, at most
 5 us). The switches stay closed while EN is low and for 26 to 31 us after it
-rises, so the wake-up is the same in both modes (row wake_fast).
+rises, so the wake-up is the same in both modes (row wake_fast_us).
 
 Layout
 ------

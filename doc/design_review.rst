@@ -413,7 +413,7 @@ extracted unless the row says otherwise.
      - moderate
      - The pole's switched share sized from the measured lags. Building it
        showed that matching the lags is not enough (M1).
-     - rows shape and shape_fast at every corner: 0.317, 0.321 and
+     - rows passband_dev_db and passband_dev_fast_db at every corner: 0.317, 0.321 and
        0.316 dB; 0.383, 0.391 and 0.377 dB at tt, ss_cold and ff_hot
    * - N4
      - Both first fixes of the FSEL dip fail a row. A 20 us closing of C1's
@@ -426,8 +426,8 @@ extracted unless the row says otherwise.
        of C1 or C2 is held at VSS by one 0.5 / 20 NMOS on the gate line
        (about 4.3 MOhm, current-limited to about 8 nA); BP needs none, since
        IN drives INF.
-     - rows fsel_step and fsel_settle: 0.91, 0.66 and 1.09 mV, OUT never
-       leaving the 2 mV band; row wake_fast 11.67, 16.43 and 8.25 us, the
+     - rows fsel_step_mv and fsel_settle_us: 0.91, 0.66 and 1.09 mV, OUT never
+       leaving the 2 mV band; row wake_fast_us 11.67, 16.43 and 8.25 us, the
        same as wake_us (bench ``fsel``, ``wake``); fault timer_cap_open
    * - N5
      - EN falling during a calibration, a wrong CLK and a stopped CLK end
@@ -449,7 +449,7 @@ extracted unless the row says otherwise.
      - A fixed part of 8 of the pole's 41 um and Q near 0.718 in the 1 MHz
        mode, where both rows hold. The mode ratio still spreads by about 2%
        over the corners, so f0_fast keeps only 3 to 5 kHz of margin.
-     - rows shape_fast (above), f0_fast 1002.5, 1010.2 and 988.2 kHz and
+     - rows passband_dev_fast_db (above), f0_fast 1002.5, 1010.2 and 988.2 kHz and
        q_fast 0.718, 0.718 and 0.716 at tt, ss_cold and ff_hot; the 1 MHz
        mode's stopband, judged by no row, is printed by ``ac_fast``
    * - M2
@@ -460,7 +460,7 @@ extracted unless the row says otherwise.
      - serious
      - The timer starts from VSS at power-up as after a power-down, and its
        mirror is 0.5 / 16, which takes about a sixteenth of that charge.
-     - row fsel_step, whose bench keeps this case at code 0; fault
+     - row fsel_step_mv, whose bench keeps this case at code 0; fault
        timer_cap_open caught by it (520 to 614 mV)
    * - M3
      - The planned hold of 10 MOhm as a resistor would be some 1.7 mm of
@@ -477,4 +477,4 @@ extracted unless the row says otherwise.
        the DAC's off code group at -0.297 V at ss_cold, and CLOSE the
        highest at 66 mV above VDD with FSEL at VDD.
      - bench ``sleep`` of ``make datasheet`` (FSEL at VSS), a review run of
-       the same deck with FSEL at VDD; rows fsel_step and shape_fast
+       the same deck with FSEL at VDD; rows fsel_step_mv and passband_dev_fast_db

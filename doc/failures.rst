@@ -88,7 +88,7 @@ Nodes coupled outside the rails when EN falls
    datasheet``, extracted leaves), past the 0.3 V of forward bias a junction
    may see. Each island of C1 and C2 now has one such device (4.3 MOhm), and
    BP none: a single hold there, with BP's 1.7 pF, put its corner near 22 kHz
-   and raised shape_fast to 0.408 dB at ss_cold (review deck). The
+   and raised passband_dev_fast_db to 0.408 dB at ss_cold (review deck). The
    detector's 16 / 4 NMOS then took DOWN to -0.303 V at ss_cold; at 8 / 2 it
    dips to -0.095 V (review deck). The same deck with FSEL at VDD left the
    NAND's middle node SERIES floating at 2.53 V at ff_hot, 0.55 V above VDD
@@ -120,7 +120,7 @@ Shape of the 1 MHz mode with the pole's share matched
    kHz with the trim's codes (the same decks at the corners' own supply and
    temperature), since the 500 kHz mode alone then carries the pole's corner
    spread, where the f0_fast window is 3% wide. A fixed
-   part of 8 um and Q near 0.718 meets both rows: shape_fast 0.377 to 0.391 dB
+   part of 8 um and Q near 0.718 meets both rows: passband_dev_fast_db 0.377 to 0.391 dB
    and f0_fast 988.2 to 1010.2 kHz (``signoff run signoff/luzcs.toml``).
 
 Output buffer

@@ -87,7 +87,7 @@ msb_half_f0, by f0_mid (381.7 and 382.1 kHz at tt), pd_gate_open, the gate line'
 pull-down left unconnected in the steering's schematic and layout, by pd_current (27.2 to 39.1 uA
 over the corners), fsel_c2_fixed, the gate of C2's switch tied to VDD in the capacitor cell's
 schematic and layout, by q_fast (0.980 to 0.984), and timer_cap_open, the timer capacitor's gate
-left on VSS in the same cell, by fsel_step (520 to 614 mV), since the switches then open while V1
+left on VSS in the same cell, by fsel_step_mv (520 to 614 mV), since the switches then open while V1
 is still rising.
 
 The bench `trim_fast` runs the production trim in the 500 kHz mode at 27 C and 1.8 V, then measures
@@ -130,7 +130,7 @@ at 500 kHz and 0.35 at 1 MHz, where the OTAs' and the buffer's lags double but m
 switched out. Q reads 0.708, 0.710 and 0.705 at tt, ss_cold and ff_hot at 500 kHz (row q, bench
 `ac`) and 0.718, 0.718 and 0.716 at 1 MHz (row q_fast, bench `ac_fast`), in the same run. Q at
 1 MHz sits near 0.718 rather than 0.707 because the response's shape improves with it (row
-shape_fast).
+passband_dev_fast_db).
 
 Q is read at the -90 degree point that defines f0, so it takes in the lags outside the loop (the
 input pole and the buffer). The pole pair's own Q is lower, 0.638 at 500 kHz and 0.62 at 1 MHz at
@@ -212,7 +212,7 @@ overshoots to 1.26 V before the mirror regulates, and a 2 / 2 mirror ran the tim
 Bench `fsel` wakes the macro with FSEL at VDD, lets FSEL fall 80 us after EN rises and rise again
 30 us later, with IN at 1.1, 1.2 and 1.3 V at mid-code and, after a power-up with EN tied high, at
 IN 1.2 V and code 0. The worst edge moves OUT by 0.91, 0.66 and 1.09 mV at tt, ss_cold and ff_hot,
-and OUT never leaves a 2 mV band about its settled level (rows fsel_step and fsel_settle, `signoff
+and OUT never leaves a 2 mV band about its settled level (rows fsel_step_mv and fsel_settle_us, `signoff
 run signoff/luzcs.toml`, extracted leaves). The rising edge is the larger, from the switches' charge
 as they open; the falling edge moves OUT by under 0.3 mV. With the earlier ties, which left an
 opened part with no charge, FSEL falling dropped OUT by 735 mV for 3.0 us. The islands stay within
@@ -220,12 +220,12 @@ opened part with no charge, FSEL falling dropped OUT by 735 mV for 3.0 us. The i
 than -0.10 V at any corner; the middle of B1's and B2's swing sits 25 to 40 mV above VSS, since a
 hold conducts more with its island below VSS (the fsel deck at each corner with the tone added,
 extracted leaves). The wake-up with FSEL at VDD reads 11.67, 16.43 and 8.25 us, the same as with
-FSEL at VSS (row wake_fast).
+FSEL at VSS (row wake_fast_us).
 
 Switching most of the pole's capacitor out keeps the response's shape in the 1 MHz mode. The pole
 sits at 5.8 MHz at 500 kHz and, with its 8 um part alone, at 24.4 MHz at 1 MHz (tt, the model
-bench's block run). The rows shape and
-shape_fast hold |H| over |H| at 10 kHz within 0.4 dB of the ideal Butterworth of the same -3 dB
+bench's block run). The rows passband_dev_db and
+passband_dev_fast_db hold |H| over |H| at 10 kHz within 0.4 dB of the ideal Butterworth of the same -3 dB
 point from 10 kHz to f0: 0.317, 0.321 and 0.316 dB at 500 kHz and 0.383, 0.391 and 0.377 dB at
 1 MHz at tt, ss_cold and ff_hot, where the 1 MHz mode read 0.57 to 0.58 dB with the whole pole in
 both modes (review deck, extracted leaves). The shape follows the capacitor ratio that holds Q at 0.707 at the -90 degree point, so it is
