@@ -359,9 +359,13 @@ for, and B9 was found when the step response was read beside the Q rows.
        ratios (1.11 and 1.26), a pole pair at 0.707 would read about 0.78 and
        0.89 by this definition, outside the rows q and q_fast. The datasheet
        gives both figures and the step response.
-     - rows q and q_fast (0.708, 0.710 and 0.705; 0.707, 0.708 and 0.703);
-       rows overshoot and overshoot_fast; the pole-pair fit in the
-       datasheet's response plots
+     - Answered in the mode-change step: Q stays read at the -90 degree
+       point, and the rows passband_dev_db and passband_dev_fast_db judge
+       the shape that this definition leaves, within 0.4 dB of the ideal
+       Butterworth of the same f0 in both modes (0.317 to 0.321 dB and 0.377
+       to 0.391 dB). Rows q and q_fast (0.708, 0.710 and 0.705; 0.718, 0.718
+       and 0.716), rows overshoot and overshoot_fast, and the pole-pair fit
+       in the datasheet's response plots
 
 Mode changes, margins, views and self-calibration
 -------------------------------------------------
@@ -373,7 +377,7 @@ above. Five findings came back, N1 to N5, each checked against review decks of
 the macro as built, and the plan was fixed before the work began. N3 and N4
 belong to the mode-change step, which is built; N1, N2 and N5 belong to
 self-calibration, which is not. M1 to M3 were found while the mode-change step
-was built. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
+was built, and M4 is the dip on the macro before it. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
 extracted unless the row says otherwise.
 
 .. list-table::
@@ -478,3 +482,17 @@ extracted unless the row says otherwise.
        highest at 66 mV above VDD with FSEL at VDD.
      - bench ``sleep`` of ``make datasheet`` (FSEL at VSS), a review run of
        the same deck with FSEL at VDD; rows fsel_step_mv and passband_dev_fast_db
+   * - M4
+     - FSEL falling with the filter running dropped OUT by 731 mV, to
+       0.469 V, for 3.15 us (review deck, tt, mid-code, IN at 1.2 V), which
+       a controller reads as a large negative current. While a part was open
+       its PMOS tie held the island at its top plate, so the part held no
+       charge, and when the switch closed the island fell to VSS and the part
+       took its charge from V1 and VO at once.
+     - serious
+     - The ties are gone. The switched parts charge with V1 and VO through
+       the wake-up and keep that charge while open (N4, M2, M3), so closing
+       them takes none at once.
+     - rows fsel_step_mv and fsel_settle_us at every corner (0.91, 0.66 and
+       1.09 mV); fault fsel_island_unheld, which gives each island of C1
+       and C2 its tie back, caught by fsel_step_mv (574 to 689 mV at tt)
