@@ -495,4 +495,4 @@ extracted unless the row says otherwise.
        them takes none at once.
      - rows fsel_step_mv and fsel_settle_us at every corner (0.91, 0.66 and
        1.09 mV); fault fsel_island_unheld, which gives each island of C1
-       and C2 its tie back, caught by fsel_step_mv (574 to 689 mV at tt)
+       and C2 its tie back, caught by fsel_step_mv (684.6 to 688.5 mV)

@@ -89,7 +89,7 @@ over the corners), fsel_c2_fixed, the gate of C2's switch tied to VDD in the cap
 schematic and layout, by q_fast (0.980 to 0.984), and timer_cap_open, the timer capacitor's gate
 left on VSS in the same cell, by fsel_step_mv (520 to 614 mV), since the switches then open while V1
 is still rising, and fsel_island_unheld, which gives each island of C1 and C2 back the earlier
-design's PMOS tie to its top plate, by fsel_step_mv (574 to 689 mV at tt).
+design's PMOS tie to its top plate, by fsel_step_mv (684.6 to 688.5 mV).
 
 The bench `trim_fast` runs the production trim in the 500 kHz mode at 27 C and 1.8 V, then measures
 the -90 degree frequency with FSEL at VDD at the same code, at 27 C and 1.8 V and at the four points
