@@ -104,7 +104,7 @@ ripple: netlist layout
 # table) and make ripple (the ripple plot)
 datasheet: netlist layout
 	rm -rf build/datasheet
-	signoff sim -j 4 bench/datasheet.toml response response_fast step step_fast loop supply curves sleep wake
+	signoff sim -j 4 bench/datasheet.toml response response_fast step step_fast loop supply curves sleep wake mode
 	signoff sim -j 2 bench/datasheet.toml wp_sweep --corner ss_cold
 	signoff sim -j 2 bench/datasheet.toml drift --corner tt
 	tclsh bench/datasheet.tcl table

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
-source [file join [file dirname [file normalize [info script]]] wake.tcl]
+source [file join [file dirname [file normalize [info script]]] fsel.tcl]
 
 namespace eval ::luzcs::datasheet {
     variable folder build/datasheet
@@ -13,6 +13,13 @@ namespace eval ::luzcs::datasheet {
     # Band of the stopband row, and the code of the wake-up plot, the slowest
     variable band {20e6 100e6}
     variable wake_code 0
+    # IN of the mode plot, at DC and with 200 mVpp at 100 kHz as in the sleep
+    # run. The tone's crest meets both FSEL edges, where the islands swing
+    # furthest: FSEL falling returns them to VSS from there and FSEL rising
+    # lets them go from there. Review runs at tt with the tone at 0, 72, 180
+    # and 270 degrees at the edges moved OUT and the islands less.
+    variable mode_input 1.2
+    variable mode_tone {0.1 100e3 90}
 }
 
 # Bench decks
@@ -249,7 +256,8 @@ proc ::luzcs::datasheet::record_path {plot} {
 # Benches
 
 # Magnitude and phase from IN to OUT, 1 kHz to 100 MHz, on the ac bench of
-# each mode
+# each mode, with the deviation from the ideal Butterworth that its passband
+# row reads
 proc ::luzcs::datasheet::response {{mode slow}} {
     variable stopband
     variable band
@@ -258,14 +266,14 @@ proc ::luzcs::datasheet::response {{mode slow}} {
         error "unknown mode '$mode'"
     }
     lassign [dict get $decks $mode] plot path
-    lassign [run_bench $plot $path \
-        {"ac dec 200 1k 10meg" "ac dec 200 1k 100meg"} {magnitude phase} {f0_khz gain_db q}] \
-        table figures
+    lassign [run_bench $plot $path {"ac dec 200 1k 10meg" "ac dec 200 1k 100meg"} \
+        {magnitude phase deviation} {f0_khz gain_db q passband_dev_db}] table figures
     set f0 [expr {[dict get $figures f0_khz] * 1e3}]
     set q [dict get $figures q]
 
     set figures [dict create f0_hz [format %.6g $f0] q [format %.5g $q] \
-        gain_db [format %.4g [dict get $figures gain_db]]]
+        gain_db [format %.4g [dict get $figures gain_db]] \
+        passband_dev_db [format %.3f [dict get $figures passband_dev_db]]]
     foreach frequency $stopband {
         set label [format %.0fmhz [expr {$frequency / 1e6}]]
         dict set figures h_${label}_db \
@@ -274,7 +282,7 @@ proc ::luzcs::datasheet::response {{mode slow}} {
     }
     dict set figures stop_max_db [format %.2f [largest_db $table {*}$band]]
     write_record [record_path $plot] [dict merge [run_fields $plot] $figures] $table \
-        {frequency frequency magnitude magnitude phase phase}
+        {frequency frequency magnitude magnitude phase phase deviation deviation}
     dict for {name value} $figures {
         puts "$name = $value"
     }
@@ -358,6 +366,134 @@ proc ::luzcs::datasheet::wake {} {
     }
 }
 
+# Time from EN rising until the switches' gate CLOSE first falls through
+# half the supply, as the timer runs out with FSEL at VDD. CLOSE must be high
+# when EN rises.
+proc ::luzcs::datasheet::opening {table} {
+    set edge $::luzcs::fsel::wake
+    set previous {}
+    foreach time [::luzcs::column $table time] close [::luzcs::column $table $::luzcs::fsel::gate] \
+            supply [::luzcs::column $table v(vdd)] {
+        if {$time < $edge} {
+            continue
+        }
+        set level [expr {$close - $supply / 2}]
+        if {[llength $previous] == 0 && $level <= 0} {
+            error [format "CLOSE sits at %.3f V when EN rises, not at VDD" $close]
+        }
+        if {$level <= 0} {
+            lassign $previous before above
+            return [expr {$before + ($time - $before) * $above / ($above - $level) - $edge}]
+        }
+        set previous [list $time $level]
+    }
+    error "CLOSE never falls after EN rises"
+}
+
+# With a tone at IN, OUT's largest departure (signed, in V) from its own path
+# a whole number of periods later, over the period after `edge`, and the time
+# from the edge until OUT last leaves a band of `band` about that path. The
+# later path has settled in the new mode, so what is left is the edge's
+# disturbance.
+proc ::luzcs::datasheet::departure {table edge period band {periods 2}} {
+    set times [::luzcs::column $table time]
+    set outs [::luzcs::column $table v(out)]
+    set shift [expr {$periods * $period}]
+    if {[lindex $times end] < $edge + $period + $shift} {
+        error [format "the record ends at %.4g s, before %.4g s, %d periods after the edge's period" \
+            [lindex $times end] [expr {$edge + $period + $shift}] $periods]
+    }
+    set span_times {}
+    set moves {}
+    set later 1
+    foreach time $times out $outs {
+        if {$time <= $edge || $time > $edge + $period} {
+            continue
+        }
+        set target [expr {$time + $shift}]
+        while {[lindex $times $later] < $target} {
+            incr later
+        }
+        set t0 [lindex $times [expr {$later - 1}]]
+        set t1 [lindex $times $later]
+        set v0 [lindex $outs [expr {$later - 1}]]
+        lappend span_times $time
+        lappend moves [expr {$out - $v0 - ([lindex $outs $later] - $v0) * ($target - $t0) / ($t1 - $t0)}]
+    }
+    if {[llength $moves] == 0} {
+        error [format "the record holds no point in the period after %.4g s" $edge]
+    }
+    set largest 0.0
+    foreach move $moves {
+        if {abs($move) > abs($largest)} {
+            set largest $move
+        }
+    }
+    set entry [::luzcs::wake::band_entry $span_times $moves 0.0 $band $edge]
+    return [dict create move $largest settle [expr {$entry eq "" ? 0.0 : $entry - $edge}]]
+}
+
+# FSEL falling and rising with the filter running, on the deck of the fsel
+# bench at mid-code: IN at DC with each edge's move and settling as that bench
+# reads them, then IN with a tone. Both give the timer's run and the islands'
+# lowest voltage.
+proc ::luzcs::datasheet::mode {} {
+    variable mode_input
+    variable mode_tone
+    set folder $::env(SIGNOFF_DIR)
+    set header [::luzcs::read_file $::env(SIGNOFF_HEADER)]
+    set columns [list time time out v(out) fsel v(fsel) close $::luzcs::fsel::gate]
+    foreach island $::luzcs::fsel::islands {
+        regexp {([^.(]+)\)$} $island -> short
+        lappend columns $short $island
+    }
+    set setting [dict create input_v $mode_input \
+        fall_us [format %g [expr {$::luzcs::fsel::fall * 1e6}]] \
+        rise_us [format %g [expr {$::luzcs::fsel::rise * 1e6}]]]
+
+    foreach {plot tag tone} [list mode "" {} mode_tone _tone $mode_tone] {
+        set record [file join $folder $plot.dat]
+        file delete $record
+        ::luzcs::run_deck $folder $plot [::luzcs::fsel::deck $header $::env(SIGNOFF_NETLIST) $mode_input \
+            $record woken 32 $tone]
+        set table [::luzcs::read_table $record]
+
+        set figures [dict create]
+        set recorded [dict create]
+        set saved $columns
+        if {$tag eq ""} {
+            foreach result [::luzcs::fsel::edge_figures $table $mode_input] {
+                set edge [dict get $result edge]
+                dict set figures step_${edge}_mv [format %.3f [expr {[dict get $result move] * 1e3}]]
+                dict set figures settle_${edge}_us [format %.3f [expr {[dict get $result settle] * 1e6}]]
+                dict set recorded before_${edge}_v [format %.5f [dict get $result before]]
+            }
+        } else {
+            lassign $tone amplitude frequency phase
+            dict set recorded tone_phase_deg $phase
+            dict set recorded tone_vpp [format %g [expr {2 * $amplitude}]]
+            dict set recorded tone_khz [format %g [expr {$frequency / 1e3}]]
+            foreach edge [::luzcs::fsel::edges] {
+                set result [departure $table [dict get $edge time] [expr {1.0 / $frequency}] $::luzcs::fsel::band]
+                set name [dict get $edge name]
+                dict set figures step_${name}_tone_mv [format %.3f [expr {[dict get $result move] * 1e3}]]
+                dict set figures settle_${name}_tone_us [format %.3f [expr {[dict get $result settle] * 1e6}]]
+            }
+            set saved [linsert $columns 4 in v(in)]
+        }
+        dict set figures timer${tag}_us [format %.2f [expr {[opening $table] * 1e6}]]
+        set lowest [::luzcs::fsel::island_low $table]
+        dict set figures island_low${tag}_v [format %.4f [dict get $lowest low]]
+
+        write_record [record_path $plot] [dict merge [run_fields mode] $setting $recorded $figures \
+            [dict create island_low$tag [dict get $lowest island]]] $table $saved
+        dict for {name value} $figures {
+            puts "$name = $value"
+        }
+        puts "lowest island[expr {$tag eq "" ? "" : " with the tone"}]: [dict get $lowest island]"
+    }
+}
+
 # The supply records of the three corners as one text table
 proc ::luzcs::datasheet::table {} {
     variable folder
@@ -387,7 +523,7 @@ proc ::luzcs::datasheet::table {} {
 }
 
 proc ::luzcs::datasheet::main {arguments} {
-    set commands {response response_fast step step_fast loop supply wake table}
+    set commands {response response_fast step step_fast loop supply wake mode table}
     if {[llength $arguments] != 1 || [lindex $arguments 0] ni $commands} {
         error "usage: datasheet.tcl [join $commands |]"
     }

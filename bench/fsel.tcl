@@ -26,7 +26,9 @@ namespace eval ::luzcs::fsel {
     variable gate v(xdut.xcaps.close)
 }
 
-proc ::luzcs::fsel::deck {header netlist input record {enable woken} {code 32}} {
+# `tone`, where given, is a sine about IN's level by its amplitude (V),
+# frequency (Hz) and phase at time 0 (degrees), and the record then holds IN too
+proc ::luzcs::fsel::deck {header netlist input record {enable woken} {code 32} {tone {}}} {
     variable wake
     variable fall
     variable rise
@@ -40,8 +42,21 @@ proc ::luzcs::fsel::deck {header netlist input record {enable woken} {code 32}} 
     }
     set parameters [list code=$code $en "fsel=1 fsel_edge=$fall fsel_back=$rise"]
     set vectors [list v(out) v(vdd) v(fsel) $gate {*}$islands]
-    return [::luzcs::wake::powerup_deck "FSEL edges, code $code, IN at $input V, EN $enable" $header \
-        $netlist $parameters $input $stop $vectors $record]
+    set title "FSEL edges, code $code, IN at $input V, EN $enable"
+    if {[llength $tone] == 0} {
+        set source "dc $input"
+    } else {
+        lassign $tone amplitude frequency phase
+        if {[llength $tone] != 3 || ![string is double -strict $amplitude] || $amplitude <= 0
+                || ![string is double -strict $frequency] || $frequency <= 0
+                || ![string is double -strict $phase]} {
+            error "tone '$tone' is not a positive amplitude and frequency and a phase"
+        }
+        set source "sin($input $amplitude $frequency 0 0 $phase)"
+        lappend vectors v(in)
+        append title ", tone of $amplitude V at $frequency Hz"
+    }
+    return [::luzcs::wake::powerup_deck $title $header $netlist $parameters $source $stop $vectors $record]
 }
 
 # A column's values at times from start to end

@@ -15,9 +15,10 @@ namespace eval ::luzcs::wake {
 }
 
 # A run from the supply's ramp with the filter in the fixture. `parameters`
-# are .param settings made after the fixture, so that they win, and
-# `vectors` are saved and written to the record.
-proc ::luzcs::wake::powerup_deck {title header netlist parameters input stop vectors record} {
+# are .param settings made after the fixture, so that they win, `source` is
+# the value of the source ahead of IN, and `vectors` are saved and written to
+# the record.
+proc ::luzcs::wake::powerup_deck {title header netlist parameters source stop vectors record} {
     set root [pwd]
     set text "* LUZCS $title\n$header\n.include $netlist\n"
     foreach part [::luzcs::filter_parts $netlist] {
@@ -26,7 +27,7 @@ proc ::luzcs::wake::powerup_deck {title header netlist parameters input stop vec
     foreach setting $parameters {
         append text ".param $setting\n"
     }
-    append text "VDD vdd 0 pwl(0 0 10u {vdd})\nVIN src 0 dc $input\n"
+    append text "VDD vdd 0 pwl(0 0 10u {vdd})\nVIN src 0 $source\n"
     append text ".control\nsave [join $vectors]\ntran 20n $stop\n"
     append text "set wr_singlescale\nset wr_vecnames\nwrdata $record [join $vectors]\n.endc\n.end"
     return $text
@@ -39,7 +40,7 @@ proc ::luzcs::wake::deck {header netlist code record {fsel 0}} {
         error "fsel '$fsel' is neither 0 nor 1"
     }
     set parameters [list code=$code "en_start=0 en_edge=$edge" fsel=$fsel]
-    return [powerup_deck "wake-up, code $code, FSEL at $fsel" $header $netlist $parameters 1.2 \
+    return [powerup_deck "wake-up, code $code, FSEL at $fsel" $header $netlist $parameters "dc 1.2" \
         [expr {$edge + $span}] v(out) $record]
 }
 

@@ -95,8 +95,13 @@ Operating conditions
    * - Reference
      - 10 uA at 27 C, proportional to absolute temperature
    * - EN, FSEL, TRIM5 .. TRIM0
-     - static CMOS levels, VSS or VDD; EN may switch at any time, and FSEL
-       and the trim code are set while EN is at VSS or left to settle
+     - static CMOS levels, VSS or VDD. EN may switch at any time. FSEL may
+       change at any time while the filter runs once the wake-up's timer has
+       run out, 26 to 31 us after EN rises. Until then the capacitor switches
+       stay closed, and FSEL at VDD takes effect when the timer runs out.
+       FSEL falling at the crest of 200 mVpp at 100 kHz on IN moves OUT by 68
+       to 76 mV for about 1 us (see Power-down). The trim code is set while
+       EN is at VSS or left to settle
 
 Electrical characteristics
 --------------------------
@@ -147,6 +152,15 @@ follows the process corner: 483.2, 423.8 and 543.7 kHz at 500 kHz, and 969.4,
 0.377 dB at 1 MHz (rows passband_dev_db and passband_dev_fast_db, at most 0.4 dB, ``signoff run
 signoff/luzcs.toml``). The plots run to 100 MHz and draw the limit of the project's stopband
 row, at most -60 dB from 20 to 100 MHz, which is judged at 500 kHz.
+
+.. image:: passband.png
+
+The passband plot draws that deviation against f/f0 at the three corners in
+both modes, from the same ngspice vectors that the rows read (``signoff sim
+bench/datasheet.toml response response_fast``, all five leaves extracted,
+mid-code). In both modes the response falls below the Butterworth of the same
+-3 dB point, by 0.015 dB at 0.1 f0 at 500 kHz and 0.023 dB at 1 MHz, most
+near 0.64 f0 and 0.66 f0, and comes back within 0.04 dB of it at f0.
 
 Q here is read at the -90 degree point, and the lags outside the filter's loop
 (the pole ahead of OTA1 and the buffer) move that point below the pole pair's
@@ -577,6 +591,30 @@ and 1.09 mV at tt, ss_cold and ff_hot, and OUT never leaves a 2 mV band about
 its settled level (rows fsel_step_mv, at most 20 mV, and fsel_settle_us, at most
 5 us). The switches stay closed while EN is low and for 26 to 31 us after it
 rises, so the wake-up is the same in both modes (row wake_fast_us).
+
+.. image:: mode.png
+
+The plot shows both edges at mid-code with IN at 1.2 V, on the deck of bench
+``fsel`` (``signoff sim bench/datasheet.toml mode``, all five leaves
+extracted). With IN at DC, FSEL falling moves OUT by 0.10, 0.09 and 0.12 mV
+and FSEL rising by -0.86, -0.65 and -1.06 mV at tt, ss_cold and ff_hot. With
+FSEL at VDD from the power-up, the switches' gate line stays above two thirds
+of VDD and the islands stay within 3 mV of VSS, once the supply is up, until
+the timer runs out 29.5, 26.5 and 30.7 us after EN rises. The gate line is
+NAND(FSEL, TIMER) in the capacitor cell's schematic, so FSEL set to VDD before
+then takes effect when the timer runs out.
+
+With a tone of 200 mVpp at 100 kHz whose crest meets both edges, an opened
+island follows the swing of its top plate. FSEL falling returns it to VSS
+from the crest, which moves V1 and VO by about half of the island's voltage.
+OUT leaves the path that it follows two periods later by -69.4, -75.6 and
+-67.8 mV and is back within 2 mV of it after 0.96, 1.31 and 0.89 us. FSEL
+rising moves it by -4.7, -5.7 and -4.0 mV, back within 0.17 us. Rows
+fsel_step_mv and fsel_settle_us judge the edges with IN at DC only. The lowest
+island is BP at -0.198, -0.198 and -0.184 V, half a period after FSEL rises at
+the crest, within the 0.3 V that an island may swing below VSS. Review runs at
+tt with the tone at 0, 72, 180 and 270 degrees at the edges moved OUT by 15 to
+64 mV at FSEL's fall and took no island below -0.192 V.
 
 Layout
 ------

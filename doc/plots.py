@@ -20,6 +20,12 @@ STOPBAND_LIMIT_DB = -60
 # The wake-up row's limit and band
 WAKE_LIMIT_US = 40
 WAKE_BAND_MV = 2
+# The passband rows' limit and their lowest frequency
+PASSBAND_LIMIT_DB = 0.4
+PASSBAND_FROM_HZ = 10e3
+# Spans of the mode plot about each FSEL edge, and of the tone's panel, in us
+EDGE_SPAN_US = (-1, 5)
+TONE_SPAN_US = (100, 150)
 DPI = 100
 
 
@@ -111,14 +117,14 @@ def corner_records(folder, plot, figures, columns, rising, span):
     return records
 
 
-def source_note(record):
-    """Where a plot's data came from, for its footer."""
+def source_note(record, more=""):
+    """Where a plot's data came from, for its footer; `more` names further benches of the same run."""
     for name in ("run", "extracted", "schematic"):
         if name not in record.fields:
             raise RecordError(f"record {record.path} has no {name}")
     extracted = record.fields["extracted"].replace(" ", ", ") or "none"
     schematic = record.fields["schematic"].replace(" ", ", ") or "none"
-    return (f"Transistor level, {record.fields['run']}. "
+    return (f"Transistor level, {record.fields['run']}{more}. "
             f"Extracted: {extracted}. Schematic: {schematic}.")
 
 
@@ -262,6 +268,99 @@ def wake_plot(records, path):
     axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, source_note(records["tt"]), path)
+
+
+def passband_plot(response, path):
+    """response maps "" (FSEL at VSS) and "_fast" (FSEL at VDD) to corner records."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for mode, style, name in (("", "-", "500 kHz"), ("_fast", "--", "1 MHz")):
+        for corner, record in response[mode].items():
+            f0 = record.figure("f0_hz")
+            points = [(frequency / f0, deviation) for frequency, deviation
+                      in zip(record.column("frequency"), record.column("deviation"))
+                      if PASSBAND_FROM_HZ <= frequency <= f0]
+            if len(points) < 20:
+                raise RecordError(f"record {record.path} has too few points from 10 kHz to f0")
+            largest = max(abs(deviation) for _, deviation in points)
+            # The deviation column is the row's own ngspice vector, so its largest
+            # point must be the figure that the run printed
+            if abs(largest - record.figure("passband_dev_db")) > 0.002:
+                raise RecordError(f"record {record.path}: largest deviation {largest:.4f} dB from 10 kHz to f0, "
+                                  f"but passband_dev_db = {record.figure('passband_dev_db')}")
+            axis.semilogx(*zip(*points), color=COLOURS[corner], linewidth=1.4, linestyle=style,
+                          label=f"{corner}, {name}: f0 {f0 / 1e3:.1f} kHz, largest {largest:.3f} dB")
+    for level in (-PASSBAND_LIMIT_DB, PASSBAND_LIMIT_DB):
+        axis.axhline(level, color="black", linewidth=1.2)
+    axis.text(0.011, PASSBAND_LIMIT_DB - 0.03, f"rows passband_dev_db and passband_dev_fast_db: "
+              f"within {PASSBAND_LIMIT_DB} dB", fontsize=7, va="top")
+    axis.axhline(0, color="0.5", linewidth=0.6)
+    axis.set_xlim(0.01, 1)
+    ticks = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1)
+    axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axis.set_ylim(-0.5, 0.5)
+    axis.set_xlabel("f / f0 (f0 at -90 degrees IN to OUT)")
+    axis.set_ylabel("|H| / |H(10 kHz)| over the ideal (dB)")
+    axis.set_title("Deviation from the ideal Butterworth of the same -3 dB point, 10 kHz to f0, mid-code,\n"
+                   "FSEL at VSS (solid) and VDD (dashed)", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3, color="0.85")
+    axis.legend(fontsize=7, loc="upper right")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    note = source_note(response[""]["tt"], " response_fast")
+    finish(figure, note.replace(" Extracted", "\nExtracted"), path)
+
+
+def mode_plot(steady, tone, path):
+    figure = plt.figure(figsize=SIZE)
+    grid = figure.add_gridspec(2, 2, height_ratios=[1, 1.2])
+    edges = (("fall", "FSEL falls, 1 MHz to 500 kHz"), ("rise", "FSEL rises, 500 kHz to 1 MHz"))
+    for column, (edge, title) in enumerate(edges):
+        axis = figure.add_subplot(grid[0, column])
+        for corner, record in steady.items():
+            at = record.figure(f"{edge}_us")
+            before = record.figure(f"before_{edge}_v")
+            points = [((time * 1e6 - at), (out - before) * 1e3)
+                      for time, out in zip(record.column("time"), record.column("out"))
+                      if EDGE_SPAN_US[0] <= time * 1e6 - at <= EDGE_SPAN_US[1]]
+            axis.plot(*zip(*points), color=COLOURS[corner], linewidth=1.2,
+                      label=f"{corner}: {record.figure(f'step_{edge}_mv'):+.2f} mV")
+        axis.axvline(0, color="0.5", linewidth=0.8, linestyle="--")
+        axis.set_xlim(*EDGE_SPAN_US)
+        axis.set_xlabel(f"Time from FSEL's edge at {at:g} us (us)")
+        axis.set_ylabel("OUT less its level before (mV)" if column == 0 else "")
+        axis.set_title(f"{title}, IN at {record.figure('input_v'):g} V DC", fontsize=9)
+        axis.grid(True, linewidth=0.3, color="0.85")
+        axis.legend(fontsize=7, loc="lower right" if edge == "rise" else "upper right")
+
+    axis = figure.add_subplot(grid[1, :])
+    for corner, record in tone.items():
+        points = [(time * 1e6, out) for time, out in zip(record.column("time"), record.column("out"))
+                  if TONE_SPAN_US[0] <= time * 1e6 <= TONE_SPAN_US[1]]
+        island = re.sub(r"^v\(.*?([^.]+)\)$", r"\1", record.fields["island_low_tone"]).upper()
+        axis.plot(*zip(*points), color=COLOURS[corner], linewidth=1.1,
+                  label=f"OUT, {corner}: {record.figure('step_fall_tone_mv'):+.1f} / "
+                        f"{record.figure('step_rise_tone_mv'):+.1f} mV, {island} {record.figure('island_low_tone_v'):.3f} V")
+    source = tone["tt"]
+    points = [(time * 1e6, value) for time, value in zip(source.column("time"), source.column("in"))
+              if TONE_SPAN_US[0] <= time * 1e6 <= TONE_SPAN_US[1]]
+    axis.plot(*zip(*points), color="0.5", linewidth=0.9, linestyle="--", label="IN, tt")
+    for edge in ("fall", "rise"):
+        axis.axvline(source.figure(f"{edge}_us"), color="0.3", linewidth=0.8, linestyle=":")
+        axis.text(source.figure(f"{edge}_us") + 0.4, 1.315, f"FSEL {edge}s", fontsize=7, color="0.3")
+    axis.set_xlim(*TONE_SPAN_US)
+    axis.set_ylim(0.96, 1.34)
+    axis.set_xlabel("Time from the start of the supply's ramp (us)")
+    axis.set_ylabel("Voltage (V)")
+    angles = sorted({round(source.figure("tone_phase_deg") + 360e-3 * source.figure("tone_khz")
+                           * source.figure(f"{edge}_us")) % 360 for edge in ("fall", "rise")})
+    where = "its crest at both edges" if angles == [90] else f"at {' and '.join(map(str, angles))} degrees at the edges"
+    axis.set_title(f"IN at {source.figure('input_v'):g} V with {source.figure('tone_vpp') * 1e3:.0f} mVpp "
+                   f"at {source.figure('tone_khz'):g} kHz, {where}", fontsize=9)
+    axis.grid(True, linewidth=0.3, color="0.85")
+    axis.legend(fontsize=6.5, loc="lower left", ncol=2, title_fontsize=6.5,
+                title="OUT's largest move off its path two periods later at FSEL's fall / rise, lowest island")
+    figure.suptitle("FSEL edges with the filter running, mid-code, after a wake-up with FSEL at VDD", fontsize=10)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, source_note(steady["tt"]), path)
 
 
 def loop_plot(records, path):
@@ -443,8 +542,9 @@ def main(arguments):
     step = {}
     for plot, end in (("", 12e-6), ("_fast", 8e-6)):
         response[plot] = corner_records(folder, "response" + plot,
-                                        ["f0_hz", "q", "h_50mhz_db", "ideal_50mhz_db", "stop_max_db"],
-                                        ["frequency", "magnitude", "phase"], "frequency", (1e3, 1e8))
+                                        ["f0_hz", "q", "h_50mhz_db", "ideal_50mhz_db", "stop_max_db",
+                                         "passband_dev_db"],
+                                        ["frequency", "magnitude", "phase", "deviation"], "frequency", (1e3, 1e8))
         for record in response[plot].values():
             if min(record.column("magnitude")) <= 0:
                 raise RecordError(f"record {record.path}: a magnitude is not positive")
@@ -460,6 +560,16 @@ def main(arguments):
     model_path = folder / "wp_model_ss_cold.dat"
     model = read_record(model_path, [], ["ratio", "q"]) if model_path.exists() else None
 
+    edges = ["input_v", "fall_us", "rise_us"]
+    steady = corner_records(folder, "mode", edges + [f"{name}_{edge}_{unit}" for edge in ("fall", "rise")
+                                                  for name, unit in (("before", "v"), ("step", "mv"))],
+                          ["time", "out"], "time", (0, 170e-6))
+    tone = corner_records(folder, "mode_tone", edges + ["tone_vpp", "tone_khz", "tone_phase_deg", "island_low_tone_v",
+                                                        "step_fall_tone_mv", "step_rise_tone_mv"],
+                               ["time", "out", "in"], "time", (0, 170e-6))
+    for record in tone.values():
+        if not record.fields.get("island_low_tone"):
+            raise RecordError(f"record {record.path} has no island_low_tone")
     wake = corner_records(folder, "wake", ["code", "wake_us", "out_v"], ["time", "out"], "time", (-5e-6, 50e-6))
     law_transistors = {}
     law_model = {}
@@ -489,6 +599,8 @@ def main(arguments):
     step_plot(step[""], output / "step.png", "FSEL at VSS (500 kHz)", 12)
     step_plot(step["_fast"], output / "step_fast.png", "FSEL at VDD (1 MHz)", 8)
     wake_plot(wake, output / "wake.png")
+    mode_plot(steady, tone, output / "mode.png")
+    passband_plot(response, output / "passband.png")
     wp_plot(sweep, model, output / "wp_bound.png")
     loop_plot(loop, output / "loop.png")
 

@@ -156,3 +156,11 @@ test fsel-14 {EN tied high through the power-up sets no EN edge and the code ask
         [llength [lsearch -all -glob $lines {*en_edge*}]] \
         [catch {::luzcs::fsel::deck "* header" $netlist 1.2 out.dat sleeping} message] $message
 } -result {1 1 0 1 {EN 'sleeping' is neither woken nor powered}}
+
+test fsel-15 {a tone drives IN as a sine with its phase, and the record then holds IN} -body {
+    set netlist [file join $::scratch fsel_leaves.spice]
+    ::luzcs::write_file $netlist "* leaves\n.subckt luzcs_ota VDD VSS INP INN OUT\n.ends"
+    set lines [split [::luzcs::fsel::deck "* header" $netlist 1.2 out.dat woken 32 {0.1 100e3 90}] \n]
+    list [lsearch -inline -glob $lines {VIN *}] [lindex [lsearch -inline -glob $lines {wrdata *}] end] \
+        [catch {::luzcs::fsel::deck "* header" $netlist 1.2 out.dat woken 32 {0.1 100e3}} message] $message
+} -result {{VIN src 0 sin(1.2 0.1 100e3 0 0 90)} v(in) 1 {tone '0.1 100e3' is not a positive amplitude and frequency and a phase}}
