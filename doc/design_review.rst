@@ -377,7 +377,8 @@ above. Five findings came back, N1 to N5, each checked against review decks of
 the macro as built, and the plan was fixed before the work began. N3 and N4
 belong to the mode-change step, which is built; N1, N2 and N5 belong to
 self-calibration, which is not. M1 to M3 were found while the mode-change step
-was built, and M4 is the dip on the macro before it. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
+was built, M4 is the dip on the macro before it, and M5 was found in the
+datasheet's mode-change run. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
 extracted unless the row says otherwise.
 
 .. list-table::
@@ -496,3 +497,20 @@ extracted unless the row says otherwise.
      - rows fsel_step_mv and fsel_settle_us at every corner (0.91, 0.66 and
        1.09 mV); fault fsel_island_unheld, which gives each island of C1
        and C2 its tie back, caught by fsel_step_mv (684.6 to 688.5 mV)
+   * - M5
+     - FSEL falling with a tone at IN. An opened island follows its top
+       plate's swing through the hold, so the opened part carries the charge
+       of V1's and VO's working level but not of their swing. Closing it at
+       the crest of 200 mVpp at 100 kHz takes that swing's charge from V1 and
+       VO, and OUT leaves its path by -69.4, -75.6 and -67.8 mV for 0.9 to
+       1.3 us at tt, ss_cold and ff_hot (bench ``mode`` of ``make
+       datasheet``, extracted leaves); at other phases of the tone 15 to 64 mV
+       at tt. Even an ideal change of mode leaves a transient, since the two
+       modes' steady states differ in phase by about 8 degrees at 100 kHz,
+       some 14 mV at this tone.
+     - moderate
+     - Open. The rows judge the edges with IN at DC, and the datasheet gives
+       the figure. A switch that closes over a few of the tone's periods
+       would spread the charge; it is left for a later step.
+     - no row; bench ``mode`` of ``make datasheet`` and the datasheet's
+       mode-change plot
