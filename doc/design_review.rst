@@ -505,9 +505,9 @@ extracted unless the row says otherwise.
        VO, and OUT leaves its path by -69.4, -75.6 and -67.8 mV for 0.9 to
        1.3 us at tt, ss_cold and ff_hot (bench ``mode`` of ``make
        datasheet``, extracted leaves); at other phases of the tone 15 to 64 mV
-       at tt. Even an ideal change of mode leaves a transient, since the two
-       modes' steady states differ in phase by about 8 degrees at 100 kHz,
-       some 14 mV at this tone.
+       at tt. Even an ideal change of mode leaves a transient: by the ideal
+       second-order responses (a calculation, no run) the two modes' outputs
+       differ in phase by 8.3 degrees at 100 kHz, some 14 mV at this tone.
      - moderate
      - Open. The rows judge the edges with IN at DC, and the datasheet gives
        the figure. A switch that closes over a few of the tone's periods
