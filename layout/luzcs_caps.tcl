@@ -5,11 +5,15 @@
 # Units, w across and l up, one for each part, as the schematic sizes them.
 # The dummy rows take a shorter plate, which keeps the array inside the
 # macro's frame.
-set c1_fixed {w 23.9 l 26.74}
-set c1_switched {w 23.9 l 26.44}
-set c2_fixed {w 21.05 l 21.05}
-set c2_switched {w 23.9 l 22.94}
+set c1_fixed {w 23.9 l 24.29}
+set c1_switched {w 23.9 l 26.11}
+set c2_fixed {w 22.64 l 22.64}
+set c2_switched {w 23.9 l 23.01}
 set edge {w 23.9 l 18.52}
+
+# Rows keep the pitch that the top cell's straps meet, even where the units
+# are shorter
+set row_floor {fixed 26.74 switched 26.44}
 
 # Unit geometry as the generator draws it, relative to its origin: the plate
 # sits 0.73 um west of the origin at any size, its bottom-plate contact east.
@@ -88,16 +92,16 @@ proc part {column row} {
     return [expr {$row in $switched_rows ? "${net}_switched" : "${net}_fixed"}]
 }
 
-# A row is as tall as its tallest part
+# A row is as tall as its tallest part or its floor
 proc row_length {row} {
-    global rows switched_rows edge c1_fixed c1_switched c2_fixed c2_switched
+    global rows switched_rows edge c1_fixed c1_switched c2_fixed c2_switched row_floor
     if {$row == 0 || $row == $rows - 1} {
         return [dict get $edge l]
     }
     if {$row in $switched_rows} {
-        return [expr {max([dict get $c1_switched l], [dict get $c2_switched l])}]
+        return [expr {max([dict get $c1_switched l], [dict get $c2_switched l], [dict get $row_floor switched])}]
     }
-    return [expr {max([dict get $c1_fixed l], [dict get $c2_fixed l])}]
+    return [expr {max([dict get $c1_fixed l], [dict get $c2_fixed l], [dict get $row_floor fixed])}]
 }
 
 proc unit_half_y {row} {

@@ -54,8 +54,8 @@ C {devices/lab_pin.sym} 320 -270 0 1 {name=l7 lab=OUT}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=VDD}
 T {output side, matched to M3, in halves likewise} 360 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1A
-L=4
-W=2.65
+L=3.5
+W=2.32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,18 +71,19 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l9 lab=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 lab=INP}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l12 lab=TAIL}
-T {pair W/L 5.3/4 gives 46 uS at 7.5 uA. L 4 um keeps the
-PTAT gm drift within 2.5% and 20 um2 holds the offset.
-Drawn as two 2.65/4 halves in a common-centroid row.
-The halves fall in a narrower model bin with 2% less
-gm, so each is 2.65 rather than 2.55 wide.
+T {pair W/L 4.64/3.5 gives 46 uS at 7.5 uA, Vov about
+0.17 V. L 3.5 rather than 4 takes Cgs to 0.77
+of its value at the same gm, and the pair's coupling of
+IN into VO with it. 16 um2 still holds the offset and
+the flicker noise. Drawn as two 2.32/3.5 halves in a
+common-centroid row.
 The body sits on TAIL, in a p-well isolated by deep
 n-well. Without the body effect Vgs is about 60 mV
 lower, which keeps the tail cascodes in saturation
 at code 63 and 125 C} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M2A
-L=4
-W=2.65
+L=3.5
+W=2.32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,8 +174,8 @@ C {devices/lab_pin.sym} 430 -300 0 0 {name=l28 lab=SFB}
 C {devices/lab_pin.sym} 470 -270 0 1 {name=l29 lab=OUT}
 C {devices/lab_pin.sym} 470 -300 0 1 {name=l30 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 150 -100 0 0 {name=M1B
-L=4
-W=2.65
+L=3.5
+W=2.32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,8 +192,8 @@ C {devices/lab_pin.sym} 130 -100 0 0 {name=l32 lab=INP}
 C {devices/lab_pin.sym} 170 -70 0 1 {name=l33 lab=TAIL}
 C {devices/lab_pin.sym} 170 -100 0 1 {name=l34 lab=TAIL}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -100 0 0 {name=M2B
-L=4
-W=2.65
+L=3.5
+W=2.32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -216,7 +217,7 @@ MF=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l39 lab=TAIL}
-C {devices/lab_pin.sym} 1300 -170 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 1300 -170 0 1 {name=l40 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -200 0 0 {name=CT2
 model=cap_mim_m3_1
 W=24
@@ -226,7 +227,11 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1450 -230 0 1 {name=l41 lab=TAIL}
 C {devices/lab_pin.sym} 1450 -170 0 1 {name=l42 lab=VSS}
-T {2.6 pF in two units keeps TAIL still at high frequency,
-where the pair couples IN to VO through its gates and the
-tail. With a 10 kOhm, 2 pF input pole, 2 pF read -58.8 dB
-at ff_hot (MIM low). Bottom plates on VSS} 1360 -320 0 0 0.2 0.2 {}
+T {Two 1.3 pF units keep TAIL still at high frequency, where the
+pair couples IN to VO through its gates and the tail. CT1
+returns to OUT rather than VSS: in the passband TAIL follows
+the inputs, so a unit on VSS drew the common mode's current
+from the tail and modulated gm (HD2 in the 1 MHz mode), while
+OUT follows the inputs there and stays still at 20 MHz. CT1
+loads OUT toward the input common mode, which lowers Q; the
+capacitor ratios bring it back. CT2 stays on VSS} 1360 -360 0 0 0.2 0.2 {}
