@@ -131,10 +131,13 @@ set caps_top [expr {$caps_y + 84.03}]
 set height [expr {$caps_top + 10.0}]
 set vdd_top [expr {$height - 2.0 - $trunk}]
 
-# OTAs mirrored about the buses. In OTA1 (turned 270) the buses sit at
-# x = origin - local y, in OTA2 (turned 90v) at x = origin + local y.
+# OTAs mirrored about the buses, OTA2 moved 2 um in from its mirror place so
+# that the north edge of its tail capacitor, whose CT1 plate is on OUT,
+# keeps the same 0.6 um from the VSS trunk as OTA1's. In OTA1 (turned 270)
+# the buses sit at x = origin - local y, in OTA2 (turned 90v) at
+# x = origin + local y.
 set ota1_x 27.3
-set ota2_x [expr {2 * $bus_x - $ota1_x}]
+set ota2_x [expr {2 * $bus_x - $ota1_x - 2.0}]
 set ota_y [expr {$caps_y - 35.03}]
 set bus_y {SFB 9.3 OUT 3.5 TAIL 1.9 INP -2.4 INN -3.2 VDD 10.2 VSS -6.6}
 proc ota_bus {ota net} {

@@ -55,10 +55,11 @@ proc fail {message} {
 
 if {[catch {
 
-# Unit cells from the kit's generators. Pair fingers are half of each 5.3/4
-# device, gate contact below.
-set pair_width 2.65
-unit luzcs_ota_pair_finger sky130_fd_pr__nfet_01v8 [list w $pair_width l 4 nf 1 guard 0 topc 0 botc 1]
+# Unit cells from the kit's generators. Pair fingers are half of each
+# 4.64/3.5 device, gate contact below.
+set pair_width 2.32
+set pair_length 3.5
+unit luzcs_ota_pair_finger sky130_fd_pr__nfet_01v8 [list w $pair_width l $pair_length nf 1 guard 0 topc 0 botc 1]
 
 # Mirror fingers are half of each 8/2 device. Half-width gate contacts leave
 # room for the source straps that pass beside them.
@@ -66,9 +67,9 @@ unit luzcs_ota_mirror_finger sky130_fd_pr__pfet_01v8 {w 4 l 2 nf 1 guard 0 topc 
 unit luzcs_ota_follower sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0 topc 1 botc 0 polycov 50 viagate 50}
 unit luzcs_ota_damping_cap sky130_fd_pr__cap_mim_m3_1 {w 15.85 l 15.85}
 
-# Tail capacitor, two units stacked by the generator, which joins their top
-# plates on metal4 down the middle and their bottom plates on its contact side
-unit luzcs_ota_tail_cap sky130_fd_pr__cap_mim_m3_1 {w 24 l 27 ny 2}
+# Tail capacitor, two units of one generator cell: CT1's bottom plate on OUT,
+# CT2's on VSS
+unit luzcs_ota_tail_cap sky130_fd_pr__cap_mim_m3_1 {w 24 l 27}
 
 # Tap rings of the pair's and the follower's isolated p-wells, n-well ring
 # round the mirror
@@ -125,10 +126,12 @@ for {set i 0} {$i < 6} {incr i} {
     # Pair finger: drain outward, source toward the centre, gate strap down
     place luzcs_ota_pair_finger $c $pair_y $orientation
     set device [lindex $pair_pattern $i]
-    set drain [expr {$c - $side * 2.145}]
-    set source [expr {$c + $side * 2.145}]
+    set reach [expr {$pair_length / 2 + 0.145}]
+    set drain [expr {$c - $side * $reach}]
+    set source [expr {$c + $side * $reach}]
     if {$device eq "dummy"} {
-        rect m1 [expr {$c - 2.26}] [expr {$pair_gate - 0.115}] [expr {$c + 2.26}] [expr {$pair_y - $pair_width / 2 + 0.1}]
+        set half [expr {$pair_length / 2 + 0.26}]
+        rect m1 [expr {$c - $half}] [expr {$pair_gate - 0.115}] [expr {$c + $half}] [expr {$pair_y - $pair_width / 2 + 0.1}]
         rect m1 [expr {$c - 0.15}] $ring_y [expr {$c + 0.15}] $pair_gate
     } else {
         set y [dict get $drain_y $device]
@@ -192,16 +195,24 @@ via via2 $vdd_stack $vdd_y
 rect m3 [expr {$vdd_stack - 0.2}] [expr {$vdd_y - 0.2}] [expr {$plate_left + 0.5}] [expr {$vdd_y + 0.2}]
 
 # Tail capacitor beyond the damping capacitor, turned so that its units run
-# along the OTA and its bottom-plate contacts lie on the VDD side. Bottom
-# plates on VSS, so that the kit's extraction, which charges the metal4 on a
-# top plate to the metal3 below, over-counts it between its own nets only
-# (about 0.1 pF on TAIL), unlike CX, whose bottom plate is VDD.
+# along the OTA and its bottom-plate contacts lie on the VDD side: CT1 west,
+# CT2 east. The kit's extraction charges the metal4 on a top plate to the
+# metal3 below, so it over-counts about 0.05 pF a unit between TAIL and the
+# unit's bottom-plate net.
 set tail_cap_x 87.0
 set tail_cap_y 4.83
-place luzcs_ota_tail_cap $tail_cap_x $tail_cap_y 270
+set tail_unit_pitch 28.6
+set ct1_x [expr {$tail_cap_x - $tail_unit_pitch / 2}]
+set ct2_x [expr {$tail_cap_x + $tail_unit_pitch / 2}]
+place luzcs_ota_tail_cap $ct1_x $tail_cap_y 270
+place luzcs_ota_tail_cap $ct2_x $tail_cap_y 270
 set tail_cap_left [expr {$tail_cap_x - 28.0}]
 set tail_cap_right [expr {$tail_cap_x + 28.0}]
 set tail_cap_bottom [expr {$tail_cap_y - 12.93}]
+set tail_cap_top [expr {$tail_cap_y + 12.93}]
+
+# Top plates joined on metal4 across the gap between the units
+rect m4 [expr {$tail_cap_x - 1.5}] [expr {$tail_cap_y - 1.0}] [expr {$tail_cap_x + 1.5}] [expr {$tail_cap_y + 1.0}]
 
 # TAIL to the top plates: metal3 under the VSS rail, clear of the buses'
 # span that the top cell straps, then metal4 onto the first plate
@@ -214,12 +225,22 @@ rect m3 [expr {$tail_drop - 0.2}] [expr {$tail_route_y - 0.2}] [expr {$tail_stac
 via via3 $tail_stack $tail_route_y
 rect m4 [expr {$tail_stack - 0.3}] [expr {$tail_route_y - 0.3}] [expr {$tail_cap_left + 2.0}] [expr {$tail_route_y + 0.3}]
 
-# VSS to the bottom plates: the rail runs on under both capacitors and rises
-# to a metal3 tab on the far unit
+# VSS to CT2's bottom plate: the rail runs on under both units and rises to
+# a metal3 tab on CT2
 set vss_end [expr {$tail_cap_right + 1.2}]
 via via1 $vss_end $vss_y
 via via2 $vss_end $vss_y
 rect m3 [expr {$tail_cap_right - 2.0}] [expr {$vss_y - 0.4}] [expr {$vss_end + 0.4}] [expr {$tail_cap_bottom + 2.0}]
+
+# OUT to CT1's bottom plate: the OUT bus runs on east on metal2 under the
+# top cell's supply straps, rises on metal3 beside the follower and meets
+# CT1's plate at its north-west corner
+set out_riser 32.0
+set out_top [expr {$tail_cap_top - 0.46}]
+rect m2 [expr {4 * $pitch + 2.3}] [expr {$out_y - 0.2}] [expr {$out_riser + 0.2}] [expr {$out_y + 0.2}]
+via via2 $out_riser $out_y
+rect m3 [expr {$out_riser - 0.2}] [expr {$out_y - 0.2}] [expr {$out_riser + 0.2}] [expr {$out_top + 0.2}]
+rect m3 [expr {$out_riser - 0.2}] [expr {$out_top - 0.2}] [expr {$tail_cap_left + 2.0}] [expr {$out_top + 0.2}]
 
 # Buses and rails. The p-well ring reaches TAIL up its west side.
 rect m1 -2.95 $ring_y -2.65 [expr {$tail_y + 0.2}]
