@@ -5,10 +5,10 @@
 # Units, w across and l up, one for each part, as the schematic sizes them.
 # The dummy rows take a shorter plate, which keeps the array inside the
 # macro's frame.
-set c1_fixed {w 23.9 l 24.29}
-set c1_switched {w 23.9 l 26.11}
-set c2_fixed {w 22.64 l 22.64}
-set c2_switched {w 23.9 l 23.01}
+set c1_fixed {w 23.9 l 24.16}
+set c1_switched {w 23.9 l 26.24}
+set c2_fixed {w 21.5 l 21.5}
+set c2_switched {w 23.9 l 25.12}
 set edge {w 23.9 l 18.52}
 
 # Rows keep the pitch that the top cell's straps meet, even where the units

@@ -91,7 +91,7 @@ load luzcs_lpf_pole_resistor
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_0p69_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] \
     {w 0.69 l 24.8 guard 0}]
-set pole_units {fixed {w 25 l 8} switched {w 25 l 33}}
+set pole_units {fixed {w 25 l 24} switched {w 25 l 17}}
 dict for {part size} $pole_units {
     load luzcs_lpf_pole_$part
     box values 0 0 0 0
@@ -429,7 +429,7 @@ strap m3 0.4 0.2 $in_y $resistor_x $in_y
 # bottom plates, its bottom plate east to the cell's BP port under OTA1's VO
 # column. A metal4 strap joins both top plates to INF.
 set pole_x [expr {11.2 + 13.43}]
-set fixed_y [expr {$ota_y - 46.8}]
+set fixed_y [expr {$ota_y - 50.8 + [dict get $pole_units fixed l] / 2.0}]
 set switched_y [expr {$fixed_y + ([dict get $pole_units fixed l] + [dict get $pole_units switched l]) / 2.0 + 1.6}]
 place luzcs_lpf_pole_fixed xpole_fixed $pole_x $fixed_y 0
 place luzcs_lpf_pole_switched xpole_switched $pole_x $switched_y 0

@@ -24,79 +24,79 @@ C {devices/ipin.sym} -400 -260 0 0 {name=p5 lab=FSEL}
 C {devices/ipin.sym} -400 -230 0 0 {name=p6 lab=IREF}
 C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=BP}
 T {C1 fixed} 0 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -370 0 0 {name=C1F_1 model=cap_mim_m3_1 W=23.9 L=24.29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -370 0 0 {name=C1F_1 model=cap_mim_m3_1 W=23.9 L=24.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -400 0 1 {name=l1 lab=C1}
 C {devices/lab_pin.sym} 0 -340 0 1 {name=l2 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -370 0 0 {name=C1F_2 model=cap_mim_m3_1 W=23.9 L=24.29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -370 0 0 {name=C1F_2 model=cap_mim_m3_1 W=23.9 L=24.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l3 lab=C1}
 C {devices/lab_pin.sym} 120 -340 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -370 0 0 {name=C1F_3 model=cap_mim_m3_1 W=23.9 L=24.29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -370 0 0 {name=C1F_3 model=cap_mim_m3_1 W=23.9 L=24.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -400 0 1 {name=l5 lab=C1}
 C {devices/lab_pin.sym} 240 -340 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -370 0 0 {name=C1F_4 model=cap_mim_m3_1 W=23.9 L=24.29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -370 0 0 {name=C1F_4 model=cap_mim_m3_1 W=23.9 L=24.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -400 0 1 {name=l7 lab=C1}
 C {devices/lab_pin.sym} 360 -340 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -370 0 0 {name=C1F_5 model=cap_mim_m3_1 W=23.9 L=24.29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -370 0 0 {name=C1F_5 model=cap_mim_m3_1 W=23.9 L=24.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -400 0 1 {name=l9 lab=C1}
 C {devices/lab_pin.sym} 480 -340 0 1 {name=l10 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -370 0 0 {name=C1F_6 model=cap_mim_m3_1 W=23.9 L=24.29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -370 0 0 {name=C1F_6 model=cap_mim_m3_1 W=23.9 L=24.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -400 0 1 {name=l11 lab=C1}
 C {devices/lab_pin.sym} 600 -340 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -370 0 0 {name=C1F_7 model=cap_mim_m3_1 W=23.9 L=24.29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -370 0 0 {name=C1F_7 model=cap_mim_m3_1 W=23.9 L=24.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l13 lab=C1}
 C {devices/lab_pin.sym} 720 -340 0 1 {name=l14 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -370 0 0 {name=C1F_8 model=cap_mim_m3_1 W=23.9 L=24.29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -370 0 0 {name=C1F_8 model=cap_mim_m3_1 W=23.9 L=24.16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -400 0 1 {name=l15 lab=C1}
 C {devices/lab_pin.sym} 840 -340 0 1 {name=l16 lab=VSS}
 T {C1 switched} 0 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -230 0 0 {name=C1S_1 model=cap_mim_m3_1 W=23.9 L=26.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -230 0 0 {name=C1S_1 model=cap_mim_m3_1 W=23.9 L=26.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -260 0 1 {name=l17 lab=C1}
 C {devices/lab_pin.sym} 0 -200 0 1 {name=l18 lab=B1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -230 0 0 {name=C1S_2 model=cap_mim_m3_1 W=23.9 L=26.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -230 0 0 {name=C1S_2 model=cap_mim_m3_1 W=23.9 L=26.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l19 lab=C1}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l20 lab=B1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -230 0 0 {name=C1S_3 model=cap_mim_m3_1 W=23.9 L=26.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -230 0 0 {name=C1S_3 model=cap_mim_m3_1 W=23.9 L=26.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -260 0 1 {name=l21 lab=C1}
 C {devices/lab_pin.sym} 240 -200 0 1 {name=l22 lab=B1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -230 0 0 {name=C1S_4 model=cap_mim_m3_1 W=23.9 L=26.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -230 0 0 {name=C1S_4 model=cap_mim_m3_1 W=23.9 L=26.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -260 0 1 {name=l23 lab=C1}
 C {devices/lab_pin.sym} 360 -200 0 1 {name=l24 lab=B1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -230 0 0 {name=C1S_5 model=cap_mim_m3_1 W=23.9 L=26.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -230 0 0 {name=C1S_5 model=cap_mim_m3_1 W=23.9 L=26.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 480 -260 0 1 {name=l25 lab=C1}
 C {devices/lab_pin.sym} 480 -200 0 1 {name=l26 lab=B1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -230 0 0 {name=C1S_6 model=cap_mim_m3_1 W=23.9 L=26.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -230 0 0 {name=C1S_6 model=cap_mim_m3_1 W=23.9 L=26.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -260 0 1 {name=l27 lab=C1}
 C {devices/lab_pin.sym} 600 -200 0 1 {name=l28 lab=B1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -230 0 0 {name=C1S_7 model=cap_mim_m3_1 W=23.9 L=26.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -230 0 0 {name=C1S_7 model=cap_mim_m3_1 W=23.9 L=26.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -260 0 1 {name=l29 lab=C1}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l30 lab=B1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -230 0 0 {name=C1S_8 model=cap_mim_m3_1 W=23.9 L=26.11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -230 0 0 {name=C1S_8 model=cap_mim_m3_1 W=23.9 L=26.24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -260 0 1 {name=l31 lab=C1}
 C {devices/lab_pin.sym} 840 -200 0 1 {name=l32 lab=B1}
 T {C2 fixed} 0 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -90 0 0 {name=C2F_1 model=cap_mim_m3_1 W=22.64 L=22.64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -90 0 0 {name=C2F_1 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -120 0 1 {name=l33 lab=C2}
 C {devices/lab_pin.sym} 0 -60 0 1 {name=l34 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -90 0 0 {name=C2F_2 model=cap_mim_m3_1 W=22.64 L=22.64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -90 0 0 {name=C2F_2 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -120 0 1 {name=l35 lab=C2}
 C {devices/lab_pin.sym} 120 -60 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -90 0 0 {name=C2F_3 model=cap_mim_m3_1 W=22.64 L=22.64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -90 0 0 {name=C2F_3 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 -120 0 1 {name=l37 lab=C2}
 C {devices/lab_pin.sym} 240 -60 0 1 {name=l38 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -90 0 0 {name=C2F_4 model=cap_mim_m3_1 W=22.64 L=22.64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -90 0 0 {name=C2F_4 model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 -120 0 1 {name=l39 lab=C2}
 C {devices/lab_pin.sym} 360 -60 0 1 {name=l40 lab=VSS}
 T {C2 switched} 0 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 50 0 0 {name=C2S_1 model=cap_mim_m3_1 W=23.9 L=23.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 50 0 0 {name=C2S_1 model=cap_mim_m3_1 W=23.9 L=25.12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 20 0 1 {name=l41 lab=C2}
 C {devices/lab_pin.sym} 0 80 0 1 {name=l42 lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 50 0 0 {name=C2S_2 model=cap_mim_m3_1 W=23.9 L=23.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 50 0 0 {name=C2S_2 model=cap_mim_m3_1 W=23.9 L=25.12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 120 20 0 1 {name=l43 lab=C2}
 C {devices/lab_pin.sym} 120 80 0 1 {name=l44 lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 50 0 0 {name=C2S_3 model=cap_mim_m3_1 W=23.9 L=23.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 50 0 0 {name=C2S_3 model=cap_mim_m3_1 W=23.9 L=25.12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 20 0 1 {name=l45 lab=C2}
 C {devices/lab_pin.sym} 240 80 0 1 {name=l46 lab=B2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 50 0 0 {name=C2S_4 model=cap_mim_m3_1 W=23.9 L=23.01 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 50 0 0 {name=C2S_4 model=cap_mim_m3_1 W=23.9 L=25.12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 20 0 1 {name=l47 lab=C2}
 C {devices/lab_pin.sym} 360 80 0 1 {name=l48 lab=B2}
 C {sky130_fd_pr/nfet_01v8.sym} 0 390 0 0 {name=MS1 L=0.15 W=8 nf=1 mult=1
