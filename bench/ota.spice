@@ -3,16 +3,21 @@
 * Supply
 VDD vdd 0 {vdd}
 
-* OTA1, mid-code, output held at 1.2 V
-VINP1 inp1 0 1.2 ac 1
-VINN1 inn1 0 1.2
+* Each OTA is driven by half of the unit input on each side in antiphase, so
+* that its inputs' common mode stays still. CT1 returns the tail to OUT, and a
+* drive on one input alone would add CT1's common-mode current at OUT, a lead
+* that belongs to the core's rows (q, f0) and not to the pair's excess phase.
+
+* OTA1, mid-code, output held at 1.2 V, driven differentially
+VINP1 inp1 0 1.2 ac 0.5
+VINN1 inn1 0 1.2 ac 0.5 180
 VOUT1 out1 0 1.2
 XOTA1 vdd 0 inp1 inn1 out1 tail1 sfb1 luzcs_ota
 VTAIL1 tail1 dac1 0
 
-* OTA2, mid-code, output held at 1.2 V
-VINP2 inp2 0 1.2 ac 1
-VINN2 inn2 0 1.2
+* OTA2, mid-code, output held at 1.2 V, driven differentially
+VINP2 inp2 0 1.2 ac 0.5
+VINN2 inn2 0 1.2 ac 0.5 180
 VOUT2 out2 0 1.2
 XOTA2 vdd 0 inp2 inn2 out2 tail2 sfb2 luzcs_ota
 VTAIL2 tail2 dac2 0
