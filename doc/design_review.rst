@@ -378,7 +378,8 @@ the macro as built, and the plan was fixed before the work began. N3 and N4
 belong to the mode-change step, which is built; N1, N2 and N5 belong to
 self-calibration, which is not. M1 to M3 were found while the mode-change step
 was built, M4 is the dip on the macro before it, and M5 was found in the
-datasheet's mode-change run. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
+datasheet's mode-change run. M6 is the trade that the margins step took up, and
+M7 was found while it was built. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
 extracted unless the row says otherwise.
 
 .. list-table::
@@ -514,3 +515,138 @@ extracted unless the row says otherwise.
        would spread the charge; it is left for a later step.
      - no row; bench ``mode`` of ``make datasheet`` and the datasheet's
        mode-change plot
+   * - M6
+     - The stopband and the 1 MHz mode's distortion shared one trade. OTA1's
+       pair couples INF into VO through its gates and the tail, and a 2.6 pF
+       MIM from each tail to VSS held the tail still at 20 MHz but drew the
+       inputs' common-mode current out of the tail in the passband, which
+       modulates gm. Row stopband_db read -61.6 dB at ff_hot and thd_fast
+       -44.3 dBc at ss_cold, inside the -63 dB and -46 dBc that the plan's
+       margins ask for.
+     - moderate
+     - The pair at 4.64/3.5 (Cgs 0.77 of its value at the same gm), CT1 of
+       each OTA returned to OUT, which follows the inputs in the passband and
+       stays still at 20 MHz, and the capacitor units re-sized for the Q
+       that CT1 takes. Attempts and margins below.
+     - rows stopband_db (at most -63 dB) and thd_fast (at most -46 dBc):
+       -69.6, -75.1 and -66.0 dB; -65.2, -53.6 and -65.5 dBc at tt, ss_cold
+       and ff_hot
+   * - M7
+     - With M6's fix the two modes' f0 ratio spread more over the corners,
+       and f0_fast read 985.8 to 1013.0 kHz, 0.8 kHz inside the 985 kHz
+       limit at ff_hot. The 500 kHz mode carried the input pole's corner
+       spread while the 1 MHz mode, with 8 of the pole's 41 um fixed,
+       carried little of it: the modes' ratio spread 1.5% over ss and ff at
+       27 C (review decks at mid-code).
+     - serious
+     - 24 of the pole's 41 um fixed, so the pole lags about 5 degrees in
+       each mode and both follow its spread: 0.5% in the same decks. The
+       1 MHz mode's shape, 0.07 dB after M6, takes the larger lag at 0.19 to
+       0.20 dB.
+     - row f0_fast 997.9, 999.8 and 995.8 kHz at tt, ss_cold and ff_hot;
+       row passband_dev_fast_db 0.193, 0.204 and 0.186 dB
+
+Margins of the stopband and the 1 MHz mode's distortion
+-------------------------------------------------------
+
+Three attempts were recorded before the fix of M6 was built. Their figures come
+from review decks on the sign-off headers: the whole filter with the other leaves
+extracted as built before this step, the OTA as its extracted netlist with the
+pair or the tail units edited, mid-code. The noise row allows at most 112.7
+uVrms if it is to keep half of its margin.
+
+#. The pair's transit frequency alone, W/L kept and both tail units on VSS. At
+   L 3 um the stopband read -64.7 dB at ff_hot but thd_fast stayed at -44.3
+   dBc at ss_cold, since the tail units set it. At L 2 um the stopband read
+   -68.0 dB, thd_fast -43.8 dBc, and the noise 126.8 uVrms at ff_hot, where
+   the flicker noise of OTA1's pair rose from about 12% to about 33% of the
+   total.
+#. Tail capacitance taken out as the coupling fell. At L 3 um, one 1.3 pF unit
+   read -60.9 dB and -52.1 dBc, none -55.7 dB and -56.0 dBc, and 2.0 pF -63.6
+   dB and -46.2 dBc with the 1 MHz mode's shape at 0.404 dB, over its 0.4 dB
+   row. At L 2 um one unit read -64.5 dB and -51.6 dBc, with the noise of
+   attempt 1. Without tail capacitance at L 1 um VO read -74.1 dB at 20 MHz
+   at tt but OUT -66.6 dB: the tail's swing reaches the DAC's cascode gate
+   lines and through them the buffer's bias, and an ideal 100 pF on those lines
+   took OUT to -71.7 dB. A neutralising capacitor from X to INN gained at most
+   1.8 dB, at 40 fF, and lost above it. A second passive pole was not run: by
+   calculation, one lag at f0 split over two poles gains less at 20 MHz than a
+   single pole, since 20 MHz lies only about three times above the pole.
+#. CT1 returned to OUT. The tail's current then flows from OUT, which follows
+   the inputs in the passband and stays still at 20 MHz. At L 3 um this read
+   -67.5 dB and -51.5 dBc, with Q down to 0.670 at 500 kHz and 0.647 at 1 MHz,
+   since CT1 loads OTA1's V1 toward the mean of INF and VO and OTA2's VO
+   toward the mean of V1 and VO. A larger input resistor brought Q back only
+   to 0.689 at 20 kOhm, so the capacitor units were re-sized, and the shapes
+   fell to 0.15 and 0.07 dB. L 3.5 um was kept over 3 um for the noise (107.4
+   against 110.9 uVrms) at -65.8 dB against -67.9 dB at ff_hot. The extracted
+   sign-off run then found M7.
+
+The built design's margins, before this step (the sign-off run of the
+mode-change step) and after it (``signoff run signoff/luzcs.toml``, every leaf
+extracted), each the least margin over the corners, in the row's unit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - Row
+     - Limit
+     - Before
+     - After
+     - Half of before
+   * - stopband_db
+     - at most -63 dB (was -60)
+     - -1.42 (1.58 against -60)
+     - 2.97
+     - --
+   * - thd_fast
+     - at most -46 dBc (was -40)
+     - -1.70 (4.30 against -40)
+     - 7.55
+     - --
+   * - offset
+     - within 20 mV
+     - 8.01
+     - 8.98
+     - 4.01
+   * - noise
+     - at most 120 uVrms
+     - 14.6
+     - 12.6
+     - 7.3
+   * - headroom
+     - at least 50 mV
+     - 4.7
+     - 4.7
+     - 2.35
+   * - psrr_in_db
+     - at least 20 dB
+     - 6.68
+     - 4.38
+     - 3.34
+   * - buffer_pm
+     - at least 45 deg
+     - 10.9
+     - 10.9
+     - 5.45
+   * - mirror_pm
+     - at least 45 deg
+     - 7.42
+     - 7.42
+     - 3.71
+   * - thd
+     - at most -40 dBc
+     - 6.89
+     - 10.93
+     - --
+   * - f0_fast
+     - 985 to 1015 kHz
+     - 3.2
+     - 10.8
+     - --
+   * - passband_dev_fast_db
+     - at most 0.4 dB
+     - 0.009
+     - 0.196
+     - --
