@@ -133,7 +133,7 @@ proc ::luzcs::model::tail_ladder {tails steps} {
 
 # Each OTA with a bench tail and its follower bias from the DAC, inputs and
 # output held at 1.2 V. Each drive and frequency has its own run, and its plot
-# is dropped once read.
+# is dropped once read. The tail's bias source also drives it with AC.
 proc ::luzcs::model::ota_deck {header netlist currents record} {
     variable frequency
     variable low_frequency
@@ -144,7 +144,7 @@ VINP$ota inp$ota 0 1.2 ac 0
 VINN$ota inn$ota 0 1.2 ac 0
 VOUT$ota out$ota 0 1.2 ac 0
 XOTA$ota vdd 0 inp$ota inn$ota out$ota tail$ota sfb$ota luzcs_ota
-ITAIL$ota tail$ota 0 [lindex $currents 0]
+ITAIL$ota tail$ota 0 [lindex $currents 0] ac 0
 "
     }
     append text "\n* follower bias from the DAC, its tails and the buffer's bias parked\n"
@@ -154,17 +154,26 @@ ITAIL$ota tail$ota 0 [lindex $currents 0]
 
     set columns {current}
     foreach ota {1 2} {
-        lappend columns gm$ota phase$ota go$ota cout$ota cinp$ota cinn$ota couple$ota
+        foreach name {gm forward_real forward_imaginary go cout cinp cinn couple tail_forward_real
+                tail_forward_imaginary tail_back_real tail_back_imaginary impedance_real impedance_imaginary} {
+            lappend columns $name$ota
+        }
     }
 
     # driven source, frequency, then each figure's name and expression, where
-    # @ stands for the OTA and W for the angular frequency
+    # @ stands for the OTA and W for the angular frequency. ITAIL sinks its AC
+    # current from the tail, so the tail's impedance is less its voltage.
+    set sources {inp vinp inn vinn out vout tail itail}
     set runs [list \
         inp $low_frequency {gm {real(i(vout@))}} \
-        inp $frequency {phase {180/pi*cph(i(vout@))} cinp {-imag(i(vinp@))/W} couple {imag(i(vinn@))/W}} \
+        inp $frequency {forward_real {real(i(vout@))} forward_imaginary {imag(i(vout@))}
+            cinp {-imag(i(vinp@))/W} couple {imag(i(vinn@))/W}
+            tail_forward_real {real(v(tail@))} tail_forward_imaginary {imag(v(tail@))}} \
         inn $frequency {cinn {-imag(i(vinn@))/W}} \
         out $low_frequency {go {-real(i(vout@))}} \
-        out $frequency {cout {-imag(i(vout@))/W}}]
+        out $frequency {cout {-imag(i(vout@))/W} tail_back_real {real(v(tail@))}
+            tail_back_imaginary {imag(v(tail@))}} \
+        tail $frequency {impedance_real {-real(v(tail@))} impedance_imaginary {-imag(v(tail@))}}]
 
     set control [list "echo \"[join $columns { }]\" > $record" "foreach current [join $currents { }]"]
     foreach ota {1 2} {
@@ -175,9 +184,9 @@ ITAIL$ota tail$ota 0 [lindex $currents 0]
         if {$drive ne $driven} {
             foreach ota {1 2} {
                 if {$driven ne ""} {
-                    lappend control "  alter v$driven$ota acmag = 0"
+                    lappend control "  alter [dict get $sources $driven]$ota acmag = 0"
                 }
-                lappend control "  alter v$drive$ota acmag = 1"
+                lappend control "  alter [dict get $sources $drive]$ota acmag = 1"
             }
             set driven $drive
         }
@@ -191,7 +200,7 @@ ITAIL$ota tail$ota 0 [lindex $currents 0]
         lappend control "  destroy all"
     }
     foreach ota {1 2} {
-        lappend control "  alter v$driven$ota acmag = 0"
+        lappend control "  alter [dict get $sources $driven]$ota acmag = 0"
     }
     set values {$current}
     foreach column [lrange $columns 1 end] {
@@ -202,9 +211,30 @@ ITAIL$ota tail$ota 0 [lindex $currents 0]
     return $text
 }
 
+# The tail as the model takes it, from one row's figures at the angular
+# frequency w. The pair's sources pull it towards the inputs' mean through gs,
+# tail_node holds it to ground and tail_return couples it to the output. The
+# tail's admittance 1/Z gives gs and the two capacitances' sum, and the tail's
+# voltage with the output driven is the return's current through Z.
+proc ::luzcs::model::tail_figures {row w} {
+    foreach name {impedance_real impedance_imaginary tail_back_real tail_back_imaginary} {
+        set $name [dict get $row $name]
+    }
+    set size [expr {$impedance_real ** 2 + $impedance_imaginary ** 2}]
+    if {$size == 0} {
+        error "the tail's impedance is zero"
+    }
+    set gs [expr {$impedance_real / $size}]
+    set total [expr {-$impedance_imaginary / $size / $w}]
+    set returned [expr {$tail_back_imaginary * $gs / $w + $tail_back_real * $total}]
+    return [dict create gs $gs tail_return $returned tail_node [expr {$total - $returned}]]
+}
+
 # Rows of one OTA from the OTA record, one dict a tail current with its gm,
-# wp, go, the capacitances cout, cinp and cinn to ground and the held pins, and
-# the gate coupling from + input to - input
+# wp, go, gs, the capacitances cout, cinp and cinn to ground and the held pins,
+# the gate coupling from + input to - input, and the tail's capacitances. wp
+# comes from the phase of the output current less the return's, and cout is
+# the output's capacitance besides the return, which the model holds apart.
 proc ::luzcs::model::ota_rows {table ota currents} {
     variable frequency
     set w [expr {2 * acos(-1) * $frequency}]
@@ -212,7 +242,8 @@ proc ::luzcs::model::ota_rows {table ota currents} {
     if {[llength $measured] != [llength $currents]} {
         error "OTA record holds [llength $measured] tail currents, not [llength $currents]"
     }
-    set names {gm phase go cout cinp cinn couple}
+    set names {gm forward_real forward_imaginary go cout cinp cinn couple tail_forward_real tail_forward_imaginary
+        tail_back_real tail_back_imaginary impedance_real impedance_imaginary}
     foreach name $names {
         set $name [::luzcs::column $table $name$ota]
     }
@@ -229,12 +260,30 @@ proc ::luzcs::model::ota_rows {table ota currents} {
         if {[dict get $row gm] <= 0} {
             error "OTA$ota gm [dict get $row gm] S at $current A is not a positive transconductance"
         }
-        dict set row wp [::luzcs::wp_from_phase $w [dict get $row phase]]
         foreach name {go cout cinp cinn couple} {
             if {[dict get $row $name] <= 0} {
                 error "OTA$ota $name [dict get $row $name] at $current A is not positive"
             }
         }
+        set row [dict merge $row [tail_figures $row $w]]
+        foreach name {gs tail_node} {
+            if {[dict get $row $name] <= 0} {
+                error "OTA$ota $name [dict get $row $name] at $current A is not positive"
+            }
+        }
+        if {[dict get $row tail_return] < 0} {
+            error "OTA$ota tail_return [dict get $row tail_return] F at $current A is negative"
+        }
+
+        # the output current less the return's, jw tail_return v(tail)
+        set returned [dict get $row tail_return]
+        set real [expr {[dict get $row forward_real] + $w * $returned * [dict get $row tail_forward_imaginary]}]
+        set imaginary [expr {[dict get $row forward_imaginary] - $w * $returned * [dict get $row tail_forward_real]}]
+        dict set row wp [::luzcs::wp_from_phase $w [expr {atan2($imaginary, $real) * 180 / acos(-1)}]]
+
+        # The rest of the output's capacitance can come out a few fF below zero
+        # (-2.8 to -3.8 fF on the schematic at tt), which the node's sum absorbs
+        dict set row cout [expr {[dict get $row cout] - $returned * (1 - [dict get $row tail_back_real])}]
         lappend rows $row
     }
     return $rows
@@ -483,6 +532,9 @@ proc ::luzcs::model::node_sums {ota1 ota2 buffer wiring} {
         foreach {part value} $parts {
             set sum [expr {$sum + $value}]
         }
+        if {$sum <= 0} {
+            error "the capacitance at $node besides C1 and C2 sums to $sum F, not positive"
+        }
         dict set sums $node $sum
     }
     return $sums
@@ -491,7 +543,8 @@ proc ::luzcs::model::node_sums {ota1 ota2 buffer wiring} {
 # One temperature block of the parameter file
 proc ::luzcs::model::block_text {temperature figures tails rows1 rows2} {
     set lines [list [format "temperature %g" $temperature]]
-    foreach key {c1 c2 input c1_fast c2_fast input_fast node1 node2 buffer couple1 couple2} {
+    foreach key {c1 c2 input c1_fast c2_fast input_fast node1 node2 buffer couple1 couple2
+            tail_node1 tail_node2 tail_return1 tail_return2} {
         if {![dict exists $figures $key]} {
             error "no $key figure at $temperature C"
         }
@@ -516,8 +569,8 @@ proc ::luzcs::model::block_text {temperature figures tails rows1 rows2} {
                 error "OTA$ota rows do not rise in tail current at $temperature C"
             }
             set previous [dict get $row current]
-            lappend lines [format "ota%d %.6g %.6g %.6g %.6g" $ota [dict get $row current] \
-                [dict get $row gm] [dict get $row wp] [dict get $row go]]
+            lappend lines [format "ota%d %.6g %.6g %.6g %.6g %.6g" $ota [dict get $row current] \
+                [dict get $row gm] [dict get $row wp] [dict get $row go] [dict get $row gs]]
         }
     }
     return [join $lines \n]
@@ -567,9 +620,11 @@ proc ::luzcs::model::parameters {folder header netlist temperatures} {
         lassign [lindex $tails $mid_code] code tail1 tail2
         foreach ota {1 2} tail [list $tail1 $tail2] {
             set capacitances$ota [dict create]
-            foreach key {cout cinp cinn couple} {
+            foreach key {cout cinp cinn couple tail_node tail_return} {
                 dict set capacitances$ota $key [row_value [set rows$ota] $key $tail]
             }
+            dict set figures tail_node$ota [dict get [set capacitances$ota] tail_node]
+            dict set figures tail_return$ota [dict get [set capacitances$ota] tail_return]
         }
         set figures [dict merge $figures [node_sums $capacitances1 $capacitances2 $buffer $wiring]]
         dict set figures couple1 [dict get $capacitances1 couple]
@@ -583,6 +638,11 @@ proc ::luzcs::model::parameters {folder header netlist temperatures} {
                 lappend terms [format "%s %.2f fF" $part [expr {$value * 1e15}]]
             }
             lappend notes "# $node at [format %g $temperature] C, [join $terms {, }]"
+        }
+        foreach ota {1 2} {
+            lappend notes [format "# OTA%d tail at %g C, %.2f fF to ground and %.2f fF to its output" $ota \
+                $temperature [expr {[dict get [set capacitances$ota] tail_node] * 1e15}] \
+                [expr {[dict get [set capacitances$ota] tail_return] * 1e15}]]
         }
         # no lines on INF means no pole
         dict set figures input 0

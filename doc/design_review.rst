@@ -377,8 +377,9 @@ above. Five findings came back, N1 to N5, each checked against review decks of
 the macro as built, and the plan was fixed before the work began. N3 and N4
 belong to the mode-change step, which is built; N1, N2 and N5 belong to
 self-calibration, which is not. M1 to M3 were found while the mode-change step
-was built, M4 is the dip on the macro before it, and M5 was found in the
-datasheet's mode-change run. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
+was built, M4 is the dip on the macro before it, M5 was found in the
+datasheet's mode-change run, and M6 when the margins step returned CT1 to the
+OTA's output. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
 extracted unless the row says otherwise.
 
 .. list-table::
@@ -514,3 +515,25 @@ extracted unless the row says otherwise.
        would spread the charge; it is left for a later step.
      - no row; bench ``mode`` of ``make datasheet`` and the datasheet's
        mode-change plot
+   * - M6
+     - CT1 returned to the OTA's output. Its current reaches the held output
+       of the OTA's block run, so the output current leads the input by 2.55
+       degrees at the least tail (-40 C, tt, schematic) and the bench
+       ``model`` stops, with no pole to read. The model also had no path for
+       CT1's current, which follows the OTA's output less its tail, and the
+       tail follows the mean of the inputs.
+     - serious
+     - Each tail is a node of the model, pulled towards the mean of its
+       OTA's inputs through the pair's sources, held to ground by CT2 and the
+       rest of its capacitance, and returned to the output by CT1. The block
+       run drives the tail with a current and reads it with the output
+       driven, and the pole comes from the output current less CT1's. The
+       model's Q reads 0.706 and 0.702 at 500 kHz and 1 MHz against 0.707 and
+       0.715 on the transistors (bench ``ac`` and ``ac_fast``), where it read
+       0.743 and 0.772 without CT1's return (a review run of the model).
+       Schematic, tt, mid-code.
+     - rows model_f0 (-0.26, -0.21 and -0.32%), model_fast (-0.60, -0.74 and
+       -0.52%) at tt, ss_cold and ff_hot and model_mid (505.5 kHz at tt), on
+       the schematic; Tcl tests ``model-tail``, ``model-tail-q``,
+       ``model-tail-switch``, ``model-tail-missing``, ``model-tail-garbled``,
+       ``ota-rows-tail``, ``ota-rows-tail-bad`` and ``block-tail``

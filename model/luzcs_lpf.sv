@@ -2,10 +2,13 @@
 //
 // A one-pole input filter (the RC ahead of OTA1) feeds two one-pole OTAs with output conductance,
 // which charge C1 and C2, whose nodes also carry the other capacitance and the input pairs' gate
-// coupling that the block runs found, and a one-pole buffer copies VO to OUT. The OTAs' tail
-// capacitors are carried by their block runs, in wp and in the gate coupling. gm, wp and go follow the tail current at the trim code as a power law between
-// measured rows, and temperature linearly between blocks. The equations are written once: the time
-// domain steps them by the trapezoidal rule and `response` solves them as phasors.
+// coupling that the block runs found, and a one-pole buffer copies VO to OUT. Each OTA's tail is a
+// node of its own. The pair's sources pull it towards the mean of the OTA's inputs through gs, its
+// capacitance to ground (tail_node) holds it, and the tail capacitor returned to the OTA's output
+// (tail_return) couples it there. So the return loads V1 towards the mean of INF and VO, and VO
+// towards the mean of V1 and VO. gm, wp, go and gs follow the tail current at the trim code as a
+// power law between measured rows, and temperature linearly between blocks. The equations are written once: the time domain steps them
+// by the trapezoidal rule and `response` solves them as phasors.
 //
 // FSEL picks C1, C2 and the input pole from the block runs in that mode, with FSEL at VSS (c1, c2,
 // input) or at VDD (c1_fast, c2_fast, input_fast). With the switches open the block run's figure
@@ -15,12 +18,11 @@
 // phases measured at 500 kHz and hold at 1 MHz as far as each is one pole. A change of FSEL keeps
 // INF, V1 and VO and leaves out the charge that the switched parts share as their switches close.
 //
-// Each OTA is one pole and has no common-mode path. On the transistors gm rises by about 15% towards
-// 7 MHz before it falls, and the tail capacitor's current leaves a common-mode transconductance that
-// grows as the square of frequency, an eighth of gm at 3.2 MHz and nearly half at 7.1 MHz (a review
-// deck of the OTA block run, schematic, tt, 7.5 uA tail). f0 holds without them (rows model_f0 and
-// model_fast), but both raise what passes at the ripple frequencies, so the model's ripple at OUT
-// falls short of the transistors' (bench `ripple`), more so in the fast mode.
+// Each OTA's transconductance is one pole, and its only common-mode path is the tail's return. The
+// model leaves out the mirror's lag on the pair's common-mode current and the gates' coupling to
+// the tail. On the transistors gm rises by about 15% towards 7 MHz before it falls, which raises
+// what passes at the ripple frequencies, so the model's ripple at OUT falls short of the
+// transistors' (bench `ripple`), more so in the fast mode.
 //
 // With EN low OUT is 0 V and the states sit in the power-down state that a power-up with EN low
 // leaves (V1, VO and OUT at 0 V). After EN rises the same linear equations run from there. The
@@ -42,15 +44,15 @@ module luzcs_lpf #(
     output real        out
 );
 
-    localparam int STATES = 6;
+    localparam int STATES = 8;
     localparam int BLOCKS = 16;
     localparam int ROWS   = 32;
     localparam int CODES  = 64;
-    localparam int KEYS   = 11;
+    localparam int KEYS   = 15;
     localparam real PI    = 3.14159265358979323846;
 
-    // State order: OTA currents, node charges, buffer output, OTA1's input
-    localparam int I1 = 0, Q1 = 1, I2 = 2, Q2 = 3, VOUT = 4, VIN = 5;
+    // State order: OTA currents, node charges, buffer output, OTA1's input, tail charges
+    localparam int I1 = 0, Q1 = 1, I2 = 2, Q2 = 3, VOUT = 4, VIN = 5, T1 = 6, T2 = 7;
 
     // Block-run figures, one block a temperature
     int  blocks;
@@ -61,6 +63,8 @@ module luzcs_lpf #(
     real block_buffer [BLOCKS];
     real block_couple1 [BLOCKS], block_couple2 [BLOCKS];
     real block_input [BLOCKS], block_input_fast [BLOCKS];
+    real block_tail_node1 [BLOCKS], block_tail_node2 [BLOCKS];
+    real block_tail_return1 [BLOCKS], block_tail_return2 [BLOCKS];
     real block_tail [BLOCKS][2][CODES];
     int  block_tail_seen [BLOCKS][CODES];
     int  block_rows [BLOCKS][2];
@@ -68,12 +72,14 @@ module luzcs_lpf #(
     real row_gm [BLOCKS][2][ROWS];
     real row_wp [BLOCKS][2][ROWS];
     real row_go [BLOCKS][2][ROWS];
+    real row_gs [BLOCKS][2][ROWS];
     int  block_seen [BLOCKS][KEYS];
 
     // Element values at the present code and temperature
     real tail1, tail2;
-    real gm1, gm2, wp1, wp2, go1, go2;
+    real gm1, gm2, wp1, wp2, go1, go2, gs1, gs2;
     real c1, c2, node1, node2, couple1, couple2, wb, wi;
+    real tail_node1, tail_node2, tail_return1, tail_return2;
 
     // State space, found by probing `equations`
     real a [STATES][STATES];
@@ -90,26 +96,21 @@ module luzcs_lpf #(
     real u_previous;
     bit  ready = 0;
 
-    // The filter. The states are the charges on V1 and VO, with the coupling
-    // capacitors counted at VO's side, so that a step at OTA1's input reaches VO
-    // at once through OTA1's gates, as it does on the transistors.
+    // The filter. The states are the charges on V1, VO and the tails, with the
+    // coupling capacitors counted at VO's side, so that a step at OTA1's input
+    // reaches VO at once through OTA1's gates, as it does on the transistors.
     task automatic equations(
-        input  real i1, charge1, i2, charge2, vout, input_state, u,
-        output real di1, dcharge1, di2, dcharge2, dvout, dinput, y
+        input  real i1, charge1, i2, charge2, vout, input_state, tail_charge1, tail_charge2, u,
+        output real di1, dcharge1, di2, dcharge2, dvout, dinput, dtail1, dtail2, y
     );
-        real total1, total2, determinant, v1, vo, vin;
+        real v1, vo, vin, vt1, vt2;
         real drive1, drive2, current1, current2;
 
         // With wi = 0 there is no input pole, and its state stays at zero
         vin = (wi > 0.0) ? input_state : u;
         dinput = (wi > 0.0) ? wi * (u - input_state) : 0.0;
 
-        // Node voltages: [total1, -couple2; -couple2, total2] [v1; vo] = [charge1; charge2 + couple1 u]
-        total1 = c1 + node1 + couple2;
-        total2 = c2 + node2 + couple2 + couple1;
-        determinant = total1 * total2 - couple2 * couple2;
-        v1 = (total2 * charge1 + couple2 * (charge2 + couple1 * vin)) / determinant;
-        vo = (couple2 * charge1 + total1 * (charge2 + couple1 * vin)) / determinant;
+        voltages(vin, charge1, charge2, tail_charge1, tail_charge2, v1, vo, vt1, vt2);
 
         drive1 = gm1 * (vin - vo);
         drive2 = gm2 * (v1 - vo);
@@ -123,8 +124,48 @@ module luzcs_lpf #(
         dcharge1 = current1 - go1 * v1;
         dcharge2 = current2 - go2 * vo;
 
+        // The pair's sources pull each tail towards the mean of its OTA's inputs.
+        // A tail without capacitance has no state.
+        dtail1 = (tail_node1 + tail_return1 > 0.0) ? gs1 * ((vin + vo) / 2.0 - vt1) : 0.0;
+        dtail2 = (tail_node2 + tail_return2 > 0.0) ? gs2 * ((v1 + vo) / 2.0 - vt2) : 0.0;
+
         dvout = (wb > 0.0) ? wb * (vo - vout) : 0.0;
         y = (wb > 0.0) ? vout : vo;
+    endtask
+
+    // Node voltages from the charges, with OTA1's input at vin. A tail's charge is
+    // (tail_node + tail_return) vt - tail_return v_out, so seen from the OTA's output
+    // the return stands in series with tail_node, and the output takes the share
+    // tail_return / (tail_node + tail_return) of the tail's charge. That leaves
+    // [total1, -couple2; -couple2, total2] [v1; vo] = [charge1 + share1 tail_charge1;
+    // charge2 + couple1 vin + share2 tail_charge2] = [sum1; sum2].
+    task automatic voltages(
+        input  real vin, charge1, charge2, tail_charge1, tail_charge2,
+        output real v1, vo, vt1, vt2
+    );
+        real share1, share2, total1, total2, sum1, sum2, determinant;
+
+        share1 = (tail_node1 + tail_return1 > 0.0) ? tail_return1 / (tail_node1 + tail_return1) : 0.0;
+        share2 = (tail_node2 + tail_return2 > 0.0) ? tail_return2 / (tail_node2 + tail_return2) : 0.0;
+        total1 = c1 + node1 + couple2 + share1 * tail_node1;
+        total2 = c2 + node2 + couple2 + couple1 + share2 * tail_node2;
+        sum1 = charge1 + share1 * tail_charge1;
+        sum2 = charge2 + couple1 * vin + share2 * tail_charge2;
+        determinant = total1 * total2 - couple2 * couple2;
+        v1 = (total2 * sum1 + couple2 * sum2) / determinant;
+        vo = (couple2 * sum1 + total1 * sum2) / determinant;
+
+        vt1 = (tail_node1 + tail_return1 > 0.0) ? (tail_charge1 + tail_return1 * v1) / (tail_node1 + tail_return1) : 0.0;
+        vt2 = (tail_node2 + tail_return2 > 0.0) ? (tail_charge2 + tail_return2 * vo) / (tail_node2 + tail_return2) : 0.0;
+    endtask
+
+    // Charges from the node voltages, the inverse of `voltages`
+    task automatic charges(input real vin, v1, vo, vt1, vt2);
+        x[Q1] = (c1 + node1 + couple2 + tail_return1) * v1 - couple2 * vo - tail_return1 * vt1;
+        x[Q2] = (c2 + node2 + couple2 + couple1 + tail_return2) * vo - couple2 * v1 - couple1 * vin
+              - tail_return2 * vt2;
+        x[T1] = (tail_node1 + tail_return1 > 0.0) ? (tail_node1 + tail_return1) * vt1 - tail_return1 * v1 : 0.0;
+        x[T2] = (tail_node2 + tail_return2 > 0.0) ? (tail_node2 + tail_return2) * vt2 - tail_return2 * vo : 0.0;
     endtask
 
     // Parameter file
@@ -156,19 +197,28 @@ module luzcs_lpf #(
             return 9;
         if (key == "input_fast")
             return 10;
+        if (key == "tail_node1")
+            return 11;
+        if (key == "tail_node2")
+            return 12;
+        if (key == "tail_return1")
+            return 13;
+        if (key == "tail_return2")
+            return 14;
         return -1;
     endfunction
 
     function automatic string key_name(input int index);
         string names [KEYS] = '{"c1", "c2", "node1", "node2", "buffer", "couple1", "couple2", "input",
-                                "c1_fast", "c2_fast", "input_fast"};
+                                "c1_fast", "c2_fast", "input_fast", "tail_node1", "tail_node2",
+                                "tail_return1", "tail_return2"};
         return names[index];
     endfunction
 
     task automatic read_parameters;
         int file, line_number, fields, block, side, code, row;
         string line, key, extra;
-        real value, first, second, third, fourth;
+        real value, first, second, third, fourth, fifth;
 
         file = $fopen(PARAMETER_FILE, "r");
         if (file == 0)
@@ -218,6 +268,10 @@ module luzcs_lpf #(
                     8: block_c1_fast[block] = value;
                     9: block_c2_fast[block] = value;
                     10: block_input_fast[block] = value;
+                    11: block_tail_node1[block] = value;
+                    12: block_tail_node2[block] = value;
+                    13: block_tail_return1[block] = value;
+                    14: block_tail_return2[block] = value;
                 endcase
             end else if (key == "tail") begin
                 fields = $sscanf(line, "%s %d %f %f %s", key, code, first, second, extra);
@@ -232,11 +286,11 @@ module luzcs_lpf #(
                 block_tail_seen[block][code] = 1;
             end else if (key == "ota1" || key == "ota2") begin
                 side = (key == "ota1") ? 0 : 1;
-                fields = $sscanf(line, "%s %f %f %f %f %s", key, first, second, third, fourth, extra);
-                if (fields != 5)
-                    fail($sformatf("line %0d: %s needs tail, gm, wp and go", line_number, key));
-                if (first <= 0.0 || second <= 0.0 || third < 0.0 || fourth < 0.0)
-                    fail($sformatf("line %0d: %s needs positive tail and gm, and wp and go not negative",
+                fields = $sscanf(line, "%s %f %f %f %f %f %s", key, first, second, third, fourth, fifth, extra);
+                if (fields != 6)
+                    fail($sformatf("line %0d: %s needs tail, gm, wp, go and gs", line_number, key));
+                if (first <= 0.0 || second <= 0.0 || third < 0.0 || fourth < 0.0 || fifth < 0.0)
+                    fail($sformatf("line %0d: %s needs positive tail and gm, and wp, go and gs not negative",
                                    line_number, key));
                 row = block_rows[block][side];
                 if (row == ROWS)
@@ -247,6 +301,7 @@ module luzcs_lpf #(
                 row_gm[block][side][row] = second;
                 row_wp[block][side][row] = third;
                 row_go[block][side][row] = fourth;
+                row_gs[block][side][row] = fifth;
                 block_rows[block][side] = row + 1;
             end else begin
                 fail($sformatf("line %0d: unknown key '%s'", line_number, key));
@@ -279,9 +334,9 @@ module luzcs_lpf #(
         return low * ((current / low_current) ** ($ln(high / low) / $ln(high_current / low_current)));
     endfunction
 
-    // gm, wp and go of one OTA at a tail current, from one block's rows
+    // gm, wp, go and gs of one OTA at a tail current, from one block's rows
     task automatic ota_at(input int block, input int side, input real current,
-                          output real gm, output real wp, output real go);
+                          output real gm, output real wp, output real go, output real gs);
         int last, row;
 
         last = block_rows[block][side] - 1;
@@ -297,13 +352,15 @@ module luzcs_lpf #(
                      row_wp[block][side][row], row_wp[block][side][row + 1]);
         go = between(current, row_tail[block][side][row], row_tail[block][side][row + 1],
                      row_go[block][side][row], row_go[block][side][row + 1]);
+        gs = between(current, row_tail[block][side][row], row_tail[block][side][row + 1],
+                     row_gs[block][side][row], row_gs[block][side][row + 1]);
     endtask
 
     // Element values at a code, mode and temperature
     task automatic set_elements(input int code, input bit fast, input real temperature);
         int low, high;
         real share;
-        real gm_low, wp_low, go_low, gm_high, wp_high, go_high;
+        real gm_low, wp_low, go_low, gs_low, gm_high, wp_high, go_high, gs_high;
 
         if (code < 0 || code >= CODES)
             fail($sformatf("code %0d out of range 0 to 63", code));
@@ -319,18 +376,20 @@ module luzcs_lpf #(
               : (temperature - block_temperature[low]) / (block_temperature[high] - block_temperature[low]);
 
         tail1 = mix(block_tail[low][0][code], block_tail[high][0][code], share);
-        ota_at(low, 0, block_tail[low][0][code], gm_low, wp_low, go_low);
-        ota_at(high, 0, block_tail[high][0][code], gm_high, wp_high, go_high);
+        ota_at(low, 0, block_tail[low][0][code], gm_low, wp_low, go_low, gs_low);
+        ota_at(high, 0, block_tail[high][0][code], gm_high, wp_high, go_high, gs_high);
         gm1 = mix(gm_low, gm_high, share);
         wp1 = mix(wp_low, wp_high, share);
         go1 = mix(go_low, go_high, share);
+        gs1 = mix(gs_low, gs_high, share);
 
         tail2 = mix(block_tail[low][1][code], block_tail[high][1][code], share);
-        ota_at(low, 1, block_tail[low][1][code], gm_low, wp_low, go_low);
-        ota_at(high, 1, block_tail[high][1][code], gm_high, wp_high, go_high);
+        ota_at(low, 1, block_tail[low][1][code], gm_low, wp_low, go_low, gs_low);
+        ota_at(high, 1, block_tail[high][1][code], gm_high, wp_high, go_high, gs_high);
         gm2 = mix(gm_low, gm_high, share);
         wp2 = mix(wp_low, wp_high, share);
         go2 = mix(go_low, go_high, share);
+        gs2 = mix(gs_low, gs_high, share);
 
         if (fast) begin
             c1 = mix(block_c1_fast[low], block_c1_fast[high], share);
@@ -347,6 +406,10 @@ module luzcs_lpf #(
         node2 = mix(block_node2[low], block_node2[high], share);
         couple1 = mix(block_couple1[low], block_couple1[high], share);
         couple2 = mix(block_couple2[low], block_couple2[high], share);
+        tail_node1 = mix(block_tail_node1[low], block_tail_node1[high], share);
+        tail_node2 = mix(block_tail_node2[low], block_tail_node2[high], share);
+        tail_return1 = mix(block_tail_return1[low], block_tail_return1[high], share);
+        tail_return2 = mix(block_tail_return2[low], block_tail_return2[high], share);
         wb = mix(block_buffer[low], block_buffer[high], share);
     endtask
 
@@ -365,9 +428,9 @@ module luzcs_lpf #(
         for (int k = 0; k <= STATES; k++) begin
             for (int n = 0; n < STATES; n++)
                 probe[n] = (n == k) ? 1.0 : 0.0;
-            equations(probe[I1], probe[Q1], probe[I2], probe[Q2], probe[VOUT], probe[VIN],
+            equations(probe[I1], probe[Q1], probe[I2], probe[Q2], probe[VOUT], probe[VIN], probe[T1], probe[T2],
                       (k == STATES) ? 1.0 : 0.0,
-                      slope[I1], slope[Q1], slope[I2], slope[Q2], slope[VOUT], slope[VIN], y);
+                      slope[I1], slope[Q1], slope[I2], slope[Q2], slope[VOUT], slope[VIN], slope[T1], slope[T2], y);
             for (int n = 0; n < STATES; n++)
                 if (k < STATES)
                     a[n][k] = slope[n];
@@ -509,21 +572,6 @@ module luzcs_lpf #(
         build();
     endtask
 
-    // V1 and VO from the states, with OTA1's input at vin
-    task automatic node_voltages(input real vin, output real v1, output real vo);
-        real total1, total2, determinant;
-        total1 = c1 + node1 + couple2;
-        total2 = c2 + node2 + couple2 + couple1;
-        determinant = total1 * total2 - couple2 * couple2;
-        v1 = (total2 * x[Q1] + couple2 * (x[Q2] + couple1 * vin)) / determinant;
-        vo = (couple2 * x[Q1] + total1 * (x[Q2] + couple1 * vin)) / determinant;
-    endtask
-
-    task automatic set_charges(input real vin, input real v1, input real vo);
-        x[Q1] = (c1 + node1 + couple2) * v1 - couple2 * vo;
-        x[Q2] = (c2 + node2 + couple2 + couple1) * vo - couple2 * v1 - couple1 * vin;
-    endtask
-
     function automatic real input_voltage;
         return (wi > 0.0) ? x[VIN] : u_previous;
     endfunction
@@ -539,7 +587,7 @@ module luzcs_lpf #(
 
         // The trim and FSEL pins are static, but a new setting takes effect at once
         forever begin
-            real v1, vo, vin;
+            real v1, vo, vin, vt1, vt2;
             #0;
             if ($isunknown(trim))
                 fail("trim code has unknown bits");
@@ -547,25 +595,26 @@ module luzcs_lpf #(
                 fail("FSEL is unknown");
             if (ready) begin
                 vin = input_voltage();
-                node_voltages(vin, v1, vo);
+                voltages(vin, x[Q1], x[Q2], x[T1], x[T2], v1, vo, vt1, vt2);
             end
             configure(trim, fsel, TEMPERATURE);
             if (ready) begin
                 x[VIN] = vin;
-                set_charges(input_voltage(), v1, vo);
+                charges(input_voltage(), v1, vo, vt1, vt2);
             end
             ready = 1;
             @(trim or fsel);
         end
     end
 
-    // Power-down state: no OTA current, V1, VO and OUT at 0 V, with IN at u about VCM
+    // Power-down state: no OTA current, V1, VO and OUT at 0 V, with IN at u about VCM.
+    // The input pole follows IN, and each tail sits at the mean of its OTA's inputs.
     task automatic power_down(input real u);
         x[I1] = 0.0;
         x[I2] = 0.0;
-        x[Q1] = -(c1 + node1) * VCM;
-        x[Q2] = -(c2 + node2 + couple1) * VCM - couple1 * u;
         x[VOUT] = -VCM;
+        x[VIN] = (wi > 0.0) ? u : 0.0;
+        charges(u, -VCM, -VCM, (u - VCM) / 2.0, -VCM);
     endtask
 
     always #(STEP * 1.0e9) begin

@@ -331,17 +331,19 @@ module luzcs_lpf_tb #(
 
     // Q with the ideal elements, then with each non-ideal part alone and all together
     task automatic report_q_split;
-        set_parts(0, 0, 0, 0);
+        set_parts(0, 0, 0, 0, 0);
         $display("q_ideal = %.6f", phasor_q(phasor_f0()));
-        set_parts(1, 0, 0, 0);
+        set_parts(1, 0, 0, 0, 0);
         $display("q_wp = %.6f", phasor_q(phasor_f0()));
-        set_parts(0, 1, 0, 0);
+        set_parts(0, 1, 0, 0, 0);
         $display("q_node = %.6f", phasor_q(phasor_f0()));
-        set_parts(0, 0, 1, 0);
+        set_parts(0, 0, 1, 0, 0);
         $display("q_go = %.6f", phasor_q(phasor_f0()));
-        set_parts(0, 0, 0, 1);
+        set_parts(0, 0, 0, 1, 0);
         $display("q_buffer = %.6f", phasor_q(phasor_f0()));
-        set_parts(1, 1, 1, 1);
+        set_parts(0, 0, 0, 0, 1);
+        $display("q_tail = %.6f", phasor_q(phasor_f0()));
+        set_parts(1, 1, 1, 1, 1);
         $display("q_all = %.6f", phasor_q(phasor_f0()));
     endtask
 
@@ -387,7 +389,8 @@ module luzcs_lpf_tb #(
         end
     endtask
 
-    task automatic set_parts(input bit pole, input bit node, input bit conductance, input bit buffer);
+    task automatic set_parts(input bit pole, input bit node, input bit conductance, input bit buffer,
+                             input bit tail);
         dut.configure(trim, fsel, TEMPERATURE);
         if (!pole) begin
             dut.wp1 = 0.0;
@@ -405,6 +408,10 @@ module luzcs_lpf_tb #(
         end
         if (!buffer)
             dut.wb = 0.0;
+        if (!tail) begin
+            dut.tail_return1 = 0.0;
+            dut.tail_return2 = 0.0;
+        end
         dut.build();
     endtask
 

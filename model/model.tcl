@@ -90,7 +90,7 @@ proc ::luzcs::model::response {folder params code temperature start stop {fsel 0
 
 # Q with the ideal elements, with each non-ideal part alone, and with all
 proc ::luzcs::model::q_split {folder params code temperature {fsel 0}} {
-    return [measure $folder $params $code $temperature $fsel qsplit {q_ideal q_wp q_node q_go q_buffer q_all}]
+    return [measure $folder $params $code $temperature $fsel qsplit {q_ideal q_wp q_node q_go q_buffer q_tail q_all}]
 }
 
 # Error of OUT against its final level over the second and the last quarter

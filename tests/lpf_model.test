@@ -5,8 +5,11 @@ source [file join [file dirname [file normalize [info script]]] .. model model.t
 # A parameter file with one tail current at every code and flat OTA rows,
 # written to the scratch folder. `blocks` is a list of {temperature c1 c2 gm wp
 # c1_fast c2_fast input input_fast}, where the fast mode's capacitors default to
-# half of C1 and C2 and the input poles to none.
-proc model_params {name blocks {tail 10e-6} {rows {}}} {
+# half of C1 and C2 and the input poles to none. `tails` gives tail_node1,
+# tail_node2, tail_return1, tail_return2 and each OTA's gs (gs1, gs2), zero by
+# default. Rows given as {current gm wp go} serve both OTAs.
+proc model_params {name blocks {tail 10e-6} {rows {}} {tails {}}} {
+    set tails [dict merge {tail_node1 0 tail_node2 0 tail_return1 0 tail_return2 0 gs1 0 gs2 0} $tails]
     set path [file join $::scratch $name]
     set handle [open $path w]
     foreach block $blocks {
@@ -22,6 +25,9 @@ proc model_params {name blocks {tail 10e-6} {rows {}}} {
         puts $handle "temperature $temperature"
         puts $handle "c1 $c1\nc2 $c2\nnode1 0\nnode2 0\nbuffer 0\ncouple1 0\ncouple2 0\ninput $input"
         puts $handle "c1_fast $c1_fast\nc2_fast $c2_fast\ninput_fast $input_fast"
+        foreach key {tail_node1 tail_node2 tail_return1 tail_return2} {
+            puts $handle "$key [dict get $tails $key]"
+        }
         for {set code 0} {$code < 64} {incr code} {
             puts $handle "tail $code $tail $tail"
         }
@@ -30,9 +36,9 @@ proc model_params {name blocks {tail 10e-6} {rows {}}} {
         } else {
             set ota $rows
         }
-        foreach side {ota1 ota2} {
+        foreach side {ota1 ota2} gs [list [dict get $tails gs1] [dict get $tails gs2]] {
             foreach row $ota {
-                puts $handle "$side [join $row { }]"
+                puts $handle "$side [join $row { }] $gs"
             }
         }
     }
@@ -258,3 +264,79 @@ test model-switch-pole {turning FSEL over onto an input pole that the other mode
         list [within [dict get $figures settled_v] 10e-3 1e-4] [expr {[dict get $figures move_v] < 1e-6}]
     }
 } -result {{1 1} {1 1}}
+
+# Gain in dB and phase in degrees of the ideal biquad of C1, C2 and gm whose
+# OTAs' tails follow the mean of their inputs through gs, with tail_node to
+# ground and tail_return to their outputs. Each tail is
+# vt = (gs mean + s tail_return v_out) / (gs + s (tail_node + tail_return)).
+proc tail_response {c1 c2 gm tails f} {
+    set s [list 0 [expr {2 * acos(-1) * $f}]]
+    foreach ota {1 2} {
+        set return [list [dict get $tails tail_return$ota] 0]
+        set gs [list [dict get $tails gs$ota] 0]
+        set admittance [complex_plus $gs [complex_times $s [complex_plus [list [dict get $tails tail_node$ota] 0] $return]]]
+        set sr$ota [complex_times $s $return]
+        set half$ota [complex_times [set sr$ota] [complex_over [complex_times {0.5 0} $gs] $admittance]]
+        set back$ota [complex_times [set sr$ota] [complex_over [set sr$ota] $admittance]]
+    }
+
+    # [a11 a12; a21 a22] [v1; vo] = [b1; 0] with IN at 1
+    set a11 [complex_plus [complex_times $s [list $c1 0]] [complex_plus $sr1 [complex_times {-1 0} $back1]]]
+    set a12 [complex_plus [list $gm 0] [complex_times {-1 0} $half1]]
+    set b1 [complex_plus [list $gm 0] $half1]
+    set a21 [complex_plus [list [expr {-$gm}] 0] [complex_times {-1 0} $half2]]
+    set a22 [complex_plus [complex_times $s [list $c2 0]] [complex_plus [list $gm 0] $sr2]]
+    set a22 [complex_plus $a22 [complex_times {-1 0} [complex_plus $half2 $back2]]]
+    set determinant [complex_plus [complex_times $a11 $a22] [complex_times {-1 0} [complex_times $a12 $a21]]]
+    lassign [complex_over [complex_times {-1 0} [complex_times $a21 $b1]] $determinant] real imaginary
+    list [expr {10 * log10($real ** 2 + $imaginary ** 2)}] [expr {atan2($imaginary, $real) * 180 / acos(-1)}]
+}
+
+set unequal_tails {tail_node1 1.4e-12 tail_return1 1.3e-12 gs1 90e-6 tail_node2 2.0e-12 tail_return2 0.7e-12 gs2 60e-6}
+
+test model-tail {each tail's return loads its OTA's output towards the mean of that OTA's inputs} -body {
+    set params [model_params tails.params {{27 20e-12 10e-12 44.43e-6 0}} 10e-6 {} $unequal_tails]
+    set swapped [dict create]
+    foreach {key value} $unequal_tails {
+        dict set swapped [string map {1 2 2 1} $key] $value
+    }
+    lmap f {200e3 500e3 1e6} {
+        lassign [lindex [::luzcs::model::response $::scratch $params 32 27 $f [expr {1.001 * $f}]] 0] frequency gain phase
+        lassign [tail_response 20e-12 10e-12 44.43e-6 $unequal_tails $frequency] expected_gain expected_phase
+        lassign [tail_response 20e-12 10e-12 44.43e-6 $swapped $frequency] swapped_gain swapped_phase
+        list [expr {abs($gain - $expected_gain) < 1e-4}] [expr {abs($phase - $expected_phase) < 1e-3}] \
+            [expr {abs($swapped_phase - $expected_phase) > 2e-3}]
+    }
+} -result {{1 1 1} {1 1 1} {1 1 1}}
+
+test model-tail-q {the returns lower Q from the ideal biquad's 0.707, and the split reports them} -body {
+    set params [model_params tails_q.params {{27 20e-12 10e-12 44.43e-6 0}} 10e-6 {} $unequal_tails]
+    set split [::luzcs::model::q_split $::scratch $params 32 27]
+    list [within [dict get $split q_ideal] 0.7071 0.005] [expr {[dict get $split q_tail] < 0.69}] \
+        [within [dict get $split q_all] [dict get $split q_tail] 1e-6]
+} -result {1 1 1}
+
+test model-tail-switch {turning FSEL over with the tails charged keeps OUT where it was} -body {
+    set params [model_params tails_switch.params {{27 20e-12 10e-12 44.43e-6 0}} 10e-6 {} $unequal_tails]
+    lmap fsel {0 1} {
+        set figures [::luzcs::model::switch $::scratch $params 32 27 20e-6 $fsel]
+        list [within [dict get $figures settled_v] 10e-3 1e-4] [expr {[dict get $figures move_v] < 1e-6}]
+    }
+} -result {{1 1} {1 1}}
+
+test model-tail-missing {a block without the return of OTA2's tail fails} -body {
+    set params [model_params tails_missing.params {{27 20e-12 10e-12 44.43e-6 0}} 10e-6 {} $unequal_tails]
+    ::luzcs::write_file $params [regsub {tail_return2 [^\n]*\n} [::luzcs::read_file $params] {}]
+    ::luzcs::model::phasor $::scratch $params 32 27
+} -returnCodes error -match glob -result {*block at 27 C lacks tail_return2*}
+
+test model-tail-garbled {a tail capacitance with a unit suffix, a row without gs, or a negative gs fails with its line} -body {
+    set params [model_params tails_rows.params {{27 20e-12 10e-12 44.43e-6 0}} 10e-6 {} $unequal_tails]
+    set text [::luzcs::read_file $params]
+    ::luzcs::write_file $params [string map {"ota2 20e-6 44.43e-6 0 0 60e-6" "ota2 20e-6 44.43e-6 0 0"} $text]
+    set negative [file join $::scratch tails_negative.params]
+    ::luzcs::write_file $negative [string map {"ota1 5e-6 44.43e-6 0 0 90e-6" "ota1 5e-6 44.43e-6 0 0 -90e-6"} $text]
+    list [catch {::luzcs::model::phasor $::scratch [file join $::cases model_tail_garbled.params] 32 27} message] \
+        $message [catch {::luzcs::model::phasor $::scratch $params 32 27} message] $message \
+        [catch {::luzcs::model::phasor $::scratch $negative 32 27} message] $message
+} -match glob -result {1 {*line 14: tail_return1 needs one number*} 1 {*line 84: ota2 needs tail, gm, wp, go and gs*} 1 {*line 81: ota1 needs positive tail and gm, and wp, go and gs not negative*}}

@@ -16,21 +16,38 @@ proc dac_record {name count} {
     write_record $name {code tail1 tail2} $rows
 }
 
-# OTA record with a single pole `pole` rad/s on OTA1 and twice that on OTA2
+# OTA record with a single pole `pole` rad/s on OTA1 and twice that on OTA2,
+# 15 fF at the output besides the tail's return, and a tail of gs, tail_node
+# and tail_return: 20 gm, 1.4 pF and 1.3 pF on OTA1, 15 gm, 2.0 pF and 0.7 pF
+# on OTA2. The output current holds the return's, jw tail_return v(tail).
 proc ota_record_rows {name currents pole} {
     set w [expr {2 * acos(-1) * 500e3}]
+    set tails {1 {20 1.4e-12 1.3e-12} 2 {15 2.0e-12 0.7e-12}}
     set rows {}
     foreach current $currents {
         set row [list $current]
         foreach ota {1 2} {
-            set phase [expr {-atan($w / ($ota * $pole)) * 180 / acos(-1)}]
-            lappend row [expr {10 * $current}] $phase [expr {0.05 * $current}] 15e-15 78e-15 77e-15 40e-15
+            lassign [dict get $tails $ota] ratio ground returned
+            set gm [expr {10 * $current}]
+            set admittance [list [expr {$ratio * $gm}] [expr {$w * ($ground + $returned)}]]
+            set impedance [complex_over {1 0} $admittance]
+            set forward_tail [complex_over [list [expr {0.5 * $ratio * $gm}] 0] $admittance]
+            set back_tail [complex_times [list 0 [expr {$w * $returned}]] $impedance]
+            set forward [complex_over [list $gm 0] [list 1 [expr {$w / ($ota * $pole)}]]]
+            set forward [list [expr {[lindex $forward 0] - $w * $returned * [lindex $forward_tail 1]}] \
+                [expr {[lindex $forward 1] + $w * $returned * [lindex $forward_tail 0]}]]
+            set cout [expr {15e-15 + $returned * (1 - [lindex $back_tail 0])}]
+            lappend row $gm {*}$forward [expr {0.05 * $current}] $cout 78e-15 77e-15 40e-15 \
+                {*}$forward_tail {*}$back_tail {*}$impedance
         }
         lappend rows $row
     }
     set header {current}
     foreach ota {1 2} {
-        lappend header gm$ota phase$ota go$ota cout$ota cinp$ota cinn$ota couple$ota
+        foreach column {gm forward_real forward_imaginary go cout cinp cinn couple tail_forward_real
+                tail_forward_imaginary tail_back_real tail_back_imaginary impedance_real impedance_imaginary} {
+            lappend header $column$ota
+        }
     }
     write_record $name $header $rows
 }
@@ -75,6 +92,12 @@ test nodes-1 {node sums of distinct capacitances, each input less its gate coupl
     set sums [::luzcs::model::node_sums $ota1 $ota2 [dict create cin [fF 5]] [dict create V1 [fF 100] VO [fF 200]]]
     list [format %.3f [expr {[dict get $sums node1] * 1e15}]] [format %.3f [expr {[dict get $sums node2] * 1e15}]]
 } -result {133.000 286.000}
+
+test nodes-3 {an output capacitance that takes a node's sum below zero fails} -body {
+    set ota1 [dict create cout [fF 11] cinp [fF 23] cinn [fF 37] couple [fF 3]]
+    set ota2 [dict create cout [fF -400] cinp [fF 29] cinn [fF 41] couple [fF 7]]
+    ::luzcs::model::node_sums $ota1 $ota2 [dict create cin [fF 5]] [dict create V1 [fF 100] VO [fF 200]]
+} -returnCodes error -match glob -result {the capacitance at node2 besides C1 and C2 sums to *, not positive}
 
 test nodes-2 {a gate coupling larger than its input's capacitance fails} -body {
     set ota1 [dict create cout [fF 11] cinp [fF 23] cinn [fF 37] couple [fF 3]]
@@ -129,7 +152,7 @@ test ladder-1 {nine currents from 0.9 times the least tail to 1.1 times the larg
         [expr {abs([lindex $ladder 5] / [lindex $ladder 4] / $ratio - 1) < 1e-5}]
 } -result {9 1.8e-06 1.1e-05 1}
 
-test ota-rows-1 {wp of a single pole, OTA1 at 100 Mrad/s and OTA2 at 200 Mrad/s} -body {
+test ota-rows-1 {wp of a single pole, OTA1 at 100 Mrad/s and OTA2 at 200 Mrad/s, with the return's current taken off} -body {
     set currents {2e-6 4e-6 8e-6}
     set table [::luzcs::read_table [ota_record_rows ota_rows.dat $currents 100e6]]
     set first [::luzcs::model::ota_rows $table 1 $currents]
@@ -138,6 +161,34 @@ test ota-rows-1 {wp of a single pole, OTA1 at 100 Mrad/s and OTA2 at 200 Mrad/s}
         [format %.2f [expr {[dict get [lindex $second 1] wp] / 1e6}]] \
         [format %.3g [dict get [lindex $first 2] gm]]
 } -result {100.00 200.00 8e-05}
+
+test ota-rows-tail {each OTA's gs, tail_node, tail_return and the output's capacitance besides the return} -body {
+    set currents {2e-6 4e-6 8e-6}
+    set table [::luzcs::read_table [ota_record_rows ota_tails.dat $currents 100e6]]
+    lmap ota {1 2} {
+        set row [lindex [::luzcs::model::ota_rows $table $ota $currents] 1]
+        list [format %.2f [expr {[dict get $row gs] / 1e-6}]] [format %.2f [expr {[dict get $row tail_node] * 1e15}]] \
+            [format %.2f [expr {[dict get $row tail_return] * 1e15}]] [format %.2f [expr {[dict get $row cout] * 1e15}]]
+    }
+} -result {{800.00 1400.00 1300.00 15.00} {600.00 2000.00 700.00 15.00}}
+
+test ota-rows-tail-bad {a tail impedance of zero, a tail that gives current back, a negative return or a missing tail column fails} -body {
+    set row {impedance_real 0 impedance_imaginary 0 tail_back_real 0 tail_back_imaginary 0}
+    set w [expr {2 * acos(-1) * 500e3}]
+    set leaky [complex_over {1 0} [list -1e-4 [expr {$w * 2.7e-12}]]]
+    set path [ota_record_rows ota_tails_bad.dat {2e-6 4e-6} 100e6]
+    set table [::luzcs::read_table $path]
+    dict set table impedance_real1 [list [lindex $leaky 0] [lindex $leaky 0]]
+    dict set table impedance_imaginary1 [list [lindex $leaky 1] [lindex $leaky 1]]
+    set negative [::luzcs::read_table $path]
+    dict set negative tail_back_imaginary2 {-0.04 -0.04}
+    set missing [::luzcs::read_table $path]
+    dict unset missing impedance_real2
+    list [catch {::luzcs::model::tail_figures $row $w} message] $message \
+        [catch {::luzcs::model::ota_rows $table 1 {2e-6 4e-6}} message] $message \
+        [catch {::luzcs::model::ota_rows $negative 2 {2e-6 4e-6}} message] $message \
+        [catch {::luzcs::model::ota_rows $missing 2 {2e-6 4e-6}} message] $message
+} -match glob -result {1 {the tail's impedance is zero} 1 {OTA1 gs -* at 2e-6 A is not positive} 1 {OTA2 tail_return * F at 2e-6 A is negative} 1 {record has no column 'impedance_real2'*}}
 
 test ota-rows-2 {an OTA record at other currents, or with a row missing, fails} -body {
     set table [::luzcs::read_table [ota_record_rows ota_rows_other.dat {2e-6 4e-6 8e-6} 100e6]]
@@ -151,7 +202,7 @@ test ota-rows-3 {a garbled OTA record fails} -body {
     puts $handle " 8e-6 \$gm1 -1.5"
     close $handle
     ::luzcs::read_table $path
-} -returnCodes error -match glob -result {*fields for 15 columns}
+} -returnCodes error -match glob -result {*fields for 29 columns}
 
 test value-1 {a capacitance at the geometric middle of two rows is their mean} -body {
     set rows [list [dict create current 2e-6 cout 10.0] [dict create current 8e-6 cout 20.0]]
@@ -160,8 +211,10 @@ test value-1 {a capacitance at the geometric middle of two rows is their mean} -
 } -result {15.000 1}
 
 test block-1 {OTA rows that stop short of the largest tail fail} -body {
-    set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 5e-6 gm 3e-5 wp 1e8 go 1e-7]]
-    set figures [dict create c1 20e-12 c2 10e-12 c1_fast 10e-12 c2_fast 5e-12 node1 1e-13 node2 2e-13 buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 4e7 input_fast 1.4e8]
+    set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7 gs 2e-5] [dict create current 5e-6 gm 3e-5 wp 1e8 go 1e-7 gs 6e-5]]
+    set figures [dict create c1 20e-12 c2 10e-12 c1_fast 10e-12 c2_fast 5e-12 node1 1e-13 node2 2e-13 buffer 1.4e8 \
+        couple1 4e-14 couple2 4e-14 input 4e7 input_fast 1.4e8 tail_node1 1.4e-12 tail_node2 1.4e-12 \
+        tail_return1 1.3e-12 tail_return2 1.3e-12]
     ::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows
 } -returnCodes error -match glob -result {OTA1 rows do not span*}
 
@@ -180,15 +233,28 @@ test header-3 {a header moved to another temperature keeps its supply} -body {
 } -result {1 1}
 
 test block-2 {a block's text carries both modes' capacitors and input poles} -body {
-    set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 8e-6 gm 3e-5 wp 1e8 go 1e-7]]
+    set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7 gs 2e-5] [dict create current 8e-6 gm 3e-5 wp 1e8 go 1e-7 gs 6e-5]]
     set figures [dict create c1 20e-12 c2 10e-12 c1_fast 9e-12 c2_fast 4.5e-12 node1 1e-13 node2 2e-13 \
-        buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 3.77e7 input_fast 1.38e8]
+        buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 3.77e7 input_fast 1.38e8 tail_node1 1.4e-12 \
+        tail_node2 2e-12 tail_return1 1.3e-12 tail_return2 0.7e-12]
     set text [::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows]
     lsearch -all -inline -regexp [split $text \n] {^(c[12]|input)}
 } -result {{c1 2e-11} {c2 1e-11} {input 3.77e+07} {c1_fast 9e-12} {c2_fast 4.5e-12} {input_fast 1.38e+08}}
 
+test block-tail {a block's text carries each OTA's tail, and gs last in its rows} -body {
+    set first [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7 gs 2e-5] [dict create current 8e-6 gm 3e-5 wp 1e8 go 1e-7 gs 6e-5]]
+    set second [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7 gs 1.5e-5] [dict create current 8e-6 gm 3e-5 wp 1e8 go 1e-7 gs 4.5e-5]]
+    set figures [dict create c1 20e-12 c2 10e-12 c1_fast 9e-12 c2_fast 4.5e-12 node1 1e-13 node2 2e-13 \
+        buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 3.77e7 input_fast 1.38e8 tail_node1 1.4e-12 \
+        tail_node2 2e-12 tail_return1 1.3e-12 tail_return2 0.7e-12]
+    set text [::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $first $second]
+    dict unset figures tail_return2
+    list {*}[lsearch -all -inline -regexp [split $text \n] {^(tail_|ota[12] 8e-06)}] \
+        [catch {::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $first $second} message] $message
+} -result {{tail_node1 1.4e-12} {tail_node2 2e-12} {tail_return1 1.3e-12} {tail_return2 7e-13} {ota1 8e-06 3e-05 1e+08 1e-07 6e-05} {ota2 8e-06 3e-05 1e+08 1e-07 4.5e-05} 1 {no tail_return2 figure at 27 C}}
+
 test block-3 {a block without the fast mode's input pole fails} -body {
-    set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7] [dict create current 8e-6 gm 3e-5 wp 1e8 go 1e-7]]
+    set rows [list [dict create current 1e-6 gm 1e-5 wp 1e8 go 1e-7 gs 2e-5] [dict create current 8e-6 gm 3e-5 wp 1e8 go 1e-7 gs 6e-5]]
     set figures [dict create c1 20e-12 c2 10e-12 c1_fast 9e-12 c2_fast 4.5e-12 node1 1e-13 node2 2e-13 \
         buffer 1.4e8 couple1 4e-14 couple2 4e-14 input 3.77e7]
     ::luzcs::model::block_text 27 $figures {{0 2e-6 2e-6} {63 6e-6 6e-6}} $rows $rows

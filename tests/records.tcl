@@ -19,3 +19,20 @@ proc log_sweep {start stop points_per_decade} {
     }
     return $frequencies
 }
+
+# Complex numbers as {real imaginary}
+proc complex_plus {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc complex_times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc complex_over {a b} {
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    complex_times $a [list [expr {$br / $size}] [expr {-$bi / $size}]]
+}

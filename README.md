@@ -245,17 +245,23 @@ and -53.5 dB with the whole pole (review deck, extracted leaves).
 model/luzcs_lpf.sv is a real-number SystemVerilog model of the filter, with real IN and OUT, the
 six trim bits and EN. The input pole ahead of OTA1 is one pole, each OTA is a transconductor with its own
 pole and output conductance, each node carries its capacitor, the rest of the capacitance found
-there and the input pairs' gate coupling, and the buffer is one pole. The OTAs' tail capacitors
-enter through the OTA block runs, in each OTA's pole and gate coupling. The bench `model` makes its block runs at the corner's process and supply
-at -40, 27 and 125 C (the DAC's tail currents at every code, each OTA's gm, pole, output conductance
-and capacitances against tail current, the capacitor cell, the buffer, and the input pole from the
-top cell's devices on INF and BP with OTA1's input capacitance and the capacitor cell's switch),
-writes the model's parameter
-file and compares the model's f0 with the whole filter's at codes 0, 32 and 63. The model gives f0
+there and the input pairs' gate coupling, and the buffer is one pole. Each OTA's tail is a node of
+the model. The pair's sources pull it towards the mean of the OTA's inputs, CT2 and the rest of
+its capacitance hold it to ground, and CT1 returns it to the OTA's output. So CT1 loads V1 towards
+the mean of INF and VO, and VO towards the mean of V1 and VO. The bench `model` makes its block
+runs at the corner's process and supply at -40, 27 and 125 C (the DAC's tail currents at every
+code, each OTA's gm, pole, output conductance, tail conductance and capacitances against tail
+current, the capacitor cell, the buffer, and the input pole from the top cell's devices on INF and
+BP with OTA1's input capacitance and the capacitor cell's switch), writes the model's parameter
+file and compares the model's f0 with the whole filter's at codes 0, 32 and 63. The OTA's block
+run drives each tail with a current, which gives the tail's conductance and capacitance, and reads
+the tail with the output driven, which gives the part returned to the output. The pole comes from
+the phase of the output current less CT1's. The model gives f0
 from its phasor response and from a time-domain tone search on the same equations, and the two agree
 to about 1 ppm. It runs in Icarus Verilog (`iverilog -g2012`); model/model.tcl compiles and runs it.
 With EN low the model holds OUT at 0 V and its states in the power-down state that a power-up with
-EN low leaves (V1, VO and OUT at 0 V); after EN rises its linear equations run from there. It leaves
+EN low leaves (V1, VO and OUT at 0 V, each tail at the mean of its OTA's inputs); after EN rises
+its linear equations run from there. It leaves
 out the slewing of the wake-up, so its wake-up is shorter than the transistors' (row wake_us).
 
 FSEL selects the model's C1, C2 and input pole. The bench `model` makes the block runs of the
@@ -293,7 +299,7 @@ down) and the model 9.05 mVpp, and the ripple shifts OUT's average by 4.8 mV on 
 | Model's average error, OUT less IN, before and after the step | 0.296 and -0.296 mV | 0.310 and -0.310 mV | 0.330 and -0.330 mV |
 | Model's 1% settling after the step | 0.92 us | 1.04 us | 0.83 us |
 
-The model's ripple falls short because its OTAs are one pole each with no common-mode path. On the
+In those runs the model's ripple fell short because its OTAs were one pole each with no common-mode path. On the
 transistors each OTA's gm rises by about 15% towards 7 MHz, and the tail capacitor's current leaves
 a common-mode transconductance that grows as the square of frequency, an eighth of gm at 3.2 MHz (a
 review deck of the OTA block run, schematic, tt, 7.5 uA tail). Both grow with frequency, so the
