@@ -320,8 +320,36 @@ Untrimmed f0 low behind the input pole
    under the locked 475 kHz. The capacitor units went from 24.61 to 23.9 um a
    side, and f0_mid reads 480.5 kHz and f0_mid_shielded 497.8 kHz.
 
+Tail capacitors and the 1 MHz mode's distortion
+   The 2.6 pF from each tail to VSS drew the inputs' common-mode current out of
+   the tail, which modulates the pair's gm, and thd_fast read -44.3 dBc at
+   ss_cold, -56.0 dBc with the units taken out (review decks, other leaves
+   extracted). Taking tail capacitance out lost the stopband faster than the
+   pair's shorter L could win it back within the noise row. CT1 now returns the
+   tail to the OTA's output, which follows the inputs in the passband and stays
+   still at 20 MHz, and the pair is 4.64/3.5. CT1 lowered Q to 0.670 and 0.647,
+   which the capacitor units took back. Rows stopband_db and thd_fast read
+   -66.0 dB at ff_hot and -53.6 dBc at ss_cold, all leaves extracted.
+
+The two modes' f0 ratio spread with the input pole
+   After CT1 was returned, f0 with FSEL at VDD read 985.8 to 1013.0 kHz over the
+   corners, 0.8 kHz inside its limit: the 500 kHz mode carried the input pole's
+   corner spread, the 1 MHz mode with 8 of the pole's 41 um fixed little of it.
+   With 24 um fixed the pole lags about 5 degrees in both modes, and row f0_fast
+   reads 995.8 to 999.8 kHz, all leaves extracted.
+
 Model
 -----
+
+No pole to read after CT1 was returned
+   With CT1 on the OTA's output, the OTA block runs of the model and the
+   benches ``ota`` and ``ota_fast`` read an output current that led its input by
+   1.2 to 2.6 degrees, since CT1's current from the inputs' common mode reached
+   the held output, and the model bench and rows wp_margin and wp_margin_fast
+   stopped with no value. The model now carries each tail as a node with CT1 to
+   the output and reads the pole from the output current less CT1's, and the
+   ota benches drive the inputs in antiphase, so that the common mode stays
+   still.
 
 Ripple 13% above the transistors
    The first model held each OTA's input capacitance as grounded capacitance

@@ -11,11 +11,12 @@ units sit symmetric about the array's centre. FSEL at VDD opens the switched par
 C1, C2 and the input pole's capacitor (BP, drawn in the top cell). An opened bottom
 plate keeps the charge of its working voltage: the switches stay closed while EN is
 low and until the timer has run out after EN rises, and a hold to VSS on the DAC's
-gate line keeps each opened island near VSS. Sized on the extracted array with all
-leaves extracted: Q 0.718 and shape 0.38 dB at 1 MHz at tt (bench ac_fast), f0 at
-1 MHz 989 to 1012 kHz over the corners with the code of the 500 kHz trim (bench
-trim_fast), and f0 at mid-code 500.3 kHz with the MIM over-count taken off (bench
-shielded).} -400 -580 0 0 0.2 0.2 {}
+gate line keeps each opened island near VSS. C2 is larger against C1 than Q alone
+asks, since each OTA's CT1 returns its tail to the OTA's output and lowers Q. Sized
+on the extracted array with all leaves extracted: Q 0.708 and 0.716 and shape 0.14
+and 0.19 dB at 500 kHz and 1 MHz at tt (benches ac and ac_fast), f0 at 1 MHz 995.8
+to 999.8 kHz over the corners with the code of the 500 kHz trim (bench trim_fast),
+and f0 at mid-code 499.6 kHz with the MIM over-count taken off (bench shielded).} -400 -580 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=C1}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=C2}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=VSS}
