@@ -7,18 +7,22 @@ allow other crossings, so each block's shortest bench was run once at each of
 them with ``make crossings``, which runs ``signoff run bench/crossings.toml``.
 The configuration is kept out of signoff/ so that CI does not run it.
 
-The figures below come from that run on 2026-12-24 with all five leaves
-extracted from their layouts, after the capacitor cell gained the switches,
-holds and timer of the 1 MHz mode. Each row is held to the specification's
-limit: wp over the Routh-Hurwitz bound at least 1, mirror-loop phase margin at
-least 45 degrees, overshoot at most 10%, buffer phase margin at least 45
-degrees, buffer unity-gain bandwidth 14 to 28 MHz, headroom at least 50 mV, and
-the project's limit of 20 mV on OUT's move at an FSEL edge (bench ``fsel``).
-The mirror margin and the headroom are the worst of codes 0, 32 and 63.
+The figures below come from that run on 2026-12-25 with all five leaves
+extracted from their layouts, after the OTA's pair went to 4.64/3.5, its CT1
+was returned to its output and the input pole's fixed part grew to 24 um. Each
+row is held to its limit: wp over the Routh-Hurwitz bound at least 1,
+mirror-loop phase margin at least 45 degrees, overshoot at most 10%, buffer
+phase margin at least 45 degrees, buffer unity-gain bandwidth 14 to 28 MHz,
+headroom at least 50 mV, and the project's own rows: at most 20 mV on OUT's
+move at an FSEL edge (bench ``fsel``), the stopband at most -63 dB (bench
+``stopband``) and THD with FSEL at VDD at most -46 dBc (bench ``thd_fast``).
+The mirror margin and the headroom are the worst of codes 0, 32 and 63. The
+benches ``ota`` drive each OTA's inputs in antiphase since this step, so wp /
+bound reads 66 to 69 where it read 78 to 85 before.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 10 10 10 10 10 10
+   :widths: 24 8 8 8 8 8 8 8 10 10
 
    * - Crossing
      - wp / bound
@@ -28,115 +32,148 @@ The mirror margin and the headroom are the worst of codes 0, 32 and 63.
      - UGBW (MHz)
      - Headroom (mV)
      - FSEL edge (mV)
+     - Stopband (dB)
+     - THD at 1 MHz (dBc)
    * - tt, 27 C, 1.80 V
-     - 81.1
+     - 67.1
      - 53.2
-     - 1.66
+     - 2.87
      - 58.4
      - 19.0
      - 66.7
-     - 0.91
+     - 0.83
+     - -69.6
+     - -65.2
    * - ss, -40 C, 1.62 V, res and cap high
-     - 80.0
+     - 67.8
      - 53.4
-     - 1.52
+     - 2.67
      - 60.3
      - 16.0
      - 54.7
-     - 0.66
+     - 0.76
+     - -75.1
+     - -53.6
    * - ss, -40 C, 1.62 V, res and cap low
-     - 78.3
+     - 66.4
      - 49.2
-     - 1.56
+     - 2.71
      - 50.8
      - 19.1
      - 54.7
-     - 0.84
+     - 0.78
+     - -65.5
+     - -61.8
    * - ss, -40 C, 1.98 V, res and cap high
-     - 83.7
+     - 68.7
      - 53.4
-     - 1.56
+     - 2.72
      - 60.6
      - 16.2
      - 57.9
-     - 0.95
+     - 0.86
+     - -72.9
+     - -54.5
    * - ss, -40 C, 1.98 V, res and cap low
-     - 81.9
+     - 67.2
      - 49.2
-     - 1.59
+     - 2.76
      - 51.0
      - 19.4
      - 57.9
-     - 1.17
+     - 1.07
+     - -64.1
+     - -62.7
    * - ff, 125 C, 1.62 V, res and cap high
-     - 81.3
+     - 68.6
      - 56.9
-     - 1.60
+     - 2.80
      - 65.6
      - 18.1
      - 62.4
-     - 0.71
+     - 0.64
+     - -75.4
+     - -53.1
    * - ff, 125 C, 1.62 V, res and cap low
-     - 79.5
+     - 67.1
      - 52.6
-     - 1.64
+     - 2.85
      - 55.8
      - 21.7
      - 62.4
-     - 0.91
+     - 0.83
+     - -66.5
+     - -56.6
    * - ff, 125 C, 1.98 V, res and cap high
-     - 84.7
+     - 68.8
      - 56.7
-     - 1.71
+     - 2.96
      - 65.8
      - 18.3
      - 82.9
-     - 0.90
+     - 0.82
+     - -74.6
+     - -67.2
    * - ff, 125 C, 1.98 V, res and cap low
-     - 83.0
+     - 67.4
      - 52.4
-     - 1.75
+     - 3.00
      - 55.9
      - 21.9
      - 82.9
-     - 1.09
+     - 0.99
+     - -66.0
+     - -65.5
    * - sf, -40 C, 1.62 V
-     - 78.0
+     - 66.5
      - 51.6
-     - 1.53
+     - 2.68
      - 56.4
      - 17.3
      - 55.8
-     - 4.35
+     - 15.91
+     - -69.3
+     - -59.7
    * - sf, 125 C, 1.62 V
-     - 79.5
+     - 67.6
      - 55.1
-     - 1.61
+     - 2.81
      - 60.3
      - 19.7
      - 59.2
-     - 0.75
+     - 0.69
+     - -71.0
+     - -52.4
    * - fs, -40 C, 1.62 V
-     - 80.0
+     - 67.4
      - 51.2
-     - 1.54
+     - 2.69
      - 56.4
      - 17.5
-     - 54.5
-     - 0.78
+     - 54.4
+     - 0.71
+     - -70.6
+     - -57.0
    * - fs, 125 C, 1.62 V
-     - 81.6
+     - 68.5
      - 54.6
-     - 1.63
+     - 2.84
      - 60.4
      - 19.8
      - 60.8
-     - 0.80
+     - 0.73
+     - -72.0
+     - -54.4
 
 Every block keeps working at every crossing, and every row holds. The least
-headroom is 54.5 mV at fs, -40 C, 1.62 V and 54.7 mV at ss_cold, both on the
-DAC units at code 63. The largest move at an FSEL edge, 4.35 mV, comes at sf,
--40 C, 1.62 V; every other crossing reads 0.66 to 1.17 mV.
+headroom is 54.4 mV at fs, -40 C, 1.62 V and 54.7 mV at ss_cold, both on the
+DAC units at code 63. The stopband's worst crossing is ss, -40 C, 1.98 V with
+low res and cap, at -64.1 dB, where the input pole is fastest; THD with FSEL at
+VDD is worst at sf, 125 C, 1.62 V, at -52.4 dBc. The largest move at an FSEL
+edge, 15.91 mV, comes at sf, -40 C, 1.62 V, on FSEL's fall after a power-up
+with EN tied high at code 0, and OUT is back within 2 mV 1.86 us later; the
+same case read 4.35 mV there before this step, and every other crossing reads
+0.64 to 1.07 mV.
 
 The first drawn core missed at fs, 125 C and 1.62 V, with 19.6 mV at code 63
 on the cascode of tail 1's MSB group. At the trough of the input the pair's Vgs
