@@ -217,8 +217,10 @@ ITAIL$ota tail$ota 0 [lindex $currents 0] ac 0
 # tail's admittance 1/Z gives gs and the two capacitances' sum, and the tail's
 # voltage with the output driven is the return's current through Z.
 proc ::luzcs::model::tail_figures {row w} {
+    # ngspice prints a whole value without a point, and Tcl would divide
+    # such values as integers
     foreach name {impedance_real impedance_imaginary tail_back_real tail_back_imaginary} {
-        set $name [dict get $row $name]
+        set $name [expr {double([dict get $row $name])}]
     }
     set size [expr {$impedance_real ** 2 + $impedance_imaginary ** 2}]
     if {$size == 0} {

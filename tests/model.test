@@ -172,6 +172,15 @@ test ota-rows-tail {each OTA's gs, tail_node, tail_return and the output's capac
     }
 } -result {{800.00 1400.00 1300.00 15.00} {600.00 2000.00 700.00 15.00}}
 
+test ota-rows-tail-whole {a tail impedance that ngspice prints as whole numbers, as at ss_cold, divides as reals} -body {
+    set row {impedance_real 20031 impedance_imaginary -4246 tail_back_real 0 tail_back_imaginary 0}
+    set w [expr {2 * acos(-1) * 500e3}]
+    set figures [::luzcs::model::tail_figures $row $w]
+    set size [expr {20031.0 ** 2 + 4246.0 ** 2}]
+    list [format %.4g [dict get $figures gs]] [format %.4g [expr {20031.0 / $size}]] \
+        [format %.4g [dict get $figures tail_node]] [format %.4g [expr {4246.0 / $size / $w}]]
+} -result {4.778e-05 4.778e-05 3.224e-12 3.224e-12}
+
 test ota-rows-tail-bad {a tail impedance of zero, a tail that gives current back, a negative return or a missing tail column fails} -body {
     set row {impedance_real 0 impedance_imaginary 0 tail_back_real 0 tail_back_imaginary 0}
     set w [expr {2 * acos(-1) * 500e3}]
