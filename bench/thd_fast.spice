@@ -10,8 +10,11 @@ VIN src 0 sin(1.2 0.1 200k)
 
 .control
 save v(out)
-* four whole periods after 10 us of settling
-tran 5n 30u 10u 5n
+* four whole periods after 300 us of settling: the opened islands of C1
+* and C2 charge through their holds over about 200 us after the switches
+* open, and the second harmonic grows with them (3.1 dB more at ss_cold
+* than after 10 us)
+tran 5n 320u 300u 5n
 linearize v(out)
 let samples = 4000
 let time_window = time[0,samples-1]
