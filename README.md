@@ -97,41 +97,48 @@ of f0 held. The trim finds codes 35, 49 and 24 at tt, ss_cold and ff_hot, and f0
 is 2.007, 2.027 and 1.988 times the 500 kHz mode's there, so f0_fast (988.2 to 1010.2 kHz) keeps
 the mode ratio's spread of about 2% and the trim's half step, which leave about 3 and 5 kHz of
 margin in the 985 to 1015 kHz window. The row wp_margin_fast reads the OTAs' excess phase at 1 MHz and the
-bound from the array's C1 and C2 with FSEL at VDD. The bound is 2.43 Mrad/s against 1.54 in the
-500 kHz mode at tt, not twice it, because the fast mode's C1 is more than twice its C2. THD with
-FSEL at VDD is mostly second harmonic from the OTAs' tail capacitors, whose current grows with the
-signal's frequency. In an earlier sign-off run, before the input pole was split, the thd_fast deck
-at ss_cold rerun with the two tail capacitor units of each OTA taken out gave -55.7 dBc in place of
--41.9 dBc (second harmonic 0.13 mV in place of 0.77 mV, extracted leaves).
+bound from the array's C1 and C2 with FSEL at VDD. The bound is 3.50 Mrad/s against 1.94 in the
+500 kHz mode at tt, not twice it, because the fast mode's C1 is more than twice its C2. Both
+benches drive each OTA's inputs in antiphase, so that CT1's current from the inputs' common mode
+stays out of the phase. THD with FSEL at VDD was mostly second harmonic from the OTAs' tail
+capacitors, which drew the common mode's current out of the tail while both units sat on VSS
+(-44.3 dBc at ss_cold in the sign-off run before CT1 was returned to OUT, design review finding
+M6).
 
 The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They count the metal4
 sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
 sits outside their plane stack, although in silicon the top plate lies between the two metals. That
-is 28 to 53 fF a unit, 828 fF on C1 and 322 fF on C2, about 4% of each unit. The bench `shielded`
+is about 4% of each unit. The bench `shielded`
 takes exactly that over-count off the extracted array and measures 500.3 kHz, and the capacitor
 units are sized on that figure. With the over-count f0 reads 483.2 kHz. Q and the overshoot hold
-either way, since the over-count is about the same share of every unit. The same rules add about 0.1 pF
-to each OTA's tail capacitor and about 90 fF to the input pole's two units (on INF and between INF
-and BP), so the pole sits about 4% higher in silicon than in these runs.
+either way, since the over-count is about the same share of every unit. The same rules add about 0.05 pF
+to each unit of an OTA's tail capacitor (between TAIL and the unit's bottom-plate net) and about 90
+fF to the input pole's two units (on INF and between INF and BP), so the pole sits about 4% higher in
+silicon than in these runs.
 
-Two parts hold the stopband, the largest |H| from IN to OUT between 20 and 100 MHz, under -60 dB
+Three parts hold the stopband, the largest |H| from IN to OUT between 20 and 100 MHz, under -63 dB
 (row stopband_db, bench `stopband`). Without them it stops near -45 dB, since OTA1's pair couples IN
-to VO through its gates and the tail node. A 2.6 pF MIM from each OTA's TAIL to VSS holds the tail
-still, and a pole near 6 MHz ahead of OTA1 (12 kOhm of res_high_po from IN to INF and 2.1 pF from
-INF to VSS, of which the 1 MHz mode switches 1.7 pF out) weakens what reaches the gates. The pole costs about 5% of the untrimmed f0 (480.1 to
-456.5 kHz at tt with units of 24.61 um, bench `ac`, extracted core), which the 23.9 um units give
-back. Review decks on the extracted core found 2 pF tails alone at -53.9 dB at tt, and 2 pF tails
-with a 10 kOhm, 2 pF pole at -58.8 dB at ff_hot, where the resistor and the MIM are both low.
+to VO through its gates and the tail node. The pair is 4.64/3.5, whose Cgs is 0.77 of a 5.3/4 pair's
+at the same gm. Two 1.3 pF MIM units from each OTA's TAIL hold the tail still at 20 MHz: CT2 returns
+to VSS and CT1 to the OTA's output, which follows the inputs in the passband, so that CT1 draws no
+common-mode current out of the tail there (design review finding M6). A pole near 6 MHz ahead of
+OTA1 (12 kOhm of res_high_po from IN to INF and 2.1 pF from INF to VSS, of which the 1 MHz mode
+switches 0.9 pF out) weakens what reaches the gates. The stopband reads -69.6, -75.1 and -66.0 dB at
+tt, ss_cold and ff_hot and THD with FSEL at VDD -65.2, -53.6 and -65.5 dBc (rows stopband_db and
+thd_fast, `signoff run signoff/luzcs.toml`, extracted leaves). The design review records the
+attempts before this design: a shorter pair alone left thd_fast at -44.3 dBc, taking the tail units
+out lost the stopband faster than the pair could win it back within the noise row, and CT1 on OUT
+met both.
 
 With C2 at half of C1, Q was 0.79 to 0.80 at every corner, about 12% above 0.707 (0.795, 0.796
 and 0.792 at tt, ss_cold and ff_hot, bench `ac`). Before the input pole and the tail capacitors it
 was 0.757, which the model put mostly on the OTAs' own pole and a little on the buffer's phase lag;
-the pole adds most of the rest. The capacitor ratios now take that excess back: C2/C1 is about 0.39
-at 500 kHz and 0.35 at 1 MHz, where the OTAs' and the buffer's lags double but most of the pole is
-switched out. Q reads 0.708, 0.710 and 0.705 at tt, ss_cold and ff_hot at 500 kHz (row q, bench
-`ac`) and 0.718, 0.718 and 0.716 at 1 MHz (row q_fast, bench `ac_fast`), in the same run. Q at
-1 MHz sits near 0.718 rather than 0.707 because the response's shape improves with it (row
-passband_dev_fast_db).
+the pole adds most of the rest, and CT1 on each OTA's output takes some of it away again, since it
+loads V1 toward the mean of INF and VO and VO toward the mean of V1 and VO. The capacitor ratios
+take the rest back: by plate area C2/C1 is about 0.44 at 500 kHz and 0.40 at 1 MHz. Q reads 0.708,
+0.709 and 0.705 at tt, ss_cold and ff_hot at 500 kHz (row q, bench `ac`) and 0.716, 0.717 and
+0.713 at 1 MHz (row q_fast, bench `ac_fast`), in the same run. Q at 1 MHz sits near 0.716 rather
+than 0.707 because the response's shape improves with it (row passband_dev_fast_db).
 
 Q is read at the -90 degree point that defines f0, so it takes in the lags outside the loop (the
 input pole and the buffer). The pole pair's own Q is lower, 0.638 at 500 kHz and 0.62 at 1 MHz at
@@ -187,12 +194,12 @@ design, whose zeros with slightly larger switched parts read 89 and 88 MHz at ss
 
 | Part | Units | Unit | Bottom plate |
 |---|---|---|---|
-| C1 fixed | 8 | 23.9 x 26.58 um | VSS |
-| C1 switched | 8 | 23.9 x 26.60 um | island B1 |
-| C2 fixed | 4 | 20.95 x 20.95 um | VSS |
-| C2 switched | 4 | 23.9 x 23.12 um | island B2 |
-| Pole fixed (top cell) | 1 | 25 x 8 um | VSS |
-| Pole switched (top cell) | 1 | 25 x 33 um | island BP |
+| C1 fixed | 8 | 23.9 x 24.16 um | VSS |
+| C1 switched | 8 | 23.9 x 26.24 um | island B1 |
+| C2 fixed | 4 | 21.5 x 21.5 um | VSS |
+| C2 switched | 4 | 23.9 x 25.12 um | island B2 |
+| Pole fixed (top cell) | 1 | 25 x 24 um | VSS |
+| Pole switched (top cell) | 1 | 25 x 17 um | island BP |
 
 An opened part keeps the charge of its working voltage, so FSEL can change with the filter running.
 The timer is reset while EN is low: the power-down pulls the DAC's gate line to VSS, and a detector
@@ -321,7 +328,7 @@ wiring come from each report.json, and every wiring figure is capacitance only.
 
 | Cell | Matching and arrangement | Area | Wiring | Row, worst corner |
 |---|---|---|---|---|
-| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower beside them in its own isolated p-well with its body on SFB, 0.5 pF beyond, the 2.6 pF tail capacitor (two units) at the far end | 3145 um2 | 300 fF | wp_margin 77.0 at ss_cold |
+| luzcs_ota | pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by deep n-well with its body on TAIL, follower beside them in its own isolated p-well with its body on SFB, 0.5 pF beyond, the tail capacitor's two 1.3 pF units at the far end, CT1's plate on OUT and CT2's on VSS | 3145 um2 | 319 fF | wp_margin 63.9 at ff_hot |
 | luzcs_caps | C1 and C2 each a fixed and a switched part, each part with its own unit on one grid, in whole columns D C1 C2 C1 C1 C2 C1 D, fixed parts in rows 1 and 4 and switched parts in rows 2 and 3, ring of dummies; a strip on the west side holds the switches, the holds on the gate-line trunk, the power-down detector, the timer and the NAND, and the island lines run west to it | 39241 um2 | 1816 fF | overshoot 1.72% at ff_hot |
 | luzcs_dac_array | 290 units point-symmetric about the centre, LSB pair at the centre, ring of 82 dummies, one gate line | 16232 um2 | 3103 fF | f0_trimmed 499.2 to 500.9 kHz |
 | luzcs_dac_steer | one row, tail 1's cascodes under the array's left straps and tail 2's under its right, in the straps' order, with the bias, the six code slices and the power-down slice between them | 3938 um2 | 508 fF | f0_trimmed 499.2 to 500.8 kHz |
