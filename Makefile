@@ -101,14 +101,15 @@ ripple: netlist layout
 	signoff sim -j 3 bench/ripple.toml ripple
 
 # Records and plots of the datasheet, outside CI, after make test (the results
-# table) and make ripple (the ripple plot)
+# and margins tables) and make ripple (the ripple plot)
 datasheet: netlist layout
 	rm -rf build/datasheet
 	signoff sim -j 4 bench/datasheet.toml response response_fast step step_fast loop supply curves sleep wake mode
+	signoff sim -j 3 bench/datasheet.toml distortion distortion_fast
 	signoff sim -j 2 bench/datasheet.toml wp_sweep --corner ss_cold
 	signoff sim -j 2 bench/datasheet.toml drift --corner tt
 	tclsh bench/datasheet.tcl table
-	tclsh doc/results.tcl build/signoff/luzcs doc/results.rst
+	tclsh doc/results.tcl build/signoff/luzcs doc/results.rst doc/margins.rst
 	python3 doc/plots.py build/datasheet build/ripple doc
 
 # Each block's shortest bench at the crossings of the ranges, outside CI.

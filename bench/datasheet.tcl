@@ -20,6 +20,14 @@ namespace eval ::luzcs::datasheet {
     # and 270 degrees at the edges moved OUT and the islands less.
     variable mode_input 1.2
     variable mode_tone {0.1 100e3 90}
+    # Tones of the distortion plot, and the decks of rows thd and thd_fast
+    # with the lines that carry their tone and the least settling before the
+    # window (s)
+    variable distortion_tones {20e3 50e3 100e3 150e3 200e3 300e3}
+    variable distortion_decks {
+        slow {distortion bench/thd.spice 100k 1e5 "tran 10n 50u 10u 10n" 10e-6}
+        fast {distortion_fast bench/thd_fast.spice 200k 2e5 "tran 5n 30u 10u 5n" 300e-6}
+    }
 }
 
 # Bench decks
@@ -366,6 +374,73 @@ proc ::luzcs::datasheet::wake {} {
     }
 }
 
+# Edits that move a THD deck's tone to another frequency. The window stays
+# four whole periods of 1000 points each, as in the row decks, after the
+# mode's settling or one period, whichever is longer. With FSEL at VDD the
+# opened islands charge up through their holds for some 200 us, and at
+# 200 kHz, tt, the second harmonic grows by 1.7 dB over its reading after
+# 10 us, so that mode settles for 300 us. In review runs on the extracted
+# leaves, doubling the settling moved THD at 20 kHz by less than 0.001 dB
+# with FSEL at VSS (tt) and by 0.005 and 0.013 dB with FSEL at VDD (tt and
+# ss_cold), and at 200 kHz by 0.007 dB (ss_cold).
+proc ::luzcs::datasheet::tone_edits {mode frequency} {
+    variable distortion_decks
+    if {![dict exists $distortion_decks $mode]} {
+        error "unknown mode '$mode'"
+    }
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "tone frequency '$frequency' is not a positive number"
+    }
+    lassign [dict get $distortion_decks $mode] plot path tone hertz tran settle
+    set period [expr {1.0 / $frequency}]
+    set step [format %.10g [expr {$period / 1000}]]
+    set settle [expr {max($settle, $period)}]
+    set stop [format %.10g [expr {$settle + 4 * $period}]]
+    set settle [format %.10g $settle]
+    set hertz_new [format %.10g $frequency]
+    return [list \
+        "* four whole periods after 10 us of settling" \
+        "* four whole periods after [format %g [expr {$settle * 1e6}]] us of settling" \
+        "VIN src 0 sin(1.2 0.1 $tone)" "VIN src 0 sin(1.2 0.1 $hertz_new)" \
+        $tran "tran $step $stop $settle $step" \
+        "let in_phase = 2*mean(centred*cos(2*pi*$hertz*k*time_window))" \
+        "let in_phase = 2*mean(centred*cos(2*pi*$hertz_new*k*time_window))" \
+        "let quadrature = 2*mean(centred*sin(2*pi*$hertz*k*time_window))" \
+        "let quadrature = 2*mean(centred*sin(2*pi*$hertz_new*k*time_window))"]
+}
+
+# THD of 200 mVpp at IN against the tone's frequency, mid-code, one run a
+# tone on the deck of row thd or thd_fast
+proc ::luzcs::datasheet::distortion {{mode slow}} {
+    variable distortion_decks
+    variable distortion_tones
+    if {![dict exists $distortion_decks $mode]} {
+        error "unknown mode '$mode'"
+    }
+    lassign [dict get $distortion_decks $mode] plot path
+    if {![regexp -line {^\.param code=(\d+)\s*$} [::luzcs::read_file $path] -> code]} {
+        error "$path sets no .param code"
+    }
+    set table [dict create frequency {} thd {} out {}]
+    foreach frequency $distortion_tones {
+        set label [format %gkhz [expr {$frequency / 1e3}]]
+        set figures [lindex [run_bench ${plot}_$label $path [tone_edits $mode $frequency] {} {thd_db out_mvpp}] 1]
+        dict lappend table frequency $frequency
+        dict lappend table thd [format %.2f [dict get $figures thd_db]]
+        dict lappend table out [format %.2f [dict get $figures out_mvpp]]
+        puts "thd_${label}_db = [lindex [dict get $table thd] end]"
+        puts "out_${label}_mvpp = [lindex [dict get $table out] end]"
+    }
+    # The tone edits hold IN's sine at 100 mV
+    set fields [dict create fsel [expr {$mode eq "fast"}] code $code input_mvpp 200]
+    write_record [record_path $plot] [dict merge [run_fields $plot] $fields] $table \
+        {frequency frequency thd_db thd out_mvpp out}
+}
+
+proc ::luzcs::datasheet::distortion_fast {} {
+    distortion fast
+}
+
 # Time from EN rising until the switches' gate CLOSE first falls through
 # half the supply, as the timer runs out with FSEL at VDD. CLOSE must be high
 # when EN rises.
@@ -523,7 +598,7 @@ proc ::luzcs::datasheet::table {} {
 }
 
 proc ::luzcs::datasheet::main {arguments} {
-    set commands {response response_fast step step_fast loop supply wake mode table}
+    set commands {response response_fast step step_fast loop supply wake mode distortion distortion_fast table}
     if {[llength $arguments] != 1 || [lindex $arguments 0] ni $commands} {
         error "usage: datasheet.tcl [join $commands |]"
     }

@@ -134,6 +134,17 @@ two metals. That is 28 to 53 fF a unit, 828 fF on C1 and 322 fF on C2. Row
 f0_mid_shielded takes exactly that capacitance off the extracted array and
 reads 499.9 kHz with all five leaves extracted.
 
+Margins
+-------
+
+For each row of the sign-off run above, the table below gives the figure
+nearest its limit over every corner, mismatch sample and condition at which the
+row is judged, where it was taken, and its distance from the limit in the row's
+unit. A positive margin means the row is met, and a two-sided row counts the
+nearer bound. The table is generated from the same report as the results table.
+
+.. include:: margins.rst
+
 Frequency response
 ------------------
 
@@ -150,8 +161,8 @@ follows the process corner: 483.2, 423.8 and 543.7 kHz at 500 kHz, and 969.4,
 |H| over |H| at 10 kHz from the ideal Butterworth of the same -3 dB point from
 10 kHz to f0, is 0.317, 0.321 and 0.316 dB at 500 kHz and 0.383, 0.391 and
 0.377 dB at 1 MHz (rows passband_dev_db and passband_dev_fast_db, at most 0.4 dB, ``signoff run
-signoff/luzcs.toml``). The plots run to 100 MHz and draw the limit of the project's stopband
-row, at most -60 dB from 20 to 100 MHz, which is judged at 500 kHz.
+signoff/luzcs.toml``). Both plots run to 100 MHz, and the 500 kHz plot draws the limit of the
+project's stopband row from 20 to 100 MHz. No row judges the stopband of the 1 MHz mode.
 
 .. image:: passband.png
 
@@ -246,6 +257,16 @@ at 0.707 at the -90 degree point.
 
 Distortion
 ----------
+
+.. image:: thd.png
+
+The plot gives THD with 200 mVpp at IN from 20 to 300 kHz at mid-code in both
+modes, with the limits of rows thd and thd_fast at their own tones
+(``signoff sim bench/datasheet.toml distortion distortion_fast``, all five
+leaves extracted). Each point is one run of the row's deck with its tone moved.
+With FSEL at VDD the opened islands charge up slowly through their holds, and
+the second harmonic grows with them, so those runs settle for 300 us before
+their window, where the deck of row thd_fast reads after 10 us.
 
 With 200 mVpp at IN, THD is -51.9, -46.9 and -56.6 dBc at 100 kHz at 500 kHz
 (row thd) and -51.2, -44.3 and -59.6 dBc at 200 kHz at 1 MHz (row thd_fast),

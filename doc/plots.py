@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -14,9 +15,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#1f4e9c", "ss_cold": "#2a9d8f", "ff_hot": "#c8553d"}
 SIZE = (8.0, 5.0)
-# The stopband row of signoff/luzcs.toml, drawn on the response
+# Rows drawn on the plots, with their limits read from the sign-off configuration
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "luzcs.toml"
 STOPBAND_HZ = (20e6, 100e6)
-STOPBAND_LIMIT_DB = -60
+# The distortion rows, their mode and their tone
+DISTORTION_ROWS = (("thd", "", 100e3), ("thd_fast", "_fast", 200e3))
 # The wake-up row's limit and band
 WAKE_LIMIT_US = 40
 WAKE_BAND_MV = 2
@@ -107,6 +110,31 @@ def read_record(path, figures, columns, rising=None, span=None):
     return Record(path, found, data)
 
 
+def row_maxima(config, names):
+    """max of each named [[spec]] row, from a configuration and the files it includes."""
+    found = {}
+    pending = [config]
+    while pending:
+        path = pending.pop()
+        try:
+            settings = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RecordError(f"configuration {path} can't be read: {error}")
+        included = settings.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            pending.append(config.parent.parent / name)
+        for row in settings.get("spec", []):
+            found[row.get("name")] = row.get("max")
+    maxima = {}
+    for name in names:
+        if name not in found:
+            raise RecordError(f"configuration {config} has no row {name}")
+        if not isinstance(found[name], (int, float)):
+            raise RecordError(f"row {name} of {config} has no max")
+        maxima[name] = found[name]
+    return maxima
+
+
 def corner_records(folder, plot, figures, columns, rising, span):
     records = {}
     for corner in CORNERS:
@@ -181,7 +209,7 @@ def pole_pair(record):
     return omega / (2 * math.pi), q
 
 
-def response_plot(records, path, mode, judged):
+def response_plot(records, path, mode, stopband_limit=None):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                                               gridspec_kw={"height_ratios": [3, 2]})
     for corner, record in records.items():
@@ -210,9 +238,9 @@ def response_plot(records, path, mode, judged):
         for corner, record in records.items())
     magnitude.text(0.015, 0.04, "Stopband, 20 to 100 MHz\n" + floor, transform=magnitude.transAxes,
                    fontsize=7, va="bottom", bbox={"facecolor": "white", "edgecolor": "0.7", "alpha": 0.9})
-    magnitude.plot(STOPBAND_HZ, [STOPBAND_LIMIT_DB] * 2, color="black", linewidth=1.6,
-                   label=f"row stopband_db: at most {STOPBAND_LIMIT_DB} dB from 20 to 100 MHz"
-                   + ("" if judged else ", judged with FSEL at VSS only"))
+    if stopband_limit is not None:
+        magnitude.plot(STOPBAND_HZ, [stopband_limit] * 2, color="black", linewidth=1.6,
+                       label=f"row stopband_db: at most {stopband_limit:g} dB from 20 to 100 MHz")
     magnitude.plot([], [], color="0.3", linewidth=0.9, linestyle="--",
                    label="ideal second order, same f0 and Q")
     magnitude.set_ylim(-100, 10)
@@ -361,6 +389,35 @@ def mode_plot(steady, tone, path):
     figure.suptitle("FSEL edges with the filter running, mid-code, after a wake-up with FSEL at VDD", fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, source_note(steady["tt"]), path)
+
+
+def distortion_plot(records, maxima, path):
+    """records maps "" (FSEL at VSS) and "_fast" (FSEL at VDD) to corner records."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for mode, style, marker, name in (("", "-", "o", "500 kHz"), ("_fast", "--", "s", "1 MHz")):
+        for corner, record in records[mode].items():
+            frequency = [value / 1e3 for value in record.column("frequency")]
+            axis.plot(frequency, record.column("thd_db"), color=COLOURS[corner], linestyle=style, marker=marker,
+                      markersize=4, linewidth=1.3, label=f"{corner}, {name} mode")
+    for (row, mode, tone), style in zip(DISTORTION_ROWS, ("-", "--")):
+        limit = maxima[row]
+        name = "FSEL at VDD" if mode else "FSEL at VSS"
+        axis.plot([tone / 1e3 / 1.15, tone / 1e3 * 1.15], [limit] * 2, color="black", linewidth=2.2,
+                  linestyle=style, label=f"row {row}: at most {limit:g} dBc at {tone / 1e3:g} kHz, {name}")
+    axis.set_xscale("log")
+    ticks = sorted({value / 1e3 for mode in records for record in records[mode].values()
+                    for value in record.column("frequency")})
+    axis.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axis.minorticks_off()
+    axis.set_xlabel("Frequency of the tone at IN (kHz)")
+    axis.set_ylabel("THD, harmonics 2 to 9 (dBc)")
+    source = records[""]["tt"]
+    axis.set_title(f"THD of {source.figure('input_mvpp'):g} mVpp at IN, code {source.figure('code'):.0f}, "
+                   "FSEL at VSS (solid) and VDD (dashed)", fontsize=10)
+    axis.grid(True, which="both", linewidth=0.3, color="0.85")
+    axis.legend(fontsize=7, loc="upper left", ncol=2)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    finish(figure, source_note(source, " distortion_fast").replace(" Extracted", "\nExtracted"), path)
 
 
 def loop_plot(records, path):
@@ -571,6 +628,14 @@ def main(arguments):
         if not record.fields.get("island_low_tone"):
             raise RecordError(f"record {record.path} has no island_low_tone")
     wake = corner_records(folder, "wake", ["code", "wake_us", "out_v"], ["time", "out"], "time", (-5e-6, 50e-6))
+    distortion = {}
+    for mode in ("", "_fast"):
+        distortion[mode] = corner_records(folder, "distortion" + mode, ["fsel", "code", "input_mvpp"],
+                                          ["frequency", "thd_db", "out_mvpp"], "frequency", None)
+        for record in distortion[mode].values():
+            if record.figure("fsel") != (1 if mode else 0):
+                raise RecordError(f"record {record.path} has FSEL at {record.figure('fsel'):g}")
+    maxima = row_maxima(CONFIG, ["stopband_db"] + [row for row, _, _ in DISTORTION_ROWS])
     law_transistors = {}
     law_model = {}
     for mode in ("", "_fast"):
@@ -591,8 +656,9 @@ def main(arguments):
                                      (0, 30e-6))
     ripple_model = read_record(ripple / "model_tt_with_ripple.dat", [], ["time", "in", "out"], "time", (0, 30e-6))
 
-    response_plot(response[""], output / "response.png", "FSEL at VSS (500 kHz)", True)
-    response_plot(response["_fast"], output / "response_fast.png", "FSEL at VDD (1 MHz)", False)
+    response_plot(response[""], output / "response.png", "FSEL at VSS (500 kHz)", maxima["stopband_db"])
+    response_plot(response["_fast"], output / "response_fast.png", "FSEL at VDD (1 MHz)")
+    distortion_plot(distortion, maxima, output / "thd.png")
     ripple_plot(ripple_transistors, ripple_model, ripple_figures, output / "ripple.png")
     law_plot(law_transistors, law_model, output / "law.png")
     drift_plot(drift_transistors, drift_model, output / "drift.png")

@@ -216,3 +216,37 @@ test model-gain-1 {the model's gain between response rows, in log frequency} -bo
 test model-gain-2 {a frequency outside the response fails} -body {
     ::luzcs::curves::model_gain_db {{1e6 -10.0 0} {10e6 -30.0 0}} 20e6
 } -returnCodes error -match glob -result {*outside the model's response*}
+
+# The new lines of a tone's edits, by their first word
+proc tone_lines {mode frequency} {
+    set lines [dict create]
+    foreach {old new} [::luzcs::datasheet::tone_edits $mode $frequency] {
+        dict set lines [lindex $new 0] $new
+    }
+    return $lines
+}
+
+test tone-1 {at the rows' tones the 500 kHz mode keeps its row deck's timing, the 1 MHz mode its step and window after 300 us} -body {
+    set slow [tone_lines slow 100e3]
+    set fast [tone_lines fast 200e3]
+    list [lrange [dict get $slow tran] 1 end] [dict get $slow VIN] \
+        [lrange [dict get $fast tran] 1 3] [dict get $fast let]
+} -result {{1e-08 5e-05 1e-05 1e-08} {VIN src 0 sin(1.2 0.1 100000)} {5e-09 0.00032 0.0003} {let quadrature = 2*mean(centred*sin(2*pi*200000*k*time_window))}}
+
+test tone-2 {at 20 kHz the 4000 points span four whole periods after at least one period} -body {
+    lassign [dict get [tone_lines slow 20e3] tran] word step stop settle
+    list [format %.6f [expr {4000 * $step * 20e3}]] [format %.6f [expr {($stop - $settle) * 20e3}]] \
+        [format %.1f [expr {$settle * 1e6}]]
+} -result {4.000000 4.000000 50.0}
+
+test tone-3 {every edit meets exactly one line of the row decks} -body {
+    list [regexp -all {2\*pi\*150000\*k} [::luzcs::datasheet::deck bench/thd.spice "" cells.spice \
+            [::luzcs::datasheet::tone_edits slow 150e3] {}]] \
+        [regexp -all {tran 1e-08 0.00034 0.0003 1e-08} [::luzcs::datasheet::deck bench/thd_fast.spice "" \
+            cells.spice [::luzcs::datasheet::tone_edits fast 100e3] {}]]
+} -result {2 1}
+
+test tone-4 {a tone that is not a positive frequency or a mode that does not exist fails} -body {
+    list [catch {::luzcs::datasheet::tone_edits slow 0} one] $one \
+        [catch {::luzcs::datasheet::tone_edits medium 100e3} two] $two
+} -result {1 {tone frequency '0' is not a positive number} 1 {unknown mode 'medium'}}

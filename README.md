@@ -401,7 +401,7 @@ datasheet` needs `python3` with matplotlib (`python3 -m pip install matplotlib`)
 | `make law` | f0 against code at tt and the gm exponent between codes |
 | `make model` | the model's block runs at tt and its f0 against the transistors at codes 0, 32 and 63, in both modes |
 | `make ripple` | the buck-ripple run on the transistors and the model at each corner, and the fast mode's on the model at each corner and the transistors at tt, outside CI (about 10 minutes) |
-| `make datasheet` | the datasheet's records, its results table and its plots in doc/, outside CI (about 9 minutes and the mode bench's 3.5, after `make test` and `make ripple`) |
+| `make datasheet` | the datasheet's records, its results and margins tables and its plots in doc/, outside CI (about 9 minutes, the mode bench's 3.5 and the distortion benches' 20, after `make test` and `make ripple`) |
 | `make pictures` | renders doc/CELL.png of each drawn cell |
 
 `make test` is the test command, and `.ci/run` calls it. On a fresh clone with an empty HOME `.ci/run`
@@ -424,4 +424,4 @@ project is met and every cell, view, run and fault is built.
 | layout/ | one Magic Tcl script a drawn cell (the five leaves and the top), the wiring script and the picture script |
 | signoff/ | the sign-off configuration, the five drawn-leaf configurations, the whole macro's configuration, the locked limits copies and the pending list |
 | tests/ | Tcl tests, their input cases and the planted faults |
-| doc/ | datasheet with its plots, results table and their generators (plots.py, results.tcl), design review table, design failures and crossings |
+| doc/ | datasheet with its plots, results and margins tables and their generators (plots.py, results.tcl), design review table, design failures and crossings |
