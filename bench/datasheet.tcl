@@ -25,8 +25,10 @@ namespace eval ::luzcs::datasheet {
     # window (s)
     variable distortion_tones {20e3 50e3 100e3 150e3 200e3 300e3}
     variable distortion_decks {
-        slow {distortion bench/thd.spice 100k 1e5 "tran 10n 50u 10u 10n" 10e-6}
-        fast {distortion_fast bench/thd_fast.spice 200k 2e5 "tran 5n 30u 10u 5n" 300e-6}
+        slow {distortion bench/thd.spice 100k 1e5 "tran 10n 50u 10u 10n" 10e-6
+            "* four whole periods after 10 us of settling"}
+        fast {distortion_fast bench/thd_fast.spice 200k 2e5 "tran 5n 320u 300u 5n" 300e-6
+            "* four whole periods after 300 us of settling: the opened islands of C1"}
     }
 }
 
@@ -391,16 +393,16 @@ proc ::luzcs::datasheet::tone_edits {mode frequency} {
     if {![string is double -strict $frequency] || $frequency <= 0} {
         error "tone frequency '$frequency' is not a positive number"
     }
-    lassign [dict get $distortion_decks $mode] plot path tone hertz tran settle
+    lassign [dict get $distortion_decks $mode] plot path tone hertz tran settle comment
     set period [expr {1.0 / $frequency}]
     set step [format %.10g [expr {$period / 1000}]]
     set settle [expr {max($settle, $period)}]
     set stop [format %.10g [expr {$settle + 4 * $period}]]
     set settle [format %.10g $settle]
     set hertz_new [format %.10g $frequency]
+    set rest [expr {[string first : $comment] < 0 ? "" : [string range $comment [string first : $comment] end]}]
     return [list \
-        "* four whole periods after 10 us of settling" \
-        "* four whole periods after [format %g [expr {$settle * 1e6}]] us of settling" \
+        $comment "* four whole periods after [format %g [expr {$settle * 1e6}]] us of settling$rest" \
         "VIN src 0 sin(1.2 0.1 $tone)" "VIN src 0 sin(1.2 0.1 $hertz_new)" \
         $tran "tran $step $stop $settle $step" \
         "let in_phase = 2*mean(centred*cos(2*pi*$hertz*k*time_window))" \
