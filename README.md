@@ -93,10 +93,10 @@ design's PMOS tie to its top plate, by fsel_step_mv (684.6 to 688.5 mV).
 
 The bench `trim_fast` runs the production trim in the 500 kHz mode at 27 C and 1.8 V, then measures
 the -90 degree frequency with FSEL at VDD at the same code, at 27 C and 1.8 V and at the four points
-of f0 held. The trim finds codes 35, 49 and 24 at tt, ss_cold and ff_hot, and f0 with FSEL at VDD
-is 2.007, 2.027 and 1.988 times the 500 kHz mode's there, so f0_fast (988.2 to 1010.2 kHz) keeps
-the mode ratio's spread of about 2% and the trim's half step, which leave about 3 and 5 kHz of
-margin in the 985 to 1015 kHz window. The row wp_margin_fast reads the OTAs' excess phase at 1 MHz and the
+of f0 held. The trim finds codes TRIMCODES at tt, ss_cold and ff_hot, and f0 with FSEL at VDD
+is TRIMRATIOS times the 500 kHz mode's there, so f0_fast (995.8 to 999.8 kHz) keeps
+the mode ratio's spread and the trim's half step within the 985 to 1015 kHz window with 10.8 kHz
+to spare. The row wp_margin_fast reads the OTAs' excess phase at 1 MHz and the
 bound from the array's C1 and C2 with FSEL at VDD. The bound is 3.50 Mrad/s against 1.94 in the
 500 kHz mode at tt, not twice it, because the fast mode's C1 is more than twice its C2. Both
 benches drive each OTA's inputs in antiphase, so that CT1's current from the inputs' common mode
@@ -148,7 +148,7 @@ the step overshoots by 1.7% and 1.2% at tt against a Butterworth pole pair's 4.3
 definition.
 
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.2 per
-volt at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
+volt at tt, 15.4 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
 the tail current to the power 0.71 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
 16, 32, 48 and 63 is 238.1, 381.1, 483.2, 562.0 and 622.3 kHz at tt with FSEL at VSS and 474.3,
 762.3, 969.4, 1130.3 and 1253.9 kHz with FSEL at VDD (bench `curves` of `make datasheet`, all five
@@ -163,9 +163,9 @@ corners (bench `powerdown`); the reference input is never opened. A long NMOS (0
 VCASC, and through the pass switches every cascode gate, at VSS, and a third pulls the replica
 units' drains (DREP) to VSS. In the buffer a PMOS on EN takes the PMOS load gate to VDD and an NMOS
 on ENB pulls OUT to VSS. IN stays a gate and the TRIM pins draw nothing. The power-down rows start
-from a power-up with EN at VSS, never from an operating point: 1.48 nA from VDD at tt and 102 nA at
+from a power-up with EN at VSS, never from an operating point: 1.44 nA from VDD at tt and 76 nA at
 ff_hot, OUT at 0.29 uV or less, and a wake-up (EN rising in 5 ns, OUT within 2 mV of its final
-value) of 11.67, 16.43 and 8.25 us at tt, ss_cold and ff_hot, each at code 0 (bench `wake` of
+value) of 13.88, 19.36 and 8.94 us at tt, ss_cold and ff_hot, each the worst of codes 0, 32 and 63 (bench `wake` of
 `signoff run signoff/luzcs.toml`, extracted leaves). At ss_cold OTA1 slews C1 on its 1.95 uA tail
 before OTA2 starts, as the design review's finding B1 expects.
 
@@ -219,7 +219,7 @@ overshoots to 1.26 V before the mirror regulates, and a 2 / 2 mirror ran the tim
 
 Bench `fsel` wakes the macro with FSEL at VDD, lets FSEL fall 80 us after EN rises and rise again
 30 us later, with IN at 1.1, 1.2 and 1.3 V at mid-code and, after a power-up with EN tied high, at
-IN 1.2 V and code 0. The worst edge moves OUT by 0.91, 0.66 and 1.09 mV at tt, ss_cold and ff_hot,
+IN 1.2 V and code 0. The worst edge moves OUT by 0.83, 0.76 and 0.99 mV at tt, ss_cold and ff_hot,
 and OUT never leaves a 2 mV band about its settled level (rows fsel_step_mv and fsel_settle_us, `signoff
 run signoff/luzcs.toml`, extracted leaves). The rising edge is the larger, from the switches' charge
 as they open; the falling edge moves OUT by under 0.3 mV. With the earlier ties, which left an
@@ -231,21 +231,19 @@ rises, and FSEL falling returns the islands to VSS from the crest, which moves O
 -69.4, -75.6 and -67.8 mV for 0.9 to 1.3 us. The rows judge the edges with IN at DC only. The
 middle of B1's and B2's swing sits 25 to 40 mV above VSS, since a hold conducts more with its
 island below VSS (the fsel deck at each corner with the tone added, extracted leaves). The wake-up
-with FSEL at VDD reads 11.67, 16.43 and 8.25 us, the same as with FSEL at VSS (row wake_fast_us).
+with FSEL at VDD reads 13.88, 19.36 and 8.94 us, the same as with FSEL at VSS (row wake_fast_us).
 
-Switching most of the pole's capacitor out keeps the response's shape in the 1 MHz mode. The pole
-sits at 5.8 MHz at 500 kHz and, with its 8 um part alone, at 24.4 MHz at 1 MHz (tt, the model
-bench's block run). The rows passband_dev_db and
-passband_dev_fast_db hold |H| over |H| at 10 kHz within 0.4 dB of the ideal Butterworth of the same -3 dB
-point from 10 kHz to f0: 0.317, 0.321 and 0.316 dB at 500 kHz and 0.383, 0.391 and 0.377 dB at
-1 MHz at tt, ss_cold and ff_hot, where the 1 MHz mode read 0.57 to 0.58 dB with the whole pole in
-both modes (review deck, extracted leaves). The shape follows the capacitor ratio that holds Q at 0.707 at the -90 degree point, so it is
-set by all the lags outside the core and by the OTAs' excess phase, which doubles at 1 MHz. A pole
-share that matches the lags of the two modes left 0.47 dB, and the whole pole switched out spread f0
-with FSEL at VDD over about 5% (design review finding M1). The fixed part of 8 um, with Q near 0.718
-in the 1 MHz mode, meets both rows. The 1 MHz mode's stopband, judged by no row, reads -50.7,
--54.6 and -47.5 dB at tt, ss_cold and ff_hot (printed by bench `ac_fast`), against -57.7, -62.4
-and -53.5 dB with the whole pole (review deck, extracted leaves).
+Switching part of the pole's capacitor out keeps the response's shape in the 1 MHz mode. The pole
+sits at 5.8 MHz at 500 kHz and, with its 24 um part alone, at 9.7 MHz at 1 MHz (tt, the model
+bench's block run), so it lags about 5 and 6 degrees at the two modes' f0. The rows passband_dev_db
+and passband_dev_fast_db hold |H| over |H| at 10 kHz within 0.4 dB of the ideal Butterworth of the
+same -3 dB point from 10 kHz to f0: 0.143, 0.148 and 0.141 dB at 500 kHz and 0.193, 0.204 and 0.186
+dB at 1 MHz at tt, ss_cold and ff_hot. CT1's return to each OTA's output brought the shape down in
+both modes (0.15 and 0.07 dB with 8 um of the pole fixed, design review finding M6), which left room
+for a larger fixed part: with 8 um the two modes' f0 ratio spread 1.5% over ss and ff at 27 C, and
+with 24 um 0.5% (review decks, finding M7), so f0_fast reads 997.9, 999.8 and 995.8 kHz at tt,
+ss_cold and ff_hot. The 1 MHz mode's stopband, judged by no row, reads -60.8 dB at tt (printed by
+bench `ac_fast`).
 
 ## Model
 
@@ -275,9 +273,9 @@ FSEL selects the model's C1, C2 and input pole. The bench `model` makes the bloc
 capacitor cell and of the input pole twice, with FSEL at VSS and at VDD, and the parameter file
 carries both sets (c1, c2 and input, then c1_fast, c2_fast and input_fast), while the OTAs and the
 buffer stay the same in both modes. The bench also compares the model's f0 with the whole filter's
-with FSEL at VDD at codes 0, 32 and 63 (row model_fast). At tt the fast mode reads 474.6, 970.8
-and 1255.4 kHz on the model against 474.3, 969.4 and 1253.9 kHz on the transistors, and the worst
-error is 0.14% at tt (code 32), -0.18% at ss_cold and 0.23% at ff_hot (code 0) (bench `model` of
+with FSEL at VDD at codes 0, 32 and 63 (row model_fast). At tt the fast mode reads 484.1, 965.9
+and 1233.0 kHz on the model against 485.6, 966.5 and 1233.1 kHz on the transistors, and the worst
+error is -0.29% at tt, -0.46% at ss_cold and -0.19% at ff_hot (bench `model` of
 `signoff run signoff/luzcs.toml`, extracted leaves). The model leaves out the switches' on-resistance
 and the islands' holds, and a change of FSEL keeps V1, VO and INF where they were, as the switches'
 timer and holds make the transistors do.
@@ -285,35 +283,31 @@ timer and holds make the transistors do.
 `make ripple` feeds a synthetic current-sense signal (a 2 MHz triangle of 200 mVpp about an average
 of 1.15 V that steps to 1.25 V halfway) through the transistors and the model for 30 us, and through
 the model alone for 2 ms, at each corner. At tt (`signoff sim bench/ripple.toml ripple --corner tt`,
-all five leaves extracted) the transistors leave 10.3 mVpp of ripple at OUT (25.8 dB down) and the
-model 9.7 mVpp, and the step settles to 1% in 2.0 us. The ripple shifts OUT's average by 1.8 mV on
-the transistors (2.7 mV at ss_cold), and not at all in the model. The shift was under 0.1 mV before the tail capacitors and
-the input pole; the pole is linear, so it comes with the tail capacitors, whose current follows the
-slope of the ripple's common mode at each tail (about 1 uA at the 0.4 V/us that OTA1's tail
-follows, against a 7.5 uA tail). The datasheet has all three corners.
+all five leaves extracted) the transistors leave 10.4 mVpp of ripple at OUT (25.6 dB down) and the
+model 9.95 mVpp, and the step settles to 1% in 2.1 us. The ripple shifts OUT's average by 1.2 mV on
+the transistors (2.1 mV at ss_cold), and not at all in the model. The shift was under 0.1 mV before the tail capacitors and
+the input pole; the pole is linear, so it comes with CT2, the tail unit on VSS, whose current follows the
+slope of the ripple's common mode at each tail (about 0.5 uA at the 0.4 V/us that OTA1's tail
+follows, against a 7.5 uA tail). With both units on VSS it was 1.8 mV. The datasheet has all three corners.
 
 In the fast mode `make ripple` feeds a 4 MHz triangle of 200 mVpp with the same 100 mV step, FSEL at
 VDD, through the model for 15 us and 1 ms at each corner and through the transistors for 15 us at
 tt. Its records in build/ripple begin with fast_ (fast_figures_tt.dat and so on) and hold fsel = 1,
-where the 500 kHz mode's hold fsel = 0. At tt the transistors leave 11.8 mVpp at OUT (24.6 dB
-down) and the model 9.05 mVpp, and the ripple shifts OUT's average by 4.8 mV on the transistors
+where the 500 kHz mode's hold fsel = 0. At tt the transistors leave 12.9 mVpp at OUT (23.8 dB
+down) and the model 10.7 mVpp, and the ripple shifts OUT's average by 3.4 mV on the transistors
 (`signoff sim bench/ripple.toml ripple`, extracted leaves).
 
 | Fast mode, 4 MHz ripple | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Ripple at OUT, transistors, 15 us | 11.83 mVpp | not run | not run |
-| Ripple at OUT, model, 1 ms | 9.04 mVpp | 6.80 mVpp | 11.48 mVpp |
-| Model's average error, OUT less IN, before and after the step | 0.296 and -0.296 mV | 0.310 and -0.310 mV | 0.330 and -0.330 mV |
-| Model's 1% settling after the step | 0.92 us | 1.04 us | 0.83 us |
+| Ripple at OUT, transistors, 15 us | 12.94 mVpp | not run | not run |
+| Ripple at OUT, model, 1 ms | 10.66 mVpp | 8.09 mVpp | 13.44 mVpp |
+| Model's average error, OUT less IN, before and after the step | 0.310 and -0.310 mV | 0.323 and -0.323 mV | 0.346 and -0.346 mV |
+| Model's 1% settling after the step | 1.06 us | 1.20 us | 0.95 us |
 
-In those runs the model's ripple fell short because its OTAs were one pole each with no common-mode path. On the
-transistors each OTA's gm rises by about 15% towards 7 MHz, and the tail capacitor's current leaves
-a common-mode transconductance that grows as the square of frequency, an eighth of gm at 3.2 MHz (a
-review deck of the OTA block run, schematic, tt, 7.5 uA tail). Both grow with frequency, so the
-shortfall is 5% at 2 MHz in the 500 kHz mode and 24% at 4 MHz in the fast mode. Before the input
-pole was split, the OTA currents that the review deck measured at 4 MHz, put into the model's node
-equations, gave -23.6 dB from IN to OUT against -23.2 dB on the transistors and -25.7 dB from the
-model (fast mode, tt, schematic). f0 is not affected (rows model_f0 and model_fast).
+The model's ripple falls short of the transistors' by 5% at 2 MHz in the 500 kHz mode and by 18% at
+4 MHz in the fast mode. On the transistors each OTA's gm rose by about 15% towards 7 MHz (a review
+deck of the OTA block run on the earlier 5.3/4 pair, schematic, tt, 7.5 uA tail), which the model's
+one pole a transconductor leaves out. f0 is not affected (rows model_f0 and model_fast).
 
 LUZCS has no logic. The trim code is six static pins set by the tester and EN drives one
 transistor-level inverter in the steering, so the project has no RTL, no logic bench and no
