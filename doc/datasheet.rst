@@ -184,16 +184,19 @@ less than a Butterworth pole pair would (see the step response below).
 
 OTA1's input pair couples IN to VO through its gate capacitance and, higher
 up, through the tail node that it drives. On its own that coupling held the
-response near -45 dB from 5 MHz up. A 2.6 pF MIM from each OTA's tail to VSS
-holds the tail still, and a pole near 6 MHz ahead of OTA1 (12 kOhm of
-res_high_po and 2.1 pF of MIM) weakens what reaches the gates. The row
-stopband_db reads -65.5, -70.6 and -61.6 dB at tt, ss_cold and ff_hot
-(``signoff run signoff/luzcs.toml``). ff_hot is the worst corner because the
-resistor and the MIM are both low there, so the pole sits highest. At 1 MHz
-the largest gain from 20 to 100 MHz is -50.7, -54.6 and -47.5 dB (printed by
-bench ``ac_fast``), since 1.7 pF of the pole's capacitor is switched out there
-to keep the passband's shape and every frequency there is nearer the corner;
-no row judges it.
+response near -45 dB from 5 MHz up. The pair is 4.64/3.5, whose gate
+capacitance is 0.77 of a 5.3/4 pair's at the same gm. Two 1.3 pF MIM units
+from each OTA's tail hold the tail still: CT2 returns to VSS and CT1 to the
+OTA's output, which follows the inputs in the passband, so CT1 draws no
+common-mode current out of the tail there and adds no distortion. A pole near
+6 MHz ahead of OTA1 (12 kOhm of res_high_po and 2.1 pF of MIM) weakens what
+reaches the gates. The row stopband_db reads -69.6, -75.1 and -66.0 dB at tt,
+ss_cold and ff_hot, against its limit of -63 dB (``signoff run
+signoff/luzcs.toml``). ff_hot is the worst corner because the resistor and the
+MIM are both low there, so the pole sits highest. At 1 MHz the largest gain
+from 20 to 100 MHz is FASTSTOP (printed by bench ``ac_fast``), since 0.9 pF of
+the pole's capacitor is switched out there and every frequency there is nearer
+the corner; no row judges it.
 
 .. list-table::
    :header-rows: 1
@@ -266,16 +269,16 @@ modes, with the limits of rows thd and thd_fast at their own tones
 leaves extracted). Each point is one run of the row's deck with its tone moved.
 With FSEL at VDD the opened islands charge up slowly through their holds, and
 the second harmonic grows with them, so those runs settle for 300 us before
-their window, where the deck of row thd_fast reads after 10 us.
+their window, as the deck of row thd_fast does.
 
-With 200 mVpp at IN, THD is -51.9, -46.9 and -56.6 dBc at 100 kHz at 500 kHz
-(row thd) and -51.2, -44.3 and -59.6 dBc at 200 kHz at 1 MHz (row thd_fast),
-at tt, ss_cold and ff_hot (``signoff run signoff/luzcs.toml``, mid-code). The
-1 MHz mode at ss_cold keeps 4.3 dB to its -40 dBc limit. Its distortion is
-mostly second harmonic from the OTAs' tail capacitors: in an earlier run,
-before the pole's capacitor was split, the ss_cold deck with the two tail
-capacitor units of each OTA removed read -55.7 dBc in place of -41.9 dBc
-(review rerun). The tail capacitors hold the stopband row, so they stay.
+With 200 mVpp at IN, THD is THDROW dBc at 100 kHz at 500 kHz
+(row thd) and THDFASTROW dBc at 200 kHz at 1 MHz (row thd_fast, at most
+-46 dBc), at tt, ss_cold and ff_hot (``signoff run signoff/luzcs.toml``,
+mid-code). The deck of row thd_fast also settles for 300 us. While both tail
+units of each OTA sat on VSS, their current from the inputs' common mode set
+the 1 MHz mode's second harmonic (-44.3 dBc at ss_cold, then read after 10 us);
+with CT1 returned to the OTA's output only CT2 draws it (design review finding
+M6).
 
 Trim
 ----

@@ -379,7 +379,7 @@ belong to the mode-change step, which is built; N1, N2 and N5 belong to
 self-calibration, which is not. M1 to M3 were found while the mode-change step
 was built, M4 is the dip on the macro before it, and M5 was found in the
 datasheet's mode-change run. M6 is the trade that the margins step took up, and
-M7 and M8 were found while it was built. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
+M7 to M9 were found while it was built. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
 extracted unless the row says otherwise.
 
 .. list-table::
@@ -529,8 +529,8 @@ extracted unless the row says otherwise.
        stays still at 20 MHz, and the capacitor units re-sized for the Q
        that CT1 takes. Attempts and margins below.
      - rows stopband_db (at most -63 dB) and thd_fast (at most -46 dBc):
-       -69.6, -75.1 and -66.0 dB; -65.2, -53.6 and -65.5 dBc at tt, ss_cold
-       and ff_hot
+       -69.6, -75.1 and -66.0 dB; -59.9, -50.5 and -69.2 dBc at tt, ss_cold
+       and ff_hot, the latter read after 300 us of settling (M9)
    * - M7
      - With M6's fix the two modes' f0 ratio spread more over the corners,
        and f0_fast read 985.8 to 1013.0 kHz, 0.8 kHz inside the 985 kHz
@@ -566,11 +566,24 @@ extracted unless the row says otherwise.
        wp_margin_fast no value; they now drive each OTA's inputs in
        antiphase, so that the common mode stays still and the phase is the
        pair's own.
-     - rows model_f0 (-0.26, -0.21 and -0.32%), model_fast (-0.60, -0.74 and
-       -0.52%) at tt, ss_cold and ff_hot and model_mid (505.5 kHz at tt), on
-       the schematic; Tcl tests ``model-tail``, ``model-tail-q``,
+     - rows model_f0 (-0.23, -0.19 and -0.29%), model_fast (-0.29, -0.46 and
+       -0.19%) at tt, ss_cold and ff_hot and model_mid (481.4 kHz at tt), all
+       leaves extracted; rows wp_margin (67.1 to 67.8) and wp_margin_fast
+       (36.7 to 37.0); Tcl tests ``ota-rows-tail-whole`` (a tail impedance
+       that ngspice prints as whole numbers, which first gave gs 0 at
+       ss_cold), ``model-tail``, ``model-tail-q``,
        ``model-tail-switch``, ``model-tail-missing``, ``model-tail-garbled``,
        ``ota-rows-tail``, ``ota-rows-tail-bad`` and ``block-tail``
+   * - M9
+     - The deck of row thd_fast read its window after 10 us. With FSEL at VDD
+       the opened islands of C1 and C2 charge through their holds over about
+       200 us, and the second harmonic grows with them: at ss_cold the deck
+       read -53.6 dBc after 10 us and -50.5 dBc after 300 us (found by the
+       datasheet's distortion bench, which settles for 300 us).
+     - moderate
+     - The deck settles for 300 us. Doubling that moved THD by under 0.02 dB
+       in the datasheet's runs.
+     - row thd_fast (above) and the datasheet's THD plot
 
 Margins of the stopband and the 1 MHz mode's distortion
 -------------------------------------------------------
@@ -578,8 +591,10 @@ Margins of the stopband and the 1 MHz mode's distortion
 Three attempts were recorded before the fix of M6 was built. Their figures come
 from review decks on the sign-off headers: the whole filter with the other leaves
 extracted as built before this step, the OTA as its extracted netlist with the
-pair or the tail units edited, mid-code. The noise row allows at most 112.7
-uVrms if it is to keep half of its margin.
+pair or the tail units edited, mid-code. thd_fast in these decks was read
+after 10 us, as its deck then did (M9), which reads 1.3 to 3.1 dB better than
+settled. The noise row allows at most 112.7 uVrms if it is to keep half of its
+margin.
 
 #. The pair's transit frequency alone, W/L kept and both tail units on VSS. At
    L 3 um the stopband read -64.7 dB at ff_hot but thd_fast stayed at -44.3
@@ -628,8 +643,8 @@ extracted), each the least margin over the corners, in the row's unit:
      - --
    * - thd_fast
      - at most -46 dBc (was -40)
-     - -1.70 (4.30 against -40)
-     - 7.55
+     - -1.70 (4.30 against -40), read after 10 us
+     - 4.50, read after 300 us
      - --
    * - offset
      - within 20 mV

@@ -37,43 +37,43 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| f0 at mid-code, untrimmed | 475 to 525 kHz | 483.2 kHz | 483.2 kHz | tt only |
-| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 500.3 kHz | 500.3 kHz | tt only |
-| Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.052 dB | -0.058 dB | ss_cold |
-| f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.3 to 502.7 kHz | 497.3 kHz | tt |
+| f0 at mid-code, untrimmed | 475 to 525 kHz | 482.4 kHz | 482.4 kHz | tt only |
+| f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 499.6 kHz | 499.6 kHz | tt only |
+| Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.054 dB | -0.060 dB | ss_cold |
+| f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.3 to 502.8 kHz | 502.8 kHz | tt |
 | f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 499.4 kHz | 497.2 kHz | ff_hot |
-| f0 with the code held over supply and temperature | 450 to 550 kHz | 486.0 kHz | 479.0 kHz | ss_cold, 125 C, 1.62 V |
-| Step overshoot | at most 10% | 1.66% | 1.75% | ff_hot |
-| THD, 200 mVpp at 100 kHz | at most -40 dBc | -51.9 dBc | -46.9 dBc | ss_cold |
-| Supply rejection at 2 MHz, VDD to OUT | at least 14 dB | 69.0 dB | 52.6 dB | ss_cold |
-| Output offset, 3 sigma of 30 samples | within 20 mV | 10.3 mV | 12.0 mV | ff_hot |
+| f0 with the code held over supply and temperature | 450 to 550 kHz | 487.0 kHz | 482.8 kHz | ss_cold, 125 C, 1.62 V |
+| Step overshoot | at most 10% | 2.87% | 3.00% | ff_hot |
+| THD, 200 mVpp at 100 kHz | at most -40 dBc | -56.2 dBc | -50.9 dBc | ss_cold |
+| Supply rejection at 2 MHz, VDD to OUT | at least 14 dB | 52.5 dB | 50.1 dB | ss_cold |
+| Output offset, 3 sigma of 30 samples | within 20 mV | 9.6 mV | 11.0 mV | ss_cold |
 | Supply power | at most 400 uW | 296 uW | 296 uW | tt only |
-| Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 93 uVrms | 105 uVrms | ff_hot |
+| Output noise, 10 Hz to 1 MHz (stretch) | at most 120 uVrms | 95 uVrms | 107 uVrms | ff_hot |
 | Buffer phase margin | at least 45 deg | 58.4 deg | 55.9 deg | ff_hot |
 | Buffer unity-gain bandwidth | 14 to 28 MHz | 19.0 MHz | 16.0 MHz | ss_cold |
-| wp over the Routh-Hurwitz bound | at least 1 | 81.1 | 80.0 | ss_cold |
-| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.20% | -0.23% | ss_cold |
-| Model f0 at mid-code | 475 to 525 kHz | 482.3 kHz | 482.3 kHz | tt only |
-| Model f0 against the transistors, FSEL at VDD, codes 0, 32, 63 (project row) | within 2% | 0.14% | 0.23% | ff_hot, code 0 |
+| wp over the Routh-Hurwitz bound | at least 1 | 67.1 | 67.1 | tt |
+| Model f0 against the transistors, codes 0, 32, 63 | within 2% | -0.23% | -0.29% | ff_hot |
+| Model f0 at mid-code | 475 to 525 kHz | 481.4 kHz | 481.4 kHz | tt only |
+| Model f0 against the transistors, FSEL at VDD, codes 0, 32, 63 (project row) | within 2% | -0.29% | -0.46% | ss_cold |
 | Mirror-loop phase margin, codes 0, 32, 63 | at least 45 deg | 53.2 deg | 52.4 deg | ff_hot |
 | Headroom, least Vds - Vdsat, codes 0, 32, 63 | at least 50 mV | 66.7 mV | 54.7 mV | ss_cold |
-| Supply rejection at 2 MHz referred to IN (project row) | at least 20 dB | 45.5 dB | 26.7 dB | ss_cold |
-| Stopband, largest \|H\| from 20 to 100 MHz (project row) | at most -60 dB | -65.5 dB | -61.6 dB | ff_hot |
-| VDD current with EN at VSS (project row) | at most 1 uA | 1.48 nA | 1.48 nA | tt only |
-| VDD current with EN at VSS (project row) | at most 10 uA | 1.48 nA | 102 nA | ff_hot |
+| Supply rejection at 2 MHz referred to IN (project row) | at least 20 dB | 29.0 dB | 24.4 dB | ss_cold |
+| Stopband, largest \|H\| from 20 to 100 MHz (project row) | at most -63 dB | -69.6 dB | -66.0 dB | ff_hot |
+| VDD current with EN at VSS (project row) | at most 1 uA | 1.44 nA | 1.44 nA | tt only |
+| VDD current with EN at VSS (project row) | at most 10 uA | 1.44 nA | 76 nA | ff_hot |
 | OUT with EN at VSS (project row) | at most 10 mV | 0.05 uV | 0.29 uV | ff_hot |
-| Wake-up, EN rising to OUT within 2 mV, codes 0, 32, 63 (project row) | at most 40 us | 11.67 us | 16.43 us | ss_cold, code 0 |
-| Q at 500 kHz, mid-code (project row) | 0.693 to 0.721 | 0.708 | 0.710 | ss_cold |
-| Shape at 500 kHz, largest deviation from the Butterworth of the same -3 dB point, 10 kHz to f0 (project row) | at most 0.4 dB | 0.317 dB | 0.321 dB | ss_cold |
-| Q at 1 MHz, FSEL at VDD, mid-code (project row) | 0.693 to 0.721 | 0.718 | 0.718 | tt |
-| Shape at 1 MHz, FSEL at VDD (project row) | at most 0.4 dB | 0.383 dB | 0.391 dB | ss_cold |
-| f0 with FSEL at VDD, code of the 500 kHz trim, 27 C, 1.8 V (project row) | 985 to 1015 kHz | 1002.5 kHz | 988.2 kHz | ff_hot |
-| f0 with FSEL at VDD, that code held over supply and temperature (project row) | 900 to 1100 kHz | 976.3 kHz | 971.2 kHz | ss_cold, 125 C, 1.62 V |
-| Step overshoot with FSEL at VDD (project row) | at most 10% | 1.17% | 1.31% | ff_hot |
-| THD with FSEL at VDD, 200 mVpp at 200 kHz (project row) | at most -40 dBc | -51.2 dBc | -44.3 dBc | ss_cold |
-| wp over the Routh-Hurwitz bound with FSEL at VDD (project row) | at least 1 | 50.0 | 49.0 | ss_cold |
-| Wake-up with FSEL at VDD, codes 0, 32, 63 (project row) | at most 40 us | 11.67 us | 16.43 us | ss_cold, code 0 |
-| OUT's move at an FSEL edge (project row) | at most 20 mV | 0.91 mV | 1.09 mV | ff_hot, FSEL rising, EN tied high, code 0 |
+| Wake-up, EN rising to OUT within 2 mV, codes 0, 32, 63 (project row) | at most 40 us | 13.88 us | 19.36 us | ss_cold |
+| Q at 500 kHz, mid-code (project row) | 0.693 to 0.721 | 0.708 | 0.709 | ss_cold |
+| Shape at 500 kHz, largest deviation from the Butterworth of the same -3 dB point, 10 kHz to f0 (project row) | at most 0.4 dB | 0.143 dB | 0.148 dB | ss_cold |
+| Q at 1 MHz, FSEL at VDD, mid-code (project row) | 0.693 to 0.721 | 0.716 | 0.717 | ss_cold |
+| Shape at 1 MHz, FSEL at VDD (project row) | at most 0.4 dB | 0.193 dB | 0.204 dB | ss_cold |
+| f0 with FSEL at VDD, code of the 500 kHz trim, 27 C, 1.8 V (project row) | 985 to 1015 kHz | 997.9 kHz | 995.8 kHz | ff_hot |
+| f0 with FSEL at VDD, that code held over supply and temperature (project row) | 900 to 1100 kHz | 974.4 kHz | 963.6 kHz | ss_cold, 125 C, 1.62 V |
+| Step overshoot with FSEL at VDD (project row) | at most 10% | 2.40% | 2.60% | ff_hot |
+| THD with FSEL at VDD, 200 mVpp at 200 kHz (project row) | at most -46 dBc | -59.9 dBc | -50.5 dBc | ss_cold |
+| wp over the Routh-Hurwitz bound with FSEL at VDD (project row) | at least 1 | 36.7 | 36.7 | tt |
+| Wake-up with FSEL at VDD, codes 0, 32, 63 (project row) | at most 40 us | 13.88 us | 19.36 us | ss_cold |
+| OUT's move at an FSEL edge (project row) | at most 20 mV | 0.83 mV | 0.99 mV | ff_hot |
 | OUT back within 2 mV after an FSEL edge (project row) | at most 5 us | 0 us | 0 us | OUT never leaves the band |
 
 Every figure comes from the five extracted leaves. The tt column of rows judged at every corner is
@@ -93,8 +93,8 @@ design's PMOS tie to its top plate, by fsel_step_mv (684.6 to 688.5 mV).
 
 The bench `trim_fast` runs the production trim in the 500 kHz mode at 27 C and 1.8 V, then measures
 the -90 degree frequency with FSEL at VDD at the same code, at 27 C and 1.8 V and at the four points
-of f0 held. The trim finds codes TRIMCODES at tt, ss_cold and ff_hot, and f0 with FSEL at VDD
-is TRIMRATIOS times the 500 kHz mode's there, so f0_fast (995.8 to 999.8 kHz) keeps
+of f0 held. The trim finds codes 35, 50 and 24 at tt, ss_cold and ff_hot, and f0 with FSEL at VDD
+is 2.002, 1.997 and 2.005 times the 500 kHz mode's there, so f0_fast (995.8 to 999.8 kHz) keeps
 the mode ratio's spread and the trim's half step within the 985 to 1015 kHz window with 10.8 kHz
 to spare. The row wp_margin_fast reads the OTAs' excess phase at 1 MHz and the
 bound from the array's C1 and C2 with FSEL at VDD. The bound is 3.50 Mrad/s against 1.94 in the
