@@ -159,8 +159,8 @@ response response_fast``, all five leaves extracted, mid-code). Untrimmed, f0
 follows the process corner: 483.2, 423.8 and 543.7 kHz at 500 kHz, and 969.4,
 854.7 and 1084.2 kHz at 1 MHz. The passband's shape, the largest deviation of
 |H| over |H| at 10 kHz from the ideal Butterworth of the same -3 dB point from
-10 kHz to f0, is 0.317, 0.321 and 0.316 dB at 500 kHz and 0.383, 0.391 and
-0.377 dB at 1 MHz (rows passband_dev_db and passband_dev_fast_db, at most 0.4 dB, ``signoff run
+10 kHz to f0, is 0.143, 0.148 and 0.141 dB at 500 kHz and 0.193, 0.204 and
+0.186 dB at 1 MHz (rows passband_dev_db and passband_dev_fast_db, at most 0.4 dB, ``signoff run
 signoff/luzcs.toml``). Both plots run to 100 MHz, and the 500 kHz plot draws the limit of the
 project's stopband row from 20 to 100 MHz. No row judges the stopband of the 1 MHz mode.
 
@@ -194,7 +194,7 @@ reaches the gates. The row stopband_db reads -69.6, -75.1 and -66.0 dB at tt,
 ss_cold and ff_hot, against its limit of -63 dB (``signoff run
 signoff/luzcs.toml``). ff_hot is the worst corner because the resistor and the
 MIM are both low there, so the pole sits highest. At 1 MHz the largest gain
-from 20 to 100 MHz is FASTSTOP (printed by bench ``ac_fast``), since 0.9 pF of
+from 20 to 100 MHz is -60.8, -65.1 and -57.4 dB (printed by bench ``ac_fast``), since 0.9 pF of
 the pole's capacitor is switched out there and every frequency there is nearer
 the corner; no row judges it.
 
@@ -271,8 +271,8 @@ With FSEL at VDD the opened islands charge up slowly through their holds, and
 the second harmonic grows with them, so those runs settle for 300 us before
 their window, as the deck of row thd_fast does.
 
-With 200 mVpp at IN, THD is THDROW dBc at 100 kHz at 500 kHz
-(row thd) and THDFASTROW dBc at 200 kHz at 1 MHz (row thd_fast, at most
+With 200 mVpp at IN, THD is -56.2, -50.9 and -60.6 dBc at 100 kHz at 500 kHz
+(row thd) and -59.9, -50.5 and -69.2 dBc at 200 kHz at 1 MHz (row thd_fast, at most
 -46 dBc), at tt, ss_cold and ff_hot (``signoff run signoff/luzcs.toml``,
 mid-code). The deck of row thd_fast also settles for 300 us. While both tail
 units of each OTA sat on VSS, their current from the inputs' common mode set
@@ -298,17 +298,17 @@ every code).
 
 The 1 MHz mode is used with the code of the 500 kHz trim. The bench
 ``trim_fast`` of ``signoff run signoff/luzcs.toml`` runs the production trim at
-27 C and 1.8 V and then measures f0 with FSEL at VDD at its code: codes 35, 49
-and 24 give 1002.5, 1010.2 and 988.2 kHz at tt, ss_cold and ff_hot (row
-f0_fast, 985 to 1015 kHz). The fast mode reads 2.007, 2.027 and 1.988 times
-the slow one. Most of the pole ahead of OTA1 is switched out at 1 MHz, so the
-500 kHz mode alone carries its spread with the resistor and capacitor corners,
-and the capacitance that does not switch weighs more at 1 MHz. Held over supply
-and temperature the code gives 971.2 to 1022.5 kHz (row f0_fast_held, 900 to
-1100 kHz), lowest at ss_cold, 125 C, 1.62 V.
+27 C and 1.8 V and then measures f0 with FSEL at VDD at its code: codes 35, 50
+and 24 give 997.9, 999.8 and 995.8 kHz at tt, ss_cold and ff_hot (row
+f0_fast, 985 to 1015 kHz). The fast mode reads 2.002, 1.997 and 2.005 times
+the slow one. 24 of the pole's 41 um stay in at 1 MHz, so the pole lags about
+as much in both modes and both follow its spread with the resistor and
+capacitor corners (design review finding M7). Held over supply and temperature
+the code gives 963.6 to 1009.9 kHz (row f0_fast_held, 900 to 1100 kHz), lowest
+at ss_cold, 125 C, 1.62 V.
 
 The pair runs in the upper end of moderate inversion. gm/Id is 12.2 per volt
-at tt, 15.5 at ss_cold and 9.2 at ff_hot (bench ``ota`` in ``make test``,
+at tt, 15.4 at ss_cold and 9.2 at ff_hot (bench ``ota`` in ``make test``,
 mid-code). gm therefore follows the tail current to the power 0.71 between
 codes 0 and 16 and 0.52 between codes 48 and 63 at tt, not the square root of
 strong inversion, and the model takes gm from the measured rows rather than
