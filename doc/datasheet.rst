@@ -153,11 +153,11 @@ Frequency response
 .. image:: response_fast.png
 
 With FSEL at VSS the response is flat to 0.06 dB at 10 kHz and has Q 0.708,
-0.710 and 0.705 at tt, ss_cold and ff_hot, and with FSEL at VDD it is flat to
-0.10 dB and Q is 0.718, 0.718 and 0.716 (``signoff sim bench/datasheet.toml
+0.709 and 0.705 at tt, ss_cold and ff_hot, and with FSEL at VDD it is flat to
+0.10 dB and Q is 0.716, 0.717 and 0.713 (``signoff sim bench/datasheet.toml
 response response_fast``, all five leaves extracted, mid-code). Untrimmed, f0
-follows the process corner: 483.2, 423.8 and 543.7 kHz at 500 kHz, and 969.4,
-854.7 and 1084.2 kHz at 1 MHz. The passband's shape, the largest deviation of
+follows the process corner: 482.4, 421.5 and 545.0 kHz at 500 kHz, and 966.5,
+846.6 and 1089.1 kHz at 1 MHz. The passband's shape, the largest deviation of
 |H| over |H| at 10 kHz from the ideal Butterworth of the same -3 dB point from
 10 kHz to f0, is 0.143, 0.148 and 0.141 dB at 500 kHz and 0.193, 0.204 and
 0.186 dB at 1 MHz (rows passband_dev_db and passband_dev_fast_db, at most 0.4 dB, ``signoff run
@@ -169,9 +169,7 @@ project's stopband row from 20 to 100 MHz. No row judges the stopband of the 1 M
 The passband plot draws that deviation against f/f0 at the three corners in
 both modes, from the same ngspice vectors that the rows read (``signoff sim
 bench/datasheet.toml response response_fast``, all five leaves extracted,
-mid-code). In both modes the response falls below the Butterworth of the same
--3 dB point, by 0.015 dB at 0.1 f0 at 500 kHz and 0.023 dB at 1 MHz, most
-near 0.64 f0 and 0.66 f0, and comes back within 0.04 dB of it at f0.
+mid-code).
 
 Q here is read at the -90 degree point, and the lags outside the filter's loop
 (the pole ahead of OTA1 and the buffer) move that point below the pole pair's
@@ -206,41 +204,40 @@ the corner; no row judges it.
      - ss_cold
      - ff_hot
    * - 10 MHz, transistors
-     - -54.5
-     - -57.2
-     - -52.8
+     - -59.4
+     - -64.9
+     - -54.7
    * - 10 MHz, model
-     - -51.5
-     - -53.5
-     - -49.7
+     - -62.4
+     - -62.2
+     - -63.5
    * - 10 MHz, ideal second order of the same f0 and Q
      - -52.7
-     - -54.9
-     - -50.6
+     - -55.0
+     - -50.5
    * - 50 MHz, transistors
-     - -88.6
-     - -94.3
-     - -83.1
+     - -91.4
+     - -97.1
+     - -86.0
    * - 50 MHz, model
-     - -70.1
-     - -74.1
-     - -66.3
+     - -73.5
+     - -77.5
+     - -69.7
    * - 50 MHz, ideal
      - -80.6
-     - -82.9
-     - -78.6
+     - -83.0
+     - -78.5
    * - Largest from 20 to 100 MHz, transistors
-     - -65.7
-     - -70.8
-     - -61.8
+     - -69.8
+     - -75.2
+     - -66.1
 
 The transistor rows come from the response bench above and the model rows from
 ``signoff sim bench/datasheet.toml curves`` (model, parameters from the block
-runs of that run). The model holds the gate coupling as a capacitance and the
-tail capacitors only through the OTA block runs, so it overstates the
-feedthrough at 50 MHz. At 2 MHz, the ripple frequency, the gain is -23.5,
--25.9 and -21.5 dB on the transistors and -24.4, -26.9 and -22.2 dB in the
-model. The largest gain from 20 to 100 MHz in the response record differs from
+runs of that run). The model holds the gate coupling as a capacitance and
+each tail as one node, so it overstates the feedthrough at 50 MHz. At 2 MHz,
+the ripple frequency, the gain is -23.5, -25.6 and -21.5 dB on the transistors
+and -24.3, -26.6 and -22.2 dB in the model. The largest gain from 20 to 100 MHz in the response record differs from
 the row by up to 0.2 dB, since the stopband bench has its own frequency points.
 
 Step response
@@ -250,9 +247,9 @@ Step response
 
 .. image:: step_fast.png
 
-A 100 mV step at IN overshoots by 1.66% at tt, 1.52% at ss_cold and 1.75% at
-ff_hot at 500 kHz and settles to 1% in 1.93, 2.19 and 1.73 us. At 1 MHz it
-overshoots by 1.17, 1.00 and 1.31% and settles in 0.87, 0.69 and 0.80 us
+A 100 mV step at IN overshoots by 2.87% at tt, 2.67% at ss_cold and 3.00% at
+ff_hot at 500 kHz and settles to 1% in 2.13, 2.44 and 1.88 us. At 1 MHz it
+overshoots by 2.40, 2.15 and 2.60% and settles in 1.04, 1.18 and 0.93 us
 (``signoff sim bench/datasheet.toml step step_fast``, all five leaves
 extracted, mid-code). A Butterworth pole pair would overshoot by 4.3%. The pole
 pairs' own Q of 0.64 and 0.62 (above) sets the smaller figures, since Q is held
@@ -289,10 +286,10 @@ The production procedure applies a 500 kHz tone, reads the phase of OUT
 against IN and sets the bits MSB first, keeping a bit while the lag still
 exceeds 90 degrees. It then keeps whichever of the final code and the next one
 up lies nearer -90 degrees, so the error is at most half a step. The trim
-always runs with FSEL at VSS. The trim range runs from 238 to 622 kHz at tt,
-204 to 556 kHz at ss_cold and 273 to 687 kHz at ff_hot, so 500 kHz lies inside
-it at every corner, and with FSEL at VDD the same codes give 474 to 1254, 408
-to 1126 and 541 to 1376 kHz (``signoff sim bench/datasheet.toml curves``, all
+always runs with FSEL at VSS. The trim range runs from 238 to 621 kHz at tt,
+203 to 552 kHz at ss_cold and 274 to 689 kHz at ff_hot, so 500 kHz lies inside
+it at every corner, and with FSEL at VDD the same codes give 486 to 1233, 417
+to 1097 and 556 to 1366 kHz (``signoff sim bench/datasheet.toml curves``, all
 five leaves extracted, points at codes 0, 16, 32, 48 and 63, model line at
 every code).
 

@@ -150,8 +150,8 @@ definition.
 The pair runs in the upper end of moderate inversion, not in strong inversion: gm/Id is 12.2 per
 volt at tt, 15.4 at ss_cold and 9.2 at ff_hot (bench `ota` in the same run, mid-code). So gm follows
 the tail current to the power 0.71 at the lowest codes and 0.52 at the highest, and f0 at codes 0,
-16, 32, 48 and 63 is 238.1, 381.1, 483.2, 562.0 and 622.3 kHz at tt with FSEL at VSS and 474.3,
-762.3, 969.4, 1130.3 and 1253.9 kHz with FSEL at VDD (bench `curves` of `make datasheet`, all five
+16, 32, 48 and 63 is 237.8, 380.5, 482.4, 561.0 and 621.3 kHz at tt with FSEL at VSS and 485.6,
+768.1, 966.5, 1118.1 and 1233.1 kHz with FSEL at VDD (bench `curves` of `make datasheet`, all five
 leaves extracted). The model takes that measured law, not the square root.
 
 ## Power-down
