@@ -449,17 +449,17 @@ Supply
      - ss_cold
      - ff_hot
    * - Supply rejection at 2 MHz, VDD to OUT
-     - 69.0 dB
-     - 52.6 dB
-     - 57.0 dB
+     - 52.5 dB
+     - 50.1 dB
+     - 50.5 dB
    * - Gain IN to OUT at 2 MHz
      - -23.5 dB
-     - -25.9 dB
+     - -25.6 dB
      - -21.5 dB
    * - Supply rejection at 2 MHz, referred to IN
-     - 45.5 dB
-     - 26.8 dB
-     - 35.5 dB
+     - 29.1 dB
+     - 24.5 dB
+     - 28.9 dB
    * - Supply power
      - 296 uW
      - 204 uW
@@ -467,9 +467,13 @@ Supply
 
 The locked row psrr is judged from VDD to OUT (at least 14 dB) and the project's
 row psrr_in_db referred to the input (at least 20 dB). Referred to the input, a
-2 MHz ripple on VDD appears like a ripple at IN 26.8 dB smaller at ss_cold, the
-worst corner, since the filter takes 25.9 dB off IN at that frequency and
-52.6 dB lie between VDD and OUT. The path was the biquad's, not the buffer's.
+2 MHz ripple on VDD appears like a ripple at IN 24.5 dB smaller at ss_cold, the
+worst corner, since the filter takes 25.6 dB off IN at that frequency and
+50.1 dB lie between VDD and OUT. The path was the biquad's, not the buffer's.
+With the OTA and capacitors of the margins step the figures fell by 2 to 17
+dB (45.5, 26.8 and 35.5 dB referred to IN before); the row psrr_in_db keeps
+4.4 dB of its margin, more than half of the 6.7 dB it had. Which of that
+step's changes costs it was not run apart.
 Each OTA's level-shift follower had its body on VSS, so X moved about 1.19 times
 a VDD ripple, and the 0.5 pF damping capacitor from X to VDD turned the excess
 into a current that the mirror copied to the output. The follower now sits in
@@ -497,52 +501,52 @@ see the same 30 us, and the model then runs alone for 2 ms with the step at
      - ss_cold
      - ff_hot
    * - Ripple at OUT, transistors, 30 us
-     - 10.28 mVpp (25.8 dB)
-     - 7.63 mVpp (28.4 dB)
-     - 13.26 mVpp (23.6 dB)
+     - 10.40 mVpp (25.7 dB)
+     - 7.94 mVpp (28.0 dB)
+     - 13.18 mVpp (23.6 dB)
    * - Ripple at OUT, model, 30 us
-     - 9.74 mVpp (26.3 dB)
-     - 7.27 mVpp (28.8 dB)
-     - 12.51 mVpp (24.1 dB)
+     - 9.95 mVpp (26.1 dB)
+     - 7.60 mVpp (28.4 dB)
+     - 12.58 mVpp (24.0 dB)
    * - Shift of OUT's average by the ripple, transistors
-     - +1.78 mV
-     - +2.69 mV
-     - +1.15 mV
+     - +1.20 mV
+     - +1.99 mV
+     - +0.70 mV
    * - Ripple at OUT, model, 2 ms
-     - 9.74 mVpp
-     - 7.27 mVpp
-     - 12.50 mVpp
+     - 9.94 mVpp
+     - 7.59 mVpp
+     - 12.56 mVpp
    * - OUT's average less IN's, model, 2 ms
-     - -0.30 mV
      - -0.31 mV
-     - -0.33 mV
+     - -0.32 mV
+     - -0.35 mV
    * - 1% settling of the 100 mV step, model, 2 ms
-     - 1.96 us
-     - 2.22 us
-     - 1.75 us
+     - 2.13 us
+     - 2.42 us
+     - 1.90 us
 
-The filter takes 24 to 29 dB off the ripple. The 2 MHz fundamental is only
+The filter takes 24 to 28 dB off the ripple. The 2 MHz fundamental is only
 0.81 of the triangle's peak, and the harmonics are cut harder, so the
 attenuation reads 2 to 3 dB better than the gain at 2 MHz. The ripple moves
-OUT's average by 1.2 to 2.7 mV on the transistors and not at all in the model.
-It was under 0.1 mV before the tail capacitors and the input pole. The pole is
-linear, so the shift comes with the tail capacitors, whose current follows the
-slope of the common mode at each tail (about 1 uA at the 0.4 V/us that OTA1's
-tail follows, against a 7.5 uA tail). The model leaves 5% less ripple than the
-transistors. Its one-pole OTAs leave out two things that the OTA's block run
-shows: gm rises by about 15% towards 7 MHz, and the tail capacitor's current
-leaves a common-mode transconductance that grows as the square of frequency.
+OUT's average by 0.7 to 2.0 mV on the transistors and not at all in the model.
+It was under 0.1 mV before the tail capacitors and the input pole, and 1.2 to
+2.7 mV while both tail units sat on VSS. The pole is linear, so the shift comes
+with CT2, the tail unit on VSS, whose current follows the slope of the common
+mode at each tail (about 0.5 uA at the 0.4 V/us that OTA1's tail follows,
+against a 7.5 uA tail). The model leaves 5% less ripple than the transistors.
+Its one-pole OTAs leave out the rise of gm towards 7 MHz, about 15% in a review
+deck of the OTA block run on the earlier 5.3/4 pair.
 Its average error of about 0.3 mV is the gain error of its output conductance
 on the 50 mV between the input and the model's 1.2 V reference. The model holds
 no offset, so the 3-sigma offset row above adds to it on silicon.
 
 With FSEL at VDD the run feeds a 4 MHz triangle of 200 mVpp with the same step,
 through the model for 1 ms at each corner and through the transistors for 15 us
-at tt. At tt the transistors leave 11.83 mVpp (24.6 dB down) and shift OUT's
-average by 4.8 mV; the model leaves 9.04 mVpp at tt, 6.80 mVpp at ss_cold and
-11.48 mVpp at ff_hot, and settles to 1% in 0.92, 1.04 and 0.83 us. Both parts
-that the model leaves out grow with frequency, so its shortfall is 24% at
-4 MHz against 5% at 2 MHz. f0 is not affected (rows model_f0 and model_fast).
+at tt. At tt the transistors leave 12.94 mVpp (23.8 dB down) and shift OUT's
+average by 3.4 mV; the model leaves 10.66 mVpp at tt, 8.09 mVpp at ss_cold and
+13.44 mVpp at ff_hot, and settles to 1% in 1.06, 1.20 and 0.95 us. What the
+model leaves out grows with frequency, so its shortfall is 18% at 4 MHz against
+5% at 2 MHz. f0 is not affected (rows model_f0 and model_fast).
 
 Power-down
 ----------
