@@ -99,8 +99,8 @@ Operating conditions
        change at any time while the filter runs once the wake-up's timer has
        run out, 26 to 31 us after EN rises. Until then the capacitor switches
        stay closed, and FSEL at VDD takes effect when the timer runs out.
-       FSEL falling at the crest of 200 mVpp at 100 kHz on IN moves OUT by 68
-       to 76 mV for about 1 us (see Power-down). The trim code is set while
+       FSEL falling at the crest of 200 mVpp at 100 kHz on IN moves OUT by 67
+       to 78 mV for 1.4 to 2.0 us (see Power-down). The trim code is set while
        EN is at VSS or left to settle
 
 Electrical characteristics
@@ -566,9 +566,9 @@ each from a power-up or a running state reached by a transient.
      - ss_cold
      - ff_hot
    * - VDD current with EN at VSS, mid-code
-     - 1.48 nA
+     - 1.44 nA
      - 0.40 nA
-     - 102 nA
+     - 76 nA
    * - OUT with EN at VSS
      - 0.05 uV
      - 0.04 uV
@@ -579,9 +579,9 @@ each from a power-up or a running state reached by a transient.
      - 35.9 mV
    * - wake-up, EN rising in 5 ns to OUT within 2 mV, code 0 / 32 / 63,
        FSEL at VSS or at VDD
-     - 11.67 / 5.24 / 3.75 us
-     - 16.43 / 7.05 / 4.95 us
-     - 8.25 / 3.59 / 2.65 us
+     - 13.88 / 5.67 / 4.02 us
+     - 19.36 / 7.77 / 5.40 us
+     - 8.94 / 3.83 / 2.80 us
    * - EN falling with 200 mVpp at 100 kHz on IN: OUT below 10 mV after
      - 0.098 us
      - 0.101 us
@@ -611,8 +611,8 @@ is the capacitor switches' gate line CLOSE, 3 to 66 mV above VDD.
 FSEL may change while the filter runs. The switched parts keep the charge of
 their working voltage, so bench ``fsel`` of ``signoff run signoff/luzcs.toml``
 (FSEL falling 80 us after a wake-up and rising 30 us later, IN at 1.1, 1.2 and
-1.3 V, and after a power-up with EN tied high) moves OUT by at most 0.91, 0.66
-and 1.09 mV at tt, ss_cold and ff_hot, and OUT never leaves a 2 mV band about
+1.3 V, and after a power-up with EN tied high) moves OUT by at most 0.83, 0.76
+and 0.99 mV at tt, ss_cold and ff_hot, and OUT never leaves a 2 mV band about
 its settled level (rows fsel_step_mv, at most 20 mV, and fsel_settle_us, at most
 5 us). The switches stay closed while EN is low and for 26 to 31 us after it
 rises, so the wake-up is the same in both modes (row wake_fast_us).
@@ -622,7 +622,7 @@ rises, so the wake-up is the same in both modes (row wake_fast_us).
 The plot shows both edges at mid-code with IN at 1.2 V, on the deck of bench
 ``fsel`` (``signoff sim bench/datasheet.toml mode``, all five leaves
 extracted). With IN at DC, FSEL falling moves OUT by 0.10, 0.09 and 0.12 mV
-and FSEL rising by -0.86, -0.65 and -1.06 mV at tt, ss_cold and ff_hot. With
+and FSEL rising by -0.80, -0.60 and -0.98 mV at tt, ss_cold and ff_hot. With
 FSEL at VDD from the power-up, the switches' gate line stays above two thirds
 of VDD and the islands stay within 3 mV of VSS, once the supply is up, until
 the timer runs out 29.5, 26.5 and 30.7 us after EN rises. The gate line is
@@ -632,14 +632,15 @@ then takes effect when the timer runs out.
 With a tone of 200 mVpp at 100 kHz whose crest meets both edges, an opened
 island follows the swing of its top plate. FSEL falling returns it to VSS
 from the crest, which moves V1 and VO by about half of the island's voltage.
-OUT leaves the path that it follows two periods later by -69.4, -75.6 and
--67.8 mV and is back within 2 mV of it after 0.96, 1.31 and 0.89 us. FSEL
-rising moves it by -4.7, -5.7 and -4.0 mV, back within 0.17 us. Rows
+OUT leaves the path that it follows two periods later by -69.0, -77.9 and
+-67.4 mV and is back within 2 mV of it after 1.52, 1.96 and 1.35 us. FSEL
+rising moves it by -4.1, -5.1 and -3.5 mV, back within 0.14 us. Rows
 fsel_step_mv and fsel_settle_us judge the edges with IN at DC only. The lowest
-island is BP at -0.198, -0.198 and -0.184 V, half a period after FSEL rises at
+island is BP at -0.198, -0.198 and -0.176 V, half a period after FSEL rises at
 the crest, within the 0.3 V that an island may swing below VSS. Review runs at
-tt with the tone at 0, 72, 180 and 270 degrees at the edges moved OUT by 15 to
-64 mV at FSEL's fall and took no island below -0.192 V.
+tt with the tone at 0, 72, 180 and 270 degrees at the edges, on the design
+before the margins step, moved OUT by 15 to 64 mV at FSEL's fall and took no
+island below -0.192 V.
 
 Layout
 ------

@@ -505,8 +505,9 @@ extracted unless the row says otherwise.
        the crest of 200 mVpp at 100 kHz takes that swing's charge from V1 and
        VO, and OUT leaves its path by -69.4, -75.6 and -67.8 mV for 0.9 to
        1.3 us at tt, ss_cold and ff_hot (bench ``mode`` of ``make
-       datasheet``, extracted leaves); at other phases of the tone 15 to 64 mV
-       at tt. Even an ideal change of mode leaves a transient: by the ideal
+       datasheet``, extracted leaves), and -69.0, -77.9 and -67.4 mV for 1.4
+       to 2.0 us after the margins step; at other phases of the tone 15 to 64
+       mV at tt, before it. Even an ideal change of mode leaves a transient: by the ideal
        second-order responses (a calculation, no run) the two modes' outputs
        differ in phase by 8.3 degrees at 100 kHz, some 14 mV at this tone.
      - moderate

@@ -226,9 +226,9 @@ as they open; the falling edge moves OUT by under 0.3 mV. With the earlier ties,
 opened part with no charge, FSEL falling dropped OUT by 735 mV for 3.0 us. The islands stay within
 9 mV of VSS in those runs. With 200 mVpp at 100 kHz at IN an opened island follows its top plate's
 swing. With the tone's crest at both edges (bench `mode` of `make datasheet`, extracted leaves) the
-lowest is BP at -0.198, -0.198 and -0.184 V at tt, ss_cold and ff_hot, half a period after FSEL
+lowest is BP at -0.198, -0.198 and -0.176 V at tt, ss_cold and ff_hot, half a period after FSEL
 rises, and FSEL falling returns the islands to VSS from the crest, which moves OUT off its path by
--69.4, -75.6 and -67.8 mV for 0.9 to 1.3 us. The rows judge the edges with IN at DC only. The
+-69.0, -77.9 and -67.4 mV for 1.4 to 2.0 us. The rows judge the edges with IN at DC only. The
 middle of B1's and B2's swing sits 25 to 40 mV above VSS, since a hold conducts more with its
 island below VSS (the fsel deck at each corner with the tone added, extracted leaves). The wake-up
 with FSEL at VDD reads 13.88, 19.36 and 8.94 us, the same as with FSEL at VSS (row wake_fast_us).
