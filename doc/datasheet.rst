@@ -690,10 +690,11 @@ at the OUT side. Every pin is on metal3 at the macro's edge.
    * - luzcs_ota
      - pair and mirror each dummy-ABBA-dummy, pair in a p-well isolated by
        deep n-well with its body on TAIL, follower beside them in its own
-       isolated p-well with its body on SFB, 0.5 pF beyond, the 2.6 pF tail
-       capacitor at the far end
+       isolated p-well with its body on SFB, 0.5 pF beyond, the tail
+       capacitor's two 1.3 pF units at the far end, CT1's plate on OUT and
+       CT2's on VSS
      - 3145 um2
-     - 300 fF
+     - 319 fF
    * - luzcs_caps
      - C1 and C2 each a fixed and a switched part, each part with its own
        unit on one grid, in whole columns D C1 C2 C1 C1 C2 C1 D, fixed parts
@@ -701,7 +702,7 @@ at the OUT side. Every pin is on metal3 at the macro's edge.
        the switches, holds, power-down detector, timer and NAND in a strip
        on the west side
      - 39241 um2
-     - 1816 fF
+     - 1800 fF
    * - luzcs_dac_array
      - 290 units point-symmetric about the centre, LSB pair at the centre, ring of dummies
      - 16232 um2
@@ -733,9 +734,9 @@ Each drawn leaf has its own sign-off configuration with its one locked row
 SIGNOFF PASS in ``make test`` with no DRC error and an LVS match. Areas and
 wiring (capacitance only) come from each run's report. The top-level wiring
 in the SPICE top is the whole macro's flat extraction less the leaves' own:
-48.7 fF on V1, 56.9 fF on VO, 18.1 fF on OUT, 1.5 fF on FSEL, 27.6 fF on INF,
-the input pole's node, and 73.1 fF between INF and BP, the kit's MIM
-over-count of the pole's switched unit.
+51.9 fF on V1, 60.4 fF on VO, 18.1 fF on OUT, 1.5 fF on FSEL, 62.7 fF on INF,
+the input pole's node, and 38.0 fF between INF and BP, mostly the kit's MIM
+over-count of the pole's units.
 
 Model
 -----
@@ -744,8 +745,10 @@ model/luzcs_lpf.sv is a real-number SystemVerilog model that runs in Icarus
 Verilog (``iverilog -g2012``). The input pole ahead of OTA1 is one pole, each
 OTA is a transconductor with its own pole and output conductance, each node carries its capacitor, the other capacitance
 found there and the gate coupling of the input pairs, and the buffer is one
-pole. gm, wp and output conductance come from rows measured against tail
-current, the tail current at each code from the DAC itself, and everything
+pole. Each OTA's tail is a node: the pair's sources pull it towards the mean
+of the OTA's inputs, CT2 and the rest of its capacitance hold it to ground, and
+CT1 returns it to the OTA's output. gm, wp, output conductance and the tail's
+conductance and capacitances come from rows measured against tail current, the tail current at each code from the DAC itself, and everything
 from block runs at the corner's process and supply at several temperatures.
 The equations are written once, and the same parameters give f0 by a
 time-domain tone search and by the phasor response, which agree to about
@@ -755,9 +758,9 @@ the islands' holds. With EN low the model holds OUT at 0 V and its states in the
 state, and after EN rises its linear equations run from there. It leaves out
 the slewing of the wake-up, so its wake-up is shorter than the transistors'.
 
-Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.20%
-at tt, -0.23% at ss_cold and -0.23% at ff_hot (row model_f0), and with FSEL at
-VDD within 0.14, -0.18 and 0.23% (row model_fast). With the DAC's MSB drawn
+Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.23%
+at tt, -0.19% at ss_cold and -0.29% at ff_hot (row model_f0), and with FSEL at
+VDD within -0.29, -0.46 and -0.19% (row model_fast). With the DAC's MSB drawn
 with 16 units in place of 32 (planted fault msb_half), the model and the
 transistors read 381.7 and 382.1 kHz at mid-code, and rows model_mid
 and f0_mid both fail as they should.
