@@ -346,10 +346,11 @@ enters on the north edge above the capacitor cell's strip and runs down it on me
 cell's VDD, which drops from the north trunk. IREF continues from the DAC array's gate strap north
 over the array's tap ring and the VSS route and east on metal3 into the foot of the strip. The
 top-level wiring in spice/luzcs_lpf.spice is the flat extraction less the leaves' own, written by
-`make wiring` (layout/wiring.tcl) and checked by `make generated`: 48.7 fF on V1, 56.9 fF on VO,
-18.1 fF on OUT, 27.6 fF on INF, 19.3 fF on EN, 10.8 fF on ENB, 1.5 fF on FSEL, 7.2 fF on IREF and
-26.8 fF on BP. The kit's MIM over-count of the pole's switched unit, 73.1 fF, lies between INF and
-BP and is kept there, so that it leaves INF with the unit in the 1 MHz mode.
+`make wiring` (layout/wiring.tcl) and checked by `make generated`: 51.9 fF on V1, 60.4 fF on VO,
+18.1 fF on OUT, 62.7 fF on INF, 19.3 fF on EN, 10.8 fF on ENB, 1.5 fF on FSEL, 7.2 fF on IREF and
+15.4 fF on BP. The kit's MIM over-count of the pole's switched unit lies between INF and BP (38.0
+fF in all) and is kept there, so that it leaves INF with the unit in the 1 MHz mode; that of the
+fixed unit is in INF's 62.7 fF.
 
 | Pin | Edge | Layer | Use |
 |---|---|---|---|
