@@ -650,7 +650,7 @@ Layout
 The macro is 311 x 320.06 um (99,539 um2) in the lef check of ``signoff run
 signoff/luzcs_lpf.toml``, which also signs off its DRC, its LVS as one flat
 cell, its LEF abstract and the trimmed f0 on the whole macro extracted flat
-(499.4, 498.5 and 497.2 kHz at tt, ss_cold and ff_hot, limit 485 to
+(498.6, 500.8 and 496.8 kHz at tt, ss_cold and ff_hot, limit 485 to
 515 kHz). The capacitor array sits in the middle with the OTAs upright on its
 west and east sides, the DAC array and its steering below it, and the buffer
 at the OUT side. Every pin is on metal3 at the macro's edge.

@@ -41,7 +41,7 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 | f0 at mid-code, MIM top plates shielded | 475 to 525 kHz | 499.6 kHz | 499.6 kHz | tt only |
 | Passband gain at 10 kHz | -0.3 to 0.3 dB | -0.054 dB | -0.060 dB | ss_cold |
 | f0 after trim, 27 C, 1.8 V, 30 mismatch samples | 485 to 515 kHz | 497.3 to 502.8 kHz | 502.8 kHz | tt |
-| f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 499.4 kHz | 497.2 kHz | ff_hot |
+| f0 after trim, whole macro extracted flat (luzcs_lpf.toml) | 485 to 515 kHz | 498.6 kHz | 496.8 kHz | ff_hot |
 | f0 with the code held over supply and temperature | 450 to 550 kHz | 487.0 kHz | 482.8 kHz | ss_cold, 125 C, 1.62 V |
 | Step overshoot | at most 10% | 2.87% | 3.00% | ff_hot |
 | THD, 200 mVpp at 100 kHz | at most -40 dBc | -56.2 dBc | -50.9 dBc | ss_cold |
@@ -78,7 +78,7 @@ doc/datasheet.rst, gives every row at each corner and the curves behind them.
 
 Every figure comes from the five extracted leaves. The tt column of rows judged at every corner is
 the tt entry of build/signoff/luzcs/spec/values.csv from the same run; the whole macro's trimmed f0
-comes from `signoff run signoff/luzcs_lpf.toml` on the same build (499.4, 498.5 and 497.2 kHz
+comes from `signoff run signoff/luzcs_lpf.toml` on the same build (498.6, 500.8 and 496.8 kHz
 at tt, ss_cold and ff_hot). For f0 held, it is the worst of the four supply and temperature points at tt
 (125 C, 1.62 V). The model rows compare the SystemVerilog model, parameterised from block runs at
 the same corner, with the extracted core. The planted faults of this configuration are caught in
