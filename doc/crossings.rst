@@ -43,7 +43,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 66.7
      - 0.83
      - -69.6
-     - -65.2
+     - -59.9
    * - ss, -40 C, 1.62 V, res and cap high
      - 67.8
      - 53.4
@@ -53,7 +53,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 54.7
      - 0.76
      - -75.1
-     - -53.6
+     - -50.5
    * - ss, -40 C, 1.62 V, res and cap low
      - 66.4
      - 49.2
@@ -63,7 +63,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 54.7
      - 0.78
      - -65.5
-     - -61.8
+     - -56.6
    * - ss, -40 C, 1.98 V, res and cap high
      - 68.7
      - 53.4
@@ -73,7 +73,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 57.9
      - 0.86
      - -72.9
-     - -54.5
+     - -51.2
    * - ss, -40 C, 1.98 V, res and cap low
      - 67.2
      - 49.2
@@ -83,7 +83,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 57.9
      - 1.07
      - -64.1
-     - -62.7
+     - -57.8
    * - ff, 125 C, 1.62 V, res and cap high
      - 68.6
      - 56.9
@@ -93,7 +93,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 62.4
      - 0.64
      - -75.4
-     - -53.1
+     - -52.1
    * - ff, 125 C, 1.62 V, res and cap low
      - 67.1
      - 52.6
@@ -103,7 +103,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 62.4
      - 0.83
      - -66.5
-     - -56.6
+     - -55.4
    * - ff, 125 C, 1.98 V, res and cap high
      - 68.8
      - 56.7
@@ -113,7 +113,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 82.9
      - 0.82
      - -74.6
-     - -67.2
+     - -62.9
    * - ff, 125 C, 1.98 V, res and cap low
      - 67.4
      - 52.4
@@ -123,7 +123,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 82.9
      - 0.99
      - -66.0
-     - -65.5
+     - -69.2
    * - sf, -40 C, 1.62 V
      - 66.5
      - 51.6
@@ -133,7 +133,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 55.8
      - 15.91
      - -69.3
-     - -59.7
+     - -55.0
    * - sf, 125 C, 1.62 V
      - 67.6
      - 55.1
@@ -143,7 +143,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 59.2
      - 0.69
      - -71.0
-     - -52.4
+     - -51.6
    * - fs, -40 C, 1.62 V
      - 67.4
      - 51.2
@@ -153,7 +153,7 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 54.4
      - 0.71
      - -70.6
-     - -57.0
+     - -52.8
    * - fs, 125 C, 1.62 V
      - 68.5
      - 54.6
@@ -163,13 +163,16 @@ bound reads 66 to 69 where it read 78 to 85 before.
      - 60.8
      - 0.73
      - -72.0
-     - -54.4
+     - -53.2
 
 Every block keeps working at every crossing, and every row holds. The least
 headroom is 54.4 mV at fs, -40 C, 1.62 V and 54.7 mV at ss_cold, both on the
 DAC units at code 63. The stopband's worst crossing is ss, -40 C, 1.98 V with
 low res and cap, at -64.1 dB, where the input pole is fastest; THD with FSEL at
-VDD is worst at sf, 125 C, 1.62 V, at -52.4 dBc. The largest move at an FSEL
+VDD is worst at ss_cold itself, at -50.5 dBc. The THD column comes from a second
+run of bench ``thd_fast`` alone (``signoff sim bench/crossings.toml thd_fast``),
+after its deck was given 300 us of settling (design review finding M9); the
+first run read it after 10 us. The largest move at an FSEL
 edge, 15.91 mV, comes at sf, -40 C, 1.62 V, on FSEL's fall after a power-up
 with EN tied high at code 0, and OUT is back within 2 mV 1.86 us later; the
 same case read 4.35 mV there before this step, and every other crossing reads

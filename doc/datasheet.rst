@@ -762,7 +762,7 @@ Against the transistors at codes 0, 32 and 63 the model's f0 is within -0.23%
 at tt, -0.19% at ss_cold and -0.29% at ff_hot (row model_f0), and with FSEL at
 VDD within -0.29, -0.46 and -0.19% (row model_fast). With the DAC's MSB drawn
 with 16 units in place of 32 (planted fault msb_half), the model and the
-transistors read 381.7 and 382.1 kHz at mid-code, and rows model_mid
+transistors read 381.1 and 381.5 kHz at mid-code, and rows model_mid
 and f0_mid both fail as they should.
 
 Known limits

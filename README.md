@@ -82,14 +82,14 @@ comes from `signoff run signoff/luzcs_lpf.toml` on the same build (498.6, 500.8 
 at tt, ss_cold and ff_hot). For f0 held, it is the worst of the four supply and temperature points at tt
 (125 C, 1.62 V). The model rows compare the SystemVerilog model, parameterised from block runs at
 the same corner, with the extracted core. The planted faults of this configuration are caught in
-the same run: caps_swapped by overshoot (36.0 to 36.9%), msb_half by model_mid and, as
-msb_half_f0, by f0_mid (381.7 and 382.1 kHz at tt), pd_gate_open, the gate line's power-down
+the same run: caps_swapped by overshoot (29.4 to 30.8%), msb_half by model_mid and, as
+msb_half_f0, by f0_mid (381.1 and 381.5 kHz at tt), pd_gate_open, the gate line's power-down
 pull-down left unconnected in the steering's schematic and layout, by pd_current (27.2 to 39.1 uA
 over the corners), fsel_c2_fixed, the gate of C2's switch tied to VDD in the capacitor cell's
-schematic and layout, by q_fast (0.980 to 0.984), and timer_cap_open, the timer capacitor's gate
-left on VSS in the same cell, by fsel_step_mv (520 to 614 mV), since the switches then open while V1
+schematic and layout, by q_fast (0.983 to 0.988), and timer_cap_open, the timer capacitor's gate
+left on VSS in the same cell, by fsel_step_mv (514 to 610 mV), since the switches then open while V1
 is still rising, and fsel_island_unheld, which gives each island of C1 and C2 back the earlier
-design's PMOS tie to its top plate, by fsel_step_mv (684.6 to 688.5 mV).
+design's PMOS tie to its top plate, by fsel_step_mv (677.7 to 679.5 mV).
 
 The bench `trim_fast` runs the production trim in the 500 kHz mode at 27 C and 1.8 V, then measures
 the -90 degree frequency with FSEL at VDD at the same code, at 27 C and 1.8 V and at the four points
