@@ -333,11 +333,13 @@ OTA pole against the Routh-Hurwitz bound
 Each OTA has a parasitic pole wp, mostly from its level-shifted PMOS mirror.
 With equal poles the biquad is stable only while wp > 2 gm1/C1 - gm2/(2 C2),
 the Routh-Hurwitz bound of the two-OTA low-pass with one-pole OTAs ("Trade-offs
-in the OTA-based analog filter design", section 3.2). With C1 2.55 times C2 at
-500 kHz the bound is about 1.4 Mrad/s, and LUZCS keeps wp 80 to 83 times above
-it at every corner (row wp_margin). At 1 MHz the bound is 2.1 to 2.7 Mrad/s,
-not twice the 500 kHz figure, since the fast mode's C2/C1 is lower, and wp
-sits 49 to 51 times above it (row wp_margin_fast, read at 1 MHz).
+in the OTA-based analog filter design", section 3.2). With C1 2.27 times C2 at
+500 kHz the bound is about 1.9 Mrad/s at tt, and LUZCS keeps wp 67 to 68
+times above it at every corner (row wp_margin). At 1 MHz the bound is 3.5
+Mrad/s at tt, not twice the 500 kHz figure, since the fast mode's C2/C1 is
+lower, and wp sits 37 times above it (row wp_margin_fast, read at 1 MHz). Both
+are read with each OTA's inputs driven in antiphase, so that CT1's current from
+the inputs' common mode stays out of the OTA's phase.
 
 The plot shows how Q grows as wp comes down, at ss_cold and mid-code. On the
 transistors (``signoff sim bench/datasheet.toml wp_sweep``), an RC of 100 kOhm
@@ -350,10 +352,9 @@ stalls at 4.4 times the bound. The model line sets both poles directly from 64
 times the bound down to 1.05 times (``signoff sim bench/datasheet.toml
 curves``).
 
-Transistors and model agree to within about 8% in Q down to 2.7 times the
-bound, where Q has already reached 1.61. Below that the one-pole model's Q
-rises without limit while the transistors read Q 3.59 and 13.0 dB of peaking at
-a measured 0.89 times the bound. Near the bound a few percent of error in the measured wp moves Q by
+Near the bound the one-pole model's Q rises without limit while the
+transistors read Q 3.39 and 12.5 dB of peaking at a measured 0.94 times the
+bound, their least step (6 pF). Near the bound a few percent of error in the measured wp moves Q by
 a large factor, and the input RC is not exactly a pole of the output current,
 so this part of the sweep shows the trend, not the exact boundary.
 
@@ -373,59 +374,67 @@ pole ahead of OTA1, since that pole is part of the design.
      - ss_cold, 1 MHz
      - ff_hot, 1 MHz
    * - Ideal OTAs, capacitors and buffer, with the input pole
-     - 0.666
-     - 0.668
-     - 0.663
-     - 0.616
-     - 0.617
-     - 0.614
+     - 0.704
+     - 0.706
+     - 0.701
+     - 0.685
+     - 0.688
+     - 0.683
    * - With wp alone
-     - 0.697
-     - 0.700
-     - 0.694
-     - 0.679
-     - 0.681
-     - 0.677
+     - 0.737
+     - 0.739
+     - 0.734
+     - 0.750
+     - 0.753
+     - 0.746
    * - With node capacitance and gate coupling alone
+     - 0.705
+     - 0.707
+     - 0.702
+     - 0.688
+     - 0.690
+     - 0.686
+   * - With output conductance alone
+     - 0.700
+     - 0.702
+     - 0.697
+     - 0.682
+     - 0.684
+     - 0.679
+   * - With the buffer's pole alone
+     - 0.714
+     - 0.717
+     - 0.711
+     - 0.705
+     - 0.708
+     - 0.702
+   * - With CT1's return to the OTA's output alone
      - 0.666
      - 0.669
      - 0.663
-     - 0.617
-     - 0.618
-     - 0.615
-   * - With output conductance alone
-     - 0.663
-     - 0.665
-     - 0.659
-     - 0.613
-     - 0.614
-     - 0.611
-   * - With the buffer's pole alone
-     - 0.676
-     - 0.679
-     - 0.673
-     - 0.638
-     - 0.640
-     - 0.636
+     - 0.622
+     - 0.625
+     - 0.619
    * - Everything
+     - 0.706
+     - 0.709
+     - 0.702
      - 0.704
      - 0.707
      - 0.700
-     - 0.696
-     - 0.698
-     - 0.692
 
-With ideal parts the ratios alone would give 0.666 at 500 kHz and 0.616 at
-1 MHz, with the input pole's lag already in. The OTA pole adds 0.031 and 0.063,
-even at 80 and 50 times the bound, because the excess phase of both
-integrators adds up in the loop, and it grows with f0. The buffer adds 0.010
-and 0.022 through its phase lag at f0, output conductance takes about 0.003
-away, and node capacitance with the gate coupling changes Q by less than
-0.003. With everything the model reads 0.704, 0.707 and 0.700 at 500 kHz,
-against 0.708, 0.710 and 0.705 on the transistors, and 0.696, 0.698 and 0.692
-at 1 MHz, 0.022 below the transistors' 0.718, 0.718 and 0.716. The model's
-one-pole OTAs leave out the rise of gm above f0 that the transistors show (see
-the ripple below), which matters more at 1 MHz.
+With ideal parts the ratios alone would give 0.704 at 500 kHz and 0.685 at
+1 MHz, with the input pole's lag already in. CT1's return to each OTA's output
+takes 0.038 and 0.063 away, which the capacitor ratios were sized to give back.
+The OTA pole adds 0.033 and 0.065, even at 67 and 37 times the bound, because
+the excess phase of both integrators adds up in the loop, and it grows with f0.
+The buffer adds 0.010 and 0.020 through its phase lag at f0, output
+conductance takes about 0.004 away, and node capacitance with the gate coupling
+changes Q by less than 0.003. With everything the model reads 0.706, 0.709 and
+0.702 at 500 kHz, against 0.708, 0.709 and 0.705 on the transistors, and 0.704,
+0.707 and 0.700 at 1 MHz, about 0.012 below the transistors' 0.716, 0.717 and
+0.713 (``signoff sim bench/datasheet.toml curves``, parameters from block runs
+on the extracted leaves).
 
 Output buffer
 -------------
