@@ -270,7 +270,7 @@ their window, as the deck of row thd_fast does. In the 500 kHz mode THD rises
 with the tone, from -73.1, -67.5 and -75.3 dBc at 20 kHz to -37.9, -33.6 and
 -42.5 dBc at 300 kHz at tt, ss_cold and ff_hot, and passes -40 dBc near
 200 kHz at ss_cold, twice the row's tone. With FSEL at VDD it stays between
--57.6 and -69.2 dBc up to 200 kHz and reads -47.1, -40.5 and -54.9 dBc at
+-50.5 and -69.2 dBc up to 200 kHz and reads -47.1, -40.5 and -54.9 dBc at
 300 kHz.
 
 With 200 mVpp at IN, THD is -56.2, -50.9 and -60.6 dBc at 100 kHz at 500 kHz
