@@ -126,13 +126,13 @@ are the project's own. A row name ending in _fast is judged with FSEL at VDD.
 
 .. include:: results.rst
 
-The untrimmed f0 at mid-code, 482.8 kHz, carries an over-count of the kit's
+The untrimmed f0 at mid-code, 482.4 kHz, carries an over-count of the kit's
 Magic extraction rules. They charge the metal4 sheet on every MIM top plate
 against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer lies
 outside their plane stack, although in silicon the top plate sits between the
-two metals. That is 28 to 53 fF a unit, 828 fF on C1 and 322 fF on C2. Row
+two metals. That is about 4% of each unit, 784 fF on C1 and 345 fF on C2. Row
 f0_mid_shielded takes exactly that capacitance off the extracted array and
-reads 499.9 kHz with all five leaves extracted.
+reads 499.6 kHz with all five leaves extracted.
 
 Margins
 -------
@@ -175,8 +175,8 @@ Q here is read at the -90 degree point, and the lags outside the filter's loop
 (the pole ahead of OTA1 and the buffer) move that point below the pole pair's
 own frequency, where |H| is higher. A fourth-order fit to each response from
 10 kHz to 2.5 f0 (``doc/plots.py``, in the plots' legends) puts the pole pair
-at 546, 481 and 610 kHz with Q 0.638 at 500 kHz, and at 1143, 1010 and
-1274 kHz with Q 0.62 at 1 MHz, at tt, ss_cold and ff_hot. So the magnitude is -3 dB at f0
+at 504, 442 and 566 kHz with Q 0.676 at 500 kHz, and at 1044, 918 and
+1168 kHz with Q 0.65 at 1 MHz, at tt, ss_cold and ff_hot. So the magnitude is -3 dB at f0
 in both modes, as in a Butterworth filter, while the step response overshoots
 less than a Butterworth pole pair would (see the step response below).
 
@@ -252,7 +252,7 @@ ff_hot at 500 kHz and settles to 1% in 2.13, 2.44 and 1.88 us. At 1 MHz it
 overshoots by 2.40, 2.15 and 2.60% and settles in 1.04, 1.18 and 0.93 us
 (``signoff sim bench/datasheet.toml step step_fast``, all five leaves
 extracted, mid-code). A Butterworth pole pair would overshoot by 4.3%. The pole
-pairs' own Q of 0.64 and 0.62 (above) sets the smaller figures, since Q is held
+pairs' own Q of 0.68 and 0.65 (above) sets the smaller figures, since Q is held
 at 0.707 at the -90 degree point.
 
 Distortion
@@ -322,11 +322,11 @@ Temperature
 .. image:: drift.png
 
 With code 35 trimmed at 27 C and 1.8 V and then held, f0 at tt stays within
-486.0 to 498.0 kHz at 1.62 V and 490.5 to 501.3 kHz at 1.98 V from -40 to
+487.0 to 496.7 kHz at 1.62 V and 491.1 to 499.8 kHz at 1.98 V from -40 to
 125 C (``signoff sim bench/datasheet.toml drift``, all five leaves extracted,
 points;
 model line from block runs at -40, 0, 27, 85 and 125 C). Over all three corners
-the row f0_held spans 479.0 to 505.1 kHz against 450 to 550 kHz. The PTAT
+the row f0_held spans 482.8 to 506.1 kHz against 450 to 550 kHz. The PTAT
 reference raises the tail current with temperature while the mobility falls,
 and in moderate inversion the two nearly cancel.
 

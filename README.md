@@ -109,8 +109,8 @@ The untrimmed f0 carries an over-count of the kit's Magic extraction rules. They
 sheet on each MIM top plate against the metal3 bottom plate at 84.03 aF/um2, because the MIM layer
 sits outside their plane stack, although in silicon the top plate lies between the two metals. That
 is about 4% of each unit. The bench `shielded`
-takes exactly that over-count off the extracted array and measures 500.3 kHz, and the capacitor
-units are sized on that figure. With the over-count f0 reads 483.2 kHz. Q and the overshoot hold
+takes exactly that over-count off the extracted array and measures 499.6 kHz, and the capacitor
+units are sized on that figure. With the over-count f0 reads 482.4 kHz. Q and the overshoot hold
 either way, since the over-count is about the same share of every unit. The same rules add about 0.05 pF
 to each unit of an OTA's tail capacitor (between TAIL and the unit's bottom-plate net) and about 90
 fF to the input pole's two units (on INF and between INF and BP), so the pole sits about 4% higher in
@@ -124,7 +124,7 @@ to VSS and CT1 to the OTA's output, which follows the inputs in the passband, so
 common-mode current out of the tail there (design review finding M6). A pole near 6 MHz ahead of
 OTA1 (12 kOhm of res_high_po from IN to INF and 2.1 pF from INF to VSS, of which the 1 MHz mode
 switches 0.9 pF out) weakens what reaches the gates. The stopband reads -69.6, -75.1 and -66.0 dB at
-tt, ss_cold and ff_hot and THD with FSEL at VDD -65.2, -53.6 and -65.5 dBc (rows stopband_db and
+tt, ss_cold and ff_hot and THD with FSEL at VDD -59.9, -50.5 and -69.2 dBc (rows stopband_db and
 thd_fast, `signoff run signoff/luzcs.toml`, extracted leaves). The design review records the
 attempts before this design: a shorter pair alone left thd_fast at -44.3 dBc, taking the tail units
 out lost the stopband faster than the pair could win it back within the noise row, and CT1 on OUT
@@ -141,9 +141,9 @@ take the rest back: by plate area C2/C1 is about 0.44 at 500 kHz and 0.40 at 1 M
 than 0.707 because the response's shape improves with it (row passband_dev_fast_db).
 
 Q is read at the -90 degree point that defines f0, so it takes in the lags outside the loop (the
-input pole and the buffer). The pole pair's own Q is lower, 0.638 at 500 kHz and 0.62 at 1 MHz at
+input pole and the buffer). The pole pair's own Q is lower, 0.676 at 500 kHz and 0.65 at 1 MHz at
 every corner (a fourth-order fit to the response records of `make datasheet`, in doc/plots.py), and
-the step overshoots by 1.7% and 1.2% at tt against a Butterworth pole pair's 4.3%. The magnitude is
+the step overshoots by 2.9% and 2.4% at tt against a Butterworth pole pair's 4.3%. The magnitude is
 -3 dB at f0 in both modes. The design review's finding B9 gives the reasons for keeping Q on this
 definition.
 
