@@ -413,7 +413,7 @@ datasheet` needs `python3` with matplotlib (`python3 -m pip install matplotlib`)
 | `make pictures` | renders doc/CELL.png of each drawn cell |
 
 `make test` is the test command, and `.ci/run` calls it. On a fresh clone with an empty HOME `.ci/run`
-took 20 minutes 54 seconds on 8 cores, with `make typ` first, 222 Tcl tests passed and all seven
+took 25 minutes 1 second on 8 cores, with `make typ` first, 250 Tcl tests passed and all seven
 configurations ending SIGNOFF PASS. Only a last
 line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN would mean that everything that
 failed is listed in signoff/pending, which also lists every cell, view, run and fault of the
