@@ -7,8 +7,9 @@
 // capacitance to ground (tail_node) holds it, and the tail capacitor returned to the OTA's output
 // (tail_return) couples it there. So the return loads V1 towards the mean of INF and VO, and VO
 // towards the mean of V1 and VO. gm, wp, go and gs follow the tail current at the trim code as a
-// power law between measured rows, and temperature linearly between blocks. The equations are written once: the time domain steps them
-// by the trapezoidal rule and `response` solves them as phasors.
+// power law between measured rows, and temperature linearly between blocks. The equations are
+// written once: the time domain steps them by the trapezoidal rule and `response` solves them as
+// phasors.
 //
 // FSEL picks C1, C2 and the input pole from the block runs in that mode, with FSEL at VSS (c1, c2,
 // input) or at VDD (c1_fast, c2_fast, input_fast). With the switches open the block run's figure
