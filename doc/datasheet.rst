@@ -8,8 +8,9 @@ switching ripple, so the ADC samples the average inductor current. The corner
 is a 500 kHz Butterworth response (Q = 0.707), set in production by a 6-bit
 trim code held on static pins, and pin FSEL doubles it to 1 MHz with the same
 code for a buck that switches at 4 MHz. We define f0 as the frequency at which
-the phase from IN to OUT reaches -90 degrees and Q as |H| there over |H| at
-10 kHz, and every figure below uses those definitions.
+the phase of the small-signal response from IN to OUT reaches -90 degrees and
+Q as |H| there over |H| at 10 kHz, and every figure below uses those
+definitions.
 
 The core is the two-OTA, two-grounded-capacitor biquad. OTA1 compares IN with
 the core output VO and charges C1 (node V1), OTA2 compares V1 with VO and
@@ -287,16 +288,19 @@ Trim
 
 .. image:: law.png
 
-The production procedure applies a 500 kHz tone, reads the phase of OUT
-against IN and sets the bits MSB first, keeping a bit while the lag still
-exceeds 90 degrees. It then keeps whichever of the final code and the next one
-up lies nearer -90 degrees, so the error is at most half a step. The trim
-always runs with FSEL at VSS. The trim range runs from 238 to 621 kHz at tt,
-203 to 552 kHz at ss_cold and 274 to 689 kHz at ff_hot, so 500 kHz lies inside
-it at every corner, and with FSEL at VDD the same codes give 486 to 1233, 417
-to 1097 and 556 to 1366 kHz (``signoff sim bench/datasheet.toml curves``, all
-five leaves extracted, points at codes 0, 16, 32, 48 and 63, model line at
-every code).
+The production procedure applies a 500 kHz tone, reads the phase of OUT against
+IN and sets the bits MSB first, keeping a bit while the lag still exceeds 90
+degrees. The phase is the small-signal one (the procedure runs an ac analysis),
+so a tester applies a small tone, 20 mVpp at IN. A tone at the 200 mVpp signal
+level compresses OTA1 and lags further, so the trim lands high and f0 fails the
+±3% window at the fast corner. The search then keeps whichever of the final
+code and the next one up lies nearer -90 degrees, so the error is at most half
+a step. The trim always runs with FSEL at VSS. The trim range runs from 238 to
+621 kHz at tt, 203 to 552 kHz at ss_cold and 274 to 689 kHz at ff_hot, so
+500 kHz lies inside it at every corner, and with FSEL at VDD the same codes
+give 486 to 1233, 417 to 1097 and 556 to 1366 kHz (``signoff sim
+bench/datasheet.toml curves``, all five leaves extracted, points at codes 0,
+16, 32, 48 and 63, model line at every code).
 
 The 1 MHz mode is used with the code of the 500 kHz trim. The bench
 ``trim_fast`` of ``signoff run signoff/luzcs.toml`` runs the production trim at

@@ -379,8 +379,9 @@ belong to the mode-change step, which is built; N1, N2 and N5 belong to
 self-calibration, which is not. M1 to M3 were found while the mode-change step
 was built, M4 is the dip on the macro before it, and M5 was found in the
 datasheet's mode-change run. M6 is the trade that the margins step took up, and
-M7 to M9 were found while it was built. Figures are from ``signoff run signoff/luzcs.toml`` with every leaf
-extracted unless the row says otherwise.
+M7 to M9 were found while it was built. M10 is a gap in the trim's documents.
+Figures are from ``signoff run signoff/luzcs.toml`` with every leaf extracted
+unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -585,6 +586,13 @@ extracted unless the row says otherwise.
      - The deck settles for 300 us. Doubling that moved THD by under 0.02 dB
        in the datasheet's runs.
      - row thd_fast (above) and the datasheet's THD plot
+   * - M10
+     - A 200 mVpp trim tone compresses OTA1, so the search picks codes 38, 53
+       and 27 and f0 reaches 518.2 kHz at ff_hot (review transient, macro
+       extracted flat).
+     - moderate
+     - The datasheet specifies a 20 mVpp tone.
+     - the datasheet's Trim section
 
 Margins of the stopband and the 1 MHz mode's distortion
 -------------------------------------------------------

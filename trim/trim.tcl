@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# LUZCS production trim: 500 kHz tone, phase against -90 degrees, binary search of TRIM5..TRIM0
+# LUZCS production trim: small-signal 500 kHz tone, phase against -90 degrees, binary search of TRIM5..TRIM0
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 

@@ -3,8 +3,8 @@
 LUZCS is a trimmed second-order gm-C low-pass hard macro in SKY130. It sits in a buck controller and
 smooths the inductor-current-sense signal before the controller's ADC samples it. The corner is a
 500 kHz Butterworth response, set by a 6-bit production trim. We define f0 as the frequency at which
-the phase from IN to OUT reaches -90 degrees, and the benches, the trim procedure and the model all
-use that definition.
+the phase of the small-signal response from IN to OUT reaches -90 degrees, and the benches, the trim
+procedure and the model all use that definition.
 
 The core is the two-OTA, two-grounded-capacitor biquad, with w0 = sqrt(gm1 gm2 / (C1 C2)) and
 Q = sqrt(C2 gm1 / (C1 gm2)). Both OTAs are one cell with equal tails, so C1 = 2 C2 gives Q = 0.707.
